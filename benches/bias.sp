@@ -1,0 +1,83 @@
+amber-vband bias bench
+.include design/coil_2pi.spice
+.include design/lna_core.spice
+.include design/lna_top.spice
+
+vsup vs 0 {vdd}
+lsup vs vsr 0.5n
+rsup vsr vcc 0.2
+
+* reference sink with its finite output impedance
+vpin iref irefs 0
+iref irefs 0 100u
+riref irefs 0 5meg
+ciref irefs 0 0.2p
+
+* enable low 10 ns, high 10 to 60 ns, low again from 60 ns
+ven enx 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
+ren enx en 1k
+
+xdut rfin rfout iref en vcc 0 lna_top
+rin rfin 0 50
+rl rfout 0 50
+cmix rfout 0 30f
+
+.save i(vsup) i(vpin) v(en) v(vcc)
+.save v(xdut.xcore.xs1.c1) v(xdut.e1) v(xdut.c2) v(xdut.xcore.xs1.dio1)
+.save v(xdut.xcore.xs2.c3) v(xdut.c4) v(xdut.xcore.xs2.dio2)
+.save v(xdut.xcore.vb1) v(xdut.xcore.xbias.e5) v(xdut.xcore.vb2)
+.save @q.xdut.xcore.xs1.xq1.qnpn13g2[ic] @q.xdut.xcore.xs2.xq3.qnpn13g2[ic]
+.save @q.xdut.xcore.xbias.xq5.qnpn13g2[ic] @q.xdut.xcore.xbias.xq6.qnpn13g2[ic]
+
+.options method=gear reltol=1e-4
+.control
+tran 10p 100n
+
+* collector-emitter voltage of every npn13G2
+let vce_q1 = v(xdut.xcore.xs1.c1) - v(xdut.e1)
+let vce_q2 = v(xdut.c2) - v(xdut.xcore.xs1.c1)
+let vce_q3 = v(xdut.xcore.xs2.c3)
+let vce_q4 = v(xdut.c4) - v(xdut.xcore.xs2.c3)
+let vce_q5 = v(xdut.xcore.vb1) - v(xdut.xcore.xbias.e5)
+let vce_q6 = v(xdut.xcore.vb2)
+let vce_d1 = v(xdut.xcore.xs1.dio1)
+let vce_d2 = v(xdut.xcore.xs2.dio2)
+meas tran m_q1 max vce_q1
+meas tran m_q2 max vce_q2
+meas tran m_q3 max vce_q3
+meas tran m_q4 max vce_q4
+meas tran m_q5 max vce_q5
+meas tran m_q6 max vce_q6
+meas tran m_d1 max vce_d1
+meas tran m_d2 max vce_d2
+compose vce_each values $&m_q1 $&m_q2 $&m_q3 $&m_q4 $&m_q5 $&m_q6 $&m_d1 $&m_d2
+let vce_all = vecmax(vce_each)
+echo "vce_max_v = $&vce_all"
+
+* enabled and settled
+meas tran l_q1 min vce_q1 from=50n to=60n
+meas tran l_q3 min vce_q3 from=50n to=60n
+compose vce_lower values $&l_q1 $&l_q3
+let vce_low = vecmin(vce_lower)
+echo "vce_lower_min_v = $&vce_low"
+meas tran idd avg i(vsup) from=50n to=60n
+let idd_on = -idd*1000
+echo "idd_ma = $&idd_on"
+meas tran iref_avg avg i(vpin) from=50n to=60n
+let iref_on = iref_avg*1e6
+echo "iref_ua = $&iref_on"
+meas tran ic1 avg @q.xdut.xcore.xs1.xq1.qnpn13g2[ic] from=50n to=60n
+meas tran ic3 avg @q.xdut.xcore.xs2.xq3.qnpn13g2[ic] from=50n to=60n
+meas tran ic5 avg @q.xdut.xcore.xbias.xq5.qnpn13g2[ic] from=50n to=60n
+meas tran ic6 avg @q.xdut.xcore.xbias.xq6.qnpn13g2[ic] from=50n to=60n
+let ratio15 = ic1/ic5
+let ratio36 = ic3/ic6
+echo "ratio_q1_q5 = $&ratio15"
+echo "ratio_q3_q6 = $&ratio36"
+
+* disabled again
+meas tran idd_low avg i(vsup) from=90n to=100n
+let idd_off = -idd_low*1000
+echo "idd_off_ma = $&idd_off"
+.endc
+.end

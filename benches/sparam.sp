@@ -1,0 +1,28 @@
+amber-vband s-parameter bench
+.include design/coil_2pi.spice
+.include design/lna_core.spice
+.include design/lna_top.spice
+
+vsup vs 0 {vdd}
+lsup vs vsr 0.5n
+rsup vsr vcc 0.2
+
+vpin iref irefs 0
+iref irefs 0 100u
+riref irefs 0 5meg
+ciref irefs 0 0.2p
+
+ven enx 0 {vdd}
+ren enx en 1k
+
+xdut rfin rfout iref en vcc 0 lna_top
+cmix rfout 0 30f
+
+vin rfin 0 dc 0 ac 1 portnum=1 z0=50
+vout rfout 0 dc 0 ac 0 portnum=2 z0=50
+
+.control
+sp lin 597 1e9 150e9 0
+write sparam.raw S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

@@ -1,0 +1,12 @@
+* S-parameters of the unsymmetric pad with its ports swapped: port 1 on p2
+.include pad_unsym.lib
+vp1 n1 0 dc 0 ac 1 portnum 1 z0 50
+vp2 n2 0 dc 0 ac 0 portnum 2 z0 50
+xpad n2 n1 pad_unsym
+.control
+set num_threads=1
+sp lin 150 1e9 150e9
+write sparam.raw S_1_1 S_2_1 S_1_2 S_2_2
+quit
+.endc
+.end

@@ -1,0 +1,150 @@
+"""The ``post`` step of the sign-off benches.
+
+Usage, from the repository root::
+
+    SIGNOFF_DIR=RUN_FOLDER [SIGNOFF_TEMP=C] python3 -m vband.post BENCH
+
+BENCH names the raw file that the bench's ngspice deck wrote into
+SIGNOFF_DIR and the figures taken from it:
+
+========  ==============  =====================================================
+BENCH     raw file        figures
+========  ==============  =====================================================
+sparam    sparam.raw      s21_60g_db s11_max_db f3db_low_ghz f3db_high_ghz
+                          k_min delta_max
+noise     noise.raw       nf_60g_db (needs SIGNOFF_TEMP, source resistor 50 ohm)
+function  function.raw    gain_db (tone gain over the last 20 periods at 60 GHz)
+========  ==============  =====================================================
+
+Each figure is printed as ``name = number`` on its own line of stdout.
+All figures are computed before any is printed: if anything is missing,
+garbled, truncated, non-finite or out of the swept range, nothing goes to
+stdout, a message goes to stderr and the exit status is 1 (2 for a usage
+error).
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+from typing import Callable, Sequence
+
+__all__ = ["PostError", "BENCHES", "run", "format_figures", "main"]
+
+#: Source resistance of the noise bench, ohm.
+R_SOURCE = 50.0
+
+
+class PostError(Exception):
+    """A bench whose figures cannot be produced."""
+
+
+def _run_dir() -> Path:
+    value = os.environ.get("SIGNOFF_DIR")
+    if not value:
+        raise PostError("SIGNOFF_DIR is not set")
+    path = Path(value)
+    if not path.is_dir():
+        raise PostError(f"SIGNOFF_DIR {value!r} is not a folder")
+    return path
+
+
+def _temperature() -> float:
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None or not value.strip():
+        raise PostError("SIGNOFF_TEMP is not set")
+    try:
+        temp = float(value)
+    except ValueError:
+        raise PostError(f"SIGNOFF_TEMP {value!r} is not a number") from None
+    if not math.isfinite(temp):
+        raise PostError(f"SIGNOFF_TEMP {value!r} is not finite")
+    return temp
+
+
+def _raw(name: str) -> Path:
+    path = _run_dir() / name
+    if not path.is_file():
+        raise PostError(f"{path} does not exist")
+    return path
+
+
+# Each bench checks its inputs first, then imports only what it needs
+# (scipy and scikit-rf are slow to import).
+
+def _sparam() -> dict[str, float]:
+    path = _raw("sparam.raw")
+    from . import sparam
+
+    return sparam.figures(sparam.read_network(path))
+
+
+def _noise() -> dict[str, float]:
+    temp = _temperature()
+    path = _raw("noise.raw")
+    from . import noise
+
+    return {"nf_60g_db": noise.nf_at_db(path, temp, R_SOURCE)}
+
+
+def _function() -> dict[str, float]:
+    path = _raw("function.raw")
+    from . import function
+
+    return {"gain_db": function.gain_from_raw(path)}
+
+
+BENCHES: dict[str, Callable[[], dict[str, float]]] = {
+    "sparam": _sparam,
+    "noise": _noise,
+    "function": _function,
+}
+
+
+def run(bench: str) -> dict[str, float]:
+    """Figures of ``bench``; raises on any problem."""
+    try:
+        compute = BENCHES[bench]
+    except KeyError:
+        raise PostError(
+            f"unknown bench {bench!r}; known: {', '.join(BENCHES)}"
+        ) from None
+    figures = compute()
+    if not figures:
+        raise PostError(f"bench {bench!r} produced no figure")
+    for name, value in figures.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PostError(f"{name} is not a finite number ({value!r})")
+    return figures
+
+
+def format_figures(figures: dict[str, float]) -> str:
+    """``name = number`` lines, each number in full precision (the shortest
+    text that reads back as the same double), so that no rounding moves a
+    figure across a limit."""
+    return "".join(f"{name} = {float(value)!r}\n" for name, value in figures.items())
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    args = list(sys.argv[1:] if argv is None else argv)
+    if len(args) != 1:
+        print(f"usage: python3 -m vband.post BENCH   (BENCH: "
+              f"{', '.join(BENCHES)}; environment SIGNOFF_DIR, SIGNOFF_TEMP)",
+              file=sys.stderr)
+        return 2
+    bench = args[0]
+    try:
+        text = format_figures(run(bench))
+    except Exception as exc:  # every failure is a failed post, never a pass
+        print(f"vband.post {bench}: error: {type(exc).__name__}: {exc}",
+              file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    sys.stdout.flush()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
