@@ -3,12 +3,13 @@ PYTHON ?= python3
 CONFIG := signoff/lna.toml
 BENCHES := sparam noise bias function
 
-.PHONY: all typical test pytest signoff clean
+.PHONY: all typical test pytest signoff noise-resistors bias-spread clean
 
 all: netlist typical
 
 include mk/netlist.mk
 include mk/technique.mk
+include mk/friis.mk
 
 typical: netlist
 	set -e; for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; done
@@ -22,6 +23,15 @@ signoff: netlist
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config; \
+	done
+
+noise-resistors: netlist
+	$(PYTHON) benches/checks/noise_resistors.py
+
+bias-spread: netlist
+	$(SIGNOFF) sim $(CONFIG) bias --corner tt --samples 20
+	set -e; for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) bias --corner $$corner --at vdd=2.0,2.1,2.2; \
 	done
 
 clean:

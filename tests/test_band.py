@@ -1,5 +1,3 @@
-"""Worst value over a band and -3 dB edges, against known answers."""
-
 from __future__ import annotations
 
 import numpy as np
@@ -11,7 +9,7 @@ from vband.band import BandError
 A3 = np.sqrt(10 ** 0.3 - 1)  # |x| where 1 / |1 + j x|^2 is 3 dB down
 
 
-# -- worst over a band -------------------------------------------------------
+# worst over a band
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])
 def test_least_k_is_found_whichever_comes_first(order):
@@ -45,9 +43,8 @@ def test_band_ends_are_interpolated():
     assert band.worst(x, -y, 1.25, 1.75, kind="min").value == pytest.approx(-17.5)
 
 
+# the band ends set the answer, not the sweep points outside the band
 def test_the_57_to_64_ghz_band_on_a_coarse_sweep():
-    """Worst |S11| between points: the band ends, not the sweep points
-    outside the band, set the answer."""
     f = np.array([50.0, 55.0, 60.0, 65.0, 70.0]) * 1e9
     s11 = np.array([-5.0, -8.0, -20.0, -9.0, -4.0])
     got = band.worst(f, s11, 57e9, 64e9, kind="max")
@@ -96,15 +93,14 @@ def test_interpolation_at_a_point_between_samples():
     assert band.interpolate(x, y, 62e9) == 15.0
 
 
-# -- -3 dB edges -------------------------------------------------------------
+# -3 dB edges
 
 def resonance_db(f, f0, q):
-    """Second-order band-pass 1 / (1 + j Q (f/f0 - f0/f)) in dB."""
     return -10 * np.log10(1 + (q * (f / f0 - f0 / f)) ** 2)
 
 
+# edges at 3 dB, not 3.0103 dB
 def resonance_edges(f0, q):
-    """Closed-form 3 dB (not 3.0103 dB) edges of :func:`resonance_db`."""
     half = A3 / (2 * q)
     root = np.sqrt(1 + half ** 2)
     return f0 * (root - half), f0 * (root + half)
@@ -125,8 +121,7 @@ def test_edges_of_a_second_order_resonance():
 
 
 def test_edges_of_an_asymmetric_response():
-    """Parabolas of different widths on each side of a peak at 60 GHz:
-    y = peak - a (f - f0)^2 below, peak - b (f - f0)^2 above, in dB."""
+    # parabolas in dB of different widths below and above the peak
     f0, a, b, peak = 60.0, 3.0 / 4.0 ** 2, 3.0 / 9.0 ** 2, 12.0
     f = np.linspace(40.0, 80.0, 4001)
     y = np.where(f < f0, peak - a * (f - f0) ** 2, peak - b * (f - f0) ** 2)
@@ -147,7 +142,7 @@ def test_edges_on_a_coarse_grid_interpolate_linearly_in_db():
 
 
 def test_edges_take_the_region_around_the_peak():
-    """A second lobe above the -3 dB level beyond a dip does not widen the band."""
+    # a second lobe above the level beyond a dip must not widen the band
     x = np.arange(0.0, 11.0)
     y = np.array([-9, -6, -2, 0, -1, -5, -8, -2, -1.5, -6, -9], dtype=float)
     got = band.edges(x, y)

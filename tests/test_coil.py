@@ -1,7 +1,3 @@
-"""The coil model design/coil_2pi.spice: Q = 12 at 60 GHz and a
-self-resonance above 150 GHz, checked by running ngspice on the model
-itself (Y11 at port a with b grounded), not only the Python formula."""
-
 from __future__ import annotations
 
 import subprocess
@@ -22,8 +18,6 @@ SRF_MIN = 150e9
 
 
 def simulate(workdir: Path, coils) -> list[dict]:
-    """AC sweep 1-300 GHz (0.5 GHz steps) of each (l, rs) with b grounded;
-    returns f, Y11, Q at 60 GHz and the self-resonance (None above 300 GHz)."""
     lines = ["* coil_2pi Y11 with b grounded", f".include {MODEL}"]
     for i, (l, rs) in enumerate(coils):
         lines.append(f"vt{i} a{i} 0 dc 0 ac 1")
@@ -73,7 +67,7 @@ def test_self_resonance_of_300p_is_near_160_ghz():
 
 
 def test_analytic_model_without_oxide_is_a_series_r_l():
-    """The oxide branches matter: the model's rs is below wL/12."""
+    # the oxide branches take part of the loss, so rs is below wL/12
     l = 120e-12
     assert coil.series_resistance(l) < 2 * np.pi * 60e9 * l / 12
 
@@ -94,8 +88,6 @@ def test_solver_values_through_ngspice(tmp_path):
 
 
 def test_lna_top_coils(tmp_path):
-    """Every coil_2pi instance of design/lna_top.spice: Q = 12 +- 0.3 at
-    60 GHz and self-resonance above 150 GHz, by ngspice."""
     if not TOP.is_file():
         pytest.fail(f"{TOP.relative_to(REPO)} does not exist: the coils cannot be checked")
     coils = coil.read_instances(TOP)
@@ -112,7 +104,7 @@ def test_lna_top_coils(tmp_path):
     assert not misses, "; ".join(misses)
 
 
-# -- parsing -----------------------------------------------------------------
+# parsing
 
 @pytest.mark.parametrize("text,value", [
     ("45p", 45e-12), ("45P", 45e-12), ("45pH", 45e-12), ("1.5e-10", 1.5e-10),

@@ -1,5 +1,3 @@
-"""Transducer gain of the 60 GHz tone from transient records."""
-
 from __future__ import annotations
 
 import numpy as np
@@ -17,7 +15,6 @@ SEED = 20261221
 
 
 def variable_time(periods, lo=T / 40, hi=T / 12, seed=SEED):
-    """Time points 0 .. periods * T with random steps between lo and hi."""
     rng = np.random.default_rng(seed)
     steps = rng.uniform(lo, hi, size=int(periods * T / lo) + 10)
     t = np.concatenate(([0.0], np.cumsum(steps)))
@@ -45,7 +42,6 @@ def test_synthetic_tone_with_harmonics_and_variable_step():
 
 
 def test_window_is_the_last_n_periods():
-    """The output steps from 0.1 to 0.3 V exactly N periods before the end."""
     t = variable_time(40, seed=SEED + 1)
     vsrc = np.sin(W * t)
     vout = np.where(t < 20 * T, 0.1, 0.3) * np.sin(W * t + 0.7)
@@ -83,10 +79,10 @@ def test_bad_records_fail():
         function.tone_gain_db(t[::-1], v, v)
 
 
-# -- ngspice transient through the post --------------------------------------
+# ngspice transient through the post
 
+# matched 10 dB pad, then 100 pH in series with the 50 ohm load
 def pad_coil_gain_db():
-    """Matched 10 dB pad, then 100 pH in series with the 50 ohm load."""
     return -10.0 + 20 * np.log10(100 / abs(100 + 1j * W * 100e-12))
 
 

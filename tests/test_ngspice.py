@@ -1,13 +1,3 @@
-"""Running ngspice for the tests, and tests of that runner.
-
-Other test modules import :func:`run_ngspice`, :data:`REPO` and
-:data:`CASES` from here.  Every run happens in its own folder, with
-``set num_threads=1`` both in a ``.spiceinit`` there and in the deck's
-``.control`` block, and under a time-out.  A missing ngspice, a time-out,
-a non-zero exit, an error message or a missing output file fails the
-test that asked for the run.
-"""
-
 from __future__ import annotations
 
 import re
@@ -27,9 +17,6 @@ _ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE | re.MULTILIN
 def run_ngspice(workdir: Path, deck: str, *, name: str = "deck.cir",
                 files: tuple[str, ...] = (), outputs: tuple[str, ...] = (),
                 timeout: float = TIMEOUT_S) -> subprocess.CompletedProcess:
-    """Run ``deck`` (text, or the name of a file in tests/cases) in batch
-    mode in ``workdir``; copy ``files`` from tests/cases beside it and
-    check that every name in ``outputs`` was written."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     exe = shutil.which("ngspice")

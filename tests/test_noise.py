@@ -1,10 +1,3 @@
-"""Noise figure from ngspice ``.noise`` runs of a matched 10 dB pad.
-
-A matched attenuator of loss L at temperature T, fed from a 50 ohm source
-at T into a noiseless 50 ohm load, has the noise factor referred to 290 K
-F = 1 + (L - 1) T / 290: at 290 K its noise figure equals its loss.
-"""
-
 from __future__ import annotations
 
 import numpy as np
@@ -19,6 +12,7 @@ from vband.noise import NoiseError
 LOSS = 10.0  # pad10.lib, linear
 
 
+# matched attenuator of loss L at T into a noiseless load: F = 1 + (L - 1) T / 290
 def pad_nf_db(temp_c):
     return 10 * np.log10(1 + (LOSS - 1) * (temp_c + 273.15) / 290.0)
 
@@ -67,7 +61,7 @@ def test_post_prints_the_noise_figure(at_290k, at_85c):
 
 
 def test_noiseless_two_port_has_0_db_at_any_temperature():
-    """S_in = 4 k T R_s (only the source's own noise): F = 1."""
+    # only the source's own 4kTR
     for temp_c in (-40.0, 16.85, 27.0, 125.0):
         s_in = 4 * Boltzmann * (temp_c + 273.15) * 50.0
         assert noise.noise_factor([np.sqrt(s_in)], temp_c, 50.0)[0] == pytest.approx(1.0)

@@ -1,10 +1,3 @@
-"""``python3 -m vband.post BENCH`` as the sign-off benches run it.
-
-Other test modules import :func:`run_post` and :func:`parse_figures`.
-The end-to-end cases of each bench are in test_sparam.py, test_noise.py
-and test_function.py; this module covers what is common to all.
-"""
-
 from __future__ import annotations
 
 import os
@@ -22,8 +15,6 @@ _LINE = re.compile(r"([a-z0-9_]+) = (\S+)\Z")
 
 def run_post(bench: str, run_dir: Path | None, temp: str | None = None,
              timeout: float = 60) -> subprocess.CompletedProcess:
-    """Run the post from the repository root with SIGNOFF_DIR/SIGNOFF_TEMP
-    set as given (None: unset)."""
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     if run_dir is not None:
         env["SIGNOFF_DIR"] = str(run_dir)
@@ -38,7 +29,6 @@ def run_post(bench: str, run_dir: Path | None, temp: str | None = None,
 
 
 def parse_figures(proc: subprocess.CompletedProcess) -> dict[str, float]:
-    """Figures of a post that must have succeeded; every line must parse."""
     assert proc.returncode == 0, proc.stderr
     figures = {}
     for line in proc.stdout.splitlines():
@@ -50,7 +40,6 @@ def parse_figures(proc: subprocess.CompletedProcess) -> dict[str, float]:
 
 
 def assert_failed(proc: subprocess.CompletedProcess, message: str) -> None:
-    """A failed post: non-zero exit, nothing on stdout, ``message`` on stderr."""
     assert proc.returncode != 0
     assert proc.stdout == ""
     assert re.search(message, proc.stderr), proc.stderr
@@ -88,7 +77,6 @@ def test_noise_needs_the_temperature(tmp_path):
 
 
 def test_a_raw_file_of_another_bench_fails(tmp_path):
-    """sparam.raw renamed to noise.raw has no noise vectors."""
     run_ngspice(tmp_path, "pad_sp.cir", files=("pad_unsym.lib",),
                 outputs=("sparam.raw",))
     (tmp_path / "sparam.raw").rename(tmp_path / "noise.raw")

@@ -1,7 +1,3 @@
-"""Reading ngspice raw files: binary and ascii, real and complex, several
-plots, and failures on truncated or garbled files.  Every file read here
-is written by ngspice in the test."""
-
 from __future__ import annotations
 
 import re
@@ -16,7 +12,6 @@ from vband.rawfile import RawFileError
 
 @pytest.fixture(scope="module")
 def multi(tmp_path_factory):
-    """multi.raw (binary) and multi_ascii.raw: op, ac and tran plots."""
     work = tmp_path_factory.mktemp("multi")
     run_ngspice(work, "multi_plot.cir", outputs=("multi.raw", "multi_ascii.raw"))
     return work
@@ -24,7 +19,6 @@ def multi(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def sp(tmp_path_factory):
-    """sparam.raw (binary) and sparam_ascii.raw of the unsymmetric pad."""
     work = tmp_path_factory.mktemp("sp")
     run_ngspice(work, "pad_sp.cir", files=("pad_unsym.lib",),
                 outputs=("sparam.raw", "sparam_ascii.raw"))
@@ -47,7 +41,6 @@ def test_binary_and_ascii_hold_the_same_three_plots(multi):
 
 
 def test_values_match_the_circuit(multi):
-    """R = 1k, C = 1p low-pass: op 1 V, ac 1/(1 + j w R C)."""
     raw = rawfile.read(multi / "multi.raw")
     op = raw.plot("operating point")
     assert op.vector("v(op1.v(out))")[0] == pytest.approx(1.0, abs=1e-12)
@@ -82,7 +75,7 @@ def test_two_matching_plots_are_ambiguous(sp):
         raw.plot("noise")
 
 
-# -- truncated files ---------------------------------------------------------
+# truncated files
 
 def _binary_offset(blob: bytes) -> int:
     return blob.index(b"Binary:\n") + len(b"Binary:\n")
@@ -130,7 +123,7 @@ def test_extra_points_fail(sp):
         rawfile.parse(text.encode())
 
 
-# -- garbled files -----------------------------------------------------------
+# garbled files
 
 @pytest.mark.parametrize("old,new,message", [
     ("No. Points: 150", "No. Points: 15O", "garbled 'No. Points'"),
@@ -180,7 +173,6 @@ def test_missing_and_empty_files_fail(tmp_path):
 
 
 def test_nan_values_are_read_and_kept(sp):
-    """A value ngspice prints as nan is read as nan; figures reject it."""
     text = (sp / "sparam_ascii.raw").read_text()
     lines = text.splitlines(keepends=True)
     i = next(k for k, line in enumerate(lines) if line.startswith(" 7\t"))

@@ -1,12 +1,3 @@
-"""S-parameter figures from ngspice ``.sp`` runs, against closed forms.
-
-* an unsymmetric resistive pi pad (tests/cases/pad_unsym.lib: shunt 60
-  ohm at p1, series 40 ohm, shunt 300 ohm at p2), with its ports in both
-  orders;
-* a series R-L-C between the ports (tests/cases/rlc_sp.cir), a
-  second-order band-pass at 60 GHz, through the post.
-"""
-
 from __future__ import annotations
 
 import numpy as np
@@ -27,7 +18,6 @@ def par(a, b):
 
 
 def pad_s(r1=R1, r2=R2, r3=R3, z0=Z0):
-    """Closed-form S-matrix of the pi pad: S = (I - z0 Y)(I + z0 Y)^-1."""
     y = np.array([[1 / r1 + 1 / r2, -1 / r2], [-1 / r2, 1 / r3 + 1 / r2]])
     eye = np.eye(2)
     return (eye - z0 * y) @ np.linalg.inv(eye + z0 * y)
@@ -50,7 +40,6 @@ def assert_same_phase(got, want, tol_deg=1e-6):
 
 
 def test_closed_form_by_hand():
-    """The matrix formula against input impedances worked out by hand."""
     s = pad_s()
     zin1 = par(R1, R2 + par(R3, Z0))  # 34.80 ohm
     zin2 = par(R3, R2 + par(R1, Z0))  # 54.95 ohm
@@ -139,12 +128,10 @@ def test_post_fails_on_the_flat_pad(pad):
     assert_failed(run_post("sparam", pad), "no -3 edge")
 
 
-# -- non-reciprocal two-port: a transconductance ------------------------------
+# non-reciprocal transconductance
 
 def vccs_s(f, r1=100.0, r2=200.0, c2=50e-15, rf=1000.0, cf=5e-15, gm=0.04,
            z0=Z0):
-    """vccs_sp.cir, with yf = 1/rf + j w cf: Y11 = 1/r1 + yf, Y12 = -yf,
-    Y21 = gm - yf, Y22 = 1/r2 + j w c2 + yf; S = (I - z0 Y)(I + z0 Y)^-1."""
     out = []
     for w in 2 * np.pi * np.atleast_1d(f):
         yf = 1 / rf + 1j * w * cf
@@ -176,7 +163,7 @@ def test_non_reciprocal_two_port(tmp_path):
         20 * np.log10(abs(want[59, 1, 0])), abs=1e-9)  # 60 GHz is point 59
 
 
-# -- series R-L-C band-pass through the post ---------------------------------
+# series rlc band-pass through the post
 
 R_SER, L_SER = 5.0, 1e-9
 W0 = 2 * np.pi * 60e9
@@ -184,14 +171,13 @@ C_SER = 1 / (W0 * W0 * L_SER)
 
 
 def rlc_s(f):
-    """S11 = S22 = Z / (Z + 2 z0), S21 = S12 = 2 z0 / (Z + 2 z0)."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
     z = R_SER + 1j * w * L_SER + 1 / (1j * w * C_SER)
     return z / (z + 2 * Z0), 2 * Z0 / (z + 2 * Z0)
 
 
 def rlc_edges():
-    """|X| = (R + 2 z0) sqrt(10^0.3 - 1) on each side of 60 GHz."""
+    # 3 dB down where the reactance is (R + 2 z0) sqrt(10^0.3 - 1)
     x = (R_SER + 2 * Z0) * A3
     root = np.sqrt(x * x + 4 * L_SER / C_SER)
     return (root - x) / (2 * L_SER) / (2 * np.pi), (root + x) / (2 * L_SER) / (2 * np.pi)

@@ -1,46 +1,24 @@
-"""Values over a band: interpolation, the worst value, -3 dB edges.
-
-All functions take a sweep ``x`` (strictly increasing, finite) and a
-response ``y`` of the same length, and raise :class:`BandError` rather
-than extrapolate, skip a non-finite value, or guess.
-"""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 import numpy as np
 
-__all__ = [
-    "BandError",
-    "Worst",
-    "Edges",
-    "check_sweep",
-    "interpolate",
-    "worst",
-    "edges",
-]
-
-#: Relative slack when a band end coincides with the sweep end.
 _EDGE_RTOL = 1e-9
 
 
 class BandError(ValueError):
-    """A band value that cannot be taken from the data given."""
+    pass
 
 
 @dataclass(frozen=True)
 class Worst:
-    """Worst value over a band and where it is."""
-
     value: float
     at: float
 
 
 @dataclass(frozen=True)
 class Edges:
-    """Edges of the region around the peak that lies within ``drop`` of it."""
-
     low: float
     high: float
     peak: float
@@ -53,11 +31,6 @@ class Edges:
 
 
 def check_sweep(x, y, what: str = "response") -> tuple[np.ndarray, np.ndarray]:
-    """Return ``x`` and ``y`` as float arrays after checking them.
-
-    ``x`` must be one-dimensional, finite and strictly increasing; ``y``
-    must be real, finite and as long as ``x``.
-    """
     x = np.asarray(x)
     y = np.asarray(y)
     if x.ndim != 1 or y.ndim != 1:
@@ -82,8 +55,8 @@ def check_sweep(x, y, what: str = "response") -> tuple[np.ndarray, np.ndarray]:
     return x, y
 
 
+# a band end within rounding of a sweep end is clamped onto it
 def _inside(x: np.ndarray, x0: float, what: str) -> float:
-    """``x0`` clamped onto the sweep if it is within rounding of an end."""
     lo, hi = x[0], x[-1]
     slack = _EDGE_RTOL * max(abs(lo), abs(hi))
     if not np.isfinite(x0) or x0 < lo - slack or x0 > hi + slack:
@@ -94,7 +67,6 @@ def _inside(x: np.ndarray, x0: float, what: str) -> float:
 
 
 def interpolate(x, y, x0: float, what: str = "response") -> float:
-    """Linear interpolation of ``y`` at ``x0``; fails outside the sweep."""
     x, y = check_sweep(x, y, what)
     x0 = _inside(x, float(x0), what)
     return float(np.interp(x0, x, y))
@@ -102,13 +74,6 @@ def interpolate(x, y, x0: float, what: str = "response") -> float:
 
 def worst(x, y, lo: float, hi: float, kind: str,
           what: str = "response") -> Worst:
-    """Least (``kind="min"``) or largest (``kind="max"``) value of ``y``
-    over ``lo <= x <= hi``.
-
-    The values at the band ends are taken by linear interpolation and
-    compared together with every sweep point strictly inside the band.
-    Fails if the band is not within the sweep or any value is non-finite.
-    """
     if kind not in ("min", "max"):
         raise BandError(f"{what}: kind must be 'min' or 'max', not {kind!r}")
     x, y = check_sweep(x, y, what)
@@ -118,6 +83,8 @@ def worst(x, y, lo: float, hi: float, kind: str,
         raise BandError(f"{what}: band {lo:.6g} .. {hi:.6g} is empty")
     lo = _inside(x, lo, what)
     hi = _inside(x, hi, what)
+
+    # band ends interpolated, inner points as they are
     inner = (x > lo) & (x < hi)
     xs = np.concatenate(([lo], x[inner], [hi]))
     ys = np.concatenate(([np.interp(lo, x, y)], y[inner], [np.interp(hi, x, y)]))
@@ -126,15 +93,6 @@ def worst(x, y, lo: float, hi: float, kind: str,
 
 
 def edges(x, y_db, drop: float = 3.0, what: str = "response") -> Edges:
-    """Edges of the contiguous region around the peak of ``y_db`` where the
-    response is above ``peak - drop``.
-
-    The peak is the largest value of the whole sweep.  Each edge is found
-    by linear interpolation (in the units of ``y_db``, normally dB) between
-    the last point above the level and the first point at or below it.
-    Fails if the response does not fall by ``drop`` on either side within
-    the sweep.
-    """
     if not drop > 0:
         raise BandError(f"{what}: drop must be positive, not {drop}")
     x, y = check_sweep(x, y_db, what)
@@ -142,6 +100,7 @@ def edges(x, y_db, drop: float = 3.0, what: str = "response") -> Edges:
     peak = float(y[ip])
     level = peak - drop
 
+    # lower edge
     below = np.nonzero(y[:ip] <= level)[0]
     if len(below) == 0:
         raise BandError(
@@ -152,6 +111,7 @@ def edges(x, y_db, drop: float = 3.0, what: str = "response") -> Edges:
     i = int(below[-1])  # y[i] <= level < y[i + 1]
     low = _cross(x[i], y[i], x[i + 1], y[i + 1], level)
 
+    # upper edge
     above = np.nonzero(y[ip + 1:] <= level)[0]
     if len(above) == 0:
         raise BandError(
@@ -165,7 +125,6 @@ def edges(x, y_db, drop: float = 3.0, what: str = "response") -> Edges:
 
 
 def _cross(x0: float, y0: float, x1: float, y1: float, level: float) -> float:
-    """Where the straight line through (x0, y0), (x1, y1) meets ``level``."""
     if y1 == y0:
         return float(x0)
     return float(x0 + (level - y0) * (x1 - x0) / (y1 - y0))

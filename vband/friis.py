@@ -1,18 +1,6 @@
-"""Cascade gain and noise figure of a chain of blocks (Friis' formula).
-
-Each block is (name, gain_db, nf_db).  With linear gains G_i and noise
-factors F_i the cascade has::
-
-    G = G_1 G_2 ... G_n
-    F = F_1 + (F_2 - 1) / G_1 + (F_3 - 1) / (G_1 G_2) + ...
-
-``python3 -m vband.friis FILE.csv`` reads a CSV with the columns
-block,corner,gain_db,nf_db (blocks in chain order) and prints a table per
-corner with the cumulative gain and noise figure after each block.
-"""
-
 from __future__ import annotations
 
+import cmath
 import csv
 import math
 import sys
@@ -20,22 +8,13 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, Sequence
 
-__all__ = [
-    "FriisError",
-    "Block",
-    "Row",
-    "Cascade",
-    "cascade",
-    "read_csv",
-    "format_table",
-    "main",
-]
-
 COLUMNS = ("block", "corner", "gain_db", "nf_db")
+Z0 = 50.0
+T0 = 290.0
 
 
 class FriisError(ValueError):
-    """A chain of blocks that cannot be cascaded."""
+    pass
 
 
 @dataclass(frozen=True)
@@ -47,8 +26,6 @@ class Block:
 
 @dataclass(frozen=True)
 class Row:
-    """One block and the cascade up to and including it."""
-
     name: str
     gain_db: float
     nf_db: float
@@ -61,6 +38,15 @@ class Cascade:
     gain_db: float
     nf_db: float
     rows: tuple[Row, ...]
+
+
+@dataclass(frozen=True)
+class TwoPort:
+    name: str
+    s: tuple[tuple[complex, complex], tuple[complex, complex]]
+    nfmin_db: float
+    rn: float
+    gamma_opt: complex
 
 
 def _block(item) -> Block:
@@ -81,11 +67,10 @@ def _block(item) -> Block:
 
 
 def cascade(blocks: Iterable) -> Cascade:
-    """Total gain and noise figure of ``blocks`` in chain order."""
     chain = [_block(b) for b in blocks]
     if not chain:
         raise FriisError("no blocks to cascade")
-    gain = 1.0  # linear gain before the current block
+    gain = 1.0
     factor = 1.0
     rows = []
     for i, block in enumerate(chain):
@@ -97,13 +82,98 @@ def cascade(blocks: Iterable) -> Cascade:
     return Cascade(rows[-1].cum_gain_db, rows[-1].cum_nf_db, tuple(rows))
 
 
-def read_csv(path: str | Path) -> dict[str, list[Block]]:
-    """Blocks per corner from a CSV with columns block,corner,gain_db,nf_db.
+def _two_port(item: TwoPort) -> TwoPort:
+    try:
+        (s11, s12), (s21, s22) = item.s
+        s = ((complex(s11), complex(s12)), (complex(s21), complex(s22)))
+    except (TypeError, ValueError):
+        raise FriisError(f"two-port {item.name!r}: S must be a 2x2 matrix") from None
+    values = [*s[0], *s[1], item.gamma_opt]
+    if not all(cmath.isfinite(v) for v in values):
+        raise FriisError(f"two-port {item.name!r}: S and gamma_opt must be finite")
+    if not (math.isfinite(item.nfmin_db) and math.isfinite(item.rn)):
+        raise FriisError(f"two-port {item.name!r}: nfmin and rn must be finite")
+    if item.nfmin_db < 0 or item.rn < 0:
+        raise FriisError(f"two-port {item.name!r}: nfmin {item.nfmin_db} dB and "
+                         f"rn {item.rn} ohm must not be negative")
+    if not abs(item.gamma_opt) < 1:
+        raise FriisError(f"two-port {item.name!r}: |gamma_opt| = "
+                         f"{abs(item.gamma_opt):.6g} is not below 1")
+    return TwoPort(item.name, s, float(item.nfmin_db), float(item.rn),
+                   complex(item.gamma_opt))
 
-    Corners keep the order of their first appearance, blocks the order of
-    the rows.  Fails on a missing column, an empty or non-numeric cell, or
-    a block listed twice in one corner.
-    """
+
+def noise_factor(two_port: TwoPort, gamma_source: complex, z0: float = Z0) -> float:
+    two_port = _two_port(two_port)
+    if not abs(gamma_source) < 1:
+        raise FriisError(f"two-port {two_port.name!r}: source reflection "
+                         f"|{gamma_source:.6g}| is not below 1")
+    fmin = 10.0 ** (two_port.nfmin_db / 10.0)
+    distance = abs(gamma_source - two_port.gamma_opt) ** 2
+    scale = (1.0 - abs(gamma_source) ** 2) * abs(1.0 + two_port.gamma_opt) ** 2
+    return fmin + 4.0 * two_port.rn / z0 * distance / scale
+
+
+def output_reflection(s, gamma_source: complex) -> complex:
+    (s11, s12), (s21, s22) = s
+    return s22 + s12 * s21 * gamma_source / (1.0 - s11 * gamma_source)
+
+
+def available_gain(s, gamma_source: complex) -> float:
+    (s11, _), (s21, _) = s
+    gamma_out = output_reflection(s, gamma_source)
+    if not abs(gamma_out) < 1:
+        raise FriisError(f"output reflection |{gamma_out:.6g}| is not below 1, "
+                         f"so the available gain is not defined")
+    return (abs(s21) ** 2 * (1.0 - abs(gamma_source) ** 2)
+            / (abs(1.0 - s11 * gamma_source) ** 2 * (1.0 - abs(gamma_out) ** 2)))
+
+
+def cascade_two_ports(two_ports: Iterable[TwoPort], z0: float = Z0) -> Cascade:
+    chain = [_two_port(t) for t in two_ports]
+    if not chain:
+        raise FriisError("no blocks to cascade")
+
+    # each block sees the output reflection of the chain before it
+    gamma_source = 0j
+    blocks = []
+    for two_port in chain:
+        factor = noise_factor(two_port, gamma_source, z0)
+        try:
+            gain = available_gain(two_port.s, gamma_source)
+        except FriisError as exc:
+            raise FriisError(f"two-port {two_port.name!r}: {exc}") from None
+        if not (math.isfinite(gain) and gain > 0):
+            raise FriisError(f"two-port {two_port.name!r}: available gain {gain} "
+                             f"is not positive")
+        blocks.append(Block(two_port.name, 10.0 * math.log10(gain),
+                            10.0 * math.log10(factor)))
+        gamma_source = output_reflection(two_port.s, gamma_source)
+    return cascade(blocks)
+
+
+def _kelvin(temp_c: float) -> float:
+    kelvin = float(temp_c) + 273.15
+    if not (math.isfinite(kelvin) and kelvin > 0):
+        raise FriisError(f"temperature {temp_c} C is not a physical value")
+    return kelvin
+
+
+def nf_at_t0(nf_db: float, temp_c: float) -> float:
+    if not math.isfinite(nf_db):
+        raise FriisError(f"noise figure {nf_db} dB is not finite")
+    ratio = _kelvin(temp_c) / T0
+    return 10.0 * math.log10(1.0 + (10.0 ** (nf_db / 10.0) - 1.0) * ratio)
+
+
+def two_port_at_t0(two_port: TwoPort, temp_c: float) -> TwoPort:
+    two_port = _two_port(two_port)
+    ratio = _kelvin(temp_c) / T0
+    return TwoPort(two_port.name, two_port.s, nf_at_t0(two_port.nfmin_db, temp_c),
+                   two_port.rn * ratio, two_port.gamma_opt)
+
+
+def read_csv(path: str | Path) -> dict[str, list[Block]]:
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8-sig")
@@ -116,6 +186,8 @@ def read_csv(path: str | Path) -> dict[str, list[Block]]:
         raise FriisError(f"{path}: missing column(s) {missing}; "
                          f"need {','.join(COLUMNS)}")
     reader.fieldnames = fields
+
+    # corners in order of first appearance, blocks in row order
     corners: dict[str, list[Block]] = {}
     for line_no, row in enumerate(reader, start=2):
         if None in row or any(row.get(c) is None for c in COLUMNS):
@@ -144,7 +216,6 @@ def read_csv(path: str | Path) -> dict[str, list[Block]]:
 
 
 def format_table(corner: str, result: Cascade) -> str:
-    """Text table of one corner's cascade."""
     width = max([len("block")] + [len(r.name) for r in result.rows])
     head = (f"{'block':<{width}}  {'gain_db':>8}  {'nf_db':>8}  "
             f"{'cum_gain_db':>11}  {'cum_nf_db':>9}")

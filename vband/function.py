@@ -1,21 +1,3 @@
-"""Transducer gain of the 60 GHz tone from an ngspice transient run.
-
-The bench writes ``function.raw`` with ``time``, ``v(src)`` (the open
-circuit source voltage behind the 50 ohm source resistor) and ``v(out)``
-(the voltage across the 50 ohm load).  Both are resampled onto a uniform
-grid through a cubic spline (the transient step is variable), and a
-single-bin DFT at the tone frequency over the last N whole periods of the
-record gives their phasors.  The transducer gain is::
-
-    gain_db = 20 log10(2 |Vout| / |Vsrc|)
-
-since a matched source delivers at most |Vsrc|^2 / (8 * 50) and the load
-receives |Vout|^2 / (2 * 50).  A step of up to 1/8 of a period is
-allowed in the window; at 1/12 the spline's amplitude error is about
-1e-4, and as both vectors share their time points most of it cancels in
-the ratio.
-"""
-
 from __future__ import annotations
 
 from pathlib import Path
@@ -25,26 +7,17 @@ from scipy.interpolate import CubicSpline
 
 from . import rawfile
 
-__all__ = [
-    "FunctionError",
-    "F_TONE",
-    "PERIODS",
-    "tone_phasor",
-    "tone_gain_db",
-    "read_transient",
-    "gain_from_raw",
-]
-
 F_TONE = 60e9
 PERIODS = 20
-#: Uniform samples per period of the resampling grid.
 SAMPLES_PER_PERIOD = 128
-#: Largest transient step allowed in the window, as a fraction of a period.
+
+# a step of 1/12 period leaves about 1e-4 amplitude error in the spline, and
+# most of it cancels in the gain because both vectors share their time points
 MAX_STEP = 1.0 / 8.0
 
 
 class FunctionError(ValueError):
-    """A transient record that cannot give the tone gain."""
+    pass
 
 
 def _check_record(t, v, what: str) -> tuple[np.ndarray, np.ndarray]:
@@ -86,12 +59,6 @@ def _window(t: np.ndarray, f: float, periods: int, what: str) -> float:
 def tone_phasor(t, v, f: float = F_TONE, periods: int = PERIODS,
                 samples_per_period: int = SAMPLES_PER_PERIOD,
                 max_step: float = MAX_STEP, what: str = "signal") -> complex:
-    """Complex amplitude (peak) of the tone ``f`` in ``v(t)`` over the last
-    ``periods`` whole periods of the record.
-
-    Fails if the record is shorter than the window, or if a transient step
-    inside the window is longer than ``max_step`` periods.
-    """
     t, v = _check_record(t, v, what)
     start = _window(t, f, periods, what)
     period = 1.0 / f
@@ -104,9 +71,11 @@ def tone_phasor(t, v, f: float = F_TONE, periods: int = PERIODS,
             f"window is longer than {max_step:g} of a period "
             f"({max_step * period * 1e12:.4g} ps)"
         )
+
+    # uniform grid, as the transient step varies
     n = int(periods) * int(samples_per_period)
     grid = start + np.arange(n) * (period / samples_per_period)
-    # a cubic spline through the points from a few before the window on
+    # spline from a few points before the window
     first = max(first - 3, 0)
     tw, vw = t[first:], v[first:]
     keep = np.append(np.diff(tw) > 0, True)  # drop repeated time points
@@ -120,7 +89,6 @@ def tone_phasor(t, v, f: float = F_TONE, periods: int = PERIODS,
 def tone_gain_db(t, vsrc, vout, f: float = F_TONE, periods: int = PERIODS,
                  samples_per_period: int = SAMPLES_PER_PERIOD,
                  max_step: float = MAX_STEP) -> float:
-    """Transducer gain in dB of the tone ``f``: 20 log10(2 |Vout| / |Vsrc|)."""
     src = tone_phasor(t, vsrc, f, periods, samples_per_period, max_step,
                       "v(src)")
     out = tone_phasor(t, vout, f, periods, samples_per_period, max_step,
@@ -131,6 +99,8 @@ def tone_gain_db(t, vsrc, vout, f: float = F_TONE, periods: int = PERIODS,
         raise FunctionError(f"v(src) carries no tone at {f / 1e9:g} GHz")
     if abs(out) == 0.0:
         raise FunctionError(f"v(out) carries no tone at {f / 1e9:g} GHz")
+
+    # v(src) is the open-circuit voltage behind 50 ohm, so a matched load sees half of it
     gain = 20.0 * np.log10(2.0 * abs(out) / abs(src))
     if not np.isfinite(gain):
         raise FunctionError(f"tone gain is not finite ({gain})")
@@ -138,7 +108,6 @@ def tone_gain_db(t, vsrc, vout, f: float = F_TONE, periods: int = PERIODS,
 
 
 def read_transient(path: str | Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """``time``, ``v(src)`` and ``v(out)`` from the transient plot of ``path``."""
     raw = rawfile.read(path)
     plot = raw.plot(vectors=("time",))
     t = plot["time"]
@@ -149,6 +118,5 @@ def read_transient(path: str | Path) -> tuple[np.ndarray, np.ndarray, np.ndarray
 
 def gain_from_raw(path: str | Path, f: float = F_TONE,
                   periods: int = PERIODS) -> float:
-    """Tone gain in dB from a transient raw file."""
     t, vsrc, vout = read_transient(path)
     return tone_gain_db(t, vsrc, vout, f=f, periods=periods)

@@ -1,28 +1,3 @@
-"""The ``post`` step of the sign-off benches.
-
-Usage, from the repository root::
-
-    SIGNOFF_DIR=RUN_FOLDER [SIGNOFF_TEMP=C] python3 -m vband.post BENCH
-
-BENCH names the raw file that the bench's ngspice deck wrote into
-SIGNOFF_DIR and the figures taken from it:
-
-========  ==============  =====================================================
-BENCH     raw file        figures
-========  ==============  =====================================================
-sparam    sparam.raw      s21_60g_db s11_max_db f3db_low_ghz f3db_high_ghz
-                          k_min delta_max
-noise     noise.raw       nf_60g_db (needs SIGNOFF_TEMP, source resistor 50 ohm)
-function  function.raw    gain_db (tone gain over the last 20 periods at 60 GHz)
-========  ==============  =====================================================
-
-Each figure is printed as ``name = number`` on its own line of stdout.
-All figures are computed before any is printed: if anything is missing,
-garbled, truncated, non-finite or out of the swept range, nothing goes to
-stdout, a message goes to stderr and the exit status is 1 (2 for a usage
-error).
-"""
-
 from __future__ import annotations
 
 import math
@@ -31,14 +6,11 @@ import sys
 from pathlib import Path
 from typing import Callable, Sequence
 
-__all__ = ["PostError", "BENCHES", "run", "format_figures", "main"]
-
-#: Source resistance of the noise bench, ohm.
 R_SOURCE = 50.0
 
 
 class PostError(Exception):
-    """A bench whose figures cannot be produced."""
+    pass
 
 
 def _run_dir() -> Path:
@@ -71,9 +43,8 @@ def _raw(name: str) -> Path:
     return path
 
 
-# Each bench checks its inputs first, then imports only what it needs
-# (scipy and scikit-rf are slow to import).
-
+# each bench checks its inputs before it imports its module, because scipy
+# and scikit-rf are slow to import
 def _sparam() -> dict[str, float]:
     path = _raw("sparam.raw")
     from . import sparam
@@ -104,7 +75,6 @@ BENCHES: dict[str, Callable[[], dict[str, float]]] = {
 
 
 def run(bench: str) -> dict[str, float]:
-    """Figures of ``bench``; raises on any problem."""
     try:
         compute = BENCHES[bench]
     except KeyError:
@@ -120,10 +90,8 @@ def run(bench: str) -> dict[str, float]:
     return figures
 
 
+# repr keeps every digit, so no rounding moves a figure across a limit
 def format_figures(figures: dict[str, float]) -> str:
-    """``name = number`` lines, each number in full precision (the shortest
-    text that reads back as the same double), so that no rounding moves a
-    figure across a limit."""
     return "".join(f"{name} = {float(value)!r}\n" for name, value in figures.items())
 
 
@@ -135,6 +103,8 @@ def main(argv: Sequence[str] | None = None) -> int:
               file=sys.stderr)
         return 2
     bench = args[0]
+
+    # every figure is computed before any is printed
     try:
         text = format_figures(run(bench))
     except Exception as exc:  # every failure is a failed post, never a pass

@@ -1,31 +1,3 @@
-"""Read ngspice raw files.
-
-ngspice's ``write`` command writes binary raw files by default and ascii
-ones after ``set filetype=ascii``.  Both hold one or more plots, each made
-of an ascii header followed by its values::
-
-    Title: ...
-    Date: ...
-    Plotname: AC Analysis
-    Flags: complex
-    No. Variables: 2
-    No. Points: 7
-    Variables:
-            0       frequency       frequency grid=3
-            1       v(out)  voltage
-    Values:             (ascii)   or   Binary:   (little-endian doubles)
-
-In a real plot every value is one double; in a complex plot every value,
-the scale included, is a pair of doubles (real, imaginary).
-
-The reader is strict: a missing header field, a value that does not parse,
-or fewer points than the header announces raises :class:`RawFileError`.
-Values that parse as ``nan`` or ``inf`` are kept; the functions that turn
-vectors into figures reject them.
-
-``python3 -m vband.rawfile FILE.raw...`` lists the plots and vectors.
-"""
-
 from __future__ import annotations
 
 import re
@@ -36,20 +8,9 @@ from typing import Iterable, Iterator, Sequence
 
 import numpy as np
 
-__all__ = [
-    "RawFileError",
-    "Variable",
-    "Plot",
-    "RawFile",
-    "read",
-    "parse",
-    "main",
-]
-
-#: Header fields every plot must carry.
 REQUIRED_FIELDS = ("title", "plotname", "flags", "no. variables", "no. points")
 
-# A number as ngspice prints it (also nan/inf, which the consumers reject).
+# nan and inf are read here and rejected later by the figures
 _NUMBER = re.compile(
     r"[+-]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|nan|inf|infinity)\Z",
     re.IGNORECASE,
@@ -57,13 +18,11 @@ _NUMBER = re.compile(
 
 
 class RawFileError(ValueError):
-    """A raw file that cannot be read completely and unambiguously."""
+    pass
 
 
 @dataclass(frozen=True)
 class Variable:
-    """One vector of a plot as the header lists it."""
-
     index: int
     name: str
     type: str
@@ -72,8 +31,6 @@ class Variable:
 
 @dataclass
 class Plot:
-    """One plot of a raw file: header fields and one numpy array per vector."""
-
     title: str
     plotname: str
     flags: tuple[str, ...]
@@ -91,12 +48,10 @@ class Plot:
 
     @property
     def names(self) -> list[str]:
-        """Vector names in file order, as written in the file."""
         return [v.name for v in self.variables]
 
     @property
     def scale(self) -> np.ndarray:
-        """The first vector (time, frequency, ...)."""
         return self.data[self.variables[0].name]
 
     def _lookup(self, name: str) -> str | None:
@@ -113,7 +68,6 @@ class Plot:
         return isinstance(name, str) and self._lookup(name) is not None
 
     def __getitem__(self, name: str) -> np.ndarray:
-        """Vector by name, case-insensitive; KeyError if absent."""
         key = self._lookup(name)
         if key is None:
             raise KeyError(
@@ -123,11 +77,6 @@ class Plot:
         return self.data[key]
 
     def vector(self, *names: str) -> np.ndarray:
-        """The first of ``names`` that the plot holds (case-insensitive).
-
-        ``plot.vector("v(out)", "out")`` accepts either spelling.  Raises
-        KeyError naming all alternatives when none is present.
-        """
         for name in names:
             key = self._lookup(name)
             if key is not None:
@@ -140,8 +89,6 @@ class Plot:
 
 @dataclass
 class RawFile:
-    """All plots of one raw file, in file order."""
-
     path: str
     plots: list[Plot]
 
@@ -156,12 +103,6 @@ class RawFile:
 
     def plot(self, plotname: str | None = None,
              vectors: Sequence[str] = ()) -> Plot:
-        """The one plot whose name contains ``plotname`` (case-insensitive)
-        and which holds every vector in ``vectors``.
-
-        Raises RawFileError when no plot or more than one plot matches, so
-        that a file with an appended older run is never read silently.
-        """
         hits = [
             p for p in self.plots
             if (plotname is None or plotname.lower() in p.plotname.lower())
@@ -176,6 +117,8 @@ class RawFile:
         if not hits:
             have = [(p.plotname, p.names) for p in self.plots]
             raise RawFileError(f"{self.path}: no plot {desc}; plots: {have}")
+        # a second match can be an older run appended to the file, which must
+        # not be read silently
         if len(hits) > 1:
             raise RawFileError(
                 f"{self.path}: {len(hits)} plots {desc}; expected exactly one"
@@ -184,7 +127,6 @@ class RawFile:
 
 
 def read(path: str | Path) -> RawFile:
-    """Read an ngspice raw file (binary or ascii, one or more plots)."""
     path = Path(path)
     try:
         blob = path.read_bytes()
@@ -194,7 +136,6 @@ def read(path: str | Path) -> RawFile:
 
 
 def parse(blob: bytes, name: str = "<raw>") -> RawFile:
-    """Parse the bytes of a raw file."""
     reader = _Reader(blob, name)
     plots = []
     while True:
@@ -208,16 +149,15 @@ def parse(blob: bytes, name: str = "<raw>") -> RawFile:
 
 
 class _Reader:
-    """Cursor over the bytes of a raw file."""
-
     def __init__(self, blob: bytes, name: str) -> None:
         self.blob = blob
         self.name = name
         self.pos = 0
-        self.line_no = 0  # number of the line last returned
-        self.terminated = True  # whether that line ended with a line feed
+        self.line_no = 0
 
-    # -- low level -------------------------------------------------------
+        # a last line without a line feed marks a truncated file
+        self.terminated = True
+
     def at_end(self) -> bool:
         return self.pos >= len(self.blob)
 
@@ -254,7 +194,6 @@ class _Reader:
                 return
             self.next_line()
 
-    # -- one plot --------------------------------------------------------
     def read_plot(self) -> Plot:
         header: dict[str, str] = {}
         variables: list[Variable] = []
@@ -414,7 +353,7 @@ class _Reader:
                 raise self.error(f"point {point} numbered {index}")
             for var, token in enumerate(tokens[1:]):
                 out[point, var] = self._value(token, is_complex)
-        # Anything after the last point must be blank or a new plot.
+        # only blank lines or a new plot may follow
         self.skip_blank_lines()
         nxt = self.peek_line()
         if nxt is not None and not re.match(r"\s*title\s*:", nxt, re.I):
@@ -450,7 +389,6 @@ def _positive_int(text: str, what: str, reader: _Reader) -> int:
 
 
 def main(argv: Iterable[str] | None = None) -> int:
-    """``python3 -m vband.rawfile FILE...``: list the plots and vectors."""
     args = list(sys.argv[1:] if argv is None else argv)
     if not args:
         print("usage: python3 -m vband.rawfile FILE.raw...", file=sys.stderr)

@@ -1,20 +1,3 @@
-"""S-parameter figures of the LNA from an ngspice ``.sp`` run.
-
-The bench writes ``write sparam.raw S_1_1 S_2_1 S_1_2 S_2_2`` with port 1
-on RFIN, port 2 on RFOUT and z0 = 50 ohm on both port sources.  The
-figures are:
-
-``s21_60g_db``     |S21| in dB at 60 GHz (linear interpolation in dB);
-``s11_max_db``     largest |S11| in dB from 57 to 64 GHz, band ends included;
-``f3db_low_ghz``   lower -3 dB edge of |S21| around its peak;
-``f3db_high_ghz``  upper -3 dB edge of |S21| around its peak;
-``k_min``          least Rollett K from 1 to 150 GHz (scikit-rf);
-``delta_max``      largest |S11 S22 - S12 S21| from 1 to 150 GHz.
-
-``python3 -m vband.sparam FILE.raw [--png PLOT.png]`` prints the figures
-and can draw |S| in dB against frequency.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -26,25 +9,7 @@ import skrf
 
 from . import band, rawfile
 
-__all__ = [
-    "SparamError",
-    "Z0",
-    "VECTORS",
-    "network_from_plot",
-    "read_network",
-    "db",
-    "s21_db_at",
-    "s11_max_db",
-    "s21_edges",
-    "k_min",
-    "delta",
-    "delta_max",
-    "figures",
-    "plot_network",
-]
-
 Z0 = 50.0
-#: The vectors the bench writes, (row, column) of the S-matrix for each.
 VECTORS = {"s_1_1": (0, 0), "s_2_1": (1, 0), "s_1_2": (0, 1), "s_2_2": (1, 1)}
 
 F_CENTRE = 60e9
@@ -53,12 +18,11 @@ STABILITY_BAND = (1e9, 150e9)
 
 
 class SparamError(ValueError):
-    """S-parameters that cannot give a figure."""
+    pass
 
 
 def network_from_plot(plot: rawfile.Plot, z0: float = Z0,
                       name: str = "sparam") -> skrf.Network:
-    """Two-port :class:`skrf.Network` from a plot holding s_1_1 .. s_2_2."""
     freq = np.asarray(plot.vector("frequency"))
     if np.iscomplexobj(freq):
         if np.any(np.abs(freq.imag) > 1e-9 * np.abs(freq.real)):
@@ -83,14 +47,13 @@ def network_from_plot(plot: rawfile.Plot, z0: float = Z0,
 
 
 def read_network(path: str | Path, z0: float = Z0) -> skrf.Network:
-    """Network from the one plot of ``path`` that holds the four S vectors."""
     raw = rawfile.read(path)
     plot = raw.plot(vectors=tuple(VECTORS))
     return network_from_plot(plot, z0=z0, name=Path(path).stem)
 
 
 def db(values) -> np.ndarray:
-    """20 log10 |values|; -inf where a value is 0 (rejected later)."""
+    # a zero gives -inf, which the band functions reject
     with np.errstate(divide="ignore"):
         return 20.0 * np.log10(np.abs(values))
 
@@ -101,35 +64,30 @@ def _two_port(ntwk: skrf.Network) -> None:
 
 
 def s21_db_at(ntwk: skrf.Network, f: float = F_CENTRE) -> float:
-    """|S21| in dB at ``f``, interpolated linearly in dB between points."""
     _two_port(ntwk)
     return band.interpolate(ntwk.f, db(ntwk.s[:, 1, 0]), f, "|S21| dB")
 
 
 def s11_max_db(ntwk: skrf.Network, lo: float = MATCH_BAND[0],
                hi: float = MATCH_BAND[1]) -> float:
-    """Largest |S11| in dB over ``lo`` .. ``hi`` (band ends interpolated)."""
     _two_port(ntwk)
     return band.worst(ntwk.f, db(ntwk.s[:, 0, 0]), lo, hi, kind="max",
                       what="|S11| dB").value
 
 
 def s21_edges(ntwk: skrf.Network, drop: float = 3.0) -> band.Edges:
-    """The -``drop`` dB edges of |S21| around its peak (Hz)."""
     _two_port(ntwk)
     return band.edges(ntwk.f, db(ntwk.s[:, 1, 0]), drop=drop, what="|S21| dB")
 
 
 def k_min(ntwk: skrf.Network, lo: float = STABILITY_BAND[0],
           hi: float = STABILITY_BAND[1]) -> float:
-    """Least Rollett K (scikit-rf's ``Network.stability``) over the band."""
     _two_port(ntwk)
     k = np.asarray(ntwk.stability, dtype=float)
     return band.worst(ntwk.f, k, lo, hi, kind="min", what="Rollett K").value
 
 
 def delta(ntwk: skrf.Network) -> np.ndarray:
-    """|S11 S22 - S12 S21| at every frequency."""
     _two_port(ntwk)
     s = ntwk.s
     return np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
@@ -137,18 +95,11 @@ def delta(ntwk: skrf.Network) -> np.ndarray:
 
 def delta_max(ntwk: skrf.Network, lo: float = STABILITY_BAND[0],
               hi: float = STABILITY_BAND[1]) -> float:
-    """Largest |S11 S22 - S12 S21| over the band."""
     return band.worst(ntwk.f, delta(ntwk), lo, hi, kind="max",
                       what="|delta|").value
 
 
 def figures(ntwk: skrf.Network) -> dict[str, float]:
-    """The S-parameter figures of a two-port, in print order.
-
-    Raises BandError or SparamError when a figure cannot be taken (for
-    example when 60 GHz, the 57-64 GHz band or the 1-150 GHz band is not
-    within the sweep, or a -3 dB edge falls outside it).
-    """
     edges = s21_edges(ntwk)
     out = {
         "s21_60g_db": s21_db_at(ntwk),
@@ -165,7 +116,6 @@ def figures(ntwk: skrf.Network) -> dict[str, float]:
 
 
 def plot_network(ntwk: skrf.Network, png: str | Path) -> None:
-    """Draw |S11|, |S21|, |S12|, |S22| in dB against frequency into ``png``."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -175,7 +125,7 @@ def plot_network(ntwk: skrf.Network, png: str | Path) -> None:
     f_ghz = ntwk.f / 1e9
     for vec, (i, j) in VECTORS.items():
         label = f"S{i + 1}{j + 1}"
-        style = "-" if j == 0 else "--"  # reverse terms dashed: overlaps show
+        style = "-" if j == 0 else "--"  # reverse terms dashed so overlaps show
         ax.plot(f_ghz, db(ntwk.s[:, i, j]), style, label=label)
     ax.axvspan(MATCH_BAND[0] / 1e9, MATCH_BAND[1] / 1e9, color="0.9")
     ax.set_xlabel("frequency (GHz)")

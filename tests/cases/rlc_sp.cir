@@ -1,5 +1,4 @@
-* Series R-L-C between the ports: a second-order band-pass at 60 GHz.
-* R = 5 ohm, L = 1 nH, C = 1 / ((2 pi 60 GHz)^2 L).
+* Series RLC between the ports, a band-pass at 60 GHz
 .param rser=5 lser=1n
 .param w0={2*3.141592653589793*60e9}
 .param cser={1/(w0*w0*lser)}

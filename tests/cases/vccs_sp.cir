@@ -1,7 +1,6 @@
-* Non-reciprocal two-port of ideal elements: a 40 mS transconductance from
-* port 1 to port 2 with 1 kohm || 5 fF feedback, 100 ohm shunt at port 1 and
-* 200 ohm with 50 fF shunt at port 2.  S21 and S12 differ, so a mix-up of the two
-* shows, and K and |delta| change with frequency.
+* Non-reciprocal two-port of ideal elements
+* s21 and s12 differ, so a mix-up of the two shows, and k and |delta| vary
+* with frequency
 vp1 n1 0 dc 0 ac 1 portnum 1 z0 50
 vp2 n2 0 dc 0 ac 0 portnum 2 z0 50
 r1 n1 0 100

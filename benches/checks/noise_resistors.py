@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Show that the kit's rhigh and rppd resistors make thermal noise in .noise."""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+RUN = ROOT / "build" / "noise_resistors"
+BOLTZMANN = 1.380649e-23
+
+HEADER = """\
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerMOShv.lib mos_tt
+.include sg13g2_bondpad.lib
+.temp 27
+.param vdd=2.1
+"""
+
+LONE = """lone {kind} against 4kTR
+{header}
+ir1 0 b1 dc 1u ac 1
+xr1 b1 0 0 {kind} {size}
+.control
+op
+let r_{kind} = v(b1)/1u
+echo "r_{kind} = $&r_{kind}"
+ac lin 1 60e9 60e9
+let re_{kind} = real(v(b1))
+echo "re_{kind} = $&re_{kind}"
+noise v(b1) ir1 lin 1 60e9 60e9
+setplot noise1
+echo "v_{kind} = $&onoise_spectrum"
+.endc
+.end
+"""
+SIZES = {"rhigh": "w=1u l=1.6u", "rppd": "w=0.5u l=20.2u"}
+
+
+def run(deck, name):
+    folder = RUN / name
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(pdk, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=300)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+        sys.exit(f"ngspice failed in {folder}")
+    return result.stdout
+
+
+def values(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
+
+
+def main():
+    shutil.rmtree(RUN, ignore_errors=True)
+    thermal = 4 * BOLTZMANN * 300.15
+
+    # lone resistors fed by a noiseless current. The body capacitance shunts the
+    # resistor at 60 GHz, so the open-circuit noise is compared with 4kT Re(Z).
+    lone = {}
+    for kind, size in SIZES.items():
+        lone.update(values(run(LONE.format(kind=kind, size=size, header=HEADER), kind)))
+    print("resistor  R dc (ohm)  Re Z 60 GHz (ohm)  ngspice (nV/rtHz)  sqrt(4kT Re Z) (nV/rtHz)")
+    failed = False
+    for kind in ("rhigh", "rppd"):
+        if any(f"{what}_{kind}" not in lone for what in ("r", "re", "v")):
+            sys.exit(f"no figure for the lone {kind}")
+        resistance, real_part, density = lone[f"r_{kind}"], lone[f"re_{kind}"], lone[f"v_{kind}"]
+        expected = math.sqrt(thermal * real_part)
+        print(f"{kind:8s}  {resistance:10.1f}  {real_part:17.1f}  {density * 1e9:17.3f}  {expected * 1e9:24.3f}")
+        if not math.isfinite(density) or abs(density / expected - 1) > 0.05:
+            failed = True
+
+    # every rhigh and rppd of the noise bench contributes at 60 GHz
+    bench = (ROOT / "benches" / "noise.sp").read_text()
+    bench = re.sub(r"^\.include (design/\S+)", lambda m: f".include {ROOT / m.group(1)}", bench, flags=re.M)
+    leaves = "".join(f".include {ROOT / 'build' / 'netlist' / name}.spice\n"
+                     for name in ("lna_rfin", "lna_stage1", "lna_stage2", "lna_bias"))
+    control = ".control\nnoise v(rfout) vin lin 1 60e9 60e9 1\nsetplot noise1\nprint all\n.endc\n.end\n"
+    bench = re.sub(r"\.control.*", control, bench, flags=re.S)
+    title, body = bench.split("\n", 1)
+    text = run(f"{title}\n{HEADER}{leaves}{body}", "bench")
+    contributions = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*onoise_n\.(\S+)\.nr1_body thermal noise\s*=\s*(\S+)", line)
+        if match:
+            contributions[match.group(1)] = float(match.group(2))
+    if not contributions:
+        sys.exit("no resistor contribution was printed")
+    total = values(text).get("onoise_spectrum")
+    if total is None:
+        sys.exit("no onoise_spectrum was printed")
+    print()
+    print("instance                       body thermal (nV/rtHz)  share of output noise power")
+    for name, density in sorted(contributions.items()):
+        print(f"{name:30s} {density * 1e9:22.4f}  {density ** 2 / total ** 2:12.2e}")
+        if not math.isfinite(density) or density <= 0:
+            failed = True
+    if failed:
+        sys.exit("a resistor is silent or off its 4kTR")
+
+
+if __name__ == "__main__":
+    main()

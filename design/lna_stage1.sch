@@ -1,0 +1,139 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {nx 8 at jopt 0.6 ma per emitter, re(zopt) 56 ohm} 1140 -150 0 0 0.25 0.25 {}
+T {equal to q1, cascode at its own jopt} 1140 -310 0 0 0.25 0.25 {}
+T {2.5k feed, a quarter of q5's 10k so base drops match} 610 50 0 0 0.25 0.25 {}
+T {rppd divider 2.6k over 10.4k, rho 0.8 at 0.1 ma} 110 -250 0 0 0.25 0.25 {}
+T {diode tracks the cascode's vbe} 140 -80 0 0 0.25 0.25 {}
+T {1 pf cascode-base decoupling} 610 -310 0 0 0.25 0.25 {}
+T {15 ohm damping against route inductance} 610 -130 0 0 0.25 0.25 {}
+T {wire load estimate} 80 230 0 0 0.25 0.25 {}
+T {wire load estimate} 380 230 0 0 0.25 0.25 {}
+T {wire load estimate} 680 230 0 0 0.25 0.25 {}
+T {wire load estimate} 980 230 0 0 0.25 0.25 {}
+N 1020 -170 1020 -270 {lab=c1}
+N 0 -270 0 -220 {lab=casd1}
+N 0 -160 0 -100 {lab=dio1}
+N 980 -140 960 -140 {lab=b1}
+N 1020 -110 1020 -90 {lab=e1}
+N 1020 -140 1080 -140 {lab=gnd}
+N 1020 -330 1020 -350 {lab=c2}
+N 980 -300 960 -300 {lab=cas1}
+N 1020 -300 1080 -300 {lab=gnd}
+N 500 30 500 10 {lab=vb1}
+N 500 90 500 110 {lab=b1}
+N 0 -330 0 -350 {lab=vcc}
+N -40 -70 -60 -70 {lab=dio1}
+N 0 -40 0 -20 {lab=gnd}
+N 0 -70 60 -70 {lab=gnd}
+N 500 -330 500 -350 {lab=casd1}
+N 500 -270 500 -250 {lab=gnd}
+N 500 -150 500 -170 {lab=casd1}
+N 500 -90 500 -70 {lab=cas1}
+N 0 210 0 190 {lab=b1}
+N 0 270 0 290 {lab=gnd}
+N 300 210 300 190 {lab=c1}
+N 300 270 300 290 {lab=gnd}
+N 600 210 600 190 {lab=c2}
+N 600 270 600 290 {lab=gnd}
+N 900 210 900 190 {lab=e1}
+N 900 270 900 290 {lab=gnd}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=b1}
+C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=e1}
+C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=c2}
+C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=vb1}
+C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=vcc}
+C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1000 -140 0 0 {name=q1
+model=npn13G2
+spiceprefix=X
+Nx=8}
+C {sg13g2_pr/npn13G2.sym} 1000 -300 0 0 {name=q2
+model=npn13G2
+spiceprefix=X
+Nx=8}
+C {sg13g2_pr/rhigh.sym} 500 60 0 0 {name=rb1
+w=1u
+l=1.6u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=rt1
+w=0.5u
+l=4.84u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rppd.sym} 0 -190 0 0 {name=rl1
+w=0.5u
+l=20.2u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/npn13G2.sym} -20 -70 0 0 {name=qd1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=cd1
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=rd1
+w=20u
+l=0.75u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/capa.sym} 0 240 0 0 {name=cwl_b1
+value=5f
+m=1}
+C {devices/capa.sym} 300 240 0 0 {name=cwl_c1
+value=3f
+m=1}
+C {devices/capa.sym} 600 240 0 0 {name=cwl_c2
+value=8f
+m=1}
+C {devices/capa.sym} 900 240 0 0 {name=cwl_e1
+value=3f
+m=1}
+C {devices/lab_wire.sym} 1020 -220 0 0 {name=l1 sig_type=std_logic lab=c1}
+C {devices/lab_wire.sym} 0 -245 0 0 {name=l2 sig_type=std_logic lab=casd1}
+C {devices/lab_wire.sym} 0 -130 0 0 {name=l3 sig_type=std_logic lab=dio1}
+C {devices/lab_pin.sym} 960 -140 0 0 {name=l4 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 1020 -90 3 0 {name=l5 sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} 1080 -140 0 1 {name=l6 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1020 -350 1 0 {name=l7 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} 960 -300 0 0 {name=l8 sig_type=std_logic lab=cas1}
+C {devices/lab_pin.sym} 1080 -300 0 1 {name=l9 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 500 10 1 0 {name=l10 sig_type=std_logic lab=vb1}
+C {devices/lab_pin.sym} 500 110 3 0 {name=l11 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 0 -350 1 0 {name=l12 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} -60 -70 0 0 {name=l13 sig_type=std_logic lab=dio1}
+C {devices/lab_pin.sym} 0 -20 3 0 {name=l14 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 60 -70 0 1 {name=l15 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 500 -350 1 0 {name=l16 sig_type=std_logic lab=casd1}
+C {devices/lab_pin.sym} 500 -250 3 0 {name=l17 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 500 -170 1 0 {name=l18 sig_type=std_logic lab=casd1}
+C {devices/lab_pin.sym} 500 -70 3 0 {name=l19 sig_type=std_logic lab=cas1}
+C {devices/lab_pin.sym} 0 190 1 0 {name=l20 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 0 290 3 0 {name=l21 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 300 190 1 0 {name=l22 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} 300 290 3 0 {name=l23 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 600 190 1 0 {name=l24 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} 600 290 3 0 {name=l25 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 900 190 1 0 {name=l26 sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} 900 290 3 0 {name=l27 sig_type=std_logic lab=gnd}

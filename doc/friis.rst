@@ -1,0 +1,106 @@
+Noise budget
+============
+
+The LNA is a chain of three blocks between the RF pad and the load of 50 Ω
+with 30 fF across it. The chain is cut at the nodes rfin, b1, c2 and rfout,
+and every element of the signal path belongs to exactly one block.
+
+=======  ======  ======  ==========================================================
+Block    Port 1  Port 2  Contains
+=======  ======  ======  ==========================================================
+input    rfin    b1      ``lna_rfin`` (GSG pad, Cin, wiring), Lesd, Lb
+stage1   b1      c2      ``lna_stage1`` (Q1, Q2, base feed, cascode bias, wiring),
+                         Le, Lc1
+stage2   c2      rfout   ``lna_stage2`` (Cm, Q3, Q4, base feed, cascode bias, Cout,
+                         wiring), Lm, Lc2, 30 fF load capacitance
+=======  ======  ======  ==========================================================
+
+Each block is simulated alone with an ``.sp`` analysis between 50 Ω ports,
+which gives its S-parameters and its noise parameters NFmin, Rn and Γopt at
+60 GHz. A block sees the output reflection of the blocks ahead of it as its
+source, and the input network sees 50 Ω. The noise figure of each block is
+taken at that source reflection and its gain is the available gain from it.
+The cumulative figures follow from Friis' formula with these gains.
+
+All noise figures on this page are referred to 290 K. ngspice refers the noise
+of an ``.sp`` analysis to the circuit temperature, and the run script converts
+it.
+
+Results
+-------
+
+The figures come from the schematic netlists, without layout parasitics, in
+the run described under Runs. They hold for the coil values listed there and
+must be made again with ``make friis`` after a change of the design.
+
+=========  =======  =======  =======  =============  =============
+Corner     Block    GA (dB)  NF (dB)  Cum. GA (dB)   Cum. NF (dB)
+=========  =======  =======  =======  =============  =============
+tt         input    −0.696   0.718    −0.696         0.718
+tt         stage1   16.883   2.474    16.187         3.183
+tt         stage2   7.109    8.185    23.297         3.454
+slow_hot   input    −0.695   0.843    −0.695         0.843
+slow_hot   stage1   13.664   3.702    12.969         4.461
+slow_hot   stage2   5.223    9.407    18.192         5.028
+=========  =======  =======  =======  =============  =============
+
+The whole chain is also run by itself with the same analysis, from port 1 at
+rfin to port 2 at rfout. Its noise figure from 50 Ω must agree with the
+cascade within 0.05 dB, or the run fails.
+
+=========  ==============  ============  ===============  ==============  ============
+Corner     Cascade NF      Chain NF      Difference       Cascade GA      Chain GA
+           (dB)            (dB)          (dB)             (dB)            (dB)
+=========  ==============  ============  ===============  ==============  ============
+tt         3.454           3.454         +0.0002          23.297          22.674
+slow_hot   5.028           5.029         −0.0009          18.192          17.811
+=========  ==============  ============  ===============  ==============  ============
+
+The gains differ because Lc1 and Lc2 both return to VCC, whose impedance
+couples the stage-2 output back into c2 in the whole chain. Every block
+testbench has its own supply.
+
+Testbenches
+-----------
+
+The decks are ``benches/blocks/input.sp``, ``stage1.sp``, ``stage2.sp`` and
+``chain.sp``. Stage 1 and stage 2 are each biased from their own copy of
+``lna_bias`` with the supply network of ``benches/sparam.sp``. The block ports
+are DC-blocked with ideal 1 F capacitors, and in the stage-2 deck ideal 1 H
+chokes hold c2 at VCC and rfout at 0 V as in the chain. Every deck sets
+``.options sparse``, because the KLU solver returns wrong noise parameters from
+the ``.sp`` analysis.
+
+=========  =========  =========  =========  ===========  =====  ===========
+Corner     HBT        Resistor   Capacitor  MOS (HV)     VDD    Temperature
+=========  =========  =========  =========  ===========  =====  ===========
+tt         hbt_typ    res_typ    cap_typ    mos_tt       2.1 V  27 °C
+slow_hot   hbt_wcs    res_wcs    cap_wcs    mos_ss       2.0 V  85 °C
+=========  =========  =========  =========  ===========  =====  ===========
+
+Runs
+----
+
+``make friis`` makes the schematic netlists and runs
+``python3 benches/blocks/friis.py``, which executes eight ngspice runs, at most
+three at a time, each with a 300 s time-out. Every run has its own folder under
+``build/friis/``, named after the corner and the deck (``tt_input`` to
+``slow_hot_chain``), and the block figures are written to
+``build/friis/blocks.csv``. The script reads the coil values from the
+``coil_2pi`` instances of ``design/lna_top.spice`` at run time. It exits
+non-zero when a run fails or times out, a vector is missing or not finite,
+the coils of ``lna_top.spice`` differ in name or nodes from those the decks
+place, or the two noise figures of a corner differ by more than 0.05 dB.
+
+The tables on this page were copied from the output of a run with these coils.
+
+=======  ==========  ===========
+Coil     L (pH)      rs (Ω)
+=======  ==========  ===========
+Lesd     160         4.8
+Lb       139         4.2
+Le       26          0.8
+Lc1      216         6
+Lm       133         4
+Lc2      107         3.2
+=======  ==========  ===========
