@@ -15,6 +15,7 @@ T {wire load estimate} 80 230 0 0 0.25 0.25 {}
 T {wire load estimate} 380 230 0 0 0.25 0.25 {}
 T {wire load estimate} 680 230 0 0 0.25 0.25 {}
 T {wire load estimate} 980 230 0 0 0.25 0.25 {}
+T {365 ohm across lc1 widens the band and holds k above 1} 1440 -310 0 0 0.25 0.25 {}
 N 1020 -170 1020 -270 {lab=c1}
 N 0 -270 0 -220 {lab=casd1}
 N 0 -160 0 -100 {lab=dio1}
@@ -42,6 +43,8 @@ N 600 210 600 190 {lab=c2}
 N 600 270 600 290 {lab=gnd}
 N 900 210 900 190 {lab=e1}
 N 900 270 900 290 {lab=gnd}
+N 1400 -330 1400 -350 {lab=vcc}
+N 1400 -270 1400 -250 {lab=c2}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=b1}
 C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=e1}
 C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=c2}
@@ -137,3 +140,13 @@ C {devices/lab_pin.sym} 600 190 1 0 {name=l24 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 600 290 3 0 {name=l25 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 900 190 1 0 {name=l26 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 900 290 3 0 {name=l27 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=rsh1
+w=1u
+l=1.15u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1400 -350 1 0 {name=l40 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1400 -250 3 0 {name=l41 sig_type=std_logic lab=c2}

@@ -18,6 +18,7 @@ T {bottom plate, 10% of the cap} 380 230 0 0 0.25 0.25 {}
 T {wire load estimate} 680 230 0 0 0.25 0.25 {}
 T {wire load estimate} 980 230 0 0 0.25 0.25 {}
 T {wire load estimate} 1280 230 0 0 0.25 0.25 {}
+T {350 ohm across lc2, loads q4 against its negative output resistance} 1940 -310 0 0 0.25 0.25 {}
 N 1020 -170 1020 -270 {lab=c3}
 N 0 -270 0 -220 {lab=casd2}
 N 0 -160 0 -100 {lab=dio2}
@@ -51,6 +52,8 @@ N 900 210 900 190 {lab=c3}
 N 900 270 900 290 {lab=gnd}
 N 1200 210 1200 190 {lab=c4}
 N 1200 270 1200 290 {lab=gnd}
+N 1900 -330 1900 -350 {lab=vcc}
+N 1900 -270 1900 -250 {lab=c4}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=m}
 C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=b3}
@@ -61,12 +64,12 @@ C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vcc}
 C {devices/iopin.sym} -400 -20 0 0 {name=p8 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 500 60 0 0 {name=cm
 model=cap_cmim
-w=8.6u
-l=8.6u
+w=5.24u
+l=5.24u
 m=1
 spiceprefix=X}
 C {devices/capa.sym} 0 240 0 0 {name=cwl_cm
-value=11f
+value=4.2f
 m=1}
 C {sg13g2_pr/rhigh.sym} 1500 -80 0 0 {name=rb2
 w=1u
@@ -120,12 +123,12 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=cout
 model=cap_cmim
-w=5.4u
-l=5.4u
+w=13.12u
+l=13.12u
 m=1
 spiceprefix=X}
 C {devices/capa.sym} 300 240 0 0 {name=cwl_cout
-value=4.5f
+value=26.1f
 m=1}
 C {devices/capa.sym} 600 240 0 0 {name=cwl_b3
 value=5f
@@ -169,3 +172,13 @@ C {devices/lab_pin.sym} 900 190 1 0 {name=l30 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 900 290 3 0 {name=l31 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1200 190 1 0 {name=l32 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 1200 290 3 0 {name=l33 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1900 -300 0 0 {name=rsh2
+w=1u
+l=1.09u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1900 -350 1 0 {name=l40 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1900 -250 3 0 {name=l41 sig_type=std_logic lab=c4}
