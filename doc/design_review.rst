@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who saw
+only the specification and the plan and worked failing cases through it. A
+second reading of the plan added two cases (S1, S2). The table keeps each
+finding with the fix that went into the circuit and the test or run that
+covers it. A run named here is a make target or a ``signoff`` bench, and its
+figures are in the page or report it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A cascode base set as Vbe plus 100 uA through rppd left the lower HBT
+       at 0.65 to 0.74 V (tt, fast_hot), the upper one at 1.53 V at 2.2 V and
+       85 C, and the feed with 0.13 V of headroom at slow_cold.
+     - serious
+     - Each cascode base comes from an rppd divider (2.6k over 10.4k, rho
+       0.8, 0.1 mA) onto a diode-connected npn13G2 (``rt1``, ``rl1``,
+       ``qd1`` and their stage-2 twins).
+     - ``bias`` at every corner in ``signoff run`` (rows vce_lower_min,
+       vce_max); ``make bias-spread`` runs 20 mismatch samples at tt and VCC
+       at 2.0, 2.1 and 2.2 V at every corner.
+   * - R2
+     - An IREF sink of 50 kohm delivers 16 to 30 uA, or adds a current that
+       follows VCC, so every stage current is wrong.
+     - serious
+     - Every testbench sinks an ideal 100 uA with 5 Mohm and 0.2 pF across
+       it, through a 0 V meter.
+     - ``bias`` prints ``iref_ua`` at every corner.
+   * - R3
+     - With EN low the cascode bases fell to 0 V, so Q2 and Q4 saw the whole
+       supply, and after EN rose they took about 30 ns to come back.
+     - serious
+     - The dividers are always on. EN only gates the PMOS mirror's gate line
+       (``mn0``, ``mp3``).
+     - ``bias`` holds EN low for 10 ns, raises it, lowers it at 60 ns and
+       takes vce_max over the whole record, at every corner.
+   * - R4
+     - The plan's gain budget summed to 18.2 dB against its own 20 dB, and
+       slow_hot took S21 below 14 dB after extraction.
+     - serious
+     - The match was set for 22 dB at tt on the schematic, with Lc2 and Cout
+       loading Q4, and slow_hot was part of the optimisation.
+     - ``sparam`` at every corner in ``signoff run``; ``make friis``
+       (doc/friis.rst) builds the Friis budget from block runs at tt and
+       slow_hot.
+   * - R5
+     - Re(Zopt) = 50 ohm needs 8 to 11 emitters at up to 7 mA, the mirror
+       needs a count divisible by four, and the current could pass 15 mA.
+     - serious with R2
+     - ``make technique`` set Jopt at 0.60 mA per emitter and Nx = 8, so
+       stage 1 takes 4.8 mA and stage 2 5.4 mA.
+     - ``make technique`` (doc/technique.rst); row idd_typ at tt.
+   * - R6
+     - Le's DC resistance sits only in Q1's emitter, so Q1 runs 7 to 15 %
+       under four times Q5.
+     - moderate
+     - Q5 has 3.3 ohm of rppd in its emitter (three 10 ohm in parallel). This
+       is 0.8 ohm under four times Le's 1.02 ohm because Q1 runs hotter than
+       Q5 and its current comes out 2 to 4 % high.
+     - ``bias`` prints ``ratio_q1_q5`` and ``ratio_q3_q6`` at every corner.
+       Q3 and Q6 have no emitter resistor, and their ratio exceeds 4.12 at
+       the fast corners. It is listed in ``signoff/pending``.
+   * - R7
+     - Magic extracts no inductance, so the K row never sees 20 to 50 pH of
+       route to a cascode-base decoupling cap, which can make the common-base
+       output resistance negative.
+     - moderate
+     - Each cascode base has a 15 ohm rppd damping resistor (``rd1``,
+       ``rd2``).
+     - ``make route-sweep`` (doc/route_inductance.rst): K and delta with 0,
+       20 and 50 pH in series with every decoupling cap at fast_cold.
+   * - R8
+     - The 100 ohm substrate returns of the coil model pull its Q at 60 GHz
+       to 9 to 11.7, under the specification's 12.
+     - moderate
+     - Each coil's series resistance is solved for Q = 12 of the whole model
+       (``python3 -m vband.coil``).
+     - ``tests/test_coil.py``: Q = 12 ± 0.3 at 60 GHz and self-resonance
+       above 150 GHz for every coil in ``design/lna_top.spice``, in ngspice.
+   * - S1
+     - With EN low the always-on dividers hold the cascode base near 1.8 V
+       while Q1 carries no current, so Q2's Vbe collapses and Q1's collector
+       floats up. Without a trickle current, ``bias`` gave 1.63 V across Q1
+       at tt and failed to converge at fast_hot.
+     - serious
+     - ``rk1`` and ``rk2`` (rhigh, about 180 kohm from VCC to VB1 and VB2)
+       keep about 30 uA in each cascode with EN low.
+     - ``bias`` at every corner, with EN low before and after the enabled
+       window.
+   * - S2
+     - K and delta come from the two ports, so a resonance of route
+       inductance in Q4's base with Q3's collector capacitance could
+       oscillate at a cascode's middle node without showing in K.
+     - moderate
+     - None needed if the runs show no growing or undamped ringing.
+     - ``make route-sweep``: an enable-edge transient at fast_cold stepped
+       for 300 GHz with 0, 20 and 50 pH, and the driving-point impedance at
+       c1 and c3 up to 300 GHz.

@@ -1,0 +1,40 @@
+Resistor noise in .noise
+========================
+
+The noise figure row is read from ngspice's ``.noise``, so a resistor model
+that made no thermal noise would flatter it. The kit's rhigh and rppd are
+r3_cmc devices loaded through OSDI. ``make noise-resistors`` runs
+``benches/checks/noise_resistors.py``, which checks them twice at tt, 27 C and
+60 GHz.
+
+A lone resistor fed by a noiseless current source must show an open-circuit
+noise density of sqrt(4kT Re Z), where Z is its impedance at the same
+frequency. The body capacitance of the long rppd shunts it at 60 GHz, so Re Z
+is far below its DC value.
+
+========  ==========  =================  =================  =====================
+Resistor  R DC (Ω)    Re Z, 60 GHz (Ω)   ngspice (nV/√Hz)   sqrt(4kT Re Z) (nV/√Hz)
+========  ==========  =================  =================  =====================
+rhigh     2525.2      2446.8             6.369              6.369
+rppd      10397.8     693.9              3.392              3.392
+========  ==========  =================  =================  =====================
+
+The same script runs ``benches/noise.sp`` with per-device contributions and
+lists the body thermal noise of every rhigh and rppd in the LNA at its output.
+Every one is above zero. The largest share of the output noise power comes
+from stage 1.
+
+====================  ====================  ============================
+Instance              Body thermal (nV/√Hz)  Share of output noise power
+====================  ====================  ============================
+xs1.xrd1 (damping)    1.287                 1.83 %
+xs1.xrsh1 (shunt)     1.223                 1.66 %
+xs1.xrb1 (2.5k feed)  1.169                 1.51 %
+xs2.xrd2              0.250                 0.069 %
+xs2.xrsh2             0.225                 0.056 %
+xs2.xrb2              0.192                 0.041 %
+====================  ====================  ============================
+
+The bias resistors (rb5, rb6, re5a to re5c, rk1, rk2) and the divider
+resistors each contribute less than 1e-5 of the output noise power. The
+script fails if a resistor is silent or off its 4kT Re Z by more than 5 %.

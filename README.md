@@ -1,0 +1,96 @@
+# amber-vband
+
+amber-vband is a 60 GHz low-noise amplifier for the receive path of a 57 to
+64 GHz WLAN radio in IHP SG13G2. It contains the ground-signal-ground RF pad,
+a shunt-coil ESD path behind a cap_cmim DC block, two npn13G2 cascodes with
+the simultaneous noise and power match, and their 4:1 mirror bias with an
+enable, all at transistor level. The coils are lumped 2-pi models with a Q of
+12, outside the drawn core.
+
+```
+ VCC ──────────┬──────────────────────────┬────────────────────────────┬── cdec
+               │                      Lc1 ∥ rsh1                   Lc2 ∥ rsh2
+               │                          │                            │
+ RFIN pad ─┬─ Cin ── Lb ──●── Q1 ─ Q2 ────●── Cm ── Lm ──●── Q3 ─ Q4 ───●── Cout ── RFOUT
+           │              │    │    │ rd1                │       │ rd2
+         Lesd           2.5k   Le   divider           2.5k      divider
+           │            rhigh  │    onto qd1          rhigh     onto qd2
+          GND             │   GND                       │
+         lna_bias (IREF, EN): PMOS mirror 12x and 13.5x ── Q5 and Q6 (Nx 2) ── VB1, VB2
+```
+
+Q1 and Q2 (Nx = 8) run at the cascode's minimum-noise density of 0.60 mA per
+emitter, where Re(Zopt) at 60 GHz is 56 ohm (doc/technique.rst). Le and Lb set
+the input match and absorb the pad, Lesd and Cin. Stage 2 runs at 5.4 mA. Each
+cascode base is held by an rppd divider onto a diode, which stays on with EN
+low, and reaches the base through a 15 ohm damping resistor.
+
+## Ports
+
+| port | kind | use |
+|---|---|---|
+| RFIN | RF input | signal pad of the GSG, 50 ohm, AC-coupled inside |
+| RFOUT | RF output | AC-coupled, drives 50 ohm and the next mixer's 30 fF |
+| VCC | supply | 2.0 to 2.2 V |
+| GND | ground | pad grounds and core ground |
+| IREF | bias input | 100 uA drawn out of the pin |
+| EN | static input | high (VCC) enables the bias, low (0 V) disables it |
+
+## Results
+
+The figures come from `signoff run signoff/lna.toml` on the schematic
+netlists of the four leaves with estimated wire loads and the coil models.
+The core is not drawn yet, so no figure is from an extracted layout. Corners
+are tt (2.1 V, 27 C), slow_cold and slow_hot (ss, wcs, 2.0 V, -20 and 85 C)
+and fast_cold and fast_hot (ff, bcs, 2.2 V, -20 and 85 C).
+
+| figure | limit | tt | worst, corner |
+|---|---|---|---|
+| S21 at 60 GHz | at least 14 dB | 22.7 dB | 18.2 dB, slow_hot |
+| S11, 57 to 64 GHz | at most -10 dB | -15.4 dB | -12.1 dB, fast_cold |
+| noise figure at 60 GHz | at most 6 dB (stretch 5) | 3.73 dB | 5.26 dB, slow_hot |
+| lower -3 dB edge | at most 57 GHz | 52.7 GHz | 55.1 GHz, fast_cold |
+| upper -3 dB edge | at least 64 GHz | 67.4 GHz | 65.0 GHz, slow_hot |
+| least K, 1 to 150 GHz | above 1 | 10.4 | 6.39, fast_cold |
+| largest abs(delta), 1 to 150 GHz | below 1 | 0.90 | 0.904, fast_cold |
+| largest npn13G2 Vce, EN low, edges, high | at most 1.5 V | 1.15 V | 1.28 V, fast_hot |
+| least lower-HBT Vce, enabled | at least 0.8 V | 0.965 V | 0.841 V, slow_cold |
+| supply current at tt | at most 15 mA | 12.8 mA | |
+| transient gain, -40 dBm at 60 GHz | at least 14 dB | 22.4 dB | 17.5 dB, slow_hot |
+| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 21.9 dB least | |
+
+The noise figure misses the 5 dB stretch row at slow_hot. The model row and
+the parts not built yet stand in `signoff/pending`.
+
+## Use
+
+`make` netlists the xschem leaves and runs the main testbenches at typical.
+`make test` runs the Python tests and `signoff run` on each configuration in
+`signoff/`. Other targets record runs that CI does not make.
+
+| target | run |
+|---|---|
+| `make technique` | current density and emitter count against NFmin and Zopt (doc/technique.rst) |
+| `make friis` | gain and noise budget from block runs at tt and slow_hot (doc/friis.rst) |
+| `make route-sweep` | K and ringing with route inductance at the decoupling caps (doc/route_inductance.rst) |
+| `make noise-resistors` | shows that rhigh and rppd make thermal noise in `.noise` (doc/noise.rst) |
+| `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V |
+
+## Tools
+
+The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`,
+Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off
+command installed on the design machines. `signoff run` prints a verdict on its
+last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+that failed is listed in `signoff/pending`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| design | xschem leaves, the core and top SPICE levels, the coil model |
+| benches | sign-off testbenches, technique, block, route and noise runs |
+| vband | Python measurement: raw files, S-parameters, noise figure, K, band edges, Friis |
+| tests | pytest cases and the planted circuit fault |
+| signoff | sign-off configuration, locked limits and corners, pending list |
+| doc | design notes, the review table and design failures |
