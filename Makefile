@@ -10,6 +10,7 @@ all: netlist typical
 include mk/netlist.mk
 include mk/technique.mk
 include mk/friis.mk
+include mk/route.mk
 
 typical: netlist
 	set -e; for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; done

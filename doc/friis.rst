@@ -36,12 +36,12 @@ must be made again with ``make friis`` after a change of the design.
 =========  =======  =======  =======  =============  =============
 Corner     Block    GA (dB)  NF (dB)  Cum. GA (dB)   Cum. NF (dB)
 =========  =======  =======  =======  =============  =============
-tt         input    −0.696   0.718    −0.696         0.718
-tt         stage1   16.883   2.474    16.187         3.183
-tt         stage2   7.109    8.185    23.297         3.454
-slow_hot   input    −0.695   0.843    −0.695         0.843
-slow_hot   stage1   13.664   3.702    12.969         4.461
-slow_hot   stage2   5.223    9.407    18.192         5.028
+tt         input    −0.796   0.821    −0.796         0.821
+tt         stage1   10.811   2.656    10.015         3.465
+tt         stage2   14.965   3.884    24.979         3.738
+slow_hot   input    −0.795   0.962    −0.795         0.962
+slow_hot   stage1   8.589    3.966    7.794          4.829
+slow_hot   stage2   12.863   4.662    20.657         5.264
 =========  =======  =======  =======  =============  =============
 
 The whole chain is also run by itself with the same analysis, from port 1 at
@@ -52,12 +52,12 @@ cascade within 0.05 dB, or the run fails.
 Corner     Cascade NF      Chain NF      Difference       Cascade GA      Chain GA
            (dB)            (dB)          (dB)             (dB)            (dB)
 =========  ==============  ============  ===============  ==============  ============
-tt         3.454           3.454         +0.0002          23.297          22.674
-slow_hot   5.028           5.029         −0.0009          18.192          17.811
+tt         3.738           3.735         +0.0035          24.979          25.824
+slow_hot   5.264           5.256         +0.0074          20.657          20.692
 =========  ==============  ============  ===============  ==============  ============
 
-The gains differ because Lc1 and Lc2 both return to VCC, whose impedance
-couples the stage-2 output back into c2 in the whole chain. Every block
+The gains differ by up to 0.85 dB because Lc1 and Lc2 both return to VCC,
+whose impedance couples the stage-2 output back into c2 in the whole chain. Every block
 testbench has its own supply.
 
 Testbenches
@@ -97,10 +97,10 @@ The tables on this page were copied from the output of a run with these coils.
 =======  ==========  ===========
 Coil     L (pH)      rs (Ω)
 =======  ==========  ===========
-Lesd     160         4.8
-Lb       139         4.2
-Le       26          0.8
-Lc1      216         6
-Lm       133         4
-Lc2      107         3.2
+Lesd     282         6.2353
+Lb       196         5.4332
+Le       32.6        1.0221
+Lc1      90.6        2.7932
+Lm       41.8        1.3088
+Lc2      106         3.2408
 =======  ==========  ===========

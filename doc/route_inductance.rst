@@ -79,23 +79,23 @@ Results
 
 The figures come from the schematic netlists, without layout parasitics, with
 the coils as ``coil_2pi`` models. They must be made again with
-``make route-sweep`` after a change of the design. At 0 pH the stability
-factors equal the schematic figures of the sign-off.
+``make route-sweep`` after a change of the design. At 0 pH the inserted
+inductors are shorts, so the 0 pH rows are those of the unchanged netlists.
 
 =========  ======  ========  ========  ===========  ========
 Corner     L (pH)  K min     at (GHz)  \|Δ\| max    at (GHz)
 =========  ======  ========  ========  ===========  ========
-fast_cold  0       −7.703    28.75     0.869        150.00
-fast_cold  20      −174.577  64.50     0.900        150.00
-fast_cold  50      −24.776   55.75     1.585        98.75
-tt         0       −1.847    29.50     0.869        150.00
-tt         20      −193.175  62.00     4.052        53.25
-tt         50      −27.532   55.75     2.371        94.25
+fast_cold  0       6.394     64.00     0.904        150.00
+fast_cold  20      −8.757    88.00     0.928        150.00
+fast_cold  50      −5.351    75.50     0.962        132.00
+tt         0       10.399    61.75     0.900        150.00
+tt         20      −7.589    76.50     3.086        62.25
+tt         50      −5.826    71.00     0.900        123.00
 =========  ======  ========  ========  ===========  ========
 
-K is below 1 near 29 GHz at both corners already without route inductance.
-With 20 pH and 50 pH the least K moves to 55 to 65 GHz, and \|Δ\| exceeds 1 in
-three of these four runs.
+Without route inductance K stays above 1 and \|Δ\| below 1 at both corners.
+With 20 pH and 50 pH K falls below zero between 70 and 90 GHz at both
+corners, and \|Δ\| exceeds 1 at tt with 20 pH.
 
 The enable-edge swings at fast_cold are given in mV, and the step after
 1.1 ns was 0.2 ps in every run.
@@ -103,19 +103,19 @@ The enable-edge swings at fast_cold are given in mV, and the step after
 ======  ======  ======  ========  =========  =========
 L (pH)  Node    Early   Early HF  Late       Late HF
 ======  ======  ======  ========  =========  =========
-0       c1      3.537   0.3842    0.5456     0.001067
-0       c3      5.58    2.825     0.5729     0.001115
-0       rfout   0.1955  0.1911    9.795e-05  1.084e-07
-20      c1      3.55    0.3796    61.4       61.11
-20      c3      5.389   2.67      951.9      954.8
-20      rfout   0.2067  0.2023    1369       1375
-50      c1      3.565   0.374     317.3      316.3
-50      c3      5.297   2.471     1744       1751
-50      rfout   0.2886  0.2885    1420       1428
+0       c1      3.487   0.3768    0.5274     0.001049
+0       c3      5.313   1.793     0.5465     0.001075
+0       rfout   1.032   1.022     0.0005543  6.289e-07
+20      c1      3.496   0.3725    177.4      178
+20      c3      5.323   1.706     822.7      822.9
+20      rfout   0.9479  0.9489    1391       1398
+50      c1      3.499   0.3636    632.6      632.7
+50      c3      5.329   1.591     1435       1440
+50      rfout   0.852   0.8502    1293       1295
 ======  ======  ======  ========  =========  =========
 
 At 0 pH the ringing decays. At 20 pH and 50 pH the amplifier oscillates once
-the bias has come up, with 1.4 V peak-to-peak at the output.
+the bias has come up, with 1.3 to 1.4 V peak-to-peak at the output.
 
 The impedance probe at fast_cold finds these crossings of Im(Z) with
 Re(Z) < 0.
@@ -124,8 +124,8 @@ Re(Z) < 0.
 L (pH)  c1 (GHz)     c3 (GHz)
 ======  ===========  ===========
 0       none         none
-20      none         51.9
-50      94.1         43.3, 96.7
+20      62.1         64.5
+50      none         58.2
 ======  ===========  ===========
 
 Runs

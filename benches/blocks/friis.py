@@ -82,8 +82,7 @@ def coil_params():
     return "\n".join(params) + "\n", {i.name.lower(): (i.l, i.rs) for i in found}
 
 
-def setup(corner):
-    values = CORNERS[corner]
+def setup(values):
     return (f".lib cornerHBT.lib {values['hbt']}\n"
             f".lib cornerRES.lib {values['res']}\n"
             f".lib cornerCAP.lib {values['cap']}\n"
@@ -101,16 +100,20 @@ def run(corner, deck, init, coils_text):
     folder.mkdir(parents=True)
     shutil.copy(init, folder / ".spiceinit")
     shutil.copy(BENCHES / f"{deck}.sp", folder / f"{deck}.sp")
-    (folder / "setup.inc").write_text(setup(corner))
+    (folder / "setup.inc").write_text(setup(CORNERS[corner]))
     (folder / "coils.inc").write_text(coils_text)
+    ngspice(name, folder, f"{deck}.sp")
+    return read(name, folder / "sparam.raw")
 
+
+def ngspice(name, folder, deck, timeout=TIMEOUT):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
-        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder,
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
                                 env=environment, capture_output=True, text=True,
-                                timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+                                timeout=timeout, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: timed out after {TIMEOUT} s")
+        raise BenchError(f"{name}: timed out after {timeout} s")
     except FileNotFoundError:
         raise BenchError("ngspice not found")
     log = result.stdout + result.stderr
@@ -123,7 +126,7 @@ def run(corner, deck, init, coils_text):
                          f"see {folder / 'ngspice.log'}")
     if "Using SPARSE" not in log:
         raise BenchError(f"{name}: ngspice did not use the sparse solver")
-    return read(name, folder / "sparam.raw")
+    return log
 
 
 def read(name, path):

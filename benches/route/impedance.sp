@@ -1,0 +1,43 @@
+amber-vband route-inductance impedance probe at the cascode middle nodes
+* the deck runs from build/route/<run>, which holds the variant leaves
+.include setup.inc
+.include ../../../design/coil_2pi.spice
+.include lna_rfin.spice
+.include lna_stage1.spice
+.include lna_stage2.spice
+.include lna_bias.spice
+.include ../../../design/lna_core.spice
+.include ../../../design/lna_top.spice
+
+* supply, reference sink and enable
+vsup vs 0 {vdd}
+lsup vs vsr 0.5n
+rsup vsr vcc 0.2
+vpin iref irefs 0
+iref irefs 0 100u
+riref irefs 0 5meg
+ciref irefs 0 0.2p
+ven enx 0 {vdd}
+ren enx en 1k
+
+xdut rfin rfout iref en vcc 0 lna_top
+rin rfin 0 50
+rl rfout 0 50
+cmix rfout 0 30f
+
+* 1 A probes, one driven at a time, so the node voltage is the impedance
+iprobe1 0 xdut.xcore.xs1.c1 dc 0 ac 1
+iprobe3 0 xdut.xcore.xs2.c3 dc 0 ac 0
+
+.options sparse
+
+.control
+set num_threads=1
+ac lin 1197 1e9 300e9
+write probe_c1.raw v(xdut.xcore.xs1.c1)
+alter @iprobe1[acmag]=0
+alter @iprobe3[acmag]=1
+ac lin 1197 1e9 300e9
+write probe_c3.raw v(xdut.xcore.xs2.c3)
+.endc
+.end

@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+import csv
+import math
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
+import friis as blocks  # noqa: E402
+from vband import band, rawfile, sparam  # noqa: E402
+
+BenchError = blocks.BenchError
+
+BENCHES = ROOT / "benches" / "route"
+BUILD = ROOT / "build" / "route"
+NETLIST = ROOT / "build" / "netlist"
+
+INDUCTANCES = (0.0, 20e-12, 50e-12)
+CORNERS = {
+    "fast_cold": {"hbt": "hbt_bcs", "res": "res_bcs", "cap": "cap_bcs", "mos": "mos_ff",
+                  "vdd": 2.2, "temp": -20.0},
+    "tt": blocks.CORNERS["tt"],
+}
+EDGE_CORNER = "fast_cold"
+
+# decoupling caps with the node they serve and their return node
+LEAVES = ("lna_rfin", "lna_stage1", "lna_stage2", "lna_bias")
+DECOUPLING = {
+    "lna_stage1": {"xcd1": ("casd1", "gnd")},
+    "lna_stage2": {"xcd2": ("casd2", "gnd")},
+    "lna_bias": {"xcpg": ("pg", "vcc"), "xcb1": ("vb1", "gnd"),
+                 "xcb2": ("vb2", "gnd"), "xcdec": ("vcc", "gnd")},
+}
+COUPLING = {"lna_rfin": {"xcin"}, "lna_stage2": {"xcm", "xcout"}}
+
+# .sp sweep of sparam.sp and ac sweep of impedance.sp
+SPARAM_SWEEP = (1e9, 150e9, 597)
+PROBE_SWEEP = (1e9, 300e9, 1197)
+
+# enable.sp
+STOP = 36e-9
+EARLY = (1.1e-9, 3.1e-9)
+WINDOW = 2e-9
+MAX_STEP = 0.3e-12
+RING_LIMIT = 1e-3
+NODES = {
+    "c1": "v(xdut.xcore.xs1.c1)",
+    "c3": "v(xdut.xcore.xs2.c3)",
+    "rfout": "v(rfout)",
+}
+PROBES = {"c1": ("probe_c1.raw", NODES["c1"]), "c3": ("probe_c3.raw", NODES["c3"])}
+
+K_LIMIT = 1.0
+DELTA_LIMIT = 1.0
+TIMEOUTS = {"sparam": 300, "enable": 900, "impedance": 300}
+WORKERS = 3
+
+
+def picohenry(inductance):
+    return round(inductance * 1e12)
+
+
+def label(inductance):
+    return f"{picohenry(inductance)}ph"
+
+
+def variant(leaf, text, inductance):
+    expected = DECOUPLING.get(leaf, {})
+    coupling = COUPLING.get(leaf, set())
+    tokens = {word.lower() for line in text.splitlines() for word in line.split()}
+    found = set()
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if not words or not lowered[0].startswith("x") or "cap_cmim" not in lowered:
+            lines.append(line)
+            continue
+
+        name = lowered[0]
+        where = f"{leaf}, line {number}"
+        if name in coupling:
+            lines.append(line)
+            continue
+        if name not in expected:
+            raise BenchError(f"{where}: {words[0]} is a cap_cmim that is neither a "
+                             f"known decoupling cap nor a known coupling cap")
+        if name in found:
+            raise BenchError(f"{where}: {words[0]} is placed twice")
+        node, return_node = expected[name]
+        pins = lowered[1:lowered.index("cap_cmim")]
+        if sorted(pins) != sorted((node, return_node)):
+            raise BenchError(f"{where}: {words[0]} connects {pins}, expected "
+                             f"{node} and {return_node}")
+        inner = f"{node}_{name[1:]}"
+        if inner in tokens:
+            raise BenchError(f"{where}: the node {inner} exists already")
+
+        # only the pin on the decoupled node is renamed, every other field is kept
+        parts = re.split(r"(\s+)", line)
+        start = 2 if parts[0] == "" else 0
+        pin = start + 2 * (1 + pins.index(node))
+        parts[pin] = inner
+        lines.append(f"lroute_{name[1:]} {node} {inner} {inductance:.6g}")
+        lines.append("".join(parts))
+        found.add(name)
+
+    missing = sorted(set(expected) - found)
+    if missing:
+        raise BenchError(f"{leaf}: the decoupling caps {missing} were not found")
+    return "\n".join(lines) + "\n"
+
+
+def variants():
+    texts = {}
+    for leaf in LEAVES:
+        path = NETLIST / f"{leaf}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path.relative_to(ROOT)} not found, run make netlist")
+        texts[leaf] = path.read_text()
+    return {inductance: {leaf: variant(leaf, text, inductance)
+                         for leaf, text in texts.items()}
+            for inductance in INDUCTANCES}
+
+
+def run(corner, inductance, deck, leaves, init):
+    name = f"{corner}_{label(inductance)}_{deck}"
+    folder = BUILD / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(init, folder / ".spiceinit")
+    shutil.copy(BENCHES / f"{deck}.sp", folder / f"{deck}.sp")
+    (folder / "setup.inc").write_text(blocks.setup(CORNERS[corner]))
+    for leaf, text in leaves.items():
+        (folder / f"{leaf}.spice").write_text(text)
+    blocks.ngspice(name, folder, f"{deck}.sp", TIMEOUTS[deck])
+    return name, folder
+
+
+def check_sweep(name, frequency, sweep):
+    low, high, points = sweep
+    if (len(frequency) != points or abs(frequency[0] - low) > 1e-6 * low
+            or abs(frequency[-1] - high) > 1e-6 * high):
+        raise BenchError(f"{name}: the sweep is not {points} points from "
+                         f"{low / 1e9:g} to {high / 1e9:g} GHz")
+
+
+def stability(name, folder):
+    path = folder / "sparam.raw"
+    if not path.is_file():
+        raise BenchError(f"{name}: {path} was not written")
+    try:
+        network = sparam.read_network(path)
+        check_sweep(name, network.f, SPARAM_SWEEP)
+        k_min = sparam.k_min(network)
+        delta_max = sparam.delta_max(network)
+        k_at = band.worst(network.f, np.asarray(network.stability, dtype=float),
+                          *sparam.STABILITY_BAND, kind="min").at
+        delta_at = band.worst(network.f, sparam.delta(network),
+                              *sparam.STABILITY_BAND, kind="max").at
+    except (ValueError, KeyError) as error:
+        raise BenchError(f"{name}: {error}")
+    return {"k_min": k_min, "k_min_ghz": k_at / 1e9,
+            "delta_max": delta_max, "delta_max_ghz": delta_at / 1e9}
+
+
+def swing(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 100:
+        raise ValueError(f"fewer than 100 points from {start * 1e9:g} to "
+                         f"{stop * 1e9:g} ns")
+    window_time = time[inside]
+    window_values = values[inside]
+
+    # a quadratic fit takes out the slow bias drift and leaves the ringing
+    centred = (window_time - window_time.mean()) * 1e9
+    residual = window_values - np.polyval(np.polyfit(centred, window_values, 2), centred)
+    return float(np.ptp(window_values)), float(np.ptp(residual))
+
+
+def ringing(name, folder):
+    path = folder / "enable.raw"
+    if not path.is_file():
+        raise BenchError(f"{name}: {path} was not written")
+    try:
+        plot = rawfile.read(path).plot(vectors=tuple(NODES.values()))
+    except rawfile.RawFileError as error:
+        raise BenchError(f"{name}: {error}")
+    time = np.asarray(plot.scale.real, dtype=float)
+    if abs(time[-1] - STOP) > 1e-3 * WINDOW:
+        raise BenchError(f"{name}: the transient stops at {time[-1] * 1e9:g} ns, "
+                         f"not {STOP * 1e9:g} ns")
+    late = (STOP - WINDOW, STOP)
+    observed = time >= EARLY[0]
+    step = float(np.max(np.diff(time[observed])))
+    if step > MAX_STEP * (1 + 1e-6):
+        raise BenchError(f"{name}: the step reaches {step * 1e12:.3f} ps after "
+                         f"{EARLY[0] * 1e9:g} ns, more than {MAX_STEP * 1e12:g} ps")
+
+    figures = {"max_step_ps": step * 1e12}
+    for node, vector in NODES.items():
+        values = np.asarray(plot[vector])
+        if np.iscomplexobj(values):
+            values = values.real
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"{name}: {vector} is not finite")
+        try:
+            for window, (start, stop) in (("early", EARLY), ("late", late)):
+                peak, high = swing(time, values, start, stop)
+                figures[f"{node}_{window}_pp_mv"] = peak * 1e3
+                figures[f"{node}_{window}_hf_mv"] = high * 1e3
+        except ValueError as error:
+            raise BenchError(f"{name}: {vector}: {error}")
+    return figures
+
+
+def crossings(name, path, vector):
+    if not path.is_file():
+        raise BenchError(f"{name}: {path} was not written")
+    try:
+        plot = rawfile.read(path).plot(vectors=(vector,))
+    except rawfile.RawFileError as error:
+        raise BenchError(f"{name}: {error}")
+    frequency = np.asarray(plot.scale.real, dtype=float)
+    check_sweep(name, frequency, PROBE_SWEEP)
+    impedance = np.asarray(plot[vector], dtype=complex)
+    if not np.all(np.isfinite(impedance)):
+        raise BenchError(f"{name}: {vector} is not finite")
+
+    found = []
+    reactance = impedance.imag
+    for i in range(len(frequency) - 1):
+        a, b = reactance[i], reactance[i + 1]
+        if a == 0 or a * b > 0:
+            continue
+        at = frequency[i] - a * (frequency[i + 1] - frequency[i]) / (b - a)
+        if np.interp(at, frequency, impedance.real) < 0:
+            found.append(at / 1e9)
+    return found
+
+
+def probe(name, folder):
+    return {f"{node}_negative_ghz": crossings(name, folder / raw, vector)
+            for node, (raw, vector) in PROBES.items()}
+
+
+def table(rows, widths):
+    lines = ["  ".join(f"{cell:<{width}}" if i == 0 else f"{cell:>{width}}"
+                       for i, (cell, width) in enumerate(zip(row, widths)))
+             for row in rows]
+    lines.insert(1, "-" * (sum(widths) + 2 * (len(widths) - 1)))
+    return "\n".join(lines)
+
+
+def listed(values):
+    return " ".join(f"{value:.1f}" for value in values) if values else "none"
+
+
+def main():
+    init = blocks.spiceinit()
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice not found")
+    leaves = variants()
+    BUILD.mkdir(parents=True, exist_ok=True)
+    csv_path = BUILD / "results.csv"
+    if csv_path.exists():
+        csv_path.unlink()
+
+    jobs = [(corner, inductance, "sparam") for corner in CORNERS
+            for inductance in INDUCTANCES]
+    jobs += [(EDGE_CORNER, inductance, deck) for deck in ("enable", "impedance")
+             for inductance in INDUCTANCES]
+    readers = {"sparam": stability, "enable": ringing, "impedance": probe}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {(corner, inductance, deck):
+                   pool.submit(run, corner, inductance, deck, leaves[inductance], init)
+                   for corner, inductance, deck in jobs}
+        failures = []
+        results = {}
+        for (corner, inductance, deck), future in futures.items():
+            try:
+                name, folder = future.result()
+                figures = readers[deck](name, folder)
+            except BenchError as error:
+                failures.append(str(error))
+                continue
+            results.setdefault((corner, inductance), {}).update(figures)
+    if failures:
+        raise BenchError("; ".join(failures))
+
+    for key, figures in results.items():
+        for figure, value in figures.items():
+            if isinstance(value, float) and not math.isfinite(value):
+                raise BenchError(f"{key[0]}_{label(key[1])}: {figure} is {value}")
+
+    # findings
+    findings = []
+    for (corner, inductance), figures in results.items():
+        run_name = f"{corner}, {picohenry(inductance)} pH"
+        if not figures["k_min"] > K_LIMIT:
+            findings.append(f"{run_name}: K falls to {figures['k_min']:.3f} at "
+                            f"{figures['k_min_ghz']:.2f} GHz")
+        if not figures["delta_max"] < DELTA_LIMIT:
+            findings.append(f"{run_name}: |delta| reaches {figures['delta_max']:.3f} "
+                            f"at {figures['delta_max_ghz']:.2f} GHz")
+        if corner != EDGE_CORNER:
+            continue
+        for node in NODES:
+            early = figures[f"{node}_early_hf_mv"]
+            late = figures[f"{node}_late_hf_mv"]
+            if not (late < RING_LIMIT * 1e3 and late < early):
+                findings.append(f"{run_name}: {node} rings {late:.4g} mV peak-to-peak "
+                                f"in the last 2 ns, {early:.4g} mV after the edge")
+
+    # tables
+    print("route inductance in series with every decoupling cap_cmim, "
+          "schematic netlists")
+    print()
+    rows = [("corner", "L (pH)", "K min", "at (GHz)", "|delta| max", "at (GHz)")]
+    for (corner, inductance), figures in sorted(results.items()):
+        rows.append((corner, picohenry(inductance), f"{figures['k_min']:.3f}",
+                     f"{figures['k_min_ghz']:.2f}", f"{figures['delta_max']:.3f}",
+                     f"{figures['delta_max_ghz']:.2f}"))
+    print(table(rows, (10, 7, 9, 9, 12, 9)))
+
+    print()
+    print(f"{EDGE_CORNER}, enable edge at 1 ns, peak-to-peak in mV, "
+          f"hf after a quadratic fit is removed")
+    rows = [("L (pH)", "node", "early", "early hf", "late", "late hf", "step (ps)")]
+    for inductance in INDUCTANCES:
+        figures = results[(EDGE_CORNER, inductance)]
+        for node in NODES:
+            rows.append((picohenry(inductance), node,
+                         f"{figures[f'{node}_early_pp_mv']:.4g}",
+                         f"{figures[f'{node}_early_hf_mv']:.4g}",
+                         f"{figures[f'{node}_late_pp_mv']:.4g}",
+                         f"{figures[f'{node}_late_hf_mv']:.4g}",
+                         f"{figures['max_step_ps']:.3f}"))
+    print(table(rows, (7, 6, 10, 10, 10, 10, 10)))
+
+    print()
+    print(f"{EDGE_CORNER}, 1 A probe, Im(Z) = 0 with Re(Z) < 0 (GHz)")
+    rows = [("L (pH)", "c1", "c3")]
+    for inductance in INDUCTANCES:
+        figures = results[(EDGE_CORNER, inductance)]
+        rows.append((picohenry(inductance), listed(figures["c1_negative_ghz"]),
+                     listed(figures["c3_negative_ghz"])))
+    print(table(rows, (7, 20, 20)))
+
+    # results file
+    fields = ["corner", "inductance_ph", "k_min", "k_min_ghz", "delta_max",
+              "delta_max_ghz", "max_step_ps"]
+    fields += [f"{node}_{window}_{kind}_mv" for node in NODES
+               for window in ("early", "late") for kind in ("pp", "hf")]
+    fields += [f"{node}_negative_ghz" for node in PROBES]
+    with open(csv_path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields)
+        writer.writeheader()
+        for (corner, inductance), figures in sorted(results.items()):
+            row = {"corner": corner, "inductance_ph": picohenry(inductance)}
+            for field in fields[2:]:
+                value = figures.get(field)
+                if isinstance(value, list):
+                    row[field] = listed(value)
+                elif value is not None:
+                    row[field] = f"{value:.6g}"
+            writer.writerow(row)
+    print()
+    print(f"wrote {csv_path.relative_to(ROOT)}")
+
+    if findings:
+        raise BenchError("\n  ".join(["findings:"] + findings))
+    print(f"K above {K_LIMIT:g}, |delta| below {DELTA_LIMIT:g} and the ringing "
+          f"decays in every run")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"route: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,6 @@
+ROUTE_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+
+.PHONY: route-sweep
+
+route-sweep: netlist
+	python3 $(ROUTE_ROOT)/benches/route/route.py
