@@ -1,7 +1,7 @@
 * the drawn core: pad, both cascodes and the bias, without the coils
-.subckt lna_core rfin rf1 b1 e1 c2 m b3 c4 rfout iref en vcc gnd
+.subckt lna_core rfin rf1 b1 e1 c2 m b3 c4 rfout iref en vcc vs1 vs2 gnd
 xrfin rfin rf1 gnd lna_rfin
-xs1 b1 e1 c2 vb1 vcc gnd lna_stage1
-xs2 c2 m b3 c4 rfout vb2 vcc gnd lna_stage2
+xs1 b1 e1 c2 vb1 vcc vs1 gnd lna_stage1
+xs2 c2 m b3 c4 rfout vb2 vcc vs2 gnd lna_stage2
 xbias iref en vb1 vb2 vcc gnd lna_bias
 .ends lna_core

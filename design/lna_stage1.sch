@@ -16,6 +16,8 @@ T {wire load estimate} 380 230 0 0 0.25 0.25 {}
 T {wire load estimate} 680 230 0 0 0.25 0.25 {}
 T {wire load estimate} 980 230 0 0 0.25 0.25 {}
 T {365 ohm across lc1 widens the band and holds k above 1} 1440 -310 0 0 0.25 0.25 {}
+T {10 ohm, keeps the other stage off lc1's return} 1740 -310 0 0 0.25 0.25 {}
+T {local decoupling of lc1's return} 2040 -310 0 0 0.25 0.25 {}
 N 1020 -170 1020 -270 {lab=c1}
 N 0 -270 0 -220 {lab=casd1}
 N 0 -160 0 -100 {lab=dio1}
@@ -43,14 +45,19 @@ N 600 210 600 190 {lab=c2}
 N 600 270 600 290 {lab=gnd}
 N 900 210 900 190 {lab=e1}
 N 900 270 900 290 {lab=gnd}
-N 1400 -330 1400 -350 {lab=vcc}
+N 1400 -330 1400 -350 {lab=vs1}
 N 1400 -270 1400 -250 {lab=c2}
+N 1700 -330 1700 -350 {lab=vcc}
+N 1700 -270 1700 -250 {lab=vs1}
+N 2000 -330 2000 -350 {lab=vs1}
+N 2000 -270 2000 -250 {lab=gnd}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=b1}
 C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=e1}
 C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=c2}
 C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=vb1}
 C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=vcc}
-C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=gnd}
+C {devices/iopin.sym} -400 -100 0 0 {name=p7 lab=vs1}
+C {devices/iopin.sym} -400 -60 0 0 {name=p6 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1000 -140 0 0 {name=q1
 model=npn13G2
 spiceprefix=X
@@ -148,5 +155,23 @@ body=gnd
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 1400 -350 1 0 {name=l40 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1400 -350 1 0 {name=l40 sig_type=std_logic lab=vs1}
 C {devices/lab_pin.sym} 1400 -250 3 0 {name=l41 sig_type=std_logic lab=c2}
+C {sg13g2_pr/rppd.sym} 1700 -300 0 0 {name=rs1
+w=20u
+l=0.5u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/cap_cmim.sym} 2000 -300 0 0 {name=cs1
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -350 1 0 {name=l42 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1700 -250 3 0 {name=l43 sig_type=std_logic lab=vs1}
+C {devices/lab_pin.sym} 2000 -350 1 0 {name=l44 sig_type=std_logic lab=vs1}
+C {devices/lab_pin.sym} 2000 -250 3 0 {name=l45 sig_type=std_logic lab=gnd}

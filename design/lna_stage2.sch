@@ -19,6 +19,8 @@ T {wire load estimate} 680 230 0 0 0.25 0.25 {}
 T {wire load estimate} 980 230 0 0 0.25 0.25 {}
 T {wire load estimate} 1280 230 0 0 0.25 0.25 {}
 T {350 ohm across lc2, loads q4 against its negative output resistance} 1940 -310 0 0 0.25 0.25 {}
+T {10 ohm, keeps the other stage off lc2's return} 2240 -310 0 0 0.25 0.25 {}
+T {local decoupling of lc2's return} 2540 -310 0 0 0.25 0.25 {}
 N 1020 -170 1020 -270 {lab=c3}
 N 0 -270 0 -220 {lab=casd2}
 N 0 -160 0 -100 {lab=dio2}
@@ -52,8 +54,12 @@ N 900 210 900 190 {lab=c3}
 N 900 270 900 290 {lab=gnd}
 N 1200 210 1200 190 {lab=c4}
 N 1200 270 1200 290 {lab=gnd}
-N 1900 -330 1900 -350 {lab=vcc}
+N 1900 -330 1900 -350 {lab=vs2}
 N 1900 -270 1900 -250 {lab=c4}
+N 2200 -330 2200 -350 {lab=vcc}
+N 2200 -270 2200 -250 {lab=vs2}
+N 2500 -330 2500 -350 {lab=vs2}
+N 2500 -270 2500 -250 {lab=gnd}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=m}
 C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=b3}
@@ -61,7 +67,8 @@ C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=c4}
 C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=vb2}
 C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vcc}
-C {devices/iopin.sym} -400 -20 0 0 {name=p8 lab=gnd}
+C {devices/iopin.sym} -400 -20 0 0 {name=p9 lab=vs2}
+C {devices/iopin.sym} -400 20 0 0 {name=p8 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 500 60 0 0 {name=cm
 model=cap_cmim
 w=5.24u
@@ -180,5 +187,23 @@ body=gnd
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 1900 -350 1 0 {name=l40 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1900 -350 1 0 {name=l40 sig_type=std_logic lab=vs2}
 C {devices/lab_pin.sym} 1900 -250 3 0 {name=l41 sig_type=std_logic lab=c4}
+C {sg13g2_pr/rppd.sym} 2200 -300 0 0 {name=rs2
+w=20u
+l=0.5u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/cap_cmim.sym} 2500 -300 0 0 {name=cs2
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -350 1 0 {name=l42 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 2200 -250 3 0 {name=l43 sig_type=std_logic lab=vs2}
+C {devices/lab_pin.sym} 2500 -350 1 0 {name=l44 sig_type=std_logic lab=vs2}
+C {devices/lab_pin.sym} 2500 -250 3 0 {name=l45 sig_type=std_logic lab=gnd}

@@ -31,9 +31,9 @@ COILS = {
     "xlesd": ("rfin", "gnd"),
     "xlb": ("rf1", "b1"),
     "xle": ("e1", "gnd"),
-    "xlc1": ("c2", "vcc"),
+    "xlc1": ("c2", "vs1"),
     "xlm": ("m", "b3"),
-    "xlc2": ("c4", "vcc"),
+    "xlc2": ("c4", "vs2"),
 }
 VECTORS = ("s_1_1", "s_1_2", "s_2_1", "s_2_2", "nfmin", "rn", "sopt", "nf")
 FREQUENCY = 60e9

@@ -26,9 +26,9 @@ cp2 c2 p2 1
 vp2 p2 0 dc 0 ac 0 portnum=2 z0=50
 
 * cascode with emitter and load coils
-xs1 b1 e1 c2 vb1 vcc 0 lna_stage1
+xs1 b1 e1 c2 vb1 vcc vs1 0 lna_stage1
 xle e1 0 0 coil_2pi l={le_l} rs={le_rs}
-xlc1 c2 vcc 0 coil_2pi l={lc1_l} rs={lc1_rs}
+xlc1 c2 vs1 0 coil_2pi l={lc1_l} rs={lc1_rs}
 
 * klu returns wrong noise parameters from the .sp analysis, so sparse is set
 .options sparse

@@ -32,9 +32,9 @@ lchoke2 c2 vcc 1
 lchokeout rfout 0 1
 
 * interstage, cascode, load coil and output block
-xs2 c2 m b3 c4 rfout vb2 vcc 0 lna_stage2
+xs2 c2 m b3 c4 rfout vb2 vcc vs2 0 lna_stage2
 xlm m b3 0 coil_2pi l={lm_l} rs={lm_rs}
-xlc2 c4 vcc 0 coil_2pi l={lc2_l} rs={lc2_rs}
+xlc2 c4 vs2 0 coil_2pi l={lc2_l} rs={lc2_rs}
 
 * klu returns wrong noise parameters from the .sp analysis, so sparse is set
 .options sparse

@@ -33,8 +33,8 @@ EDGE_CORNER = "fast_cold"
 # decoupling caps with the node they serve and their return node
 LEAVES = ("lna_rfin", "lna_stage1", "lna_stage2", "lna_bias")
 DECOUPLING = {
-    "lna_stage1": {"xcd1": ("casd1", "gnd")},
-    "lna_stage2": {"xcd2": ("casd2", "gnd")},
+    "lna_stage1": {"xcd1": ("casd1", "gnd"), "xcs1": ("vs1", "gnd")},
+    "lna_stage2": {"xcd2": ("casd2", "gnd"), "xcs2": ("vs2", "gnd")},
     "lna_bias": {"xcpg": ("pg", "vcc"), "xcb1": ("vb1", "gnd"),
                  "xcb2": ("vb2", "gnd"), "xcdec": ("vcc", "gnd")},
 }
