@@ -12,7 +12,7 @@ T {12x, 1.2 ma into q5} 1340 -310 0 0 0.25 0.25 {}
 T {13.5x, 1.35 ma into q6} 1840 -310 0 0 0.25 0.25 {}
 T {nx 2, a quarter of q1} 1340 -160 0 0 0.25 0.25 {}
 T {10k, 4x the 2.5k stage feed} 1330 30 0 0 0.25 0.25 {}
-T {3 x 10 ohm, 4x le's dc resistance} 1100 300 0 0 0.25 0.25 {}
+T {3 x 10 ohm, 0.6 ohm under 4x le's dc resistance because q1 runs hotter than q5} 1100 300 0 0 0.25 0.25 {}
 T {nx 2, a quarter of q3} 1840 -160 0 0 0.25 0.25 {}
 T {10k, 4x the 2.5k stage feed} 1830 30 0 0 0.25 0.25 {}
 T {keeps about 30 ua in each cascode with en low} 2310 -310 0 0 0.25 0.25 {}

@@ -45,12 +45,12 @@ value=30f
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=cin
 model=cap_cmim
-w=11.74u
-l=11.74u
+w=10.62u
+l=10.62u
 m=1
 spiceprefix=X}
 C {devices/capa.sym} 400 0 0 0 {name=cwl_cin
-value=20.9f
+value=17.1f
 m=1}
 C {devices/lab_pin.sym} 0 -180 3 0 {name=l1 sig_type=std_logic lab=rfin}
 C {devices/lab_pin.sym} 400 -180 3 0 {name=l2 sig_type=std_logic lab=gnd}

@@ -15,8 +15,8 @@ T {wire load estimate} 80 230 0 0 0.25 0.25 {}
 T {wire load estimate} 380 230 0 0 0.25 0.25 {}
 T {wire load estimate} 680 230 0 0 0.25 0.25 {}
 T {wire load estimate} 980 230 0 0 0.25 0.25 {}
-T {365 ohm across lc1 widens the band and holds k above 1} 1440 -310 0 0 0.25 0.25 {}
-T {10 ohm, keeps the other stage off lc1's return} 1740 -310 0 0 0.25 0.25 {}
+T {370 ohm across lc1 widens the band and holds k above 1} 1440 -310 0 0 0.25 0.25 {}
+T {20 ohm, keeps the other stage off lc1's return} 1740 -310 0 0 0.25 0.25 {}
 T {local decoupling of lc1's return} 2040 -310 0 0 0.25 0.25 {}
 N 1020 -170 1020 -270 {lab=c1}
 N 0 -270 0 -220 {lab=casd1}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 900 190 1 0 {name=l26 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 900 290 3 0 {name=l27 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=rsh1
 w=1u
-l=1.15u
+l=1.17u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 1400 -350 1 0 {name=l40 sig_type=std_logic lab=vs1}
 C {devices/lab_pin.sym} 1400 -250 3 0 {name=l41 sig_type=std_logic lab=c2}
 C {sg13g2_pr/rppd.sym} 1700 -300 0 0 {name=rs1
 w=20u
-l=0.5u
+l=1.27u
 model=rppd
 body=gnd
 spiceprefix=X

@@ -18,8 +18,8 @@ T {bottom plate, 10% of the cap} 380 230 0 0 0.25 0.25 {}
 T {wire load estimate} 680 230 0 0 0.25 0.25 {}
 T {wire load estimate} 980 230 0 0 0.25 0.25 {}
 T {wire load estimate} 1280 230 0 0 0.25 0.25 {}
-T {350 ohm across lc2, loads q4 against its negative output resistance} 1940 -310 0 0 0.25 0.25 {}
-T {10 ohm, keeps the other stage off lc2's return} 2240 -310 0 0 0.25 0.25 {}
+T {480 ohm across lc2, loads q4 against its negative output resistance} 1940 -310 0 0 0.25 0.25 {}
+T {20 ohm, keeps the other stage off lc2's return} 2240 -310 0 0 0.25 0.25 {}
 T {local decoupling of lc2's return} 2540 -310 0 0 0.25 0.25 {}
 N 1020 -170 1020 -270 {lab=c3}
 N 0 -270 0 -220 {lab=casd2}
@@ -71,12 +71,12 @@ C {devices/iopin.sym} -400 -20 0 0 {name=p9 lab=vs2}
 C {devices/iopin.sym} -400 20 0 0 {name=p8 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 500 60 0 0 {name=cm
 model=cap_cmim
-w=5.24u
-l=5.24u
+w=5.36u
+l=5.36u
 m=1
 spiceprefix=X}
 C {devices/capa.sym} 0 240 0 0 {name=cwl_cm
-value=4.2f
+value=4.4f
 m=1}
 C {sg13g2_pr/rhigh.sym} 1500 -80 0 0 {name=rb2
 w=1u
@@ -130,12 +130,12 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=cout
 model=cap_cmim
-w=13.12u
-l=13.12u
+w=12.07u
+l=12.07u
 m=1
 spiceprefix=X}
 C {devices/capa.sym} 300 240 0 0 {name=cwl_cout
-value=26.1f
+value=22.1f
 m=1}
 C {devices/capa.sym} 600 240 0 0 {name=cwl_b3
 value=5f
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 1200 190 1 0 {name=l32 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 1200 290 3 0 {name=l33 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1900 -300 0 0 {name=rsh2
 w=1u
-l=1.09u
+l=1.6u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 1900 -350 1 0 {name=l40 sig_type=std_logic lab=vs2}
 C {devices/lab_pin.sym} 1900 -250 3 0 {name=l41 sig_type=std_logic lab=c4}
 C {sg13g2_pr/rppd.sym} 2200 -300 0 0 {name=rs2
 w=20u
-l=0.5u
+l=1.27u
 model=rppd
 body=gnd
 spiceprefix=X

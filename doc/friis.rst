@@ -36,12 +36,12 @@ must be made again with ``make friis`` after a change of the design.
 =========  =======  =======  =======  =============  =============
 Corner     Block    GA (dB)  NF (dB)  Cum. GA (dB)   Cum. NF (dB)
 =========  =======  =======  =======  =============  =============
-tt         input    −0.796   0.821    −0.796         0.821
-tt         stage1   10.811   2.656    10.015         3.465
-tt         stage2   14.965   3.884    24.979         3.738
-slow_hot   input    −0.795   0.962    −0.795         0.962
-slow_hot   stage1   8.589    3.966    7.794          4.829
-slow_hot   stage2   12.863   4.662    20.657         5.264
+tt         input    −0.773   0.798    −0.773         0.798
+tt         stage1   10.470   2.657    9.697          3.444
+tt         stage2   15.833   3.721    25.530         3.721
+slow_hot   input    −0.771   0.934    −0.771         0.934
+slow_hot   stage1   8.301    3.969    7.530          4.806
+slow_hot   stage2   13.609   4.532    21.139         5.249
 =========  =======  =======  =======  =============  =============
 
 The whole chain is also run by itself with the same analysis, from port 1 at
@@ -52,13 +52,13 @@ cascade within 0.05 dB, or the run fails.
 Corner     Cascade NF      Chain NF      Difference       Cascade GA      Chain GA
            (dB)            (dB)          (dB)             (dB)            (dB)
 =========  ==============  ============  ===============  ==============  ============
-tt         3.738           3.735         +0.0035          24.979          25.824
-slow_hot   5.264           5.256         +0.0074          20.657          20.692
+tt         3.721           3.721         −0.0005          25.530          25.472
+slow_hot   5.249           5.249         −0.0002          21.139          21.126
 =========  ==============  ============  ===============  ==============  ============
 
-The gains differ by up to 0.85 dB because Lc1 and Lc2 both return to VCC,
-whose impedance couples the stage-2 output back into c2 in the whole chain. Every block
-testbench has its own supply.
+The gains agree within 0.06 dB. Each stage returns its load coil to its own
+decoupled node (vs1, vs2), so the chain has no path from the stage-2 output
+back into c2 that the cut would break.
 
 Testbenches
 -----------
@@ -67,7 +67,7 @@ The decks are ``benches/blocks/input.sp``, ``stage1.sp``, ``stage2.sp`` and
 ``chain.sp``. Stage 1 and stage 2 are each biased from their own copy of
 ``lna_bias`` with the supply network of ``benches/sparam.sp``. The block ports
 are DC-blocked with ideal 1 F capacitors, and in the stage-2 deck ideal 1 H
-chokes hold c2 at VCC and rfout at 0 V as in the chain. Every deck sets
+chokes hold c2 near VCC and rfout at 0 V as in the chain. Every deck sets
 ``.options sparse``, because the KLU solver returns wrong noise parameters from
 the ``.sp`` analysis.
 
@@ -97,10 +97,10 @@ The tables on this page were copied from the output of a run with these coils.
 =======  ==========  ===========
 Coil     L (pH)      rs (Ω)
 =======  ==========  ===========
-Lesd     282         6.2353
-Lb       196         5.4332
-Le       32.6        1.0221
-Lc1      90.6        2.7932
-Lm       41.8        1.3088
-Lc2      106         3.2408
+Lesd     287         6.2212
+Lb       198         5.47
+Le       31.4        0.98467
+Lc1      94          2.8931
+Lm       34.1        1.069
+Lc2      138         4.1186
 =======  ==========  ===========

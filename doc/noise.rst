@@ -24,16 +24,18 @@ lists the body thermal noise of every rhigh and rppd in the LNA at its output.
 Every one is above zero. The largest share of the output noise power comes
 from stage 1.
 
-====================  ====================  ============================
-Instance              Body thermal (nV/√Hz)  Share of output noise power
-====================  ====================  ============================
-xs1.xrd1 (damping)    1.287                 1.83 %
-xs1.xrsh1 (shunt)     1.223                 1.66 %
-xs1.xrb1 (2.5k feed)  1.169                 1.51 %
-xs2.xrd2              0.250                 0.069 %
-xs2.xrsh2             0.225                 0.056 %
-xs2.xrb2              0.192                 0.041 %
-====================  ====================  ============================
+=====================  =====================  ============================
+Instance               Body thermal (nV/√Hz)  Share of output noise power
+=====================  =====================  ============================
+xs1.xrd1 (damping)     1.148                  1.79 %
+xs1.xrsh1 (shunt)      1.130                  1.73 %
+xs1.xrb1 (2.5k feed)   1.045                  1.48 %
+xs1.xrs1 (supply)      0.332                  0.149 %
+xs2.xrd2               0.235                  0.075 %
+xs2.xrsh2              0.208                  0.059 %
+xs2.xrb2               0.182                  0.045 %
+xs2.xrs2               0.052                  0.004 %
+=====================  =====================  ============================
 
 The bias resistors (rb5, rb6, re5a to re5c, rk1, rk2) and the divider
 resistors each contribute less than 1e-5 of the output noise power. The

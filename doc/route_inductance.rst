@@ -5,7 +5,7 @@ The bases of the cascode HBTs Q2 and Q4 are fed from the rppd dividers at
 casd1 and casd2. Each divider node is decoupled by a cap_cmim (cd1, cd2) and
 reaches its base through a 15 Ω rppd damping resistor (rd1, rd2). The bias
 leaf decouples VB1, VB2, VCC and the mirror gate line pg with four more
-cap_cmim.
+cap_cmim, and each stage decouples the return of its load coil (vs1, vs2).
 
 ======  ==============  =========  ======  ==========
 Cap     Leaf            Node       Return  Size (µm)
@@ -15,6 +15,8 @@ cd2     ``lna_stage2``  casd2      gnd     26 × 26
 cb1     ``lna_bias``    vb1        gnd     20 × 20
 cb2     ``lna_bias``    vb2        gnd     20 × 20
 cdec    ``lna_bias``    vcc        gnd     60 × 60
+cs1     ``lna_stage1``  vs1        gnd     30 × 30
+cs2     ``lna_stage2``  vs2        gnd     30 × 30
 cpg     ``lna_bias``    pg         vcc     10 × 10
 ======  ==============  =========  ======  ==========
 
@@ -27,11 +29,11 @@ Method
 ------
 
 The run script copies the leaf netlists of ``build/netlist`` into every run
-folder and places an inductor L in series with each of the six caps, between
+folder and places an inductor L in series with each of the eight caps, between
 the cap and the node it decouples, on a new node per cap (casd1_cd1 for cd1).
 Every other line of the leaves is kept exactly as netlisted. L is 0, 20 and
-50 pH and is the same for all six caps in a run. The script stops when one of
-the six caps is missing or connects other nodes, or when a leaf holds a
+50 pH and is the same for all eight caps in a run. The script stops when one of
+the eight caps is missing or connects other nodes, or when a leaf holds a
 cap_cmim that is neither one of them nor one of the coupling caps cin, cm and
 cout.
 
@@ -85,17 +87,16 @@ inductors are shorts, so the 0 pH rows are those of the unchanged netlists.
 =========  ======  ========  ========  ===========  ========
 Corner     L (pH)  K min     at (GHz)  \|Δ\| max    at (GHz)
 =========  ======  ========  ========  ===========  ========
-fast_cold  0       6.394     64.00     0.904        150.00
-fast_cold  20      −8.757    88.00     0.928        150.00
-fast_cold  50      −5.351    75.50     0.962        132.00
-tt         0       10.399    61.75     0.900        150.00
-tt         20      −7.589    76.50     3.086        62.25
-tt         50      −5.826    71.00     0.900        123.00
+fast_cold  0       17.966    67.25     0.901        150.00
+fast_cold  20      7.702     150.00    0.936        150.00
+fast_cold  50      −4.345    86.50     0.953        130.25
+tt         0       22.071    64.25     0.896        150.00
+tt         20      19.378    59.00     0.918        150.00
+tt         50      −3.415    77.00     0.901        121.50
 =========  ======  ========  ========  ===========  ========
 
-Without route inductance K stays above 1 and \|Δ\| below 1 at both corners.
-With 20 pH and 50 pH K falls below zero between 70 and 90 GHz at both
-corners, and \|Δ\| exceeds 1 at tt with 20 pH.
+With 0 and 20 pH K stays above 1 and \|Δ\| below 1 at both corners. With
+50 pH K falls below zero between 75 and 90 GHz at both corners.
 
 The enable-edge swings at fast_cold are given in mV, and the step after
 1.1 ns was 0.2 ps in every run.
@@ -103,30 +104,32 @@ The enable-edge swings at fast_cold are given in mV, and the step after
 ======  ======  ======  ========  =========  =========
 L (pH)  Node    Early   Early HF  Late       Late HF
 ======  ======  ======  ========  =========  =========
-0       c1      3.487   0.3768    0.5274     0.001049
-0       c3      5.313   1.793     0.5465     0.001075
-0       rfout   1.032   1.022     0.0005543  6.289e-07
-20      c1      3.496   0.3725    177.4      178
-20      c3      5.323   1.706     822.7      822.9
-20      rfout   0.9479  0.9489    1391       1398
-50      c1      3.499   0.3636    632.6      632.7
-50      c3      5.329   1.591     1435       1440
-50      rfout   0.852   0.8502    1293       1295
+0       c1      3.644   0.3801    0.5382     0.001042
+0       c3      5.112   1.145     0.5769     0.001089
+0       rfout   0.5056  0.4928    0.00188    2.06e-06
+20      c1      3.645   0.3777    0.5407     0.001039
+20      c3      5.058   1.118     0.5799     0.001085
+20      rfout   0.4865  0.4751    0.001879   2.067e-06
+50      c1      3.647   0.373     0.5407     0.001039
+50      c3      4.998   1.08      0.5799     0.001085
+50      rfout   0.4526  0.4438    0.001879   2.067e-06
 ======  ======  ======  ========  =========  =========
 
-At 0 pH the ringing decays. At 20 pH and 50 pH the amplifier oscillates once
-the bias has come up, with 1.3 to 1.4 V peak-to-peak at the output.
+The ringing decays at every L, so the LNA with its own 50 Ω terminations
+does not oscillate even with 50 pH. K below 1 at 50 pH still means that some
+passive source or load would make it oscillate.
 
-The impedance probe at fast_cold finds these crossings of Im(Z) with
-Re(Z) < 0.
+The impedance probe at fast_cold finds no crossing of Im(Z) with Re(Z) < 0 at
+c1 or c3 for any L.
 
-======  ===========  ===========
-L (pH)  c1 (GHz)     c3 (GHz)
-======  ===========  ===========
-0       none         none
-20      62.1         64.5
-50      none         58.2
-======  ===========  ===========
+In trial sweeps outside this script, made on the match before its last
+retune with the inductance added to one group of caps at a time, the failure at 50 pH came from ``cd1`` and ``cd2`` (K of
+-0.7 at fast_cold), and 50 pH at ``cdec``, at ``cs1`` and ``cs2`` or at
+``cb1``, ``cb2`` and ``cpg`` left K above 20. K fell below 1 from about 30 pH
+at the cascode-base caps. On the present match, raising the damping resistors to about 110 Ω held K
+at 2.6 with 50 pH but cut S21 at tt to 14.3 dB, so the damping stays at
+15 Ω and the drawn core must keep the route from ``cd1`` and ``cd2`` to the
+bases of Q2 and Q4 below 20 pH.
 
 Runs
 ----
@@ -147,7 +150,7 @@ with one row per corner and L. The transient and probe columns are empty in
 the tt rows. The script exits non-zero when a run fails or times out, a raw
 file or vector is missing, a figure is not finite, K is 1 or less, \|Δ\| is 1
 or more, or the ringing does not decay. The run that made the tables above
-exited non-zero on K, \|Δ\| and the ringing.
+exited non-zero on K at 50 pH.
 
 Not covered
 -----------
@@ -158,7 +161,6 @@ The following were not run:
 * inductance on the return side of the caps and mutual inductance between
   routes
 * inductance in series with the coupling caps cin, cm and cout
-* one cap at a time, so the tables do not say which cap sets the result
 * corners other than fast_cold and tt, and the enable edge and impedance
   probe at tt
 * values of L other than 0, 20 and 50 pH
