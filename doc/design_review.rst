@@ -64,20 +64,26 @@ figures are in the page or report it names.
        under four times Q5.
      - moderate
      - Q5 has 3.3 ohm of rppd in its emitter (three 10 ohm in parallel). This
-       is 0.8 ohm under four times Le's 1.02 ohm because Q1 runs hotter than
-       Q5 and its current comes out 2 to 4 % high.
+       is 0.6 ohm under four times Le's 0.98 ohm because Q1 runs hotter than
+       Q5, which raises its current by 2 to 4 %. Ic(Q1)/Ic(Q5) is 3.98 to
+       4.10 over the corners.
      - ``bias`` prints ``ratio_q1_q5`` and ``ratio_q3_q6`` at every corner.
-       Q3 and Q6 have no emitter resistor, and their ratio exceeds 4.12 at
-       the fast corners. It is listed in ``signoff/pending``.
+       Q3 and Q6 have no emitter resistor, and their ratio reaches 4.16 and
+       4.18 at the fast corners. It is listed in ``signoff/pending``.
    * - R7
      - Magic extracts no inductance, so the K row never sees 20 to 50 pH of
        route to a cascode-base decoupling cap, which can make the common-base
        output resistance negative.
      - moderate
      - Each cascode base has a 15 ohm rppd damping resistor (``rd1``,
-       ``rd2``).
+       ``rd2``). Each load coil returns to its own decoupled node through
+       20 ohm (``rs1``, ``cs1``, ``rs2``, ``cs2``). K stays above 1 with
+       20 pH and falls below it with 50 pH at the cascode-base caps, so the
+       drawn core must keep that route under 20 pH. This stays open in
+       ``signoff/pending``.
      - ``make route-sweep`` (doc/route_inductance.rst): K and delta with 0,
-       20 and 50 pH in series with every decoupling cap at fast_cold.
+       20 and 50 pH in series with every decoupling cap at fast_cold and
+       tt.
    * - R8
      - The 100 ohm substrate returns of the coil model pull its Q at 60 GHz
        to 9 to 11.7, under the specification's 12.
@@ -101,7 +107,11 @@ figures are in the page or report it names.
        inductance in Q4's base with Q3's collector capacitance could
        oscillate at a cascode's middle node without showing in K.
      - moderate
-     - None needed if the runs show no growing or undamped ringing.
+     - The case held for the first circuit, which oscillated with 20 pH
+       through the shared VCC return of Lc1 and Lc2. The separate returns of
+       R7 removed it. The enable-edge transient now decays with 0, 20 and
+       50 pH, and no node impedance crosses zero reactance with a negative
+       real part.
      - ``make route-sweep``: an enable-edge transient at fast_cold stepped
-       for 300 GHz with 0, 20 and 50 pH, and the driving-point impedance at
-       c1 and c3 up to 300 GHz.
+       at 0.2 ps with 0, 20 and 50 pH, and the driving-point impedance at c1
+       and c3 from 1 to 300 GHz.

@@ -37,11 +37,11 @@ must be made again with ``make friis`` after a change of the design.
 Corner     Block    GA (dB)  NF (dB)  Cum. GA (dB)   Cum. NF (dB)
 =========  =======  =======  =======  =============  =============
 tt         input    −0.773   0.798    −0.773         0.798
-tt         stage1   10.470   2.657    9.697          3.444
-tt         stage2   15.833   3.721    25.530         3.721
+tt         stage1   10.542   2.653    9.768          3.440
+tt         stage2   15.897   3.750    25.665         3.715
 slow_hot   input    −0.771   0.934    −0.771         0.934
-slow_hot   stage1   8.301    3.969    7.530          4.806
-slow_hot   stage2   13.609   4.532    21.139         5.249
+slow_hot   stage1   8.351    3.964    7.580          4.801
+slow_hot   stage2   13.668   4.540    21.249         5.241
 =========  =======  =======  =======  =============  =============
 
 The whole chain is also run by itself with the same analysis, from port 1 at
@@ -52,11 +52,11 @@ cascade within 0.05 dB, or the run fails.
 Corner     Cascade NF      Chain NF      Difference       Cascade GA      Chain GA
            (dB)            (dB)          (dB)             (dB)            (dB)
 =========  ==============  ============  ===============  ==============  ============
-tt         3.721           3.721         −0.0005          25.530          25.472
-slow_hot   5.249           5.249         −0.0002          21.139          21.126
+tt         3.715           3.716         −0.0004          25.665          25.643
+slow_hot   5.241           5.241         −0.0001          21.249          21.247
 =========  ==============  ============  ===============  ==============  ============
 
-The gains agree within 0.06 dB. Each stage returns its load coil to its own
+The gains agree within 0.03 dB. Each stage returns its load coil to its own
 decoupled node (vs1, vs2), so the chain has no path from the stage-2 output
 back into c2 that the cut would break.
 

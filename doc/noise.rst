@@ -27,14 +27,14 @@ from stage 1.
 =====================  =====================  ============================
 Instance               Body thermal (nV/√Hz)  Share of output noise power
 =====================  =====================  ============================
-xs1.xrd1 (damping)     1.148                  1.79 %
-xs1.xrsh1 (shunt)      1.130                  1.73 %
-xs1.xrb1 (2.5k feed)   1.045                  1.48 %
-xs1.xrs1 (supply)      0.332                  0.149 %
-xs2.xrd2               0.235                  0.075 %
-xs2.xrsh2              0.208                  0.059 %
-xs2.xrb2               0.182                  0.045 %
-xs2.xrs2               0.052                  0.004 %
+xs1.xrd1 (damping)     1.161                  1.79 %
+xs1.xrsh1 (shunt)      1.146                  1.75 %
+xs1.xrb1 (2.5k feed)   1.056                  1.49 %
+xs1.xrs1 (supply)      0.275                  0.100 %
+xs2.xrd2               0.235                  0.073 %
+xs2.xrsh2              0.209                  0.058 %
+xs2.xrb2               0.181                  0.044 %
+xs2.xrs2               0.040                  0.002 %
 =====================  =====================  ============================
 
 The bias resistors (rb5, rb6, re5a to re5c, rk1, rk2) and the divider

@@ -87,16 +87,16 @@ inductors are shorts, so the 0 pH rows are those of the unchanged netlists.
 =========  ======  ========  ========  ===========  ========
 Corner     L (pH)  K min     at (GHz)  \|Δ\| max    at (GHz)
 =========  ======  ========  ========  ===========  ========
-fast_cold  0       17.966    67.25     0.901        150.00
-fast_cold  20      7.702     150.00    0.936        150.00
-fast_cold  50      −4.345    86.50     0.953        130.25
-tt         0       22.071    64.25     0.896        150.00
-tt         20      19.378    59.00     0.918        150.00
-tt         50      −3.415    77.00     0.901        121.50
+fast_cold  0       16.330    67.00     0.900        150.00
+fast_cold  20      8.336     150.00    0.935        150.00
+fast_cold  50      −4.137    88.75     0.953        130.25
+tt         0       20.517    64.00     0.896        150.00
+tt         20      16.134    58.25     0.918        150.00
+tt         50      −1.549    80.50     0.901        121.50
 =========  ======  ========  ========  ===========  ========
 
 With 0 and 20 pH K stays above 1 and \|Δ\| below 1 at both corners. With
-50 pH K falls below zero between 75 and 90 GHz at both corners.
+50 pH K falls below zero between 80 and 90 GHz at both corners.
 
 The enable-edge swings at fast_cold are given in mV, and the step after
 1.1 ns was 0.2 ps in every run.
@@ -104,15 +104,15 @@ The enable-edge swings at fast_cold are given in mV, and the step after
 ======  ======  ======  ========  =========  =========
 L (pH)  Node    Early   Early HF  Late       Late HF
 ======  ======  ======  ========  =========  =========
-0       c1      3.644   0.3801    0.5382     0.001042
-0       c3      5.112   1.145     0.5769     0.001089
-0       rfout   0.5056  0.4928    0.00188    2.06e-06
-20      c1      3.645   0.3777    0.5407     0.001039
-20      c3      5.058   1.118     0.5799     0.001085
-20      rfout   0.4865  0.4751    0.001879   2.067e-06
-50      c1      3.647   0.373     0.5407     0.001039
-50      c3      4.998   1.08      0.5799     0.001085
-50      rfout   0.4526  0.4438    0.001879   2.067e-06
+0       c1      3.641   0.3809    0.5514     0.001043
+0       c3      5.095   0.9751    0.6035     0.0011
+0       rfout   0.4574  0.4467    0.003132   3.372e-06
+20      c1      3.641   0.3785    0.5538     0.00104
+20      c3      5.065   0.957     0.6063     0.001097
+20      rfout   0.4374  0.4277    0.00313    3.384e-06
+50      c1      3.642   0.3738    0.5538     0.00104
+50      c3      5.031   0.9297    0.6063     0.001097
+50      rfout   0.4086  0.4003    0.00313    3.384e-06
 ======  ======  ======  ========  =========  =========
 
 The ringing decays at every L, so the LNA with its own 50 Ω terminations
@@ -123,9 +123,11 @@ The impedance probe at fast_cold finds no crossing of Im(Z) with Re(Z) < 0 at
 c1 or c3 for any L.
 
 In trial sweeps outside this script, made on the match before its last
-retune with the inductance added to one group of caps at a time, the failure at 50 pH came from ``cd1`` and ``cd2`` (K of
+retune and with 10 Ω supply isolation, with the inductance added to one group
+of caps at a time, the failure at 50 pH came from ``cd1`` and ``cd2`` (K of
 -0.7 at fast_cold), and 50 pH at ``cdec``, at ``cs1`` and ``cs2`` or at
-``cb1``, ``cb2`` and ``cpg`` left K above 20. K fell below 1 from about 30 pH
+``cb1``, ``cb2`` and ``cpg`` left K above 15. With 50 pH at all the supply
+and bias caps together K was -0.6 with 10 Ω and 6.0 with the present 20 Ω. K fell below 1 from about 30 pH
 at the cascode-base caps. On the present match, raising the damping resistors to about 110 Ω held K
 at 2.6 with 50 pH but cut S21 at tt to 14.3 dB, so the damping stays at
 15 Ω and the drawn core must keep the route from ``cd1`` and ``cd2`` to the

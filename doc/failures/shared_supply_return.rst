@@ -12,14 +12,18 @@ whole chain than in the cascade of its blocks.
 
 Each stage now returns its load coil and its shunt resistor to a local node
 (vs1, vs2) with its own 1.36 pF cap_cmim (``cs1``, ``cs2``), fed from VCC
-through 10 ohm of rppd (``rs1``, ``rs2``). In trial sweeps of this circuit
-before the match was set again, 50 pH at ``cdec`` alone, or at ``cs1`` and
-``cs2`` together, left K above 20 at fast_cold. The match was set again for the new
-returns, because the loop had added about 1.3 dB of gain at tt.
+through rppd (``rs1``, ``rs2``). With 10 ohm there, 50 pH at ``cdec``,
+``cs1`` and ``cs2`` one at a time left K above 15 at fast_cold, but 50 pH at
+all of them together still gave K of -0.6. With 20 ohm the same case gives
+K of 6.0, at a cost of 0.1 V of headroom for Q2 and Q4. The match was set
+again for the new returns, because the loop had added about 1.3 dB of gain at
+tt.
 
-The cascode-base decoupling is still sensitive. With the supply isolated, K
-stays above 1 at fast_cold with 20 pH in series with ``cd1`` and ``cd2``, and
-falls below 1 near 150 GHz from 30 pH. At fT of about 260 GHz, 50 pH in a
-common-base return gives a negative resistance near 80 ohm, which a damping
-resistor of 15 to 40 ohm cannot cancel. The drawn core must therefore keep
-the route from ``cd1`` and ``cd2`` to the bases of Q2 and Q4 under 20 pH.
+The cascode-base decoupling is still sensitive. In trial sweeps with the
+supply isolated, K stayed above 1 at fast_cold with 20 pH in series with
+``cd1`` and ``cd2`` and fell below 1 from about 30 pH. As a rough estimate,
+50 pH in a common-base return brings a negative resistance of about
+2 pi fT L, near 80 ohm at an fT of 260 GHz. A damping resistor of about
+110 ohm held K above 1 but cut S21 at tt to 14.3 dB. The damping therefore
+stays at 15 ohm, and the drawn core must keep the route from ``cd1`` and
+``cd2`` to the bases of Q2 and Q4 under 20 pH.

@@ -8,14 +8,15 @@ enable, all at transistor level. The coils are lumped 2-pi models with a Q of
 12, outside the drawn core.
 
 ```
- VCC ──────────┬──────────────────────────┬────────────────────────────┬── cdec
-               │                      Lc1 ∥ rsh1                   Lc2 ∥ rsh2
-               │                          │                            │
- RFIN pad ─┬─ Cin ── Lb ──●── Q1 ─ Q2 ────●── Cm ── Lm ──●── Q3 ─ Q4 ───●── Cout ── RFOUT
-           │              │    │    │ rd1                │       │ rd2
-         Lesd           2.5k   Le   divider           2.5k      divider
-           │            rhigh  │    onto qd1          rhigh     onto qd2
-          GND             │   GND                       │
+                         VCC ─ 20 Ω ─ vs1 ─ cs1      VCC ─ 20 Ω ─ vs2 ─ cs2
+                                       │                           │
+                                  Lc1 ∥ rsh1                  Lc2 ∥ rsh2
+                                       │                           │
+ RFIN pad ─┬─ Cin ── Lb ──●── Q1 ─ Q2 ─●── Cm ── Lm ──●── Q3 ─ Q4 ─●── Cout ── RFOUT
+           │              │    │    │ rd1             │        │ rd2
+         Lesd           2.5k   Le   divider         2.5k       divider
+           │            rhigh  │    onto qd1        rhigh      onto qd2
+          GND             │   GND                     │
          lna_bias (IREF, EN): PMOS mirror 12x and 13.5x ── Q5 and Q6 (Nx 2) ── VB1, VB2
 ```
 
@@ -23,7 +24,11 @@ Q1 and Q2 (Nx = 8) run at the cascode's minimum-noise density of 0.60 mA per
 emitter, where Re(Zopt) at 60 GHz is 56 ohm (doc/technique.rst). Le and Lb set
 the input match and absorb the pad, Lesd and Cin. Stage 2 runs at 5.4 mA. Each
 cascode base is held by an rppd divider onto a diode, which stays on with EN
-low, and reaches the base through a 15 ohm damping resistor.
+low, and reaches the base through a 15 ohm damping resistor. Each load coil
+returns to its own decoupled node, fed from VCC through 20 ohm, so the two
+stages share no supply impedance at 60 GHz. A resistor across each load coil
+flattens the band over the corners and keeps Q4's collector, which shows a
+negative resistance at the fast corners, from destabilising the output.
 
 ## Ports
 
@@ -46,21 +51,22 @@ and fast_cold and fast_hot (ff, bcs, 2.2 V, -20 and 85 C).
 
 | figure | limit | tt | worst, corner |
 |---|---|---|---|
-| S21 at 60 GHz | at least 14 dB | 22.7 dB | 18.2 dB, slow_hot |
-| S11, 57 to 64 GHz | at most -10 dB | -15.4 dB | -12.1 dB, fast_cold |
-| noise figure at 60 GHz | at most 6 dB (stretch 5) | 3.73 dB | 5.26 dB, slow_hot |
-| lower -3 dB edge | at most 57 GHz | 52.7 GHz | 55.1 GHz, fast_cold |
-| upper -3 dB edge | at least 64 GHz | 67.4 GHz | 65.0 GHz, slow_hot |
-| least K, 1 to 150 GHz | above 1 | 10.4 | 6.39, fast_cold |
-| largest abs(delta), 1 to 150 GHz | below 1 | 0.90 | 0.904, fast_cold |
+| S21 at 60 GHz | at least 14 dB | 22.0 dB | 17.5 dB, slow_hot |
+| S11, 57 to 64 GHz | at most -10 dB | -14.5 dB | -12.0 dB, fast_cold |
+| noise figure at 60 GHz | at most 6 dB (stretch 5) | 3.72 dB | 5.24 dB, slow_hot |
+| lower -3 dB edge | at most 57 GHz | 52.8 GHz | 55.8 GHz, fast_cold |
+| upper -3 dB edge | at least 64 GHz | 67.8 GHz | 65.1 GHz, slow_hot |
+| least K, 1 to 150 GHz | above 1 | 20.5 | 16.2, slow_cold |
+| largest abs(delta), 1 to 150 GHz | below 1 | 0.896 | 0.900, fast_cold |
 | largest npn13G2 Vce, EN low, edges, high | at most 1.5 V | 1.15 V | 1.28 V, fast_hot |
-| least lower-HBT Vce, enabled | at least 0.8 V | 0.965 V | 0.841 V, slow_cold |
+| least lower-HBT Vce, enabled | at least 0.8 V | 0.964 V | 0.841 V, slow_cold |
 | supply current at tt | at most 15 mA | 12.8 mA | |
-| transient gain, -40 dBm at 60 GHz | at least 14 dB | 22.4 dB | 17.5 dB, slow_hot |
-| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 21.9 dB least | |
+| transient gain, -40 dBm at 60 GHz | at least 14 dB | 21.7 dB | 16.9 dB, slow_hot |
+| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 20.8 dB least | |
 
-The noise figure misses the 5 dB stretch row at slow_hot. The model row and
-the parts not built yet stand in `signoff/pending`.
+The noise figure misses the 5 dB stretch row at slow_hot. The model row, the
+parts not built yet and a stability limit on the route to the cascode-base
+decoupling (doc/route_inductance.rst) stand in `signoff/pending`.
 
 ## Use
 
