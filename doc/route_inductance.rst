@@ -143,8 +143,8 @@ the transient and 300 s for the others. The decks are
 ``benches/route/sparam.sp``, ``enable.sp`` and ``impedance.sp``. Every run has
 its own folder under ``build/route/``, named after the corner, L and the deck
 (``fast_cold_20ph_enable``), which holds the variant leaves, the corner set-up
-and the ngspice log. The corner set-up and the ngspice call are shared with
-``benches/blocks/friis.py``. Every deck sets ``.options sparse``, and a run
+and the ngspice log. The corner set-up and the ngspice call come from
+``benches/kit.py``, which the other recorded runs share. Every deck sets ``.options sparse``, and a run
 whose log does not report the sparse solver fails.
 
 The script prints the three tables and writes ``build/route/results.csv``,

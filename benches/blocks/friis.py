@@ -2,29 +2,23 @@
 import cmath
 import csv
 import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from vband import coil, friis, rawfile  # noqa: E402
+from kit import BenchError, CORNERS, folder, ngspice, setup, spiceinit  # noqa: E402
 
 BENCHES = ROOT / "benches" / "blocks"
 BUILD = ROOT / "build" / "friis"
 TOP = ROOT / "design" / "lna_top.spice"
 
-CORNERS = {
-    "tt": {"hbt": "hbt_typ", "res": "res_typ", "cap": "cap_typ", "mos": "mos_tt",
-           "vdd": 2.1, "temp": 27.0},
-    "slow_hot": {"hbt": "hbt_wcs", "res": "res_wcs", "cap": "cap_wcs", "mos": "mos_ss",
-                 "vdd": 2.0, "temp": 85.0},
-}
+CORNERS = {name: CORNERS[name] for name in ("tt", "slow_hot")}
 BLOCKS = ("input", "stage1", "stage2")
 CHAIN = "chain"
 COILS = {
@@ -39,24 +33,7 @@ VECTORS = ("s_1_1", "s_1_2", "s_2_1", "s_2_2", "nfmin", "rn", "sopt", "nf")
 FREQUENCY = 60e9
 NF_LIMIT = 0.05
 SELF_CHECK_LIMIT = 0.01
-TIMEOUT = 300
 WORKERS = 3
-
-_ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted", re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def spiceinit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise BenchError(f"{path} not found")
-    return path
 
 
 def coil_params():
@@ -82,51 +59,14 @@ def coil_params():
     return "\n".join(params) + "\n", {i.name.lower(): (i.l, i.rs) for i in found}
 
 
-def setup(values):
-    return (f".lib cornerHBT.lib {values['hbt']}\n"
-            f".lib cornerRES.lib {values['res']}\n"
-            f".lib cornerCAP.lib {values['cap']}\n"
-            f".lib cornerMOShv.lib {values['mos']}\n"
-            f".include sg13g2_bondpad.lib\n"
-            f".temp {values['temp']:g}\n"
-            f".param vdd={values['vdd']:g}\n")
-
-
-def run(corner, deck, init, coils_text):
+def run(corner, deck, coils_text):
     name = f"{corner}_{deck}"
-    folder = BUILD / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(init, folder / ".spiceinit")
-    shutil.copy(BENCHES / f"{deck}.sp", folder / f"{deck}.sp")
-    (folder / "setup.inc").write_text(setup(CORNERS[corner]))
-    (folder / "coils.inc").write_text(coils_text)
-    ngspice(name, folder, f"{deck}.sp")
-    return read(name, folder / "sparam.raw")
-
-
-def ngspice(name, folder, deck, timeout=TIMEOUT):
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
-                                env=environment, capture_output=True, text=True,
-                                timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: timed out after {timeout} s")
-    except FileNotFoundError:
-        raise BenchError("ngspice not found")
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, "
-                         f"see {folder / 'ngspice.log'}")
-    if _ERROR.search(log):
-        raise BenchError(f"{name}: ngspice reported an error, "
-                         f"see {folder / 'ngspice.log'}")
-    if "Using SPARSE" not in log:
-        raise BenchError(f"{name}: ngspice did not use the sparse solver")
-    return log
+    path = folder(BUILD / name)
+    shutil.copy(BENCHES / f"{deck}.sp", path / f"{deck}.sp")
+    (path / "setup.inc").write_text(setup(CORNERS[corner]))
+    (path / "coils.inc").write_text(coils_text)
+    ngspice(name, path, f"{deck}.sp")
+    return read(name, path / "sparam.raw")
 
 
 def read(name, path):
@@ -175,7 +115,7 @@ def table_row(cells, widths):
 
 
 def main():
-    init = spiceinit()
+    spiceinit()
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice not found")
     coils_text, coil_values = coil_params()
@@ -186,7 +126,7 @@ def main():
 
     decks = BLOCKS + (CHAIN,)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {(corner, deck): pool.submit(run, corner, deck, init, coils_text)
+        jobs = {(corner, deck): pool.submit(run, corner, deck, coils_text)
                 for corner in CORNERS for deck in decks}
         failures = []
         results = {}

@@ -1,26 +1,19 @@
 #!/usr/bin/env python3
-"""Show that the kit's rhigh and rppd resistors make thermal noise in .noise."""
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from kit import BenchError, CORNERS, folder, ngspice, setup  # noqa: E402
+
 RUN = ROOT / "build" / "noise_resistors"
 BOLTZMANN = 1.380649e-23
 
-HEADER = """\
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerMOShv.lib mos_tt
-.include sg13g2_bondpad.lib
-.temp 27
-.param vdd=2.1
-"""
+HEADER = setup(CORNERS["tt"])
 
 LONE = """lone {kind} against 4kTR
 {header}
@@ -43,18 +36,9 @@ SIZES = {"rhigh": "w=1u l=1.6u", "rppd": "w=0.5u l=20.2u"}
 
 
 def run(deck, name):
-    folder = RUN / name
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(pdk, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=300)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-        sys.exit(f"ngspice failed in {folder}")
-    return result.stdout
+    path = folder(RUN / name)
+    (path / "deck.sp").write_text(deck)
+    return ngspice(name, path, "deck.sp")
 
 
 def values(text):
@@ -119,4 +103,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"noise_resistors: {error}")

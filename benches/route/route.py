@@ -11,23 +11,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-import friis as blocks  # noqa: E402
+from kit import BenchError, CORNERS, folder, ngspice, setup, spiceinit  # noqa: E402
 from vband import band, rawfile, sparam  # noqa: E402
-
-BenchError = blocks.BenchError
 
 BENCHES = ROOT / "benches" / "route"
 BUILD = ROOT / "build" / "route"
 NETLIST = ROOT / "build" / "netlist"
 
 INDUCTANCES = (0.0, 20e-12, 50e-12)
-CORNERS = {
-    "fast_cold": {"hbt": "hbt_bcs", "res": "res_bcs", "cap": "cap_bcs", "mos": "mos_ff",
-                  "vdd": 2.2, "temp": -20.0},
-    "tt": blocks.CORNERS["tt"],
-}
+CORNERS = {name: CORNERS[name] for name in ("fast_cold", "tt")}
 EDGE_CORNER = "fast_cold"
 
 # decoupling caps with the node they serve and their return node
@@ -130,19 +124,15 @@ def variants():
             for inductance in INDUCTANCES}
 
 
-def run(corner, inductance, deck, leaves, init):
+def run(corner, inductance, deck, leaves):
     name = f"{corner}_{label(inductance)}_{deck}"
-    folder = BUILD / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(init, folder / ".spiceinit")
-    shutil.copy(BENCHES / f"{deck}.sp", folder / f"{deck}.sp")
-    (folder / "setup.inc").write_text(blocks.setup(CORNERS[corner]))
+    path = folder(BUILD / name)
+    shutil.copy(BENCHES / f"{deck}.sp", path / f"{deck}.sp")
+    (path / "setup.inc").write_text(setup(CORNERS[corner]))
     for leaf, text in leaves.items():
-        (folder / f"{leaf}.spice").write_text(text)
-    blocks.ngspice(name, folder, f"{deck}.sp", TIMEOUTS[deck])
-    return name, folder
+        (path / f"{leaf}.spice").write_text(text)
+    ngspice(name, path, f"{deck}.sp", TIMEOUTS[deck])
+    return name, path
 
 
 def check_sweep(name, frequency, sweep):
@@ -265,7 +255,7 @@ def listed(values):
 
 
 def main():
-    init = blocks.spiceinit()
+    spiceinit()
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice not found")
     leaves = variants()
@@ -281,7 +271,7 @@ def main():
     readers = {"sparam": stability, "enable": ringing, "impedance": probe}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {(corner, inductance, deck):
-                   pool.submit(run, corner, inductance, deck, leaves[inductance], init)
+                   pool.submit(run, corner, inductance, deck, leaves[inductance])
                    for corner, inductance, deck in jobs}
         failures = []
         results = {}

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import csv
 import math
-import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,6 +13,10 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from kit import BenchError, folder, ngspice  # noqa: E402
+
 BENCHES = ROOT / "benches" / "technique"
 BUILD = ROOT / "build" / "technique"
 DOC = ROOT / "doc"
@@ -39,49 +41,15 @@ FIELDS = [
 SCALE = {"j_ma": 1e3, "ic_ma": 1e3, "ft_ghz": 1e-9}
 
 
-class BenchError(Exception):
-    pass
-
-
-def spiceinit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise BenchError(f"{path} not found")
-    return path
-
-
 def run(name, deck, corner, defines=()):
-    folder = BUILD / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
-    shutil.copy(BENCHES / deck, folder / deck)
+    path = folder(BUILD / name)
+    shutil.copy(BENCHES / deck, path / deck)
     library, temperature = CORNERS[corner]
-    (folder / "setup.inc").write_text(
-        f".lib cornerHBT.lib {library}\n.temp {temperature}\n")
-
-    command = ["ngspice", "-b"]
-    for key, value in defines:
-        command += ["-D", f"{key}={value}"]
-    command.append(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        result = subprocess.run(command, cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: timed out after {TIMEOUT} s")
-    except FileNotFoundError:
-        raise BenchError("ngspice not found")
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    (path / "setup.inc").write_text(f".lib cornerHBT.lib {library}\n.temp {temperature}\n")
+    stdout = ngspice(name, path, deck, TIMEOUT, defines)
 
     rows = []
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         if not line.startswith("point"):
             continue
         words = line.split()[1:]
@@ -98,8 +66,6 @@ def run(name, deck, corner, defines=()):
             row[field] = value * SCALE.get(field, 1.0)
         row["nx"] = int(values[0])
         rows.append(row)
-    if "Error" in result.stdout + result.stderr:
-        raise BenchError(f"{name}: ngspice reported an error")
     return rows
 
 

@@ -1,0 +1,76 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+TIMEOUT = 300
+
+CORNERS = {
+    "tt": {"hbt": "hbt_typ", "res": "res_typ", "cap": "cap_typ", "mos": "mos_tt",
+           "vdd": 2.1, "temp": 27.0},
+    "slow_hot": {"hbt": "hbt_wcs", "res": "res_wcs", "cap": "cap_wcs", "mos": "mos_ss",
+                 "vdd": 2.0, "temp": 85.0},
+    "fast_cold": {"hbt": "hbt_bcs", "res": "res_bcs", "cap": "cap_bcs", "mos": "mos_ff",
+                  "vdd": 2.2, "temp": -20.0},
+}
+
+_ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted", re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def spiceinit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise BenchError(f"{path} not found")
+    return path
+
+
+def setup(values):
+    return (f".lib cornerHBT.lib {values['hbt']}\n"
+            f".lib cornerRES.lib {values['res']}\n"
+            f".lib cornerCAP.lib {values['cap']}\n"
+            f".lib cornerMOShv.lib {values['mos']}\n"
+            f".include sg13g2_bondpad.lib\n"
+            f".temp {values['temp']:g}\n"
+            f".param vdd={values['vdd']:g}\n")
+
+
+def folder(path):
+    if path.exists():
+        shutil.rmtree(path)
+    path.mkdir(parents=True)
+    shutil.copy(spiceinit(), path / ".spiceinit")
+    return path
+
+
+# KLU gives wrong noise, so a run must report the sparse solver
+def ngspice(name, path, deck, timeout=TIMEOUT, defines=()):
+    command = ["ngspice", "-b"]
+    for key, value in defines:
+        command += ["-D", f"{key}={value}"]
+    command.append(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(command, cwd=path, env=environment, capture_output=True,
+                                text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: timed out after {timeout} s")
+    except FileNotFoundError:
+        raise BenchError("ngspice not found")
+    log = result.stdout + result.stderr
+    (path / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, "
+                         f"see {path / 'ngspice.log'}")
+    if _ERROR.search(log):
+        raise BenchError(f"{name}: ngspice reported an error, see {path / 'ngspice.log'}")
+    if "Using SPARSE" not in log:
+        raise BenchError(f"{name}: ngspice did not use the sparse solver")
+    return result.stdout
