@@ -75,7 +75,12 @@ let ratio36 = ic3/ic6
 echo "ratio_q1_q5 = $&ratio15"
 echo "ratio_q3_q6 = $&ratio36"
 
-* disabled again
+* disabled again, settled
+meas tran off_q1 max vce_q1 from=90n to=100n
+meas tran off_q3 max vce_q3 from=90n to=100n
+compose vce_off values $&off_q1 $&off_q3
+let vce_off_max = vecmax(vce_off)
+echo "vce_off_max_v = $&vce_off_max"
 meas tran idd_low avg i(vsup) from=90n to=100n
 let idd_off = -idd_low*1000
 echo "idd_off_ma = $&idd_off"

@@ -100,8 +100,8 @@ figures are in the page or report it names.
      - serious
      - ``rk1`` and ``rk2`` (rhigh, about 180 kohm from VCC to VB1 and VB2)
        keep about 30 uA in each cascode with EN low.
-     - ``bias`` at every corner, with EN low before and after the enabled
-       window.
+     - Row ``vce_lower_en_low`` of ``signoff/lna.toml``: Q1 and Q3 with EN
+       low and settled, at most 1.5 V at every corner, from ``bias``.
    * - S2
      - K and delta come from the two ports, so a resonance of route
        inductance in Q4's base with Q3's collector capacitance could
@@ -112,6 +112,8 @@ figures are in the page or report it names.
        R7 removed it. The enable-edge transient now decays with 0, 20 and
        50 pH, and no node impedance crosses zero reactance with a negative
        real part.
-     - ``make route-sweep``: an enable-edge transient at fast_cold stepped
-       at 0.2 ps with 0, 20 and 50 pH, and the driving-point impedance at c1
-       and c3 from 1 to 300 GHz.
+     - Row ``enable_ringing`` of ``signoff/lna.toml``: the ``enable`` bench
+       steps the enable edge at 0.25 ps and holds the ringing at c1, c3 and
+       the output in the last 2 ns under 1 mV at every corner. ``make
+       route-sweep`` repeats the transient at fast_cold with 0, 20 and 50 pH
+       and probes the driving-point impedance at c1 and c3 up to 300 GHz.

@@ -67,10 +67,18 @@ def _function() -> dict[str, float]:
     return {"gain_db": function.gain_from_raw(path)}
 
 
+def _enable() -> dict[str, float]:
+    path = _raw("enable.raw")
+    from . import ringing
+
+    return {"ring_mv": ringing.ring_from_raw(path) * 1e3}
+
+
 BENCHES: dict[str, Callable[[], dict[str, float]]] = {
     "sparam": _sparam,
     "noise": _noise,
     "function": _function,
+    "enable": _enable,
 }
 
 

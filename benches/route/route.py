@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from kit import BenchError, CORNERS, folder, ngspice, setup, spiceinit  # noqa: E402
 from vband import band, rawfile, sparam  # noqa: E402
+from vband.ringing import swing  # noqa: E402
 
 BENCHES = ROOT / "benches" / "route"
 BUILD = ROOT / "build" / "route"
@@ -160,20 +161,6 @@ def stability(name, folder):
         raise BenchError(f"{name}: {error}")
     return {"k_min": k_min, "k_min_ghz": k_at / 1e9,
             "delta_max": delta_max, "delta_max_ghz": delta_at / 1e9}
-
-
-def swing(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 100:
-        raise ValueError(f"fewer than 100 points from {start * 1e9:g} to "
-                         f"{stop * 1e9:g} ns")
-    window_time = time[inside]
-    window_values = values[inside]
-
-    # a quadratic fit takes out the slow bias drift and leaves the ringing
-    centred = (window_time - window_time.mean()) * 1e9
-    residual = window_values - np.polyval(np.polyfit(centred, window_values, 2), centred)
-    return float(np.ptp(window_values)), float(np.ptp(residual))
 
 
 def ringing(name, folder):

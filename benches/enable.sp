@@ -1,0 +1,34 @@
+amber-vband enable bench
+.include design/coil_2pi.spice
+.include design/lna_core.spice
+.include design/lna_top.spice
+
+vsup vs 0 {vdd}
+lsup vs vsr 0.5n
+rsup vsr vcc 0.2
+
+vpin iref irefs 0
+iref irefs 0 100u
+riref irefs 0 5meg
+ciref irefs 0 0.2p
+
+* enable rises at 1 ns through 1 kohm with a 100 ps edge
+ven enx 0 pwl(0 0 1n 0 1.1n {vdd})
+ren enx en 1k
+
+rsrc rfin 0 50
+xdut rfin out iref en vcc 0 lna_top
+rload out 0 50
+cmix out 0 30f
+
+* an oscillation at a cascode's middle node need not show at the ports, so
+* the middle nodes are watched too, stepped finely enough for 300 GHz
+.save v(xdut.xcore.xs1.c1) v(xdut.xcore.xs2.c3) v(out)
+.options method=trap reltol=1e-4
+.control
+tran 0.25p 40n 37n 0.25p
+let c1 = v(xdut.xcore.xs1.c1)
+let c3 = v(xdut.xcore.xs2.c3)
+write enable.raw c1 c3 v(out)
+.endc
+.end
