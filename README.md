@@ -63,8 +63,11 @@ and fast_cold and fast_hot (ff, bcs, 2.2 V, -20 and 85 C).
 | supply current at tt | at most 15 mA | 12.8 mA | |
 | transient gain, -40 dBm at 60 GHz | at least 14 dB | 21.7 dB | 16.9 dB, slow_hot |
 | S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 20.8 dB least | |
+| Q1 and Q3 Vce, EN low and settled (own row) | at most 1.5 V | 1.14 V | 1.27 V, fast_hot |
+| ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 1.2 uV | 1.8 uV, slow_hot |
 
-The noise figure misses the 5 dB stretch row at slow_hot. The model row, the
+The last two rows are the project's own, kept from the design review. The
+noise figure misses the 5 dB stretch row at slow_hot. The model row, the
 parts not built yet and a stability limit on the route to the cascode-base
 decoupling (doc/route_inductance.rst) stand in `signoff/pending`.
 
@@ -80,7 +83,7 @@ decoupling (doc/route_inductance.rst) stand in `signoff/pending`.
 | `make friis` | gain and noise budget from block runs at tt and slow_hot (doc/friis.rst) |
 | `make route-sweep` | K and ringing with route inductance at the decoupling caps (doc/route_inductance.rst) |
 | `make noise-resistors` | shows that rhigh and rppd make thermal noise in `.noise` (doc/noise.rst) |
-| `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V |
+| `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V (doc/bias.rst) |
 
 ## Tools
 
