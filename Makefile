@@ -21,6 +21,8 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 signoff: netlist
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config; \
