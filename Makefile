@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
-BENCHES := sparam noise bias function
+BENCHES := sparam noise bias function enable
 
 .PHONY: all typical test pytest signoff noise-resistors bias-spread clean
 
@@ -12,15 +12,21 @@ include mk/technique.mk
 include mk/friis.mk
 include mk/route.mk
 
-typical: netlist
+# the Python packages of the measurement posts and tests
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build
+	@touch $@
+
+typical: netlist build/requirements.stamp
 	set -e; for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; done
 
 test: netlist pytest signoff
 
-pytest:
+pytest: build/requirements.stamp
 	$(PYTHON) -m pytest -q
 
-signoff: netlist
+signoff: netlist build/requirements.stamp
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 	set -e; for config in signoff/*.toml; do \
