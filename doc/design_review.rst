@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who saw
-only the specification and the plan and worked failing cases through it. A
+Each finding below is a failing case worked through the plan before any
+circuit was designed, with only the specification and the plan as input. A
 second reading of the plan added two cases (S1, S2). The table keeps each
 finding with the fix that went into the circuit and the test or run that
 covers it. A run named here is a make target or a ``signoff`` bench, and its
