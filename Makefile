@@ -11,6 +11,7 @@ include mk/netlist.mk
 include mk/technique.mk
 include mk/friis.mk
 include mk/route.mk
+include mk/crossings.mk
 
 # the Python packages of the measurement posts and tests
 build/requirements.stamp: requirements.txt

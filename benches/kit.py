@@ -4,6 +4,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist"
+LEAVES = ("lna_rfin", "lna_stage1", "lna_stage2", "lna_bias")
+
 TIMEOUT = 300
 
 CORNERS = {
@@ -42,6 +46,39 @@ def setup(values):
             f".param vdd={values['vdd']:g}\n")
 
 
+def leaves():
+    lines = []
+    for leaf in LEAVES:
+        path = NETLIST / f"{leaf}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path.relative_to(ROOT)} not found, run make netlist")
+        lines.append(f".include {path}\n")
+    return "".join(lines)
+
+
+# a bench as the sign-off prepares it: title, corner, leaves, then the body
+# with its design includes made absolute, because it runs in its own folder
+def deck(bench, values, control=None):
+    bench = Path(bench)
+    text = bench.read_text()
+    text = re.sub(r"^\.include (design/\S+)", lambda match: f".include {ROOT / match.group(1)}",
+                  text, flags=re.M)
+    relative = re.search(r"^\.(include|lib)\s+([^/\s]\S*)", text, flags=re.M | re.I)
+    if relative:
+        raise BenchError(f"{bench.name}: cannot place {relative.group(2)} in a run folder")
+    if control is not None:
+        text = re.sub(r"^\.control\b.*", lambda match: control, text, flags=re.M | re.S)
+
+    # ngspice runs two threads unless told otherwise, which overloads the cores
+    # when several runs go side by side
+    text, count = re.subn(r"^\.control\n", ".control\nset num_threads=1\n", text,
+                          count=1, flags=re.M)
+    if count != 1:
+        raise BenchError(f"{bench.name}: no .control section")
+    title, body = text.split("\n", 1)
+    return f"{title}\n{setup(values)}{leaves()}{body}"
+
+
 def folder(path):
     if path.exists():
         shutil.rmtree(path)
@@ -74,3 +111,22 @@ def ngspice(name, path, deck, timeout=TIMEOUT, defines=()):
     if "Using SPARSE" not in log:
         raise BenchError(f"{name}: ngspice did not use the sparse solver")
     return result.stdout
+
+
+def simulate(name, path, text, timeout=TIMEOUT):
+    folder(path)
+    (path / "deck.sp").write_text(text)
+    return ngspice(name, path, "deck.sp", timeout)
+
+
+# lines of the form "name = number", as echo and meas print them
+def printed(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return found

@@ -27,7 +27,8 @@ figures are in the page or report it names.
        ``qd1`` and their stage-2 twins).
      - ``bias`` at every corner in ``signoff run`` (rows vce_lower_min,
        vce_max); ``make bias-spread`` runs 20 mismatch samples at tt and VCC
-       at 2.0, 2.1 and 2.2 V at every corner.
+       at 2.0, 2.1 and 2.2 V at every corner; ``make crossings`` runs the
+       crossings that the corners do not hold (doc/crossings.rst).
    * - R2
      - An IREF sink of 50 kohm delivers 16 to 30 uA, or adds a current that
        follows VCC, so every stage current is wrong.

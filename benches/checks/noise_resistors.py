@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import BenchError, CORNERS, folder, ngspice, setup  # noqa: E402
+from kit import BenchError, CORNERS, deck, printed, setup, simulate  # noqa: E402
 
 RUN = ROOT / "build" / "noise_resistors"
 BOLTZMANN = 1.380649e-23
@@ -35,24 +35,6 @@ echo "v_{kind} = $&onoise_spectrum"
 SIZES = {"rhigh": "w=1u l=1.6u", "rppd": "w=0.5u l=20.2u"}
 
 
-def run(deck, name):
-    path = folder(RUN / name)
-    (path / "deck.sp").write_text(deck)
-    return ngspice(name, path, "deck.sp")
-
-
-def values(text):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
-
-
 def main():
     shutil.rmtree(RUN, ignore_errors=True)
     thermal = 4 * BOLTZMANN * 300.15
@@ -61,7 +43,8 @@ def main():
     # resistor at 60 GHz, so the open-circuit noise is compared with 4kT Re(Z).
     lone = {}
     for kind, size in SIZES.items():
-        lone.update(values(run(LONE.format(kind=kind, size=size, header=HEADER), kind)))
+        text = simulate(kind, RUN / kind, LONE.format(kind=kind, size=size, header=HEADER))
+        lone.update(printed(text))
     print("resistor  R dc (ohm)  Re Z 60 GHz (ohm)  ngspice (nV/rtHz)  sqrt(4kT Re Z) (nV/rtHz)")
     failed = False
     for kind in ("rhigh", "rppd"):
@@ -74,14 +57,9 @@ def main():
             failed = True
 
     # every rhigh and rppd of the noise bench contributes at 60 GHz
-    bench = (ROOT / "benches" / "noise.sp").read_text()
-    bench = re.sub(r"^\.include (design/\S+)", lambda m: f".include {ROOT / m.group(1)}", bench, flags=re.M)
-    leaves = "".join(f".include {ROOT / 'build' / 'netlist' / name}.spice\n"
-                     for name in ("lna_rfin", "lna_stage1", "lna_stage2", "lna_bias"))
     control = ".control\nnoise v(rfout) vin lin 1 60e9 60e9 1\nsetplot noise1\nprint all\n.endc\n.end\n"
-    bench = re.sub(r"\.control.*", control, bench, flags=re.S)
-    title, body = bench.split("\n", 1)
-    text = run(f"{title}\n{HEADER}{leaves}{body}", "bench")
+    bench = deck(ROOT / "benches" / "noise.sp", CORNERS["tt"], control)
+    text = simulate("bench", RUN / "bench", bench)
     contributions = {}
     for line in text.splitlines():
         match = re.match(r"^\s*onoise_n\.(\S+)\.nr1_body thermal noise\s*=\s*(\S+)", line)
@@ -89,7 +67,7 @@ def main():
             contributions[match.group(1)] = float(match.group(2))
     if not contributions:
         sys.exit("no resistor contribution was printed")
-    total = values(text).get("onoise_spectrum")
+    total = printed(text).get("onoise_spectrum")
     if total is None:
         sys.exit("no onoise_spectrum was printed")
     print()

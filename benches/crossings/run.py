@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+import csv
+import math
+import shutil
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from kit import BenchError, deck, printed, simulate, spiceinit  # noqa: E402
+from vband import sparam  # noqa: E402
+
+BUILD = ROOT / "build" / "crossings"
+CONFIG = ROOT / "signoff" / "lna.toml"
+WORKERS = 3
+TIMEOUTS = {"sparam": 300, "bias": 600}
+
+FIGURES = {
+    "sparam": ("s21_60g_db", "s11_max_db", "f3db_low_ghz", "f3db_high_ghz", "k_min",
+               "delta_max"),
+    "bias": ("vce_max_v", "vce_lower_min_v", "idd_ma", "vce_off_max_v", "ratio_q1_q5",
+             "ratio_q3_q6"),
+}
+
+
+def crossing(hbt, passives, mos, vdd, temp):
+    return {"hbt": f"hbt_{hbt}", "res": f"res_{passives}", "cap": f"cap_{passives}",
+            "mos": f"mos_{mos}", "vdd": vdd, "temp": temp}
+
+
+# process at one end, then HBTs against the passives with the MOS typical
+def crossings():
+    found = {
+        "slow_cold": crossing("wcs", "wcs", "ss", 2.0, -20.0),
+        "fast_hot_2v0": crossing("bcs", "bcs", "ff", 2.0, 85.0),
+        "fast_cold_2v0": crossing("bcs", "bcs", "ff", 2.0, -20.0),
+    }
+    for hbt, passives in (("wcs", "bcs"), ("bcs", "wcs")):
+        for side, temp in (("cold", -20.0), ("hot", 85.0)):
+            for vdd in (2.0, 2.2):
+                name = f"hbt_{hbt}_{side}_{vdd:.1f}".replace(".", "v")
+                found[name] = crossing(hbt, passives, "tt", vdd, temp)
+    return found
+
+
+CROSSINGS = crossings()
+
+
+def rows(path):
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path.relative_to(ROOT)}: {error}")
+    found = rows(ROOT / data["include"]) if "include" in data else []
+    return found + data.get("spec", [])
+
+
+# a row is judged at every crossing unless it names its corners or is a
+# stretch. Mismatch rows repeat a fixed row and are left out.
+def limits():
+    found = {bench: [] for bench in FIGURES}
+    for row in rows(CONFIG):
+        bench, _, figure = row.get("figure", "").partition(".")
+        if bench not in FIGURES or "samples" in row:
+            continue
+        if figure not in FIGURES[bench]:
+            raise BenchError(f"row {row.get('name')}: {bench} prints no {figure}")
+        if "min" not in row and "max" not in row:
+            raise BenchError(f"row {row['name']}: no min or max")
+        judged = "corners" not in row and not row.get("stretch", False)
+        found[bench].append({"name": row["name"], "figure": figure, "min": row.get("min"),
+                             "max": row.get("max"), "judged": judged})
+    return found
+
+
+def met(row, value):
+    return ((row["min"] is None or value >= row["min"])
+            and (row["max"] is None or value <= row["max"]))
+
+
+def bound(row):
+    parts = []
+    if row["min"] is not None:
+        parts.append(f">= {row['min']:g}")
+    if row["max"] is not None:
+        parts.append(f"<= {row['max']:g}")
+    text = " ".join(parts)
+    return text if row["judged"] else f"({text})"
+
+
+def run(name, bench, text):
+    label = f"{name} {bench}"
+    path = BUILD / f"{name}_{bench}"
+    output = simulate(label, path, text, TIMEOUTS[bench])
+    if bench == "sparam":
+        raw = path / "sparam.raw"
+        if not raw.is_file():
+            raise BenchError(f"{label}: {raw.relative_to(ROOT)} was not written")
+        try:
+            found = sparam.figures(sparam.read_network(raw))
+        except (ValueError, KeyError, OSError) as error:
+            raise BenchError(f"{label}: {error}")
+    else:
+        found = printed(output)
+
+    figures = {}
+    for figure in FIGURES[bench]:
+        if figure not in found:
+            raise BenchError(f"{label}: no {figure}")
+        if not math.isfinite(found[figure]):
+            raise BenchError(f"{label}: {figure} is {found[figure]}")
+        figures[figure] = found[figure]
+    return figures
+
+
+def table(lines):
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    text = ["  ".join(cell.ljust(width) if column == 0 else cell.rjust(width)
+                      for column, (cell, width) in enumerate(zip(line, widths)))
+            for line in lines]
+    text.insert(2, "-" * len(text[0]))
+    return "\n".join(text)
+
+
+def corner_cells(values):
+    return [values["hbt"][4:], values["res"][4:], values["mos"][4:], f"{values['vdd']:.1f}",
+            f"{values['temp']:g}"]
+
+
+def main():
+    spiceinit()
+    judge = limits()
+    decks = {(name, bench): deck(ROOT / "benches" / f"{bench}.sp", values)
+             for name, values in CROSSINGS.items() for bench in FIGURES}
+    shutil.rmtree(BUILD, ignore_errors=True)
+    BUILD.mkdir(parents=True)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(run, *key, text) for key, text in decks.items()}
+    results = {}
+    failures = []
+    for key, future in futures.items():
+        try:
+            results[key] = future.result()
+        except BenchError as error:
+            failures.append(str(error))
+
+    # verdicts
+    missed = []
+    marked = set()
+    records = []
+    for (name, bench) in decks:
+        values = CROSSINGS[name]
+        figures = results.get((name, bench))
+        for figure in FIGURES[bench]:
+            value = figures[figure] if figures else None
+            applying = [row for row in judge[bench] if row["figure"] == figure] or [None]
+            for row in applying:
+                if value is None:
+                    verdict = "failed"
+                elif row is None or not row["judged"]:
+                    verdict = "printed"
+                elif met(row, value):
+                    verdict = "met"
+                else:
+                    verdict = "missed"
+                    marked.add((name, bench, figure))
+                    missed.append(f"{name}: {row['name']} {bench}.{figure} = {value:.4g} "
+                                  f"({bound(row)})")
+                records.append({
+                    "crossing": name, "bench": bench, "hbt": values["hbt"],
+                    "res": values["res"], "cap": values["cap"], "mos": values["mos"],
+                    "vdd_v": f"{values['vdd']:g}", "temp_c": f"{values['temp']:g}",
+                    "figure": figure, "value": "" if value is None else f"{value:.6g}",
+                    "row": row["name"] if row else "",
+                    "min": "" if row is None or row["min"] is None else f"{row['min']:g}",
+                    "max": "" if row is None or row["max"] is None else f"{row['max']:g}",
+                    "verdict": verdict})
+
+    # tables
+    print("crossings of the sign-off corners, schematic netlists, no mismatch")
+    for bench, names in FIGURES.items():
+        limit_cells = []
+        for figure in names:
+            applying = [row for row in judge[bench] if row["figure"] == figure]
+            limit_cells.append(" ".join(bound(row) for row in applying))
+        lines = [["crossing", "hbt", "res/cap", "mos", "vcc", "temp", *names],
+                 ["limit", "", "", "", "", "", *limit_cells]]
+        for name, values in CROSSINGS.items():
+            figures = results.get((name, bench))
+            cells = []
+            for figure in names:
+                if figures is None:
+                    cells.append("failed")
+                    continue
+                mark = " *" if (name, bench, figure) in marked else "  "
+                cells.append(f"{figures[figure]:.4g}{mark}")
+            lines.append([name, *corner_cells(values), *cells])
+        print()
+        print(bench)
+        print(table(lines))
+    print()
+    print("* misses its limit, a bracketed limit holds at tt only and is not judged here")
+
+    path = BUILD / "results.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(records[0]))
+        writer.writeheader()
+        writer.writerows(records)
+    print(f"wrote {path.relative_to(ROOT)}")
+
+    if failures or missed:
+        lines = []
+        if failures:
+            lines += ["runs that failed:", *(f"  {failure}" for failure in failures)]
+        if missed:
+            lines += ["limits missed:", *(f"  {finding}" for finding in missed)]
+        raise BenchError("\n".join(lines))
+    print(f"every limit is met at {len(CROSSINGS)} crossings")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -83,6 +83,7 @@ decoupling (doc/route_inductance.rst) stand in `signoff/pending`.
 | `make friis` | gain and noise budget from block runs at tt and slow_hot (doc/friis.rst) |
 | `make route-sweep` | K and ringing with route inductance at the decoupling caps (doc/route_inductance.rst) |
 | `make noise-resistors` | shows that rhigh and rppd make thermal noise in `.noise` (doc/noise.rst) |
+| `make crossings` | sparam and bias at the supply, temperature and process crossings that the corners do not hold (doc/crossings.rst) |
 | `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V (doc/bias.rst) |
 
 ## Tools
