@@ -46,19 +46,19 @@ def setup(values):
             f".param vdd={values['vdd']:g}\n")
 
 
-def leaves():
+def leaves(netlist=NETLIST):
     lines = []
     for leaf in LEAVES:
-        path = NETLIST / f"{leaf}.spice"
+        path = netlist / f"{leaf}.spice"
         if not path.is_file():
-            raise BenchError(f"{path.relative_to(ROOT)} not found, run make netlist")
+            raise BenchError(f"{path} not found, run make netlist")
         lines.append(f".include {path}\n")
     return "".join(lines)
 
 
 # a bench as the sign-off prepares it: title, corner, leaves, then the body
 # with its design includes made absolute, because it runs in its own folder
-def deck(bench, values, control=None):
+def deck(bench, values, control=None, netlist=NETLIST):
     bench = Path(bench)
     text = bench.read_text()
     text = re.sub(r"^\.include (design/\S+)", lambda match: f".include {ROOT / match.group(1)}",
@@ -76,7 +76,7 @@ def deck(bench, values, control=None):
     if count != 1:
         raise BenchError(f"{bench.name}: no .control section")
     title, body = text.split("\n", 1)
-    return f"{title}\n{setup(values)}{leaves()}{body}"
+    return f"{title}\n{setup(values)}{leaves(netlist)}{body}"
 
 
 def folder(path):

@@ -38,8 +38,8 @@ cap_cmim that is neither one of them nor one of the coupling caps cin, cm and
 cout.
 
 Stability factors
-   An ``.sp`` analysis from 1 to 150 GHz in 597 points, with the supply,
-   reference sink, enable and load of ``benches/sparam.sp``. The least Rollett
+   The sign-off testbench ``benches/sparam.sp`` itself, an ``.sp`` analysis
+   from 1 to 150 GHz in 597 points, run on the variant leaves. The least Rollett
    K and the largest \|Δ\| over the sweep are taken with ``vband.sparam``.
    K must stay above 1 and \|Δ\| below 1.
 
@@ -140,7 +140,7 @@ Runs
 ``python3 benches/route/route.py``. The script executes twelve ngspice runs,
 at most three at a time and each on one thread, with a time-out of 900 s for
 the transient and 300 s for the others. The decks are
-``benches/route/sparam.sp``, ``enable.sp`` and ``impedance.sp``. Every run has
+``benches/sparam.sp`` and ``benches/route/enable.sp`` and ``impedance.sp``. Every run has
 its own folder under ``build/route/``, named after the corner, L and the deck
 (``fast_cold_20ph_enable``), which holds the variant leaves, the corner set-up
 and the ngspice log. The corner set-up and the ngspice call come from

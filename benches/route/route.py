@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kit import BenchError, CORNERS, folder, ngspice, setup, spiceinit  # noqa: E402
+from kit import deck as bench_deck  # noqa: E402
 from vband import band, rawfile, sparam  # noqa: E402
 from vband.ringing import swing  # noqa: E402
 
@@ -125,13 +126,18 @@ def variants():
             for inductance in INDUCTANCES}
 
 
+# the s-parameters come from the sign-off's own testbench on the variant leaves
 def run(corner, inductance, deck, leaves):
     name = f"{corner}_{label(inductance)}_{deck}"
     path = folder(BUILD / name)
-    shutil.copy(BENCHES / f"{deck}.sp", path / f"{deck}.sp")
-    (path / "setup.inc").write_text(setup(CORNERS[corner]))
     for leaf, text in leaves.items():
         (path / f"{leaf}.spice").write_text(text)
+    if deck == "sparam":
+        text = bench_deck(ROOT / "benches" / "sparam.sp", CORNERS[corner], netlist=path)
+        (path / "sparam.sp").write_text(text)
+    else:
+        shutil.copy(BENCHES / f"{deck}.sp", path / f"{deck}.sp")
+        (path / "setup.inc").write_text(setup(CORNERS[corner]))
     ngspice(name, path, f"{deck}.sp", TIMEOUTS[deck])
     return name, path
 
