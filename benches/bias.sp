@@ -1,7 +1,6 @@
 amber-vband bias bench
 .include design/coil_2pi.spice
-.include design/lna_core.spice
-.include design/lna_top.spice
+.include design/lna_coils.spice
 
 vsup vs 0 {vdd}
 lsup vs vsr 0.5n
@@ -17,31 +16,33 @@ ciref irefs 0 0.2p
 ven enx 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
 ren enx en 1k
 
-xdut rfin rfout iref en vcc 0 lna_top
+* the core at the top level, so that its probes reach the extracted netlist
+xcore rfin rf1 b1 e1 c2 m b3 c4 rfout iref en vcc vs1 vs2 0 lna_core
+xcoils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 0 lna_coils
 rin rfin 0 50
 rl rfout 0 50
 cmix rfout 0 30f
 
 .save i(vsup) i(vpin) v(en) v(vcc)
-.save v(xdut.xcore.xs1.c1) v(xdut.e1) v(xdut.c2) v(xdut.xcore.xs1.dio1)
-.save v(xdut.xcore.xs2.c3) v(xdut.c4) v(xdut.xcore.xs2.dio2)
-.save v(xdut.xcore.vb1) v(xdut.xcore.xbias.e5) v(xdut.xcore.vb2)
-.save @q.xdut.xcore.xs1.xq1.qnpn13g2[ic] @q.xdut.xcore.xs2.xq3.qnpn13g2[ic]
-.save @q.xdut.xcore.xbias.xq5.qnpn13g2[ic] @q.xdut.xcore.xbias.xq6.qnpn13g2[ic]
+.save v(xcore.xs1.c1) v(e1) v(c2) v(xcore.xs1.dio1)
+.save v(xcore.xs2.c3) v(c4) v(xcore.xs2.dio2)
+.save v(xcore.vb1) v(xcore.xbias.e5) v(xcore.vb2)
+.save @q.xcore.xs1.xq1.qnpn13g2[ic] @q.xcore.xs2.xq3.qnpn13g2[ic]
+.save @q.xcore.xbias.xq5.qnpn13g2[ic] @q.xcore.xbias.xq6.qnpn13g2[ic]
 
 .options method=gear reltol=1e-4
 .control
 tran 10p 100n
 
 * collector-emitter voltage of every npn13G2
-let vce_q1 = v(xdut.xcore.xs1.c1) - v(xdut.e1)
-let vce_q2 = v(xdut.c2) - v(xdut.xcore.xs1.c1)
-let vce_q3 = v(xdut.xcore.xs2.c3)
-let vce_q4 = v(xdut.c4) - v(xdut.xcore.xs2.c3)
-let vce_q5 = v(xdut.xcore.vb1) - v(xdut.xcore.xbias.e5)
-let vce_q6 = v(xdut.xcore.vb2)
-let vce_d1 = v(xdut.xcore.xs1.dio1)
-let vce_d2 = v(xdut.xcore.xs2.dio2)
+let vce_q1 = v(xcore.xs1.c1) - v(e1)
+let vce_q2 = v(c2) - v(xcore.xs1.c1)
+let vce_q3 = v(xcore.xs2.c3)
+let vce_q4 = v(c4) - v(xcore.xs2.c3)
+let vce_q5 = v(xcore.vb1) - v(xcore.xbias.e5)
+let vce_q6 = v(xcore.vb2)
+let vce_d1 = v(xcore.xs1.dio1)
+let vce_d2 = v(xcore.xs2.dio2)
 meas tran m_q1 max vce_q1
 meas tran m_q2 max vce_q2
 meas tran m_q3 max vce_q3
@@ -66,10 +67,10 @@ echo "idd_ma = $&idd_on"
 meas tran iref_avg avg i(vpin) from=50n to=60n
 let iref_on = iref_avg*1e6
 echo "iref_ua = $&iref_on"
-meas tran ic1 avg @q.xdut.xcore.xs1.xq1.qnpn13g2[ic] from=50n to=60n
-meas tran ic3 avg @q.xdut.xcore.xs2.xq3.qnpn13g2[ic] from=50n to=60n
-meas tran ic5 avg @q.xdut.xcore.xbias.xq5.qnpn13g2[ic] from=50n to=60n
-meas tran ic6 avg @q.xdut.xcore.xbias.xq6.qnpn13g2[ic] from=50n to=60n
+meas tran ic1 avg @q.xcore.xs1.xq1.qnpn13g2[ic] from=50n to=60n
+meas tran ic3 avg @q.xcore.xs2.xq3.qnpn13g2[ic] from=50n to=60n
+meas tran ic5 avg @q.xcore.xbias.xq5.qnpn13g2[ic] from=50n to=60n
+meas tran ic6 avg @q.xcore.xbias.xq6.qnpn13g2[ic] from=50n to=60n
 let ratio15 = ic1/ic5
 let ratio36 = ic3/ic6
 echo "ratio_q1_q5 = $&ratio15"

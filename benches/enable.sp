@@ -1,7 +1,6 @@
 amber-vband enable bench
 .include design/coil_2pi.spice
-.include design/lna_core.spice
-.include design/lna_top.spice
+.include design/lna_coils.spice
 
 vsup vs 0 {vdd}
 lsup vs vsr 0.5n
@@ -17,18 +16,20 @@ ven enx 0 pwl(0 0 1n 0 1.1n {vdd})
 ren enx en 1k
 
 rsrc rfin 0 50
-xdut rfin out iref en vcc 0 lna_top
+* the core at the top level, so that its probes reach the extracted netlist
+xcore rfin rf1 b1 e1 c2 m b3 c4 out iref en vcc vs1 vs2 0 lna_core
+xcoils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 0 lna_coils
 rload out 0 50
 cmix out 0 30f
 
 * an oscillation at a cascode's middle node need not show at the ports, so
 * the middle nodes are watched too, stepped finely enough for 300 GHz
-.save v(xdut.xcore.xs1.c1) v(xdut.xcore.xs2.c3) v(out)
+.save v(xcore.xs1.c1) v(xcore.xs2.c3) v(out)
 .options method=trap reltol=1e-4
 .control
 tran 0.25p 40n 37n 0.25p
-let c1 = v(xdut.xcore.xs1.c1)
-let c3 = v(xdut.xcore.xs2.c3)
+let c1 = v(xcore.xs1.c1)
+let c3 = v(xcore.xs2.c3)
 write enable.raw c1 c3 v(out)
 .endc
 .end

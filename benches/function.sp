@@ -1,7 +1,6 @@
 amber-vband function bench
 .include design/coil_2pi.spice
-.include design/lna_core.spice
-.include design/lna_top.spice
+.include design/lna_coils.spice
 
 vsup vs 0 {vdd}
 lsup vs vsr 0.5n
@@ -20,7 +19,9 @@ ren enx en 1k
 vtone src 0 dc 0 sin(0 6.325m 60g 0 0 0)
 rsrc src rfin 50
 
-xdut rfin out iref en vcc 0 lna_top
+* the core at the top level, so that its probes reach the extracted netlist
+xcore rfin rf1 b1 e1 c2 m b3 c4 out iref en vcc vs1 vs2 0 lna_core
+xcoils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 0 lna_coils
 rload out 0 50
 cmix out 0 30f
 

@@ -5,8 +5,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build" / "netlist"
-LEAVES = ("lna_rfin", "lna_stage1", "lna_stage2", "lna_bias")
+SCHEMATIC = ROOT / "build" / "netlist" / "lna_core.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
 
 TIMEOUT = 300
 
@@ -46,19 +46,15 @@ def setup(values):
             f".param vdd={values['vdd']:g}\n")
 
 
-def leaves(netlist=NETLIST):
-    lines = []
-    for leaf in LEAVES:
-        path = netlist / f"{leaf}.spice"
-        if not path.is_file():
-            raise BenchError(f"{path} not found, run make netlist")
-        lines.append(f".include {path}\n")
-    return "".join(lines)
+def core(netlist=SCHEMATIC):
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} not found, run make netlist or signoff extract")
+    return f".include {netlist}\n"
 
 
-# a bench as the sign-off prepares it: title, corner, leaves, then the body
+# a bench as the sign-off prepares it: title, corner, core netlist, then the body
 # with its design includes made absolute, because it runs in its own folder
-def deck(bench, values, control=None, netlist=NETLIST):
+def deck(bench, values, control=None, netlist=SCHEMATIC):
     bench = Path(bench)
     text = bench.read_text()
     text = re.sub(r"^\.include (design/\S+)", lambda match: f".include {ROOT / match.group(1)}",
@@ -76,7 +72,7 @@ def deck(bench, values, control=None, netlist=NETLIST):
     if count != 1:
         raise BenchError(f"{bench.name}: no .control section")
     title, body = text.split("\n", 1)
-    return f"{title}\n{setup(values)}{leaves(netlist)}{body}"
+    return f"{title}\n{setup(values)}{core(netlist)}{body}"
 
 
 def folder(path):

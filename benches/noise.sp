@@ -1,7 +1,6 @@
 amber-vband noise bench
 .include design/coil_2pi.spice
-.include design/lna_core.spice
-.include design/lna_top.spice
+.include design/lna_coils.spice
 
 vsup vs 0 {vdd}
 lsup vs vsr 0.5n
@@ -19,7 +18,9 @@ ren enx en 1k
 vin src 0 dc 0 ac 1
 rsrc src rfin 50
 
-xdut rfin rfout iref en vcc 0 lna_top
+* the core at the top level, so that its probes reach the extracted netlist
+xcore rfin rf1 b1 e1 c2 m b3 c4 rfout iref en vcc vs1 vs2 0 lna_core
+xcoils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 0 lna_coils
 rload rfout 0 50 noisy=0
 cmix rfout 0 30f
 

@@ -1,7 +1,6 @@
 amber-vband s-parameter bench
 .include design/coil_2pi.spice
-.include design/lna_core.spice
-.include design/lna_top.spice
+.include design/lna_coils.spice
 
 vsup vs 0 {vdd}
 lsup vs vsr 0.5n
@@ -15,7 +14,9 @@ ciref irefs 0 0.2p
 ven enx 0 {vdd}
 ren enx en 1k
 
-xdut rfin rfout iref en vcc 0 lna_top
+* the core at the top level, so that its probes reach the extracted netlist
+xcore rfin rf1 b1 e1 c2 m b3 c4 rfout iref en vcc vs1 vs2 0 lna_core
+xcoils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 0 lna_coils
 cmix rfout 0 30f
 
 vin rfin 0 dc 0 ac 1 portnum=1 z0=50

@@ -11,10 +11,10 @@ T {gate line filter} 710 -150 0 0 0.25 0.25 {}
 T {12x, 1.2 ma into q5} 1340 -310 0 0 0.25 0.25 {}
 T {13.5x, 1.35 ma into q6} 1840 -310 0 0 0.25 0.25 {}
 T {nx 2, a quarter of q1} 1340 -160 0 0 0.25 0.25 {}
-T {10k, 4x the 2.5k stage feed} 1330 30 0 0 0.25 0.25 {}
+T {four units of rb1, 4x the stage feed with the heads} 1330 100 0 0 0.25 0.25 {}
 T {3 x 10 ohm, 0.6 ohm under 4x le's dc resistance because q1 runs hotter than q5} 1100 300 0 0 0.25 0.25 {}
 T {nx 2, a quarter of q3} 1840 -160 0 0 0.25 0.25 {}
-T {10k, 4x the 2.5k stage feed} 1830 30 0 0 0.25 0.25 {}
+T {four units of rb2, 4x the stage feed with the heads} 1830 100 0 0 0.25 0.25 {}
 T {keeps about 30 ua in each cascode with en low} 2310 -310 0 0 0.25 0.25 {}
 T {keeps about 30 ua in each cascode with en low} 2310 -140 0 0 0.25 0.25 {}
 T {vb decoupling} 2310 30 0 0 0.25 0.25 {}
@@ -44,8 +44,6 @@ N 1720 -300 1780 -300 {lab=vcc}
 N 1180 -150 1160 -150 {lab=b5}
 N 1220 -120 1220 -100 {lab=e5}
 N 1220 -150 1280 -150 {lab=gnd}
-N 1220 10 1220 -10 {lab=vb1}
-N 1220 70 1220 90 {lab=b5}
 N 1100 190 1100 170 {lab=e5}
 N 1100 250 1100 270 {lab=gnd}
 N 1240 190 1240 170 {lab=e5}
@@ -55,8 +53,6 @@ N 1380 250 1380 270 {lab=gnd}
 N 1680 -150 1660 -150 {lab=b6}
 N 1720 -120 1720 -100 {lab=gnd}
 N 1720 -150 1780 -150 {lab=gnd}
-N 1720 10 1720 -10 {lab=vb2}
-N 1720 70 1720 90 {lab=b6}
 N 2200 -330 2200 -350 {lab=vcc}
 N 2200 -270 2200 -250 {lab=vb1}
 N 2200 -160 2200 -180 {lab=vcc}
@@ -118,14 +114,46 @@ C {sg13g2_pr/npn13G2.sym} 1200 -150 0 0 {name=q5
 model=npn13G2
 spiceprefix=X
 Nx=2}
-C {sg13g2_pr/rhigh.sym} 1220 40 0 0 {name=rb5
+C {sg13g2_pr/rhigh.sym} 1280 40 0 0 {name=rb5a
 w=1u
-l=6.65u
+l=1.6u
 model=rhigh
 body=gnd
 spiceprefix=X
 b=0
 m=1}
+C {devices/lab_pin.sym} 1280 10 1 0 {name=lr5at sig_type=std_logic lab=vb1}
+C {devices/lab_pin.sym} 1280 70 3 0 {name=lr5ab sig_type=std_logic lab=rb5_1}
+C {sg13g2_pr/rhigh.sym} 1360 40 0 0 {name=rb5b
+w=1u
+l=1.6u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1360 10 1 0 {name=lr5bt sig_type=std_logic lab=rb5_1}
+C {devices/lab_pin.sym} 1360 70 3 0 {name=lr5bb sig_type=std_logic lab=rb5_2}
+C {sg13g2_pr/rhigh.sym} 1440 40 0 0 {name=rb5c
+w=1u
+l=1.6u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1440 10 1 0 {name=lr5ct sig_type=std_logic lab=rb5_2}
+C {devices/lab_pin.sym} 1440 70 3 0 {name=lr5cb sig_type=std_logic lab=rb5_3}
+C {sg13g2_pr/rhigh.sym} 1520 40 0 0 {name=rb5d
+w=1u
+l=1.6u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1520 10 1 0 {name=lr5dt sig_type=std_logic lab=rb5_3}
+C {devices/lab_pin.sym} 1520 70 3 0 {name=lr5db sig_type=std_logic lab=b5}
 C {sg13g2_pr/rppd.sym} 1100 220 0 0 {name=re5a
 w=20u
 l=0.5u
@@ -154,14 +182,46 @@ C {sg13g2_pr/npn13G2.sym} 1700 -150 0 0 {name=q6
 model=npn13G2
 spiceprefix=X
 Nx=2}
-C {sg13g2_pr/rhigh.sym} 1720 40 0 0 {name=rb6
+C {sg13g2_pr/rhigh.sym} 1780 40 0 0 {name=rb6a
 w=1u
-l=6.65u
+l=1.6u
 model=rhigh
 body=gnd
 spiceprefix=X
 b=0
 m=1}
+C {devices/lab_pin.sym} 1780 10 1 0 {name=lr6at sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 1780 70 3 0 {name=lr6ab sig_type=std_logic lab=rb6_1}
+C {sg13g2_pr/rhigh.sym} 1860 40 0 0 {name=rb6b
+w=1u
+l=1.6u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1860 10 1 0 {name=lr6bt sig_type=std_logic lab=rb6_1}
+C {devices/lab_pin.sym} 1860 70 3 0 {name=lr6bb sig_type=std_logic lab=rb6_2}
+C {sg13g2_pr/rhigh.sym} 1940 40 0 0 {name=rb6c
+w=1u
+l=1.6u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1940 10 1 0 {name=lr6ct sig_type=std_logic lab=rb6_2}
+C {devices/lab_pin.sym} 1940 70 3 0 {name=lr6cb sig_type=std_logic lab=rb6_3}
+C {sg13g2_pr/rhigh.sym} 2020 40 0 0 {name=rb6d
+w=1u
+l=1.6u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 2020 10 1 0 {name=lr6dt sig_type=std_logic lab=rb6_3}
+C {devices/lab_pin.sym} 2020 70 3 0 {name=lr6db sig_type=std_logic lab=b6}
 C {sg13g2_pr/rhigh.sym} 2200 -300 0 0 {name=rk1
 w=0.5u
 l=60u
@@ -220,8 +280,6 @@ C {devices/lab_pin.sym} 1780 -300 0 1 {name=l21 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1160 -150 0 0 {name=l22 sig_type=std_logic lab=b5}
 C {devices/lab_pin.sym} 1220 -100 3 0 {name=l23 sig_type=std_logic lab=e5}
 C {devices/lab_pin.sym} 1280 -150 0 1 {name=l24 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1220 -10 1 0 {name=l25 sig_type=std_logic lab=vb1}
-C {devices/lab_pin.sym} 1220 90 3 0 {name=l26 sig_type=std_logic lab=b5}
 C {devices/lab_pin.sym} 1100 170 1 0 {name=l27 sig_type=std_logic lab=e5}
 C {devices/lab_pin.sym} 1100 270 3 0 {name=l28 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1240 170 1 0 {name=l29 sig_type=std_logic lab=e5}
@@ -231,8 +289,6 @@ C {devices/lab_pin.sym} 1380 270 3 0 {name=l32 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1660 -150 0 0 {name=l33 sig_type=std_logic lab=b6}
 C {devices/lab_pin.sym} 1720 -100 3 0 {name=l34 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1780 -150 0 1 {name=l35 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1720 -10 1 0 {name=l36 sig_type=std_logic lab=vb2}
-C {devices/lab_pin.sym} 1720 90 3 0 {name=l37 sig_type=std_logic lab=b6}
 C {devices/lab_pin.sym} 2200 -350 1 0 {name=l38 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2200 -250 3 0 {name=l39 sig_type=std_logic lab=vb1}
 C {devices/lab_pin.sym} 2200 -180 1 0 {name=l40 sig_type=std_logic lab=vcc}

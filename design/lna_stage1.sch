@@ -11,10 +11,6 @@ T {rppd divider 2.6k over 10.4k, rho 0.8 at 0.1 ma} 110 -250 0 0 0.25 0.25 {}
 T {diode tracks the cascode's vbe} 140 -80 0 0 0.25 0.25 {}
 T {1 pf cascode-base decoupling} 610 -310 0 0 0.25 0.25 {}
 T {15 ohm damping against route inductance} 610 -130 0 0 0.25 0.25 {}
-T {wire load estimate} 80 230 0 0 0.25 0.25 {}
-T {wire load estimate} 380 230 0 0 0.25 0.25 {}
-T {wire load estimate} 680 230 0 0 0.25 0.25 {}
-T {wire load estimate} 980 230 0 0 0.25 0.25 {}
 T {370 ohm across lc1 widens the band and holds k above 1} 1440 -310 0 0 0.25 0.25 {}
 T {20 ohm, keeps the other stage off lc1's return} 1740 -310 0 0 0.25 0.25 {}
 T {local decoupling of lc1's return} 2040 -310 0 0 0.25 0.25 {}
@@ -37,14 +33,6 @@ N 500 -330 500 -350 {lab=casd1}
 N 500 -270 500 -250 {lab=gnd}
 N 500 -150 500 -170 {lab=casd1}
 N 500 -90 500 -70 {lab=cas1}
-N 0 210 0 190 {lab=b1}
-N 0 270 0 290 {lab=gnd}
-N 300 210 300 190 {lab=c1}
-N 300 270 300 290 {lab=gnd}
-N 600 210 600 190 {lab=c2}
-N 600 270 600 290 {lab=gnd}
-N 900 210 900 190 {lab=e1}
-N 900 270 900 290 {lab=gnd}
 N 1400 -330 1400 -350 {lab=vs1}
 N 1400 -270 1400 -250 {lab=c2}
 N 1700 -330 1700 -350 {lab=vcc}
@@ -108,18 +96,6 @@ body=gnd
 spiceprefix=X
 b=0
 m=1}
-C {devices/capa.sym} 0 240 0 0 {name=cwl_b1
-value=5f
-m=1}
-C {devices/capa.sym} 300 240 0 0 {name=cwl_c1
-value=3f
-m=1}
-C {devices/capa.sym} 600 240 0 0 {name=cwl_c2
-value=8f
-m=1}
-C {devices/capa.sym} 900 240 0 0 {name=cwl_e1
-value=3f
-m=1}
 C {devices/lab_wire.sym} 1020 -220 0 0 {name=l1 sig_type=std_logic lab=c1}
 C {devices/lab_wire.sym} 0 -245 0 0 {name=l2 sig_type=std_logic lab=casd1}
 C {devices/lab_wire.sym} 0 -130 0 0 {name=l3 sig_type=std_logic lab=dio1}
@@ -139,14 +115,6 @@ C {devices/lab_pin.sym} 500 -350 1 0 {name=l16 sig_type=std_logic lab=casd1}
 C {devices/lab_pin.sym} 500 -250 3 0 {name=l17 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 500 -170 1 0 {name=l18 sig_type=std_logic lab=casd1}
 C {devices/lab_pin.sym} 500 -70 3 0 {name=l19 sig_type=std_logic lab=cas1}
-C {devices/lab_pin.sym} 0 190 1 0 {name=l20 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 0 290 3 0 {name=l21 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 300 190 1 0 {name=l22 sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 300 290 3 0 {name=l23 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 600 190 1 0 {name=l24 sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} 600 290 3 0 {name=l25 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 900 190 1 0 {name=l26 sig_type=std_logic lab=e1}
-C {devices/lab_pin.sym} 900 290 3 0 {name=l27 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=rsh1
 w=1u
 l=1.17u

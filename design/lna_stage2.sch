@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {interstage dc block} 610 50 0 0 0.25 0.25 {}
-T {bottom plate, 10% of the cap} 80 230 0 0 0.25 0.25 {}
 T {2.5k feed, a quarter of q6's 10k} 1610 -90 0 0 0.25 0.25 {}
 T {nx 8, 5.4 ma, slightly above jopt for gain} 1140 -150 0 0 0.25 0.25 {}
 T {equal to q3} 1140 -310 0 0 0.25 0.25 {}
@@ -14,10 +13,6 @@ T {diode tracks the cascode's vbe} 140 -80 0 0 0.25 0.25 {}
 T {1 pf cascode-base decoupling} 610 -310 0 0 0.25 0.25 {}
 T {15 ohm damping against route inductance} 610 -130 0 0 0.25 0.25 {}
 T {output dc block} 1610 -310 0 0 0.25 0.25 {}
-T {bottom plate, 10% of the cap} 380 230 0 0 0.25 0.25 {}
-T {wire load estimate} 680 230 0 0 0.25 0.25 {}
-T {wire load estimate} 980 230 0 0 0.25 0.25 {}
-T {wire load estimate} 1280 230 0 0 0.25 0.25 {}
 T {480 ohm across lc2, loads q4 against its negative output resistance} 1940 -310 0 0 0.25 0.25 {}
 T {20 ohm, keeps the other stage off lc2's return} 2240 -310 0 0 0.25 0.25 {}
 T {local decoupling of lc2's return} 2540 -310 0 0 0.25 0.25 {}
@@ -26,8 +21,6 @@ N 0 -270 0 -220 {lab=casd2}
 N 0 -160 0 -100 {lab=dio2}
 N 500 30 500 10 {lab=m}
 N 500 90 500 110 {lab=in}
-N 0 210 0 190 {lab=in}
-N 0 270 0 290 {lab=gnd}
 N 1500 -110 1500 -130 {lab=vb2}
 N 1500 -50 1500 -30 {lab=b3}
 N 980 -140 960 -140 {lab=b3}
@@ -46,14 +39,6 @@ N 500 -150 500 -170 {lab=casd2}
 N 500 -90 500 -70 {lab=cas2}
 N 1500 -330 1500 -350 {lab=out}
 N 1500 -270 1500 -250 {lab=c4}
-N 300 210 300 190 {lab=c4}
-N 300 270 300 290 {lab=gnd}
-N 600 210 600 190 {lab=b3}
-N 600 270 600 290 {lab=gnd}
-N 900 210 900 190 {lab=c3}
-N 900 270 900 290 {lab=gnd}
-N 1200 210 1200 190 {lab=c4}
-N 1200 270 1200 290 {lab=gnd}
 N 1900 -330 1900 -350 {lab=vs2}
 N 1900 -270 1900 -250 {lab=c4}
 N 2200 -330 2200 -350 {lab=vcc}
@@ -75,9 +60,6 @@ w=5.36u
 l=5.36u
 m=1
 spiceprefix=X}
-C {devices/capa.sym} 0 240 0 0 {name=cwl_cm
-value=4.4f
-m=1}
 C {sg13g2_pr/rhigh.sym} 1500 -80 0 0 {name=rb2
 w=1u
 l=1.6u
@@ -134,25 +116,11 @@ w=12.07u
 l=12.07u
 m=1
 spiceprefix=X}
-C {devices/capa.sym} 300 240 0 0 {name=cwl_cout
-value=22.1f
-m=1}
-C {devices/capa.sym} 600 240 0 0 {name=cwl_b3
-value=5f
-m=1}
-C {devices/capa.sym} 900 240 0 0 {name=cwl_c3
-value=3f
-m=1}
-C {devices/capa.sym} 1200 240 0 0 {name=cwl_c4
-value=8f
-m=1}
 C {devices/lab_wire.sym} 1020 -220 0 0 {name=l1 sig_type=std_logic lab=c3}
 C {devices/lab_wire.sym} 0 -245 0 0 {name=l2 sig_type=std_logic lab=casd2}
 C {devices/lab_wire.sym} 0 -130 0 0 {name=l3 sig_type=std_logic lab=dio2}
 C {devices/lab_pin.sym} 500 10 1 0 {name=l4 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 500 110 3 0 {name=l5 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 0 190 1 0 {name=l6 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 0 290 3 0 {name=l7 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1500 -130 1 0 {name=l8 sig_type=std_logic lab=vb2}
 C {devices/lab_pin.sym} 1500 -30 3 0 {name=l9 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 960 -140 0 0 {name=l10 sig_type=std_logic lab=b3}
@@ -171,14 +139,6 @@ C {devices/lab_pin.sym} 500 -170 1 0 {name=l22 sig_type=std_logic lab=casd2}
 C {devices/lab_pin.sym} 500 -70 3 0 {name=l23 sig_type=std_logic lab=cas2}
 C {devices/lab_pin.sym} 1500 -350 1 0 {name=l24 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1500 -250 3 0 {name=l25 sig_type=std_logic lab=c4}
-C {devices/lab_pin.sym} 300 190 1 0 {name=l26 sig_type=std_logic lab=c4}
-C {devices/lab_pin.sym} 300 290 3 0 {name=l27 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 600 190 1 0 {name=l28 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 600 290 3 0 {name=l29 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 900 190 1 0 {name=l30 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 900 290 3 0 {name=l31 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1200 190 1 0 {name=l32 sig_type=std_logic lab=c4}
-C {devices/lab_pin.sym} 1200 290 3 0 {name=l33 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1900 -300 0 0 {name=rsh2
 w=1u
 l=1.6u

@@ -26,3 +26,12 @@ $(NETLIST_FILES): $(NETLIST_DIR)/%.spice: $(NETLIST_ROOT)/design/%.sch
 	  && ! grep -q 'IS MISSING' $@.tmp && tail -n 1 $@.tmp | grep -qx '\.ends' \
 	  || { echo "incomplete netlist of $*" >&2; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
+
+# the core's schematic for LVS and the benches: the leaves and the level that wires them
+NETLIST_CORE := $(NETLIST_DIR)/lna_core.spice
+
+netlist: $(NETLIST_CORE)
+
+$(NETLIST_CORE): $(NETLIST_FILES) $(NETLIST_ROOT)/design/lna_core.spice
+	cat $(NETLIST_FILES) $(NETLIST_ROOT)/design/lna_core.spice > $@.tmp
+	@mv $@.tmp $@

@@ -12,7 +12,7 @@ from vband import band, coil, rawfile
 from vband.coil import CoilError
 
 MODEL = REPO / "design" / "coil_2pi.spice"
-TOP = REPO / "design" / "lna_top.spice"
+COILS = REPO / "design" / "lna_coils.spice"
 Q_TOL = 0.3
 SRF_MIN = 150e9
 
@@ -87,12 +87,12 @@ def test_solver_values_through_ngspice(tmp_path):
         coil.self_resonance(*coils[-1]), rel=1e-3)
 
 
-def test_lna_top_coils(tmp_path):
-    if not TOP.is_file():
-        pytest.fail(f"{TOP.relative_to(REPO)} does not exist: the coils cannot be checked")
-    coils = coil.read_instances(TOP)
+def test_lna_coils(tmp_path):
+    if not COILS.is_file():
+        pytest.fail(f"{COILS.relative_to(REPO)} does not exist: the coils cannot be checked")
+    coils = coil.read_instances(COILS)
     if not coils:
-        pytest.fail(f"{TOP.relative_to(REPO)} has no coil_2pi instance")
+        pytest.fail(f"{COILS.relative_to(REPO)} has no coil_2pi instance")
     results = simulate(tmp_path, [(c.l, c.rs) for c in coils])
     misses = []
     for c, r in zip(coils, results):

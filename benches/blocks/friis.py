@@ -16,7 +16,7 @@ from kit import BenchError, CORNERS, folder, ngspice, setup, spiceinit  # noqa: 
 
 BENCHES = ROOT / "benches" / "blocks"
 BUILD = ROOT / "build" / "friis"
-TOP = ROOT / "design" / "lna_top.spice"
+TOP = ROOT / "design" / "lna_coils.spice"
 
 CORNERS = {name: CORNERS[name] for name in ("tt", "slow_hot")}
 BLOCKS = ("input", "stage1", "stage2")
