@@ -1,0 +1,55 @@
+amber-vband core bias bench, coils as their series resistance
+
+vsup vs 0 {vdd}
+lsup vs vsr 0.5n
+rsup vsr vcc 0.2
+
+vpin iref irefs 0
+iref irefs 0 100u
+riref irefs 0 5meg
+ciref irefs 0 0.2p
+
+ven enx 0 {vdd}
+ren enx en 1k
+
+xcore rfin rf1 b1 e1 c2 m b3 c4 rfout iref en vcc vs1 vs2 0 lna_core
+
+* each coil at dc is its series resistance (design/lna_coils.spice)
+rlesd rfin 0 6.2212
+rlb rf1 b1 5.47
+rle e1 0 0.98467
+rlc1 c2 vs1 2.8931
+rlm m b3 1.069
+rlc2 c4 vs2 4.1186
+rl rfout 0 50
+
+.save i(vsup) v(xcore.xs1.c1) v(e1) v(c2) v(xcore.xs2.c3) v(c4)
+.save v(xcore.vb1) v(xcore.xbias.e5) v(xcore.vb2) v(xcore.xs1.dio1) v(xcore.xs2.dio2)
+.options method=gear reltol=1e-4
+.control
+tran 10p 20n
+
+let vce_q1 = v(xcore.xs1.c1) - v(e1)
+let vce_q2 = v(c2) - v(xcore.xs1.c1)
+let vce_q3 = v(xcore.xs2.c3)
+let vce_q4 = v(c4) - v(xcore.xs2.c3)
+let vce_q5 = v(xcore.vb1) - v(xcore.xbias.e5)
+let vce_q6 = v(xcore.vb2)
+let vce_d1 = v(xcore.xs1.dio1)
+let vce_d2 = v(xcore.xs2.dio2)
+meas tran m_q1 avg vce_q1 from=15n to=20n
+meas tran m_q2 avg vce_q2 from=15n to=20n
+meas tran m_q3 avg vce_q3 from=15n to=20n
+meas tran m_q4 avg vce_q4 from=15n to=20n
+meas tran m_q5 avg vce_q5 from=15n to=20n
+meas tran m_q6 avg vce_q6 from=15n to=20n
+meas tran m_d1 avg vce_d1 from=15n to=20n
+meas tran m_d2 avg vce_d2 from=15n to=20n
+compose vce_each values $&m_q1 $&m_q2 $&m_q3 $&m_q4 $&m_q5 $&m_q6 $&m_d1 $&m_d2
+let vce_all = vecmax(vce_each)
+echo "vce_max_v = $&vce_all"
+meas tran idd avg i(vsup) from=15n to=20n
+let idd_on = -idd*1000
+echo "idd_ma = $&idd_on"
+.endc
+.end
