@@ -112,6 +112,11 @@ def test_swapped_pad_exchanges_s11_and_s22(pad, pad_swapped):
     assert sparam.s11_max_db(b) == pytest.approx(
         20 * np.log10(abs(want[0, 0])), abs=1e-9)
     assert sparam.s11_max_db(b) < sparam.s11_max_db(a) - 10
+    # S22 of one is S11 of the other, so a swapped port or index is caught
+    assert sparam.s22_max_db(a) == pytest.approx(sparam.s11_max_db(b), abs=1e-9)
+    assert sparam.s22_max_db(b) == pytest.approx(sparam.s11_max_db(a), abs=1e-9)
+    assert sparam.s22_max_db(a) == pytest.approx(
+        20 * np.log10(abs(pad_s()[1, 1])), abs=1e-9)
     # K and delta do not depend on the port order
     assert sparam.k_min(b) == pytest.approx(sparam.k_min(a), rel=1e-9)
 
@@ -192,7 +197,7 @@ def rlc(tmp_path_factory):
 
 def test_rlc_figures_through_the_post(rlc):
     figures = parse_figures(run_post("sparam", rlc))
-    assert list(figures) == ["s21_60g_db", "s11_max_db", "f3db_low_ghz",
+    assert list(figures) == ["s21_60g_db", "s11_max_db", "s22_max_db", "f3db_low_ghz",
                              "f3db_high_ghz", "k_min", "delta_max"]
     s11, s21 = rlc_s([57e9, 60e9, 64e9])
     assert figures["s21_60g_db"] == pytest.approx(20 * np.log10(100 / 105), abs=1e-5)
@@ -200,6 +205,8 @@ def test_rlc_figures_through_the_post(rlc):
     # |S11| is least at 60 GHz and rises to both band ends
     worst = 20 * np.log10(max(abs(s11[0]), abs(s11[2])))
     assert figures["s11_max_db"] == pytest.approx(worst, abs=1e-4)
+    # the series rlc is symmetric
+    assert figures["s22_max_db"] == pytest.approx(worst, abs=1e-4)
     lo, hi = rlc_edges()
     assert lo / 1e9 == pytest.approx(52.24, abs=0.01)  # edges sit unevenly
     assert hi / 1e9 == pytest.approx(68.91, abs=0.01)

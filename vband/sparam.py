@@ -75,6 +75,13 @@ def s11_max_db(ntwk: skrf.Network, lo: float = MATCH_BAND[0],
                       what="|S11| dB").value
 
 
+def s22_max_db(ntwk: skrf.Network, lo: float = MATCH_BAND[0],
+               hi: float = MATCH_BAND[1]) -> float:
+    _two_port(ntwk)
+    return band.worst(ntwk.f, db(ntwk.s[:, 1, 1]), lo, hi, kind="max",
+                      what="|S22| dB").value
+
+
 def s21_edges(ntwk: skrf.Network, drop: float = 3.0) -> band.Edges:
     _two_port(ntwk)
     return band.edges(ntwk.f, db(ntwk.s[:, 1, 0]), drop=drop, what="|S21| dB")
@@ -104,6 +111,7 @@ def figures(ntwk: skrf.Network) -> dict[str, float]:
     out = {
         "s21_60g_db": s21_db_at(ntwk),
         "s11_max_db": s11_max_db(ntwk),
+        "s22_max_db": s22_max_db(ntwk),
         "f3db_low_ghz": edges.low / 1e9,
         "f3db_high_ghz": edges.high / 1e9,
         "k_min": k_min(ntwk),

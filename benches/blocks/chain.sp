@@ -7,6 +7,7 @@ amber-vband whole chain, s-parameters and noise parameters
 .include ../../../build/netlist/lna_stage2.spice
 .include ../../../build/netlist/lna_bias.spice
 .include ../../../design/lna_core.spice
+.include ../../../design/lna_coils.spice
 .include ../../../design/lna_top.spice
 
 * supply, reference sink and enable

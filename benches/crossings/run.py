@@ -20,7 +20,7 @@ WORKERS = 3
 TIMEOUTS = {"sparam": 300, "bias": 600}
 
 FIGURES = {
-    "sparam": ("s21_60g_db", "s11_max_db", "f3db_low_ghz", "f3db_high_ghz", "k_min",
+    "sparam": ("s21_60g_db", "s11_max_db", "s22_max_db", "f3db_low_ghz", "f3db_high_ghz", "k_min",
                "delta_max"),
     "bias": ("vce_max_v", "vce_lower_min_v", "idd_ma", "vce_off_max_v", "ratio_q1_q5",
              "ratio_q3_q6"),
