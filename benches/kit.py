@@ -54,7 +54,7 @@ def core(netlist=SCHEMATIC):
 
 # a bench as the sign-off prepares it: title, corner, core netlist, then the body
 # with its design includes made absolute, because it runs in its own folder
-def deck(bench, values, control=None, netlist=SCHEMATIC):
+def deck(bench, values, control=None, netlist=SCHEMATIC, extracted=False):
     bench = Path(bench)
     text = bench.read_text()
     text = re.sub(r"^\.include (design/\S+)", lambda match: f".include {ROOT / match.group(1)}",
@@ -72,7 +72,21 @@ def deck(bench, values, control=None, netlist=SCHEMATIC):
     if count != 1:
         raise BenchError(f"{bench.name}: no .control section")
     title, body = text.split("\n", 1)
+    if extracted:
+        body = flat(body)
     return f"{title}\n{setup(values)}{core(netlist)}{body}"
+
+
+# the extracted core is flat, so a deck run by hand probes xcore.xs1_c1 where
+# the schematic has xcore.xs1.c1 (signoff renames these itself)
+def flat(text, top="xcore"):
+    def joined(match):
+        head, path = match.group(1), match.group(2).split(".")
+        if head.startswith("@"):
+            return f"{head}{top}.{'_'.join(path[:-1])}.{path[-1]}"
+        return f"{head}{top}.{'_'.join(path)}"
+
+    return re.sub(rf"(\b|@[a-z]\.){top}\.((?:\w+\.)+\w+)(?=[\)\[\s]|$)", joined, text, flags=re.M)
 
 
 def folder(path):

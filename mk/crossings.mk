@@ -2,5 +2,5 @@ CROSSINGS_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 
 .PHONY: crossings
 
-crossings: netlist
+crossings: extract
 	python3 $(CROSSINGS_ROOT)/benches/crossings/run.py

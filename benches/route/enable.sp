@@ -1,13 +1,10 @@
 amber-vband route-inductance enable-edge bench
-* the deck runs from build/route/<run>, which holds the variant leaves
+* the deck runs from build/route/<run>, which holds the extracted core with
+* the loops added, so its probes use the flat names
 .include setup.inc
 .include ../../../design/coil_2pi.spice
-.include lna_rfin.spice
-.include lna_stage1.spice
-.include lna_stage2.spice
-.include lna_bias.spice
-.include ../../../design/lna_core.spice
-.include ../../../design/lna_top.spice
+.include ../../../design/lna_coils.spice
+.include lna_core.spice
 
 * supply and reference sink
 vsup vs 0 {vdd}
@@ -22,12 +19,13 @@ ciref irefs 0 0.2p
 ven enx 0 pwl(0 0 1n 0 1.1n {vdd})
 ren enx en 1k
 
-xdut rfin rfout iref en vcc 0 lna_top
+xcore rfin rf1 b1 e1 c2 m b3 c4 rfout iref en vcc vs1 vs2 0 lna_core
+xcoils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 0 lna_coils
 rin rfin 0 50
 rl rfout 0 50
 cmix rfout 0 30f
 
-.save v(xdut.xcore.xs1.c1) v(xdut.xcore.xs2.c3) v(rfout)
+.save v(xcore.xs1_c1) v(xcore.xs2_c3) v(rfout)
 
 * trapezoidal integration is kept because gear damps a ring near 300 GHz
 * at this step and could hide it
@@ -36,6 +34,6 @@ cmix rfout 0 30f
 .control
 set num_threads=1
 tran 0.1p 36n 0 0.2p
-write enable.raw v(xdut.xcore.xs1.c1) v(xdut.xcore.xs2.c3) v(rfout)
+write enable.raw v(xcore.xs1_c1) v(xcore.xs2_c3) v(rfout)
 .endc
 .end

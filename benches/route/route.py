@@ -13,28 +13,27 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import BenchError, CORNERS, folder, ngspice, setup, spiceinit  # noqa: E402
+from kit import EXTRACTED, BenchError, CORNERS, folder, ngspice, setup, spiceinit  # noqa: E402
 from kit import deck as bench_deck  # noqa: E402
 from vband import band, rawfile, sparam  # noqa: E402
 from vband.ringing import swing  # noqa: E402
 
 BENCHES = ROOT / "benches" / "route"
 BUILD = ROOT / "build" / "route"
-NETLIST = ROOT / "build" / "netlist"
+ROUTES = ROOT / "build" / "layout" / "lna_core.routes"
 
-INDUCTANCES = (0.0, 20e-12, 50e-12)
+# the measured loop times these, at 1 pH/um
+SCALES = (0.0, 1.0, 1.5)
+PH_PER_UM = 1.0
 CORNERS = {name: CORNERS[name] for name in ("fast_cold", "tt")}
 EDGE_CORNER = "fast_cold"
 
-# decoupling caps with the node they serve and their return node
-LEAVES = ("lna_rfin", "lna_stage1", "lna_stage2", "lna_bias")
+# cascode-base decoupling caps of the flat extracted core: decoupled node,
+# return node and the loop that the drawing measures for them
 DECOUPLING = {
-    "lna_stage1": {"xcd1": ("casd1", "gnd"), "xcs1": ("vs1", "gnd")},
-    "lna_stage2": {"xcd2": ("casd2", "gnd"), "xcs2": ("vs2", "gnd")},
-    "lna_bias": {"xcpg": ("pg", "vcc"), "xcb1": ("vb1", "gnd"),
-                 "xcb2": ("vb2", "gnd"), "xcdec": ("vcc", "gnd")},
+    "cd1": ("xs1_casd1", "gnd", "loop_cd1"),
+    "cd2": ("xs2_casd2", "gnd", "loop_cd2"),
 }
-COUPLING = {"lna_rfin": {"xcin"}, "lna_stage2": {"xcm", "xcout"}}
 
 # .sp sweep of sparam.sp and ac sweep of impedance.sp
 SPARAM_SWEEP = (1e9, 150e9, 597)
@@ -47,93 +46,93 @@ WINDOW = 2e-9
 MAX_STEP = 0.3e-12
 RING_LIMIT = 1e-3
 NODES = {
-    "c1": "v(xdut.xcore.xs1.c1)",
-    "c3": "v(xdut.xcore.xs2.c3)",
+    "c1": "v(xcore.xs1_c1)",
+    "c3": "v(xcore.xs2_c3)",
     "rfout": "v(rfout)",
 }
 PROBES = {"c1": ("probe_c1.raw", NODES["c1"]), "c3": ("probe_c3.raw", NODES["c3"])}
 
-K_LIMIT = 1.0
+# K must keep this margin with 1.5 times the measured loops
+K_LIMIT = 1.5
 DELTA_LIMIT = 1.0
 TIMEOUTS = {"sparam": 300, "enable": 900, "impedance": 300}
 WORKERS = 3
 
 
-def picohenry(inductance):
-    return round(inductance * 1e12)
+def label(scale):
+    return f"x{scale:g}".replace(".", "p")
 
 
-def label(inductance):
-    return f"{picohenry(inductance)}ph"
+def measured():
+    if not ROUTES.is_file():
+        raise BenchError(f"{ROUTES.relative_to(ROOT)} not found, run make layout")
+    found = {}
+    for number, line in enumerate(ROUTES.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            found[words[0]] = float(words[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"{ROUTES.relative_to(ROOT)}, line {number}: cannot read {line!r}")
+    loops = {}
+    for cap, (_, _, loop) in DECOUPLING.items():
+        if loop not in found:
+            raise BenchError(f"{ROUTES.relative_to(ROOT)} has no {loop}")
+        loops[cap] = found[loop] * PH_PER_UM * 1e-12
+    return loops
 
 
-def variant(leaf, text, inductance):
-    expected = DECOUPLING.get(leaf, {})
-    coupling = COUPLING.get(leaf, set())
-    tokens = {word.lower() for line in text.splitlines() for word in line.split()}
-    found = set()
+# each decoupling cap gets its loop in series on the decoupled side; every
+# other line of the extracted netlist is kept as it is
+def variant(text, loops, scale):
     lines = []
+    found = set()
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         lowered = [word.lower() for word in words]
         if not words or not lowered[0].startswith("x") or "cap_cmim" not in lowered:
             lines.append(line)
             continue
-
-        name = lowered[0]
-        where = f"{leaf}, line {number}"
-        if name in coupling:
-            lines.append(line)
-            continue
-        if name not in expected:
-            raise BenchError(f"{where}: {words[0]} is a cap_cmim that is neither a "
-                             f"known decoupling cap nor a known coupling cap")
-        if name in found:
-            raise BenchError(f"{where}: {words[0]} is placed twice")
-        node, return_node = expected[name]
         pins = lowered[1:lowered.index("cap_cmim")]
-        if sorted(pins) != sorted((node, return_node)):
-            raise BenchError(f"{where}: {words[0]} connects {pins}, expected "
-                             f"{node} and {return_node}")
-        inner = f"{node}_{name[1:]}"
-        if inner in tokens:
-            raise BenchError(f"{where}: the node {inner} exists already")
-
-        # only the pin on the decoupled node is renamed, every other field is kept
-        parts = re.split(r"(\s+)", line)
-        start = 2 if parts[0] == "" else 0
-        pin = start + 2 * (1 + pins.index(node))
-        parts[pin] = inner
-        lines.append(f"lroute_{name[1:]} {node} {inner} {inductance:.6g}")
-        lines.append("".join(parts))
-        found.add(name)
-
-    missing = sorted(set(expected) - found)
+        for cap, (node, return_node, _) in DECOUPLING.items():
+            if sorted(pins) != sorted((node, return_node)):
+                continue
+            if cap in found:
+                raise BenchError(f"extracted core, line {number}: a second cap from {node} to "
+                                 f"{return_node}")
+            inner = f"{node}_{cap}"
+            if inner in text:
+                raise BenchError(f"extracted core: the node {inner} exists already")
+            parts = re.split(r"(\s+)", line)
+            start = 2 if parts[0] == "" else 0
+            parts[start + 2 * (1 + pins.index(node))] = inner
+            lines.append(f"lroute_{cap} {node} {inner} {loops[cap] * scale:.6g}")
+            line = "".join(parts)
+            found.add(cap)
+        lines.append(line)
+    missing = sorted(set(DECOUPLING) - found)
     if missing:
-        raise BenchError(f"{leaf}: the decoupling caps {missing} were not found")
+        raise BenchError(f"extracted core: the decoupling caps {missing} were not found")
     return "\n".join(lines) + "\n"
 
 
 def variants():
-    texts = {}
-    for leaf in LEAVES:
-        path = NETLIST / f"{leaf}.spice"
-        if not path.is_file():
-            raise BenchError(f"{path.relative_to(ROOT)} not found, run make netlist")
-        texts[leaf] = path.read_text()
-    return {inductance: {leaf: variant(leaf, text, inductance)
-                         for leaf, text in texts.items()}
-            for inductance in INDUCTANCES}
+    if not EXTRACTED.is_file():
+        raise BenchError(f"{EXTRACTED.relative_to(ROOT)} not found, run make extract")
+    text = EXTRACTED.read_text()
+    loops = measured()
+    return loops, {scale: variant(text, loops, scale) for scale in SCALES}
 
 
-# the s-parameters come from the sign-off's own testbench on the variant leaves
-def run(corner, inductance, deck, leaves):
-    name = f"{corner}_{label(inductance)}_{deck}"
+# the s-parameters come from the sign-off's own testbench on the variant core
+def run(corner, scale, deck, core):
+    name = f"{corner}_{label(scale)}_{deck}"
     path = folder(BUILD / name)
-    for leaf, text in leaves.items():
-        (path / f"{leaf}.spice").write_text(text)
+    (path / "lna_core.spice").write_text(core)
     if deck == "sparam":
-        text = bench_deck(ROOT / "benches" / "sparam.sp", CORNERS[corner], netlist=path)
+        text = bench_deck(ROOT / "benches" / "sparam.sp", CORNERS[corner],
+                          netlist=path / "lna_core.spice", extracted=True)
         (path / "sparam.sp").write_text(text)
     else:
         shutil.copy(BENCHES / f"{deck}.sp", path / f"{deck}.sp")
@@ -251,31 +250,29 @@ def main():
     spiceinit()
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice not found")
-    leaves = variants()
+    loops, cores = variants()
     BUILD.mkdir(parents=True, exist_ok=True)
     csv_path = BUILD / "results.csv"
     if csv_path.exists():
         csv_path.unlink()
 
-    jobs = [(corner, inductance, "sparam") for corner in CORNERS
-            for inductance in INDUCTANCES]
-    jobs += [(EDGE_CORNER, inductance, deck) for deck in ("enable", "impedance")
-             for inductance in INDUCTANCES]
+    jobs = [(corner, scale, "sparam") for corner in CORNERS for scale in SCALES]
+    jobs += [(EDGE_CORNER, scale, deck) for deck in ("enable", "impedance")
+             for scale in SCALES]
     readers = {"sparam": stability, "enable": ringing, "impedance": probe}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {(corner, inductance, deck):
-                   pool.submit(run, corner, inductance, deck, leaves[inductance])
-                   for corner, inductance, deck in jobs}
+        futures = {(corner, scale, deck): pool.submit(run, corner, scale, deck, cores[scale])
+                   for corner, scale, deck in jobs}
         failures = []
         results = {}
-        for (corner, inductance, deck), future in futures.items():
+        for (corner, scale, deck), future in futures.items():
             try:
                 name, folder = future.result()
                 figures = readers[deck](name, folder)
             except BenchError as error:
                 failures.append(str(error))
                 continue
-            results.setdefault((corner, inductance), {}).update(figures)
+            results.setdefault((corner, scale), {}).update(figures)
     if failures:
         raise BenchError("; ".join(failures))
 
@@ -286,9 +283,12 @@ def main():
 
     # findings
     findings = []
-    for (corner, inductance), figures in results.items():
-        run_name = f"{corner}, {picohenry(inductance)} pH"
-        if not figures["k_min"] > K_LIMIT:
+    for (corner, scale), figures in results.items():
+        run_name = f"{corner}, {scale:g} x the loops"
+        if corner == EDGE_CORNER and scale == max(SCALES) and not figures["k_min"] >= K_LIMIT:
+            findings.append(f"{run_name}: K falls to {figures['k_min']:.3f} at "
+                            f"{figures['k_min_ghz']:.2f} GHz, under {K_LIMIT:g}")
+        if not figures["k_min"] > 1:
             findings.append(f"{run_name}: K falls to {figures['k_min']:.3f} at "
                             f"{figures['k_min_ghz']:.2f} GHz")
         if not figures["delta_max"] < DELTA_LIMIT:
@@ -304,52 +304,59 @@ def main():
                                 f"in the last 2 ns, {early:.4g} mV after the edge")
 
     # tables
-    print("route inductance in series with every decoupling cap_cmim, "
-          "schematic netlists")
+    print("measured cascode-base decoupling loops, extracted core with the coils")
     print()
-    rows = [("corner", "L (pH)", "K min", "at (GHz)", "|delta| max", "at (GHz)")]
-    for (corner, inductance), figures in sorted(results.items()):
-        rows.append((corner, picohenry(inductance), f"{figures['k_min']:.3f}",
+    rows = [("cap", "node", "loop (pH)")]
+    for cap, (node, _, _) in DECOUPLING.items():
+        rows.append((cap, node, f"{loops[cap] * 1e12:.1f}"))
+    print(table(rows, (5, 10, 10)))
+
+    print()
+    rows = [("corner", "scale", "K min", "at (GHz)", "|delta| max", "at (GHz)")]
+    for (corner, scale), figures in sorted(results.items()):
+        rows.append((corner, f"{scale:g}", f"{figures['k_min']:.3f}",
                      f"{figures['k_min_ghz']:.2f}", f"{figures['delta_max']:.3f}",
                      f"{figures['delta_max_ghz']:.2f}"))
-    print(table(rows, (10, 7, 9, 9, 12, 9)))
+    print(table(rows, (10, 6, 9, 9, 12, 9)))
 
     print()
     print(f"{EDGE_CORNER}, enable edge at 1 ns, peak-to-peak in mV, "
           f"hf after a quadratic fit is removed")
-    rows = [("L (pH)", "node", "early", "early hf", "late", "late hf", "step (ps)")]
-    for inductance in INDUCTANCES:
-        figures = results[(EDGE_CORNER, inductance)]
+    rows = [("scale", "node", "early", "early hf", "late", "late hf", "step (ps)")]
+    for scale in SCALES:
+        figures = results[(EDGE_CORNER, scale)]
         for node in NODES:
-            rows.append((picohenry(inductance), node,
+            rows.append((f"{scale:g}", node,
                          f"{figures[f'{node}_early_pp_mv']:.4g}",
                          f"{figures[f'{node}_early_hf_mv']:.4g}",
                          f"{figures[f'{node}_late_pp_mv']:.4g}",
                          f"{figures[f'{node}_late_hf_mv']:.4g}",
                          f"{figures['max_step_ps']:.3f}"))
-    print(table(rows, (7, 6, 10, 10, 10, 10, 10)))
+    print(table(rows, (6, 6, 10, 10, 10, 10, 10)))
 
     print()
     print(f"{EDGE_CORNER}, 1 A probe, Im(Z) = 0 with Re(Z) < 0 (GHz)")
-    rows = [("L (pH)", "c1", "c3")]
-    for inductance in INDUCTANCES:
-        figures = results[(EDGE_CORNER, inductance)]
-        rows.append((picohenry(inductance), listed(figures["c1_negative_ghz"]),
+    rows = [("scale", "c1", "c3")]
+    for scale in SCALES:
+        figures = results[(EDGE_CORNER, scale)]
+        rows.append((f"{scale:g}", listed(figures["c1_negative_ghz"]),
                      listed(figures["c3_negative_ghz"])))
-    print(table(rows, (7, 20, 20)))
+    print(table(rows, (6, 20, 20)))
 
     # results file
-    fields = ["corner", "inductance_ph", "k_min", "k_min_ghz", "delta_max",
-              "delta_max_ghz", "max_step_ps"]
+    fields = ["corner", "scale", "loop_cd1_ph", "loop_cd2_ph", "k_min", "k_min_ghz",
+              "delta_max", "delta_max_ghz", "max_step_ps"]
     fields += [f"{node}_{window}_{kind}_mv" for node in NODES
                for window in ("early", "late") for kind in ("pp", "hf")]
     fields += [f"{node}_negative_ghz" for node in PROBES]
     with open(csv_path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
-        for (corner, inductance), figures in sorted(results.items()):
-            row = {"corner": corner, "inductance_ph": picohenry(inductance)}
-            for field in fields[2:]:
+        for (corner, scale), figures in sorted(results.items()):
+            row = {"corner": corner, "scale": f"{scale:g}",
+                   "loop_cd1_ph": f"{loops['cd1'] * scale * 1e12:.4g}",
+                   "loop_cd2_ph": f"{loops['cd2'] * scale * 1e12:.4g}"}
+            for field in fields[4:]:
                 value = figures.get(field)
                 if isinstance(value, list):
                     row[field] = listed(value)
@@ -361,8 +368,8 @@ def main():
 
     if findings:
         raise BenchError("\n  ".join(["findings:"] + findings))
-    print(f"K above {K_LIMIT:g}, |delta| below {DELTA_LIMIT:g} and the ringing "
-          f"decays in every run")
+    print(f"K at least {K_LIMIT:g} at {EDGE_CORNER} with {max(SCALES):g} times the loops, "
+          f"|delta| below {DELTA_LIMIT:g} and the ringing decays in every run")
 
 
 if __name__ == "__main__":
