@@ -12,6 +12,7 @@ include mk/technique.mk
 include mk/friis.mk
 include mk/route.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 # the Python packages of the measurement posts and tests
 build/requirements.stamp: requirements.txt
