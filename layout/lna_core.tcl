@@ -434,7 +434,7 @@ proc draw_stage2 {} {
     # cd2 under q3, bottom plate onto the emitter ground of q3
     set cd2_x 247.95
     set cd2_y 270.5
-    device cd2 cap_cmim $cd2_x $cd2_y 0 w 26 l 26
+    device cd2 cap_cmim $cd2_x $cd2_y 0 w 26 l 26 guard 0
     set cd2_right [expr {$cd2_x + 13.0}]
     set cd2_top [expr {$cd2_y + 13.0}]
     set ground_stack_bottom [expr {$y0 - 3.0}]
@@ -487,7 +487,7 @@ proc draw_stage2 {} {
     # cm on the c2 hand-off box, top plate up to the m pin
     set cm_y 257.5
     paint_box m5 216.0 250.0 224.0 258.0
-    device cm cap_cmim 220.0 $cm_y 0 w 5.36 l 5.36
+    device cm cap_cmim 220.0 $cm_y 0 w 5.36 l 5.36 guard 0
     set cm_plate_top [expr {$cm_y + 5.36 / 2 - 0.2}]
     paint_box m7 216.0 255.0 226.0 $pin_bottom
     via_stack 217.6 255.1 222.4 259.9 6 7
@@ -495,13 +495,15 @@ proc draw_stage2 {} {
 
     # cout beside q4, top plate onto the rfout line
     set cout_x 291.635
-    device cout cap_cmim $cout_x 282.635 0 w 12.07 l 12.07
-    via_stack 287.0 278.0 297.0 287.0 6 7
+    device cout cap_cmim $cout_x 282.635 0 w 12.07 l 12.07 guard 0
+    set rfout_via 297.0
+    via_stack 287.0 278.0 $rfout_via 287.0 6 7
     paint_box m7 287.0 277.0 480.0 287.0
-    pin rfout 470.0 277.0 480.0 287.0
+    set rfout_pin 470.0
+    pin rfout $rfout_pin 277.0 480.0 287.0
 
     # vs2: cs2 under its pin, rs2 below cs2, rsh2 across to c4
-    device cs2 cap_cmim 315.6 273.6 0 w 30 l 30
+    device cs2 cap_cmim 315.6 273.6 0 w 30 l 30 guard 0
     paint_box m6 301.0 288.0 309.0 295.0
     via_stack 301.0 290.0 309.0 292.0 6 7
     pin vs2 300.0 $pin_bottom 310.0 300.0
@@ -524,6 +526,7 @@ proc draw_stage2 {} {
     report_route b3_to_q3_base [expr {$stack_centre - ($y0 + $base_centre)}] $z7
     report_route c4_to_pin [expr {$stack_centre - ($y0 + $collector_centre)}] $z7
     report_route c4_to_cout [expr {($cout_x - 12.07 / 2) - ($c4_stack + 1.5)}] $z5
+    report_route cout_to_rfout [expr {$rfout_pin - $rfout_via}] [expr {$z7 - $z6}]
 
     set top [expr {(($y0 - $base_centre) - ($rd2_y + $rd2_head)) + 2 * $rd2_head \
         + (($rd2_y - $rd2_head) - ($casd2_stack_bottom + $casd2_stack_top) / 2) \
@@ -604,6 +607,8 @@ proc draw_bias {} {
     set rk2 [device_cell rhigh w 0.5 l 60 bar 0 guard 0 doports 0]
 
     # mirror row, islands left to right, each opening on a source (S) or a drain (D)
+    # mp2 has an odd finger count, so its odd finger sits on the row's axis between
+    # mp0's two fingers and every device stays mirrored about that axis
     set row {
         {S dummy 1 mp1 12 mp2 13}
         {D mp0 1}
@@ -614,18 +619,21 @@ proc draw_bias {} {
     set xc 370.0
     set y0 84.0
 
+    # every island runs on past its end contacts, so that the single fingers
+    # of mp0 and mp2 see less trench stress than bare ends would give them
+    set reach 1.5
+
     # strips and fingers
     set strips {}
     set fingers {}
     set x 0.0
     set island 0
     foreach spec $row {
-        if {$island > 0} {set x [expr {$x + 1.38}]}
-        set first [lindex $spec 1]
+        if {$island > 0} {set x [expr {$x + 1.38 + 2 * $reach}]}
         if {[lindex $spec 0] eq "S"} {
             set net vcc
         } else {
-            set net [dict get $mos $first drain]
+            set net [dict get $mos [lindex $spec 1] drain]
         }
         lappend strips [list $x $net]
         foreach {device count} [lrange $spec 1 end] {
@@ -668,8 +676,11 @@ proc draw_bias {} {
     set height [lrepeat [llength $strips] 1e9]
     foreach f $fingers {
         lassign $f xg l w device gnet island left right
-        paint_box hvpdiff [expr {[lindex $strips $left 0] - 0.15}] $y0 \
-            [expr {[lindex $strips $right 0] + 0.15}] [expr {$y0 + $w}]
+        set x1 [expr {[lindex $strips $left 0] - 0.15}]
+        set x2 [expr {[lindex $strips $right 0] + 0.15}]
+        if {[lsearch -exact -index 7 $fingers $left] < 0} {set x1 [expr {$x1 - $reach}]}
+        if {[lsearch -exact -index 6 $fingers $right] < 0} {set x2 [expr {$x2 + $reach}]}
+        paint_box hvpdiff $x1 $y0 $x2 [expr {$y0 + $w}]
         paint_box poly [expr {$xg - $l / 2.0}] [expr {$y0 - 0.3}] [expr {$xg + $l / 2.0}] $y0
         paint_box poly [expr {$xg - $l / 2.0}] [expr {$y0 + $w}] [expr {$xg + $l / 2.0}] $ybar
         paint_box hvpfet [expr {$xg - $l / 2.0}] $y0 [expr {$xg + $l / 2.0}] [expr {$y0 + $w}]
@@ -744,8 +755,8 @@ proc draw_bias {} {
         }
     }
 
-    # en switches: mp3 in the row's well, mn0 beside it
-    lassign [bias_switch pmos [expr {$xright + 1.38}] $y0 [dict get $mp3 w] [dict get $mp3 l]] x3s x3g x3d
+    # en switches, mp3 in the row's well and mn0 beside it
+    lassign [bias_switch pmos [expr {$xright + 1.38 + $reach}] $y0 [dict get $mp3 w] [dict get $mp3 l]] x3s x3g x3d
     lassign [bias_switch nmos [expr {$x3d + 3.5}] $y0 [dict get $mn0 w] [dict get $mn0 l]] x0s x0g x0d
     paint_box m1 [expr {$x3s - 0.13}] $y0 [expr {$x3s + 0.13}] $yvcc
     foreach x [list $x3d $x0s] {
@@ -757,7 +768,7 @@ proc draw_bias {} {
 
     # row supply, well and well tap
     set xwell [expr {$x3d + 0.15 + 0.62}]
-    paint_box nwell [expr {$xleft - 0.77}] [expr {$y0 - 0.62}] $xwell [expr {$ytap + 1.5}]
+    paint_box nwell [expr {$xleft - 0.77 - $reach}] [expr {$y0 - 0.62}] $xwell [expr {$ytap + 1.5}]
     paint_box m1 [expr {$xleft - 0.15}] $yvcc [expr {$x3d + 0.15}] [expr {$ytap + 0.8}]
     via_stack [expr {$xleft - 0.15}] $yvcc [expr {$x3s + 0.5}] [expr {$ytap - 0.1}] 1 2
     paint_box m2 [expr {$xleft - 0.15}] $yvcc [expr {$x3s + 0.5}] [expr {$ytap + 0.8}]
@@ -788,7 +799,6 @@ proc draw_bias {} {
     # vb2 riser to stage 2, with rk2 below and cb2 above the row
     bias_wire vb2_stage2 m3 6.0 343.0 [expr {$y0 - 12.0}] 343.0 139.0
     paint_box via2 340.5 [expr {$y0 - 2.85}] 345.5 [expr {$y0 - 2.15}]
-    paint_box m3 340.0 136.0 346.0 142.0
     bias_place cb2 $cb2 351.4 99.4
     paint_box m6 340.0 106.0 352.5 112.0
     via_stack 340.0 106.0 346.0 112.0 3 6
@@ -837,7 +847,6 @@ proc draw_bias {} {
     via_stack 216.0 40.0 222.0 46.0 3 6
     paint_box m4 216.0 40.0 228.0 46.0
     bias_wire vb1_stage1 m3 6.0 219.0 43.0 199.0 43.0
-    paint_box m3 196.0 40.0 202.0 46.0
 
     bias_place rk1 $rk1 257.75 20.5
     bias_wire rk1_vb1 m2 1.0 258.0 20.7 226.0 20.7
@@ -845,7 +854,13 @@ proc draw_bias {} {
     paint_box m2 257.8 80.9 258.2 84.0
     via_stack 256.0 83.0 260.0 91.0 2 7
 
-    # ground: strap G2, bottom strip, right column, plates
+    # hand-off boxes
+    paint_box m3 196.0 40.0 202.0 46.0
+    paint_box m3 192.0 70.0 202.0 80.0
+    paint_box m3 300.0 136.0 310.0 146.0
+    paint_box m3 340.0 136.0 346.0 142.0
+
+    # ground strap G2, bottom strip, right column and plate ties
     via_stack 214.0 126.0 480.0 134.0 1 2
     via_stack 206.0 1.0 480.0 7.0 1 2
     via_stack 474.0 1.0 480.0 126.0 1 2
