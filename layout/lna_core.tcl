@@ -349,11 +349,10 @@ proc stage2_tap {x1 y1 x2 y2} {
 }
 
 proc draw_stage2 {} {
-    # metal heights above Metal1, from the kit's cross-section
-    set z2 0.96
-    set z5 4.05
-    set z6 5.39
-    set z7 10.19
+    set z2 [metal_z 2]
+    set z5 [metal_z 5]
+    set z6 [metal_z 6]
+    set z7 [metal_z 7]
 
     # cascode row: q6 and q3 base up, q4 collector up
     set y0 287.0
