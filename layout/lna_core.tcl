@@ -89,7 +89,8 @@ proc stage1_tap {x1 y1 x2 y2} {
 proc draw_stage1 {} {
     set res {bar 0 guard 0 vias 0}
 
-    # sizes, one device a line
+    # sizes, one device a line; rd1, rs1 and re5 are wide and short because
+    # each is only some ohms, and rs1 carries the whole of stage 1's current
     set cin {w 10.62 l 10.62}
     set cd1 {w 26 l 26}
     set cs1 {w 30 l 30}
