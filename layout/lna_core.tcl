@@ -17,9 +17,10 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# metals 1 to 7 (6 and 7 are TopMetal1 and TopMetal2); the cuts sit inside
-# the rectangle by each via's enclosure rule, so every metal of the stack
-# covers the whole rectangle
+# metals 1 to 7, where 6 and 7 are TopMetal1 and TopMetal2. Magic draws a via
+# at the size of its cuts, so every metal covers the rectangle and the cuts are
+# set in by each via's enclosure rule. A via that does not fit stops the build,
+# because magic would leave it out without a word.
 proc via_stack {x1 y1 x2 y2 from to} {
     set inset {0 0.06 0.06 0.06 0.06 0.35 0}
     set least {0 0.2 0.2 0.2 0.2 0.62 1.9}
@@ -87,10 +88,12 @@ proc stage1_tap {x1 y1 x2 y2} {
 }
 
 proc draw_stage1 {} {
+    # resistors without bar contacts (CntB.h1), guard ring or metal2 on their heads
     set res {bar 0 guard 0 vias 0}
 
-    # sizes, one device a line; rd1, rs1 and re5 are wide and short because
-    # each is only some ohms, and rs1 carries the whole of stage 1's current
+    # sizes, one device a line
+    # rd1, rs1 and re5 are wide and short because each is only some ohms, and
+    # rs1 carries the whole of stage 1's current
     set cin {w 10.62 l 10.62}
     set cd1 {w 26 l 26}
     set cs1 {w 30 l 30}
@@ -158,7 +161,6 @@ proc draw_stage1 {} {
     via_stack 155.2 291.23 164.8 292.785 2 6
     paint_box metal6 155 290.5 165 293.5
     via_stack 155 290.6 165 293.4 6 7
-    paint_box metal7 155 290.5 165 290
     report_route e1 0 [expr {[metal_z 7] - [metal_z 2]}]
 
     # c1: q1's collector down to q2's emitter on metal2
@@ -193,8 +195,9 @@ proc draw_stage1 {} {
     report_route c2 [expr {(174.0 - 167.4) + (290 - 282.0)}] [metal_z 7]
     report_route c2_to_stage2 [expr {(174.0 - 167.4) + (282.0 - 254) + (216 - 174.0)}] [metal_z 5]
 
-    # rd1 beside q2's base with the current across it; the end on cd1's side
-    # follows the length, so swapping w and l keeps both ends on their wires
+    # rd1 beside q2's base, the current across it
+    # the end on cd1's side moves with the length and its wire runs back to
+    # the stack, so rd1 drawn with w and l swapped still joins both nets
     set w [dict get $rd1 w]
     set l [dict get $rd1 l]
     set xa 150.0
@@ -291,7 +294,7 @@ proc draw_stage1 {} {
     paint_box metal1 189.32 295.74 191.5 295.9
     via_stack 191.0 294.5 193.0 299.6 1 4
 
-    # re5a to re5c under q5, their ends shared in pairs: e5 left, ground right
+    # re5a to re5c under q5, their ends shared in pairs, e5 left and ground right
     foreach {name y} {re5a 284.3 re5b 281.9 re5c 279.5} {
         device $name rppd 190.5 $y 0 {*}$re5 {*}$res
     }
