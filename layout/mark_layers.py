@@ -30,5 +30,8 @@ for cell in layout.each_cell():
         cell.shapes(dfpad).insert(pya.Region(cell.shapes(topmetal2)))
         counts[kind] += 1
 
+missing = [kind for kind, count in counts.items() if count == 0]
+if missing:
+    raise RuntimeError("no %s cell found to mark" % ", ".join(missing))
 print("cells marked: %(rppd)d rppd, %(rhigh)d rhigh, %(bondpad)d bondpad" % counts)
 layout.write(dst)
