@@ -9,8 +9,8 @@ T {equal to q1, cascode at its own jopt} 1140 -310 0 0 0.25 0.25 {}
 T {2.5k feed, a quarter of q5's 10k so base drops match} 610 50 0 0 0.25 0.25 {}
 T {rppd divider 2.6k over 10.4k, rho 0.8 at 0.1 ma} 110 -250 0 0 0.25 0.25 {}
 T {diode tracks the cascode's vbe} 140 -80 0 0 0.25 0.25 {}
-T {1 pf cascode-base decoupling} 610 -310 0 0 0.25 0.25 {}
-T {15 ohm damping against route inductance} 610 -130 0 0 0.25 0.25 {}
+T {16 um cascode-base decoupling, small enough to keep its loop short} 610 -310 0 0 0.25 0.25 {}
+T {about 23 ohm, holds k above 1.5 with 1.5x the drawn loop} 610 -130 0 0 0.25 0.25 {}
 T {370 ohm across lc1 widens the band and holds k above 1} 1440 -310 0 0 0.25 0.25 {}
 T {20 ohm, keeps the other stage off lc1's return} 1740 -310 0 0 0.25 0.25 {}
 T {local decoupling of lc1's return} 2040 -310 0 0 0.25 0.25 {}
@@ -84,13 +84,13 @@ spiceprefix=X
 Nx=1}
 C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=cd1
 model=cap_cmim
-w=26u
-l=26u
+w=16u
+l=16u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=rd1
 w=20u
-l=0.75u
+l=1.5u
 model=rppd
 body=gnd
 spiceprefix=X

@@ -20,7 +20,7 @@ from vband.ringing import swing  # noqa: E402
 
 BENCHES = ROOT / "benches" / "route"
 BUILD = ROOT / "build" / "route"
-ROUTES = ROOT / "build" / "layout" / "lna_core.routes"
+ROUTES = ROOT / "build" / "layout" / "lna_core.log"
 
 # the measured loop times these, at 1 pH/um
 SCALES = (0.0, 1.0, 1.5)
@@ -31,8 +31,8 @@ EDGE_CORNER = "fast_cold"
 # cascode-base decoupling caps of the flat extracted core: decoupled node,
 # return node and the loop that the drawing measures for them
 DECOUPLING = {
-    "cd1": ("xs1_casd1", "gnd", "loop_cd1"),
-    "cd2": ("xs2_casd2", "gnd", "loop_cd2"),
+    "cd1": ("xs1_casd1", "gnd", "cd1_loop"),
+    "cd2": ("xs2_casd2", "gnd", "cd2_loop"),
 }
 
 # .sp sweep of sparam.sp and ac sweep of impedance.sp
@@ -63,22 +63,22 @@ def label(scale):
     return f"x{scale:g}".replace(".", "p")
 
 
+# the layout run prints "route NAME LENGTH um (...)" for every route it measures
 def measured():
     if not ROUTES.is_file():
         raise BenchError(f"{ROUTES.relative_to(ROOT)} not found, run make layout")
     found = {}
-    for number, line in enumerate(ROUTES.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
+    for line in ROUTES.read_text().splitlines():
+        if not line.startswith("route "):
             continue
-        try:
-            found[words[0]] = float(words[1])
-        except (IndexError, ValueError):
-            raise BenchError(f"{ROUTES.relative_to(ROOT)}, line {number}: cannot read {line!r}")
+        match = re.match(r"route (\S+) (\S+) um\b", line)
+        if not match:
+            raise BenchError(f"{ROUTES.relative_to(ROOT)}: cannot read {line!r}")
+        found[match.group(1)] = float(match.group(2))
     loops = {}
     for cap, (_, _, loop) in DECOUPLING.items():
         if loop not in found:
-            raise BenchError(f"{ROUTES.relative_to(ROOT)} has no {loop}")
+            raise BenchError(f"{ROUTES.relative_to(ROOT)} has no route {loop}")
         loops[cap] = found[loop] * PH_PER_UM * 1e-12
     return loops
 
