@@ -3,7 +3,8 @@ Design review
 
 Each finding below is a failing case worked through the plan before any
 circuit was designed, with only the specification and the plan as input. A
-second reading of the plan added two cases (S1, S2). The table keeps each
+second reading of the plan added two cases (S1, S2), and a review of the
+layout, model and datasheet plan added R9 to R13. The table keeps each
 finding with the fix that went into the circuit and the test or run that
 covers it. A run named here is a make target or a ``signoff`` bench, and its
 figures are in the page or report it names.
@@ -118,3 +119,56 @@ figures are in the page or report it names.
        the output in the last 2 ns under 1 mV at every corner. ``make
        route-sweep`` repeats the transient at fast_cold with 0, 20 and 50 pH
        and probes the driving-point impedance at c1 and c3 up to 300 GHz.
+   * - R9
+     - Once the core is drawn, the simulated netlist is flat (xs1/c1 becomes
+       xs1_c1), and probes are renamed only for a cell instanced at the
+       deck's top. The benches probed through ``lna_top``, so ngspice would
+       stop with "no such vector" and every bias and enable row would fail.
+     - serious
+     - Every bench instances ``lna_core`` at its top level as ``xcore``, with
+       the coils (``lna_coils``) beside it. Collector-emitter voltages come
+       from node voltages.
+     - Every bench was run once with ``signoff sim`` on the extracted core at
+       tt before the whole ``signoff run``, which simulates the extracted
+       core at every corner.
+   * - R10
+     - The planted circuit fault patched ``lna_stage1.sch`` only. With the
+       layout key set, the simulated netlist comes from the drawing, so the
+       fault would no longer move S11 and would be reported as not caught.
+     - serious
+     - The fault swaps rd1's width and length in the leaf and in the layout
+       script together, and its build remakes both (``make netlist
+       layout``).
+     - The ``[[fault]]`` of ``signoff/lna.toml``, caught by row s11_band on
+       the drawn core in ``signoff run``.
+   * - R11
+     - With inductance in the cd1 and cd2 loops only, K at fast_cold falls
+       below 1 between 25 and 30 pH, and the 20 um rule bounds only one side
+       of the loop.
+     - serious
+     - Each loop (base, rd, cd's top plate, its bottom plate and the ground
+       back to the stage's emitter ground) is measured in the drawing, both
+       sides, and printed by ``make layout``. The caps are 16 x 16 um and rd1
+       and rd2 were raised to about 23 ohm, because the first drawing was
+       unstable with its own loops (Cascode-base loop on the extracted core).
+     - ``make route-sweep`` on the extracted core with 0, 1 and 1.5 times the
+       measured loops (Route inductance at the decoupling caps). K must stay
+       at least 1.5 at fast_cold with 1.5 times the loops.
+   * - R12
+     - The route from Q1's emitter to the e1 pin adds to Le (31 pH), and Lm
+       (34 pH) has routes at both ends. 20 pH more beside Le costs about 1 dB
+       of S21 at slow_hot.
+     - moderate
+     - Q1's emitter lies under the e1 pin and Q3's base under b3. The routes
+       are measured by ``make layout`` and the coil to be built is the tuned
+       total less its routes.
+     - The layout page lists each route and coil. ``sparam`` at slow_hot on
+       the extracted core in ``signoff run``.
+   * - R13
+     - rb5 was one rhigh of 6.65 um against four times rb1's 1.6 um. Four
+       drawn units merge to 6.4 um, outside LVS's 1 % on resistor size.
+     - moderate
+     - rb5 and rb6 are four series units of rb1's and rb2's size, in the
+       schematic and in the drawing.
+     - LVS of ``lna_core`` in ``signoff run signoff/lna_core.toml``; the bias
+       ratios printed by ``bias`` at every corner.
