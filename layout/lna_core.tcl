@@ -79,15 +79,103 @@ proc report_route {name lateral vias} {
         $name [expr {$lateral + $vias}] $lateral $vias]
 }
 
-# region a: pads, cin, stage 1 with q5's group, strap g1
-
-# substrate tap: contacts over the box, p+ and metal1 around them
-proc stage1_tap {x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    sg13g2::subconn_draw
+# substrate tap: p+ diffusion, contacts and metal1
+proc tap {x1 y1 x2 y2} {
+    paint_box psd $x1 $y1 $x2 $y2
+    paint_box m1 $x1 $y1 $x2 $y2
+    paint_box psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
 }
 
+# the top row: every hbt of both cascodes with its first emitter at y 292,
+# their pins above them on the top edge
+set row_y 292.0
+array set row_x {q5 113.575 q1 124.125 q2 146.275 q6 167.925 q3 178.475 q4 200.625}
+
+# lower hbt's collector (base up) out at its right end and over the damping
+# resistor's top end on metal2 into the upper hbt's emitter
+proc cascode_link {xl xu y0} {
+    paint_box m1 [expr {$xl + 13.875}] [expr {$y0 - 1.46}] [expr {$xl + 14.92}] [expr {$y0 - 1.02}]
+    via_stack [expr {$xl + 14.12}] [expr {$y0 - 1.46}] [expr {$xl + 14.92}] [expr {$y0 - 1.02}] 1 2
+    paint_box m2 [expr {$xl + 14.12}] [expr {$y0 - 1.46}] [expr {$xl + 14.92}] [expr {$y0 + 0.4}]
+    paint_box m2 [expr {$xl + 14.12}] [expr {$y0 - 0.3}] [expr {$xu - 0.925}] [expr {$y0 + 0.4}]
+}
+
+# damping resistor of a cascode base, upright in the gap between the hbts:
+# the near head on the upper hbt's base, the far head on a feed column whose
+# topmetal1 reaches the decoupling cap's top plate. Returns the near and far
+# head and the cap's right edge.
+proc damping {name size xu y0} {
+    set w [dict get $size w]
+    set l [dict get $size l]
+    set xa [expr {$xu - 3.525}]
+    set xc [expr {$xa - $l / 2.0 - 0.28}]
+    set xb [expr {$xc - $l / 2.0 - 0.28}]
+    set ylo [expr {$y0 - 20.76}]
+    set yhi [expr {$ylo + $w - 0.04}]
+    device $name rppd $xc [expr {($ylo + $yhi) / 2.0}] 90 {*}$size bar 0 guard 0 vias 0
+
+    # near head up to the base strip
+    paint_box m1 [expr {$xa - 0.08}] $ylo [expr {$xa + 0.08}] [expr {$y0 - 1.02}]
+    paint_box m1 [expr {$xa - 0.08}] [expr {$y0 - 1.26}] [expr {$xu - 0.975}] [expr {$y0 - 1.02}]
+
+    # the feed column is 0.62 um wide up to topvia1, so that its metal5 keeps
+    # 0.24 um from the cap's bottom plate, and its metal5 is in two pieces, so
+    # that none runs 10 um beside the plate. The far head's wire runs back to
+    # the column, so rd drawn with w and l swapped still joins both nets.
+    set feed_left [expr {$xu - 6.0}]
+    set feed_right [expr {$xu - 5.38}]
+    set feed_bottom [expr {$y0 - 17.5}]
+    set feed_top [expr {$y0 - 2.8}]
+    set cap_right [expr {$feed_left - 0.84}]
+    paint_box m1 [expr {min($xb - 0.08, $feed_left)}] $ylo [expr {max($xb + 0.08, $feed_right)}] [expr {$ylo + 1.0}]
+    paint_box m1 $feed_left $ylo $feed_right $feed_bottom
+    via_stack $feed_left $feed_bottom $feed_right $feed_top 1 4
+    set middle [expr {($feed_bottom + $feed_top) / 2.0}]
+    foreach {y1 y2} [list $feed_bottom [expr {$middle - 0.15}] [expr {$middle + 0.15}] $feed_top] {
+        via_stack $feed_left $y1 $feed_right $y2 4 5
+        paint_box via5 $feed_left $y1 $feed_right $y2
+    }
+    paint_box m6 [expr {$cap_right - 1.0}] $feed_bottom [expr {$feed_right + 0.35}] $feed_top
+    return [list $xa $xb $cap_right]
+}
+
+# rt from vcc and rl onto the diode qd, casd between them; stage 2's group is
+# stage 1's moved right by dx
+proc divider {index dx rt rl} {
+    set x [expr {121.5 + $dx}]
+    device rt$index rppd $x 262.5 0 {*}$rt bar 0 guard 0 vias 0
+    device rl$index rppd [expr {$x + 6.0}] 256.0 0 {*}$rl bar 0 guard 0 vias 0
+
+    # casd from the feed column's foot
+    paint_box m1 [expr {$x - 0.23}] 265.12 [expr {$x + 0.23}] 266.2
+    paint_box m1 [expr {$x - 0.3}] 266.2 [expr {$x + 19.395}] 267.6
+    paint_box m1 [expr {$x + 18.775}] 266.2 [expr {$x + 19.395}] 271.24
+
+    # qd diode-connected, emitter down to the bus
+    place qd$index npn13g2_nx1 [expr {$x + 12.0}] 249.5
+    paint_box m1 [expr {$x + 9.5}] 248.24 [expr {$x + 11.1}] 248.48
+    paint_box m1 [expr {$x + 9.5}] 250.51 [expr {$x + 11.1}] 250.75
+    paint_box m1 [expr {$x + 9.5}] 245.54 [expr {$x + 10.3}] 250.75
+    paint_box m1 [expr {$x + 5.77}] 245.54 [expr {$x + 10.3}] 246.2
+    paint_box m2 [expr {$x + 11.3}] 230.0 [expr {$x + 12.7}] 250.0
+    tap [expr {$x + 16.25}] 246.6 [expr {$x + 17.05}] 252.8
+    paint_box m1 [expr {$x + 16.25}] 230.0 [expr {$x + 17.05}] 246.6
+
+    # vcc from the rail
+    paint_box m1 $x 258.0 [expr {$x + 1.0}] 260.0
+    via_stack [expr {$x - 0.6}] 256.5 [expr {$x + 1.4}] 260.0 1 3
+    paint_box m3 [expr {$x - 0.6}] 234.0 [expr {$x + 1.4}] 260.0
+}
+
+# region a: pads, cin, stage 1 with q5's group, strap g1
+
 proc draw_stage1 {} {
+    global row_x row_y
+    set y0 $row_y
+    set x5 $row_x(q5)
+    set x1 $row_x(q1)
+    set x2 $row_x(q2)
+
     # resistors without bar contacts (CntB.h1), guard ring or metal2 on their heads
     set res {bar 0 guard 0 vias 0}
 
@@ -95,9 +183,9 @@ proc draw_stage1 {} {
     # rd1, rs1 and re5 are wide and short because each is only some ohms, and
     # rs1 carries the whole of stage 1's current
     set cin {w 10.62 l 10.62}
-    set cd1 {w 26 l 26}
+    set cd1 {w 16 l 16}
     set cs1 {w 30 l 30}
-    set rd1 {w 20 l 0.75}
+    set rd1 {w 20 l 1.5}
     set rb1 {w 1 l 1.6}
     set rb5 {w 1 l 1.6}
     set re5 {w 20 l 0.5}
@@ -114,9 +202,9 @@ proc draw_stage1 {} {
 
     # strap g1, the buses of region a and the ground pads' ties
     foreach layer {metal1 metal2} {
-        paint_box $layer 206 0 214 300
+        paint_box $layer 206 0 214 232
         paint_box $layer 20 26 214 32
-        paint_box $layer 20 226 214 232
+        paint_box $layer 20 226 220.5 232
         paint_box $layer 96 26 102 232
     }
     paint_box metal7 20 30 40 40
@@ -127,418 +215,290 @@ proc draw_stage1 {} {
     # hand-off boxes
     paint_box metal3 196 40 202 46
     paint_box metal3 192 70 202 80
-    paint_box metal5 216 250 224 258
 
-    # pins, each coil's pair 10 um apart
+    # pins, each coil's pair at least 10 um apart
     pin gnd 25 290 35 300
     pin rfin 62 290 72 300
-    pin rf1 80 290 90 300
-    pin b1 123 290 133 300
-    pin gnd 135 290 145 300
-    pin e1 155 290 165 300
-    pin c2 167 290 177 300
-    pin vs1 187 290 197 300
+    pin rf1 74 290 84 300
+    pin b1 96 290 106 300
+    pin gnd 108 290 118 300
+    pin e1 [expr {$x1 + 3.875}] 290 [expr {$x1 + 13.875}] 300
+    pin c2 [expr {$x2 - 6.275}] 290 [expr {$x2 + 3.725}] 300
+    pin vs1 187.7 290 197.7 300
 
-    # rfin from the pad up to its pin, cin beside the pad with its bottom
-    # plate on the pad side, rf1 from cin's top plate up to its pin
+    # rfin from the pad up to its pin, cin at the strip's top end: bottom
+    # plate under the strip, top plate under the rf1 pin
     paint_box metal7 60 180 72 195
     paint_box metal7 62 180 72 300
-    device cin cap_cmim 81 190 0 {*}$cin guard 0
-    paint_box metal5 64.5 186 75.2 194
-    via_stack 64.5 186 71.5 194 5 7
-    paint_box metal6 78 194 88 200.5
-    via_stack 78 197.5 88 200.5 6 7
-    paint_box metal7 80 197.5 90 300
+    device cin cap_cmim 76.25 294.0 0 {*}$cin guard 0
+    paint_box metal5 62.5 290.5 71.0 297.5
+    via_stack 62.5 290.5 69.5 297.5 5 7
+    via_stack 74.2 290.2 81.2 298.9 6 7
     report_route rfin [expr {(67 - 60) + (290 - 187.5)}] 0
-    report_route rf1 [expr {(85 - 81) + (290 - 195.11)}] [expr {[metal_z 7] - [metal_z 6]}]
+    report_route rf1 0 [expr {[metal_z 7] - [metal_z 6]}]
 
-    # q1 under the e1 pin and q2 below it, both base up
-    set qx 153.525
-    place q1 npn13g2_nx8 $qx 292.0 v
-    place q2 npn13g2_nx8 $qx 284.5 v
+    # q5, q1 base up and q2 collector up, side by side under their pins
+    place q5 npn13g2_nx2 $x5 $y0 v
+    place q1 npn13g2_nx8 $x1 $y0 v
+    place q2 npn13g2_nx8 $x2 $y0 0
 
     # e1: the emitter strip lies under its pin, so the route is the stack alone
-    via_stack 155.2 291.23 164.8 292.785 2 6
-    paint_box metal6 155 290.5 165 293.5
-    via_stack 155 290.6 165 293.4 6 7
+    via_stack [expr {$x1 + 3.975}] [expr {$y0 - 0.77}] [expr {$x1 + 13.775}] [expr {$y0 + 0.785}] 2 6
+    via_stack [expr {$x1 + 3.875}] [expr {$y0 - 0.94}] [expr {$x1 + 13.875}] [expr {$y0 + 0.96}] 6 7
     report_route e1 0 [expr {[metal_z 7] - [metal_z 2]}]
 
-    # c1: q1's collector down to q2's emitter on metal2
-    paint_box metal2 152.6 283.73 167.4 290.98
-    via_stack 152.8 290.56 167.2 290.96 1 2
+    # c1
+    cascode_link $x1 $x2 $y0
 
-    # b1: q1's base widened inside its ring, out at the left on metal3 past
-    # the gnd pin's stack, rb1 at the right end
-    paint_box metal1 152.55 293.02 167.45 294.4
-    paint_box metal1 145.5 293.02 152.55 294.4
-    via_stack 145.5 292.6 148.0 294.8 1 3
-    paint_box metal3 124 292.6 148.0 294.8
-    via_stack 124 291.5 132 294.8 3 7
-    report_route b1 [expr {152.55 - 128}] [metal_z 7]
+    # b1: q1's base widened inside its ring, out at the left on metal3 to the pin
+    set b1_top [expr {$y0 + 2.4}]
+    paint_box metal1 [expr {$x1 - 0.975}] [expr {$y0 + 1.02}] [expr {$x1 + 13.925}] $b1_top
+    via_stack [expr {$x1 - 0.925}] [expr {$y0 + 1.03}] [expr {$x1 + 1.575}] $b1_top 1 3
+    paint_box metal3 98.0 [expr {$y0 + 0.5}] [expr {$x1 + 1.575}] $b1_top
+    via_stack 98.0 [expr {$y0 + 0.5}] 104.0 $b1_top 3 7
+    report_route b1 [expr {($x1 - 0.975) - 101.0 + 0.31}] [metal_z 7]
 
     # rb1 from b1 to vb1, in one row with rb5's units
-    device rb1 rhigh 171.0 296.9 0 {*}$rb1 {*}$res
-    paint_box metal1 167.45 293.5 171.48 294.4
-    paint_box metal1 170.52 293.5 171.48 295.9
-    paint_box metal1 171.0 297.9 174.0 298.3
-    via_stack 172.0 297.4 174.0 299.6 1 3
-    paint_box metal3 172.0 297.4 193.0 299.6
+    device rb1 rhigh [expr {$x1 + 3.375}] 296.9 0 {*}$rb1 {*}$res
+    paint_box metal1 [expr {$x1 + 2.895}] 294.0 [expr {$x1 + 3.855}] 295.9
+    paint_box metal1 [expr {$x1 + 0.875}] 297.9 [expr {$x1 + 3.855}] 298.3
+    via_stack [expr {$x1 + 0.875}] 297.4 [expr {$x1 + 2.475}] 299.6 1 3
 
-    # c2: q2's collector out at the right, up to its pin on topmetal2 and on
-    # metal5 across strap g1 to stage 2
-    paint_box metal1 152.6 281.6 167.4 283.48
-    paint_box metal1 167.4 281.6 172.0 283.48
-    via_stack 171.0 280.5 177.0 283.5 1 7
-    paint_box metal7 171.5 280.5 177 290
-    paint_box metal5 171.0 250 177.0 283.5
-    paint_box metal5 171.0 250 224 258
-    report_route c2 [expr {(174.0 - 167.4) + (290 - 282.0)}] [metal_z 7]
-    report_route c2_to_stage2 [expr {(174.0 - 167.4) + (282.0 - 254) + (216 - 174.0)}] [metal_z 5]
+    # c2: a narrow stack on the left end of q2's collector, its plate centred
+    # on the strip and under the c2 pin; cm takes the strip's right end
+    via_stack [expr {$x2 - 0.925}] [expr {$y0 + 1.02}] [expr {$x2 + 1.2}] [expr {$y0 + 1.46}] 1 3
+    via_stack [expr {$x2 - 0.925}] [expr {$y0 + 0.29}] [expr {$x2 + 1.2}] [expr {$y0 + 2.19}] 3 7
+    report_route c2 0 [metal_z 7]
 
-    # rd1 beside q2's base, the current across it
-    # the end on cd1's side moves with the length and its wire runs back to
-    # the stack, so rd1 drawn with w and l swapped still joins both nets
-    set w [dict get $rd1 w]
-    set l [dict get $rd1 l]
-    set xa 150.0
-    set xc [expr {$xa - $l / 2.0 - 0.28}]
-    set xb [expr {$xc - $l / 2.0 - 0.28}]
-    set yc 276.9
-    device rd1 rppd $xc $yc 90 {*}$rd1 {*}$res
-    set ylo [expr {$yc - $w / 2.0 + 0.02}]
-    set yhi [expr {$yc + $w / 2.0 - 0.02}]
-    paint_box metal1 [expr {$xa - 0.08}] $ylo [expr {$xa + 0.25}] 286.9
-    paint_box metal1 [expr {$xa - 0.08}] 285.52 152.6 286.9
+    # rsh1 above q2 from its collector, over to vs1 on metal4
+    device rsh1 rppd [expr {$x2 + 2.225}] 297.6 90 {*}$rsh1 {*}$res
+    paint_box metal1 [expr {$x2 + 2.925}] [expr {$y0 + 1.02}] [expr {$x2 + 3.425}] 297.6
+    paint_box metal1 [expr {$x2 - 0.875}] 297.12 [expr {$x2 + 1.44}] 298.08
+    via_stack [expr {$x2 - 0.875}] 296.6 [expr {$x2 + 0.725}] 298.6 1 4
+    paint_box metal4 [expr {$x2 - 0.875}] 298.0 192.0 299.6
+    via_stack 189.0 296.6 192.0 299.6 4 7
 
-    # cd1 fed along rd1's far end on topmetal1
-    set feed_left [expr {$xa - 2.425}]
-    set feed_right [expr {$xa - 1.105}]
-    paint_box metal1 [expr {min($xb - 0.08, $feed_left)}] [expr {max($ylo, 267.0)}] \
-        [expr {max($xb + 0.08, $feed_right)}] [expr {min($yhi, 285.5)}]
-    # two stacks, so that no metal5 runs 10 um beside the plate at 0.21 um
-    via_stack $feed_left 267.0 $feed_right 275.95 1 6
-    via_stack $feed_left 276.55 $feed_right 285.5 1 6
-    paint_box metal1 $feed_left 267.0 $feed_right 285.5
-    paint_box metal6 146.0 267.0 $feed_right 285.5
-    set cdx [expr {$feed_left - 0.21 - 13.6}]
-    set cdy 273.06
-    device cd1 cap_cmim $cdx $cdy 0 {*}$cd1 guard 0
+    # cas1: rd1 and its feed, cd1 over q1
+    lassign [damping rd1 $rd1 $x2 $y0] xa xb cap_right
+    device cd1 cap_cmim [expr {$cap_right - 8.0}] [expr {$y0 - 10.38}] 0 {*}$cd1 guard 0
 
-    # cd1's bottom plate up to the gnd pin of le
-    set ground_bottom 287.5
-    set ground_top 289.4
-    paint_box metal5 136 286.0 144 $ground_top
-    via_stack 136 $ground_bottom 144 $ground_top 5 7
-    paint_box metal7 136 $ground_bottom 144 290
+    # ground under q1: a tap bar, its stack straight up to cd1's bottom plate,
+    # the tap between q5 and q1, and the column down to the bus
+    tap 119.375 287.0 139.5 287.8
+    tap 119.375 287.8 120.175 295.0
+    via_stack 119.4 287.0 139.5 287.8 1 5
+    paint_box metal1 110.0 287.0 119.375 287.8
+    via_stack 110.0 230.0 112.0 287.8 1 2
 
-    set cap_right [expr {$cdx + 13.0}]
-    set cap_top [expr {$cdy + 13.0}]
-    set base_side [expr {(152.55 - $xa) + ($xa - $xb) + ($xb - $cap_right)}]
-    set ground_side [expr {($ground_bottom + $ground_top) / 2.0 - $cap_top}]
+    # le's gnd pin onto cd1's bottom plate
+    via_stack 114.5 290.0 117.5 292.5 5 7
+    paint_box metal5 114.5 289.0 123.5 292.5
+
+    set base_side [expr {(($x2 - 0.975) - $xa) + ($xa - $xb) + ($xb - $cap_right)}]
     report_route cd1_loop_base $base_side [metal_z 6]
-    report_route cd1_loop_ground $ground_side [expr {[metal_z 7] - [metal_z 5]}]
-    report_route cd1_loop [expr {$base_side + $ground_side}] [expr {[metal_z 6] + [metal_z 7] - [metal_z 5]}]
+    report_route cd1_loop_ground 0 [expr {[metal_z 5] - [metal_z 2]}]
+    report_route cd1_loop $base_side [expr {[metal_z 6] + [metal_z 5] - [metal_z 2]}]
 
-    # substrate taps: q1's on its left, q2's below it, both onto cd1's bottom plate
-    stage1_tap 149.05 288.9 149.35 292.2
-    paint_box metal1 145.8 288.9 149.4 291.0
-    via_stack 145.8 288.9 147.9 291.0 1 5
-    paint_box metal5 145.8 286.0 147.365 291.0
-    stage1_tap 150.6 280.2 160.8 280.5
-    paint_box metal1 151.0 264.0 151.8 280.55
-    via_stack 151.0 264.0 151.8 265.5 1 2
-    paint_box metal2 145.0 264.0 151.8 265.5
-    via_stack 145.0 263.5 147.0 266.0 2 5
+    # divider rt1 and rl1 onto qd1
+    divider 1 0 $rt1 $rl1
 
-    # cd1's bottom plate down to the bus at y 226 on its left
-    set plate_left [expr {$cdx - 13.6}]
-    paint_box metal5 114.5 262 [expr {$plate_left + 0.5}] 284
-    via_stack 114.5 262 118.0 284 1 5
-    paint_box metal1 114.5 226 118.0 284
-    paint_box metal2 114.5 226 118.0 284
-
-    # divider rt1 and rl1 onto qd1, fed from cd1's top plate
-    paint_box metal6 122.5 255 125.5 262
-    via_stack 122.5 255 125.5 257.6 1 6
-    device rt1 rppd 121.5 250.5 0 {*}$rt1 {*}$res
-    device rl1 rppd 127.5 244.0 0 {*}$rl1 {*}$res
-    paint_box metal1 121.27 253.12 121.73 254.2
-    paint_box metal1 121.2 254.2 127.8 255.6
-    place qd1 npn13g2_nx1 133.5 237.5
-    paint_box metal1 131.0 236.24 132.6 236.48
-    paint_box metal1 131.0 238.52 132.6 238.96
-    paint_box metal1 131.0 233.54 131.8 238.96
-    paint_box metal1 127.27 233.54 131.8 234.2
-    paint_box metal2 132.8 228 134.2 238.0
-    stage1_tap 138.0 234.6 138.3 240.8
-    paint_box metal1 137.9 230 138.4 241
-
-    # vcc to rt1 along metal3
-    paint_box metal1 121.5 246 122.5 248
-    via_stack 120.9 244.5 122.9 248.0 1 3
-    paint_box metal3 120.9 236 122.9 248
-    paint_box metal3 120.9 236 196.8 239
-
-    # q5 beside q1, the same way up
-    place q5 npn13g2_nx2 181.15 292.0 v
+    # vcc rail under both stages, fed from the stage 2 trunk
+    paint_box metal3 120.9 234.0 308.0 237.0
 
     # rb5: four units of rb1's size above q5, b5 at the first
-    paint_box metal1 180.175 293.02 183.975 294.4
-    paint_box metal1 182.72 294.0 183.68 295.9
-    foreach {name x} {rb5d 183.2 rb5c 185.4 rb5b 187.6 rb5a 189.8} {
+    paint_box metal1 [expr {$x5 - 0.975}] [expr {$y0 + 1.02}] [expr {$x5 + 2.825}] [expr {$y0 + 2.4}]
+    paint_box metal1 115.02 294.0 115.98 295.9
+    foreach {name x} {rb5d 115.5 rb5c 113.3 rb5b 111.1 rb5a 108.9} {
         device $name rhigh $x 296.9 0 {*}$rb5 {*}$res
     }
-    paint_box metal1 182.72 297.9 185.88 298.06
-    paint_box metal1 184.92 295.74 188.08 295.9
-    paint_box metal1 187.12 297.9 190.28 298.06
-    paint_box metal1 189.32 295.74 191.5 295.9
-    via_stack 191.0 294.5 193.0 299.6 1 4
+    paint_box metal1 112.82 297.9 115.98 298.06
+    paint_box metal1 110.62 295.74 113.78 295.9
+    paint_box metal1 108.42 297.9 111.58 298.06
+    paint_box metal1 105.0 295.74 109.38 295.9
+    via_stack 105.0 295.0 107.0 299.6 1 4
 
     # re5a to re5c under q5, their ends shared in pairs, e5 left and ground right
     foreach {name y} {re5a 284.3 re5b 281.9 re5c 279.5} {
-        device $name rppd 190.5 $y 0 {*}$re5 {*}$res
+        device $name rppd 122.925 $y 0 {*}$re5 {*}$res
     }
-    paint_box metal1 180.52 282.35 200.48 283.85
-    paint_box metal1 180.52 279.95 200.48 281.45
-    paint_box metal1 180.52 284.5 181.5 285.3
-    paint_box metal1 199.5 278.4 200.48 279.1
-    paint_box metal2 180.6 279.95 181.4 292.785
-    via_stack 180.6 284.55 181.4 285.25 1 2
-    via_stack 180.6 280.1 181.4 281.3 1 2
-    paint_box metal2 199.6 277.6 200.4 283.85
-    via_stack 199.6 282.4 200.4 283.8 1 2
-    via_stack 199.6 278.4 200.4 279.1 1 2
-    paint_box metal1 199.6 277.6 206 279.1
-    paint_box metal2 199.6 277.6 206 279.1
-
-    # q5's tap on its right, to strap g1
-    stage1_tap 187.25 289.0 187.55 294.5
-    paint_box metal1 187.0 292.0 203 293.0
-    paint_box metal1 202 277.6 203 293.0
+    paint_box metal1 112.945 282.35 132.905 283.85
+    paint_box metal1 112.945 279.95 132.905 281.45
+    paint_box metal1 112.945 284.5 113.925 285.3
+    paint_box metal1 131.925 278.4 132.905 279.1
+    paint_box metal2 113.025 279.95 113.825 292.785
+    via_stack 113.025 284.55 113.825 285.25 1 2
+    via_stack 113.025 280.1 113.825 281.3 1 2
+    paint_box metal2 132.025 277.6 132.825 283.85
+    via_stack 132.025 282.4 132.825 283.8 1 2
+    via_stack 132.025 278.4 132.825 279.1 1 2
+    paint_box metal2 132.025 283.85 132.825 287.8
 
     # vb1: q5's collector, rb5a and rb1 onto the trunk down to the hand-off box
-    paint_box metal1 180.225 289.1 183.925 290.98
-    paint_box metal1 183.0 286.0 183.9 290.98
-    paint_box metal1 183.0 286.0 197.5 287.0
-    via_stack 197 285.8 201 287.6 1 4
-    paint_box metal4 197 40 201 299.6
-    paint_box metal4 191 297.4 201 299.6
-    via_stack 197 40.5 201 45.5 3 4
+    paint_box metal1 [expr {$x5 - 0.925}] [expr {$y0 - 2.9}] [expr {$x5 + 2.775}] [expr {$y0 - 1.02}]
+    paint_box metal1 105.0 [expr {$y0 - 2.9}] [expr {$x5 + 2.775}] [expr {$y0 - 2.0}]
+    via_stack 105.0 [expr {$y0 - 3.4}] 107.0 [expr {$y0 - 1.5}] 1 4
+    paint_box metal3 105.0 297.4 [expr {$x1 + 2.475}] 299.6
+    paint_box metal4 105.0 40.5 107.0 299.6
+    paint_box metal4 105.0 40.5 201.0 45.5
+    via_stack 197.0 40.5 201.0 45.5 3 4
 
-    # vs1: rs1 from vcc, rsh1 across to c2, cs1 to ground
-    device cs1 cap_cmim 189.6 220.6 0 {*}$cs1 guard 0
-    paint_box metal5 205 208 210 233
-    via_stack 206.5 208 210 233 1 5
-    device rs1 rppd 185 239.0 0 {*}$rs1 {*}$res
-    device rsh1 rppd 184.0 246.5 0 {*}$rsh1 {*}$res
-    paint_box metal1 188 239.835 192 243.5
-    via_stack 188 241.0 192 243.5 1 7
-    paint_box metal7 188 241.0 195 290
-    paint_box metal6 188 235 192 243.5
-    paint_box metal1 183.52 243.0 184.48 245.715
-    paint_box metal1 183.52 243.0 192 243.5
-    paint_box metal1 183.52 247.285 184.48 248.5
-    via_stack 182.5 248.5 185.5 251.5 1 5
-    paint_box metal1 194.5 237.9 196.8 238.3
-    via_stack 195.3 236.8 196.8 239.0 1 3
-    paint_box metal3 193.3 70 196.8 239
+    # vs1: cs1 under the stage 2 cascode, its top plate up to the pin on
+    # topmetal2 and its bottom plate down onto the bus; rs1 from the rail
+    device cs1 cap_cmim 187.0 254.8 0 {*}$cs1 guard 0
+    paint_box metal7 187.7 265.3 197.7 290
+    via_stack 188.0 265.5 197.4 269.4 6 7
+    paint_box metal5 190.0 227.0 200.0 240.0
+    via_stack 190.0 227.0 200.0 231.0 1 5
+    device rs1 rppd 160.5 240.5 0 {*}$rs1 {*}$res
+    via_stack 168.5 241.3 170.4 243.3 1 6
+    paint_box metal6 168.5 241.3 173.0 243.3
+    via_stack 151.0 237.9 153.0 239.7 1 3
+    paint_box metal3 151.0 234.0 153.0 239.7
+    report_route vs1 [expr {290 - 267.45}] [expr {[metal_z 7] - [metal_z 6]}]
 }
 
 # region b: stage 2 with q6's group
 
-proc stage2_tap {x1 y1 x2 y2} {
-    paint_box psd $x1 $y1 $x2 $y2
-    paint_box m1 $x1 $y1 $x2 $y2
-    paint_box psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-}
-
 proc draw_stage2 {} {
+    global row_x row_y
+    set y0 $row_y
+    set x2 $row_x(q2)
+    set x6 $row_x(q6)
+    set x3 $row_x(q3)
+    set x4 $row_x(q4)
     set z2 [metal_z 2]
     set z5 [metal_z 5]
     set z6 [metal_z 6]
     set z7 [metal_z 7]
 
+    set res {bar 0 guard 0 vias 0}
+    set rd2 {w 20 l 1.5}
+
     # cascode row: q6 and q3 base up, q4 collector up
-    set y0 287.0
-    set x6 230.45
-    set x3 241.0
-    set x4 263.15
     place q6 npn13g2_nx2 $x6 $y0 v
     place q3 npn13g2_nx8 $x3 $y0 v
     place q4 npn13g2_nx8 $x4 $y0 0
 
-    # terminal strips of the PCell (Nx = 8), relative to the first emitter
-    set strip_left -0.975
-    set strip_right 13.925
-    set emitter_edge 0.77
-    set base_centre 1.14
-    set collector_centre 1.24
+    # substrate taps between the hbts, on q4's right and a bar under q6 and q3
+    tap 163.175 287.0 163.975 295.5
+    tap 173.725 287.0 174.525 295.0
+    tap 163.175 287.0 194.3 287.8
+    tap 217.525 288.5 218.325 295.5
 
-    # substrate taps
-    stage2_tap 225.7 283.5 226.5 290.0
-    stage2_tap 236.25 283.5 237.05 290.0
-    stage2_tap 227.3 282.02 257.1 282.82
-    stage2_tap 279.85 284.0 280.65 290.5
-    paint_box m1 226.5 282.02 227.3 282.82
-    paint_box m1 236.25 282.02 237.05 283.5
+    # ground: the bar with the emitters of q6 and q3 on it, down to the bus
+    # on both sides
+    via_stack 161.0 287.0 194.3 287.8 1 2
+    paint_box m2 [expr {$x6 - 0.925}] 287.0 [expr {$x6 + 2.775}] [expr {$y0 - 0.77}]
+    paint_box m2 [expr {$x3 - 0.925}] 287.0 [expr {$x3 + 13.875}] [expr {$y0 - 0.77}]
+    paint_box m2 161.0 230.0 162.8 287.8
+    via_stack 217.525 230.0 220.0 288.5 1 2
 
-    # ground grid, tied to G1 and G2
-    via_stack 206.0 283.5 226.5 288.5 1 2
-    via_stack 222.0 126.0 226.5 288.5 1 2
-    via_stack 281.0 126.0 284.0 290.5 1 2
-    paint_box m1 279.85 284.0 281.0 290.5
-    via_stack 333.0 126.0 336.0 289.0 1 2
+    # b3: q3's base widened, a narrow stack at its left end and the plate
+    # above it centred on the strip, under the b3 pin
+    paint_box m1 [expr {$x3 - 0.975}] [expr {$y0 + 1.02}] [expr {$x3 + 13.925}] [expr {$y0 + 2.4}]
+    via_stack [expr {$x3 - 0.975}] [expr {$y0 + 1.03}] [expr {$x3 + 1.0}] [expr {$y0 + 1.45}] 1 3
+    via_stack [expr {$x3 - 0.975}] [expr {$y0 + 0.19}] [expr {$x3 + 1.0}] [expr {$y0 + 2.09}] 3 7
+    pin b3 [expr {$x3 - 2.775}] 290 [expr {$x3 + 7.225}] 300
+    report_route b3_to_q3_base 0.1 $z7
 
-    # emitters of q6 and q3 down onto the tap strip
-    paint_box m2 229.525 282.02 233.225 286.3
-    via_stack 229.6 282.07 233.1 282.77 1 2
-    paint_box m2 240.075 282.02 254.875 286.3
-    via_stack 240.2 282.07 254.7 282.77 1 2
+    # rb2 from vb2
+    device rb2 rhigh [expr {$x3 + 11.0}] 297.1 0 w 1 l 1.6 {*}$res
+    paint_box m1 [expr {$x3 + 10.52}] 294.0 [expr {$x3 + 11.48}] 296.205
+    via_stack [expr {$x3 + 10.4}] 297.85 [expr {$x3 + 11.6}] 298.85 1 3
 
-    # pin stacks over the middle of q3's base bus and the end of q4's collector bus
-    set stack_bottom [expr {$y0 + 1.1}]
-    set stack_top [expr {$y0 + 4.1}]
-    set b3_stack [expr {$x3 + 4.975}]
-    set c4_stack [expr {$x4 + 11.35}]
+    # c3
+    cascode_link $x3 $x4 $y0
 
-    # b3: base bus of q3, stack up to the pin, rb2 from vb2
-    paint_box m1 [expr {$x3 + $strip_left}] [expr {$y0 + 1.02}] [expr {$x3 + $strip_right}] [expr {$y0 + 3.0}]
-    via_stack $b3_stack $stack_bottom [expr {$b3_stack + 3.0}] $stack_top 1 7
-    set pin_bottom 290.0
-    pin b3 [expr {$x3 + 1.475}] $pin_bottom [expr {$x3 + 11.475}] 300.0
-    device rb2 rhigh 252.0 292.1 0 w 1 l 1.6 bar 0 guard 0 vias 0
-    paint_box m1 251.52 289.9 252.48 291.205
-    via_stack 251.4 292.85 252.6 293.85 1 3
-    paint_box m3 251.4 292.85 252.6 299.0
+    # c4: a narrow stack on the left end of q4's collector, its plate under the pin
+    via_stack [expr {$x4 - 0.925}] [expr {$y0 + 1.02}] [expr {$x4 + 3.3}] [expr {$y0 + 1.46}] 1 3
+    via_stack [expr {$x4 - 0.925}] [expr {$y0 + 0.29}] [expr {$x4 + 3.3}] [expr {$y0 + 2.19}] 3 7
+    pin c4 [expr {$x4 - 0.925}] 290 [expr {$x4 + 9.075}] 300
+    report_route c4_to_pin 0 $z7
 
-    # c3: collector bus of q3 to the emitter of q4 through the gap
-    paint_box m1 240.075 284.0 259.3 285.98
-    paint_box m1 257.8 284.0 259.3 287.77
-    via_stack 257.85 284.1 259.25 287.7 1 2
-    paint_box m2 257.8 286.215 262.3 287.77
+    # cout over the strip's right end with its bottom plate straight on it,
+    # the rfout pin over its top plate
+    set cout_x [expr {$x4 + 10.775}]
+    device cout cap_cmim $cout_x 293.3 0 w 12.07 l 12.07 guard 0
+    via_stack [expr {$cout_x - 6.635}] [expr {$y0 + 1.02}] [expr {$x4 + 13.875}] [expr {$y0 + 1.46}] 1 5
+    via_stack [expr {$x4 + 11.075}] 290.5 [expr {$cout_x + 5.6}] 298.8 6 7
+    pin rfout [expr {$x4 + 11.075}] 290 [expr {$x4 + 21.075}] 300
+    report_route c4_to_cout 0 $z5
+    report_route cout_to_rfout 0 [expr {$z7 - $z6}]
 
-    # c4: collector bus of q4, stack up to the pin, Metal5 over to cout
-    paint_box m1 [expr {$x4 - 0.925}] [expr {$y0 + 1.02}] [expr {$x4 + 13.875}] [expr {$y0 + 3.0}]
-    via_stack $c4_stack $stack_bottom [expr {$c4_stack + 3.0}] $stack_top 1 7
-    pin c4 271.0 $pin_bottom 281.0 300.0
-    paint_box m5 [expr {$c4_stack + 3.0}] $stack_bottom 285.5 $stack_top
+    # cm over the right end of q2's collector, the m pin over its top plate
+    set cm_x [expr {$x2 + 10.75}]
+    set cm_y 294.5
+    device cm cap_cmim $cm_x $cm_y 0 w 5.36 l 5.36 guard 0
+    via_stack [expr {$cm_x - 3.28}] [expr {$y0 + 1.02}] [expr {$x2 + 13.875}] [expr {$y0 + 1.46}] 1 5
+    via_stack [expr {$cm_x - 2.4}] [expr {$cm_y - 2.4}] [expr {$cm_x + 2.4}] [expr {$cm_y + 2.4}] 6 7
+    pin m [expr {$cm_x - 5.0}] 290 [expr {$cm_x + 5.0}] 300
+    report_route c2_to_cm 0 $z5
+    report_route m_to_cm_top 0 [expr {$z7 - $z6}]
 
-    # cas2: base bus of q4 down onto rd2, rd2 onto the casd2 stack
-    set rd2_y [expr {$y0 - 4.3}]
-    set rd2_head [expr {0.75 / 2 + 0.24}]
-    paint_box m1 [expr {$x4 + $strip_left}] 283.17 [expr {$x4 + $strip_right}] 285.98
-    device rd2 rppd [expr {$x4 + 6.475}] $rd2_y 0 w 20 l 0.75 bar 0 guard 0 vias 0
-    set casd2_stack_left [expr {$x4 - 0.9}]
-    set casd2_stack_bottom [expr {$y0 - 7.5}]
-    set casd2_stack_top [expr {$y0 - 4.9}]
-    via_stack $casd2_stack_left $casd2_stack_bottom [expr {$x4 + 13.9}] $casd2_stack_top 1 6
-    paint_box m6 260.0 $casd2_stack_bottom [expr {$casd2_stack_left + 0.05}] $casd2_stack_top
+    # cas2: rd2 and its feed, cd2 over q3 with its bottom plate on q3's
+    # emitter beside the b3 stack and on the bar under it
+    lassign [damping rd2 $rd2 $x4 $y0] xa xb cap_right
+    set cd2_top [expr {$y0 - 1.25}]
+    device cd2 cap_cmim [expr {$cap_right - 8.0}] [expr {$cd2_top - 8.0}] 0 w 16 l 16 guard 0
+    via_stack [expr {$x3 + 1.275}] [expr {$y0 - 0.77}] [expr {$x3 + 13.875}] [expr {$y0 + 0.785}] 2 5
+    via_stack [expr {$x3 - 0.7}] 287.0 [expr {$x3 + 15.5}] 287.8 2 5
 
-    # cd2 under q3, bottom plate onto the emitter ground of q3
-    set cd2_x 247.95
-    set cd2_y 270.5
-    device cd2 cap_cmim $cd2_x $cd2_y 0 w 26 l 26 guard 0
-    set cd2_right [expr {$cd2_x + 13.0}]
-    set cd2_top [expr {$cd2_y + 13.0}]
-    set ground_stack_bottom [expr {$y0 - 3.0}]
-    set ground_stack_top [expr {$y0 - 1.0}]
-    paint_box m5 240.1 [expr {$ground_stack_bottom - 0.1}] 254.9 [expr {$ground_stack_top + 0.1}]
-    via_stack 240.2 $ground_stack_bottom 254.7 $ground_stack_top 2 5
-
-    # divider rt2 and rl2 onto qd2
-    device rt2 rppd 270.5 274.0 0 w 0.5 l 4.84 bar 0 guard 0 vias 0
-    device rl2 rppd 265.5 261.0 0 w 0.5 l 20.2 bar 0 guard 0 vias 0
-    paint_box m1 270.27 276.5 270.73 279.6
-    paint_box m1 265.27 271.2 265.73 279.6
-    place qd2 npn13g2_nx1 272.5 247.0 0
-    paint_box m1 267.4 248.01 273.425 248.45
-    paint_box m1 267.4 245.74 271.6 245.98
-    paint_box m1 267.4 245.74 268.0 250.9
-    paint_box m1 265.27 250.5 268.0 250.9
-    paint_box m2 271.575 246.215 281.0 247.77
-    stage2_tap 276.25 244.0 277.05 250.5
-    stage2_tap 269.35 242.47 277.05 243.27
-    paint_box m1 277.05 249.5 281.0 250.5
-
-    # vcc: hand-off box, trunk to rs2, branch to rt2
-    paint_box m3 300.0 136.0 310.0 146.0
-    paint_box m3 302.0 136.0 308.0 252.8
-    paint_box m3 270.0 240.0 308.0 242.0
-    paint_box m3 270.0 240.0 271.0 271.5
-    via_stack 270.0 270.6 271.0 271.5 1 3
-
-    # vb2: hand-off box, trunk, line along the top edge, q6 collector
-    paint_box m3 340.0 136.0 346.0 142.0
-    paint_box m3 341.0 136.0 344.0 299.0
-    paint_box m3 227.45 297.0 344.0 299.0
-    paint_box m1 227.45 284.0 233.225 285.98
-    via_stack 227.45 284.0 229.05 286.0 1 3
-    paint_box m3 227.45 284.0 229.05 299.0
-
-    # rb6a to rb6d in series from vb2 to the base bus of q6
-    device rb6a rhigh 228.6 292.1 0 w 1 l 1.6 bar 0 guard 0 vias 0
-    device rb6b rhigh 230.8 292.1 0 w 1 l 1.6 bar 0 guard 0 vias 0
-    device rb6c rhigh 233.0 292.1 0 w 1 l 1.6 bar 0 guard 0 vias 0
-    device rb6d rhigh 235.2 292.1 0 w 1 l 1.6 bar 0 guard 0 vias 0
-    via_stack 227.9 290.65 229.1 291.25 1 3
-    paint_box m1 228.12 292.995 231.28 293.285
-    paint_box m1 230.32 290.915 233.48 291.205
-    paint_box m1 232.52 292.995 235.68 293.285
-    paint_box m1 229.475 288.02 235.68 290.0
-    paint_box m1 234.72 289.9 235.68 291.205
-
-    # cm on the c2 hand-off box, top plate up to the m pin
-    set cm_y 257.5
-    paint_box m5 216.0 250.0 224.0 258.0
-    device cm cap_cmim 220.0 $cm_y 0 w 5.36 l 5.36 guard 0
-    set cm_plate_top [expr {$cm_y + 5.36 / 2 - 0.2}]
-    paint_box m7 216.0 255.0 226.0 $pin_bottom
-    via_stack 217.6 255.1 222.4 259.9 6 7
-    pin m 216.0 $pin_bottom 226.0 300.0
-
-    # cout beside q4, top plate onto the rfout line
-    set cout_x 291.635
-    device cout cap_cmim $cout_x 282.635 0 w 12.07 l 12.07 guard 0
-    set rfout_via 297.0
-    via_stack 287.0 278.0 $rfout_via 287.0 6 7
-    paint_box m7 287.0 277.0 480.0 287.0
-    set rfout_pin 470.0
-    pin rfout $rfout_pin 277.0 480.0 287.0
-
-    # vs2: cs2 under its pin, rs2 below cs2, rsh2 across to c4
-    device cs2 cap_cmim 315.6 273.6 0 w 30 l 30 guard 0
-    paint_box m6 301.0 288.0 309.0 295.0
-    via_stack 301.0 290.0 309.0 292.0 6 7
-    pin vs2 300.0 $pin_bottom 310.0 300.0
-    paint_box m5 331.2 260.0 336.0 288.0
-    via_stack 333.0 260.0 336.0 288.0 1 5
-    device rs2 rppd 315.6 253.6 0 w 20 l 1.27 bar 0 guard 0 vias 0
-    via_stack 305.7 254.4 325.5 256.6 1 6
-    paint_box m6 305.7 254.4 325.5 259.5
-    via_stack 305.7 250.6 325.5 252.8 1 3
-    device rsh2 rppd 292.0 294.0 90 w 1 l 1.6 bar 0 guard 0 vias 0
-    paint_box m1 287.0 293.52 291.1 294.48
-    via_stack 286.0 292.8 288.0 294.9 1 5
-    paint_box m5 286.0 289.0 288.0 294.9
-    paint_box m1 292.9 293.52 302.5 294.48
-    via_stack 300.8 292.6 303.0 295.0 1 6
-
-    # measured routes, from the edge of a device's own metal, with the via stacks
-    set stack_centre [expr {($stack_bottom + $stack_top) / 2}]
-    report_route m_to_cm_top [expr {$pin_bottom - $cm_plate_top}] [expr {$z7 - $z6}]
-    report_route b3_to_q3_base [expr {$stack_centre - ($y0 + $base_centre)}] $z7
-    report_route c4_to_pin [expr {$stack_centre - ($y0 + $collector_centre)}] $z7
-    report_route c4_to_cout [expr {($cout_x - 12.07 / 2) - ($c4_stack + 1.5)}] $z5
-    report_route cout_to_rfout [expr {$rfout_pin - $rfout_via}] [expr {$z7 - $z6}]
-
-    set top [expr {(($y0 - $base_centre) - ($rd2_y + $rd2_head)) + 2 * $rd2_head \
-        + (($rd2_y - $rd2_head) - ($casd2_stack_bottom + $casd2_stack_top) / 2) \
-        + ($casd2_stack_left - $cd2_right)}]
-    set ground_centre [expr {($ground_stack_bottom + $ground_stack_top) / 2}]
-    set bottom [expr {($ground_centre - $cd2_top) + (($y0 - $emitter_edge) - $ground_centre)}]
+    set top [expr {(($x4 - 0.975) - $xa) + ($xa - $xb) + ($xb - $cap_right)}]
+    set bottom [expr {($y0 - 0.77) - $cd2_top}]
     report_route cd2_loop_top $top $z6
     report_route cd2_loop_bottom $bottom [expr {$z5 - $z2}]
     report_route cd2_loop [expr {$top + $bottom}] [expr {$z6 + $z5 - $z2}]
+
+    # divider rt2 and rl2 onto qd2
+    divider 2 [expr {$x3 - $row_x(q1)}] {w 0.5 l 4.84} {w 0.5 l 20.2}
+
+    # vb2: hand-off box, trunk, metal4 across and up beside q6 to the top edge
+    paint_box m3 340.0 136.0 346.0 142.0
+    paint_box m3 341.0 136.0 344.0 251.0
+    via_stack 341.0 248.0 344.0 251.0 3 4
+    paint_box m4 164.2 248.0 344.0 251.0
+    via_stack 164.2 248.0 165.8 251.0 3 4
+    paint_box m3 164.2 248.0 165.2 299.6
+    paint_box m3 164.2 297.4 [expr {$x3 + 11.6}] 299.6
+
+    # q6's collector onto vb2
+    paint_box m1 164.2 [expr {$y0 - 2.9}] [expr {$x6 + 2.775}] [expr {$y0 - 1.02}]
+    via_stack 164.2 [expr {$y0 - 2.9}] 165.8 [expr {$y0 - 1.02}] 1 3
+
+    # rb6a to rb6d in series from vb2 to the base bus of q6
+    foreach {name x} {rb6a 166.075 rb6b 168.275 rb6c 170.475 rb6d 172.675} {
+        device $name rhigh $x 297.1 0 w 1 l 1.6 {*}$res
+    }
+    via_stack 165.375 295.65 166.575 296.25 1 3
+    paint_box m3 164.2 295.65 166.575 296.25
+    paint_box m1 165.595 297.995 168.755 298.285
+    paint_box m1 167.795 295.915 170.955 296.205
+    paint_box m1 169.995 297.995 173.155 298.285
+    paint_box m1 [expr {$x6 - 0.975}] [expr {$y0 + 1.02}] 173.155 295.0
+    paint_box m1 172.195 294.9 173.155 296.205
+
+    # vcc: hand-off box and trunk up to the rail
+    paint_box m3 300.0 136.0 310.0 146.0
+    paint_box m3 302.0 136.0 308.0 237.0
+
+    # vs2: cs2 under its pin, its bottom plate onto the ground column, rs2 below
+    # it from the rail, rsh2 above q4 from c4
+    device cs2 cap_cmim 237.0 280.0 0 w 30 l 30 guard 0
+    via_stack 224.0 290.2 233.4 294.6 6 7
+    pin vs2 223.7 290 233.7 300
+    via_stack 217.525 262.0 220.0 266.0 1 5
+    paint_box m5 217.525 262.0 222.0 266.0
+    device rs2 rppd 237.0 258.0 0 w 20 l 1.27 {*}$res
+    via_stack 240.0 258.7 242.0 264.1 1 6
+    paint_box m6 240.0 258.7 242.0 266.0
+    via_stack 228.0 255.5 230.0 257.2 1 3
+    paint_box m3 228.0 234.0 230.0 257.2
+    device rsh2 rppd 216.0 297.6 90 w 1 l 1.6 {*}$res
+    paint_box m1 214.3 [expr {$y0 + 1.02}] 215.0 297.6
+    paint_box m1 217.0 297.12 220.8 298.08
+    via_stack 218.9 296.5 220.8 299.0 1 6
+    paint_box m6 218.9 290.0 224.0 299.0
+    report_route vs2 0 [expr {$z7 - $z6}]
 }
 
 # region c: bias, strap g2
