@@ -107,7 +107,7 @@ proc cascode_link {xl xu y0} {
 proc damping {name size xu y0} {
     set w [dict get $size w]
     set l [dict get $size l]
-    set xa [expr {$xu - 3.525}]
+    set xa [expr {$xu - 3.5}]
     set xc [expr {$xa - $l / 2.0 - 0.28}]
     set xb [expr {$xc - $l / 2.0 - 0.28}]
     set ylo [expr {$y0 - 20.76}]
@@ -118,38 +118,40 @@ proc damping {name size xu y0} {
     paint_box m1 [expr {$xa - 0.08}] $ylo [expr {$xa + 0.08}] [expr {$y0 - 1.02}]
     paint_box m1 [expr {$xa - 0.08}] [expr {$y0 - 1.26}] [expr {$xu - 0.975}] [expr {$y0 - 1.02}]
 
-    # the feed column is 0.62 um wide up to topvia1, so that its metal5 keeps
-    # 0.24 um from the cap's bottom plate, and its metal5 is in two pieces, so
-    # that none runs 10 um beside the plate. The far head's wire runs back to
-    # the column, so rd drawn with w and l swapped still joins both nets.
-    set feed_left [expr {$xu - 6.0}]
-    set feed_right [expr {$xu - 5.38}]
+    # the feed column stops short of the resistor body up to metal4; its
+    # metal5 and topvia1 are 0.62 um wide and centred on the far head, 0.24 um
+    # from the cap's bottom plate, in two pieces so that none runs 10 um beside
+    # the plate. The far head's wire runs back to the column, so rd drawn with
+    # w and l swapped still joins both nets.
+    set feed [expr {$xa - 2.06}]
+    set column_left [expr {$feed - 0.415}]
+    set column_right [expr {$feed + 0.205}]
     set feed_bottom [expr {$y0 - 17.5}]
     set feed_top [expr {$y0 - 2.8}]
-    set cap_right [expr {$feed_left - 0.84}]
-    paint_box m1 [expr {min($xb - 0.08, $feed_left)}] $ylo [expr {max($xb + 0.08, $feed_right)}] [expr {$ylo + 1.0}]
-    paint_box m1 $feed_left $ylo $feed_right $feed_bottom
-    via_stack $feed_left $feed_bottom $feed_right $feed_top 1 4
+    set cap_right [expr {$feed - 1.15}]
+    paint_box m1 [expr {min($xb - 0.08, $column_left)}] $ylo [expr {max($xb + 0.08, $column_right)}] [expr {$ylo + 1.0}]
+    paint_box m1 $column_left 266.2 $column_right $feed_bottom
+    via_stack $column_left $feed_bottom $column_right $feed_top 1 4
     set middle [expr {($feed_bottom + $feed_top) / 2.0}]
     foreach {y1 y2} [list $feed_bottom [expr {$middle - 0.15}] [expr {$middle + 0.15}] $feed_top] {
-        via_stack $feed_left $y1 $feed_right $y2 4 5
-        paint_box via5 $feed_left $y1 $feed_right $y2
+        paint_box m5 [expr {$feed - 0.31}] $y1 [expr {$feed + 0.31}] $y2
+        paint_box via4 [expr {$feed - 0.25}] [expr {$y1 + 0.06}] [expr {$column_right - 0.06}] [expr {$y2 - 0.06}]
+        paint_box via5 [expr {$feed - 0.31}] $y1 [expr {$feed + 0.31}] $y2
     }
-    paint_box m6 [expr {$cap_right - 1.0}] $feed_bottom [expr {$feed_right + 0.35}] $feed_top
-    return [list $xa $xb $cap_right]
+    paint_box m6 [expr {$cap_right - 1.0}] $feed_bottom [expr {$feed + 0.66}] $feed_top
+    return [list $xa $xb $cap_right $column_left $column_right]
 }
 
-# rt from vcc and rl onto the diode qd, casd between them; stage 2's group is
-# stage 1's moved right by dx
-proc divider {index dx rt rl} {
+# rt from vcc and rl onto the diode qd, casd between them at the foot of the
+# feed column; stage 2's group is stage 1's moved right by dx
+proc divider {index dx rt rl column_right} {
     set x [expr {121.5 + $dx}]
     device rt$index rppd $x 262.5 0 {*}$rt bar 0 guard 0 vias 0
     device rl$index rppd [expr {$x + 6.0}] 256.0 0 {*}$rl bar 0 guard 0 vias 0
 
-    # casd from the feed column's foot
+    # casd
     paint_box m1 [expr {$x - 0.23}] 265.12 [expr {$x + 0.23}] 266.2
-    paint_box m1 [expr {$x - 0.3}] 266.2 [expr {$x + 19.395}] 267.6
-    paint_box m1 [expr {$x + 18.775}] 266.2 [expr {$x + 19.395}] 271.24
+    paint_box m1 [expr {$x - 0.3}] 266.2 $column_right 267.6
 
     # qd diode-connected, emitter down to the bus
     place qd$index npn13g2_nx1 [expr {$x + 12.0}] 249.5
@@ -279,7 +281,7 @@ proc draw_stage1 {} {
     via_stack 189.0 296.6 192.0 299.6 4 7
 
     # cas1: rd1 and its feed, cd1 over q1
-    lassign [damping rd1 $rd1 $x2 $y0] xa xb cap_right
+    lassign [damping rd1 $rd1 $x2 $y0] xa xb cap_right column_left column_right
     device cd1 cap_cmim [expr {$cap_right - 8.0}] [expr {$y0 - 10.38}] 0 {*}$cd1 guard 0
 
     # ground under q1: a tap bar, its stack straight up to cd1's bottom plate,
@@ -300,7 +302,7 @@ proc draw_stage1 {} {
     report_route cd1_loop $base_side [expr {[metal_z 6] + [metal_z 5] - [metal_z 2]}]
 
     # divider rt1 and rl1 onto qd1
-    divider 1 0 $rt1 $rl1
+    divider 1 0 $rt1 $rl1 $column_right
 
     # vcc rail under both stages, fed from the stage 2 trunk
     paint_box metal3 120.9 234.0 308.0 237.0
@@ -437,7 +439,7 @@ proc draw_stage2 {} {
 
     # cas2: rd2 and its feed, cd2 over q3 with its bottom plate on q3's
     # emitter beside the b3 stack and on the bar under it
-    lassign [damping rd2 $rd2 $x4 $y0] xa xb cap_right
+    lassign [damping rd2 $rd2 $x4 $y0] xa xb cap_right column_left column_right
     set cd2_top [expr {$y0 - 1.25}]
     device cd2 cap_cmim [expr {$cap_right - 8.0}] [expr {$cd2_top - 8.0}] 0 w 16 l 16 guard 0
     via_stack [expr {$x3 + 1.275}] [expr {$y0 - 0.77}] [expr {$x3 + 13.875}] [expr {$y0 + 0.785}] 2 5
@@ -450,7 +452,7 @@ proc draw_stage2 {} {
     report_route cd2_loop [expr {$top + $bottom}] [expr {$z6 + $z5 - $z2}]
 
     # divider rt2 and rl2 onto qd2
-    divider 2 [expr {$x3 - $row_x(q1)}] {w 0.5 l 4.84} {w 0.5 l 20.2}
+    divider 2 [expr {$x3 - $row_x(q1)}] {w 0.5 l 4.84} {w 0.5 l 20.2} $column_right
 
     # vb2: hand-off box, trunk, metal4 across and up beside q6 to the top edge
     paint_box m3 340.0 136.0 346.0 142.0
