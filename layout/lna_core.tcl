@@ -204,19 +204,14 @@ proc draw_stage1 {} {
 
     # strap g1, the buses of region a and the ground pads' ties
     foreach layer {metal1 metal2} {
-        paint_box $layer 206 0 214 232
-        paint_box $layer 20 26 214 32
+        paint_box $layer 60 0 68 232
+        paint_box $layer 20 26 68 32
         paint_box $layer 20 226 220.5 232
-        paint_box $layer 96 26 102 232
     }
     paint_box metal7 20 30 40 40
     via_stack 21 26 39 39 1 7
     paint_box metal7 20 232 40 240
     via_stack 21 226 39 239 1 7
-
-    # hand-off boxes
-    paint_box metal3 196 40 202 46
-    paint_box metal3 192 70 202 80
 
     # pins, each coil's pair at least 10 um apart
     pin gnd 25 290 35 300
@@ -305,7 +300,7 @@ proc draw_stage1 {} {
     divider 1 0 $rt1 $rl1 $column_right
 
     # vcc rail under both stages, fed from the stage 2 trunk
-    paint_box metal3 120.9 234.0 308.0 237.0
+    paint_box metal3 120.9 234.0 230.0 237.0
 
     # rb5: four units of rb1's size above q5, b5 at the first
     paint_box metal1 [expr {$x5 - 0.975}] [expr {$y0 + 1.02}] [expr {$x5 + 2.825}] [expr {$y0 + 2.4}]
@@ -335,22 +330,20 @@ proc draw_stage1 {} {
     via_stack 132.025 278.4 132.825 279.1 1 2
     paint_box metal2 132.025 283.85 132.825 287.8
 
-    # vb1: q5's collector, rb5a and rb1 onto the trunk down to the hand-off box
+    # vb1: q5's collector, rb5a and rb1 onto the trunk down to the bias's vb1 wire
     paint_box metal1 [expr {$x5 - 0.925}] [expr {$y0 - 2.9}] [expr {$x5 + 2.775}] [expr {$y0 - 1.02}]
     paint_box metal1 105.0 [expr {$y0 - 2.9}] [expr {$x5 + 2.775}] [expr {$y0 - 2.0}]
     via_stack 105.0 [expr {$y0 - 3.4}] 107.0 [expr {$y0 - 1.5}] 1 4
     paint_box metal3 105.0 297.4 [expr {$x1 + 2.475}] 299.6
-    paint_box metal4 105.0 40.5 107.0 299.6
-    paint_box metal4 105.0 40.5 201.0 45.5
-    via_stack 197.0 40.5 201.0 45.5 3 4
+    paint_box metal4 105.0 79.0 107.0 299.6
 
     # vs1: cs1 under the stage 2 cascode, its top plate up to the pin on
     # topmetal2 and its bottom plate down onto the bus; rs1 from the rail
     device cs1 cap_cmim 187.0 254.8 0 {*}$cs1 guard 0
     paint_box metal7 187.7 265.3 197.7 290
     via_stack 188.0 265.5 197.4 269.4 6 7
-    paint_box metal5 190.0 227.0 200.0 240.0
-    via_stack 190.0 227.0 200.0 231.0 1 5
+    paint_box metal5 178.0 227.0 186.0 240.0
+    via_stack 178.0 227.0 186.0 231.0 1 5
     device rs1 rppd 160.5 240.5 0 {*}$rs1 {*}$res
     via_stack 168.5 241.3 170.4 243.3 1 6
     paint_box metal6 168.5 241.3 173.0 243.3
@@ -454,11 +447,10 @@ proc draw_stage2 {} {
     # divider rt2 and rl2 onto qd2
     divider 2 [expr {$x3 - $row_x(q1)}] {w 0.5 l 4.84} {w 0.5 l 20.2} $column_right
 
-    # vb2: hand-off box, trunk, metal4 across and up beside q6 to the top edge
-    paint_box m3 340.0 136.0 346.0 142.0
-    paint_box m3 341.0 136.0 344.0 251.0
-    via_stack 341.0 248.0 344.0 251.0 3 4
-    paint_box m4 164.2 248.0 344.0 251.0
+    # vb2: hand-off box, up and across on metal4, up beside q6 to the top edge
+    via_stack 194.0 136.0 200.0 142.0 3 4
+    paint_box m4 195.0 136.0 198.0 251.0
+    paint_box m4 164.2 248.0 198.0 251.0
     via_stack 164.2 248.0 165.8 251.0 3 4
     paint_box m3 164.2 248.0 165.2 299.6
     paint_box m3 164.2 297.4 [expr {$x3 + 11.6}] 299.6
@@ -480,8 +472,8 @@ proc draw_stage2 {} {
     paint_box m1 172.195 294.9 173.155 296.205
 
     # vcc: hand-off box and trunk up to the rail
-    paint_box m3 300.0 136.0 310.0 146.0
-    paint_box m3 302.0 136.0 308.0 237.0
+    paint_box m3 154.0 136.0 164.0 146.0
+    paint_box m3 156.0 136.0 162.0 237.0
 
     # vs2: cs2 under its pin, its bottom plate onto the ground column, rs2 below
     # it from the rail, rsh2 above q4 from c4
@@ -581,7 +573,7 @@ proc draw_bias {} {
         {S mp0 1}
         {D mp2 13 mp1 12 dummy 1}
     }
-    set xc 370.0
+    set xc 224.0
     set y0 84.0
 
     # every island runs on past its end contacts, so that the single fingers
@@ -709,7 +701,7 @@ proc draw_bias {} {
     }
 
     # drain buses
-    set xbus [dict create iref {} vb2 340.0 vb1 322.0]
+    set xbus [dict create iref {} vb2 194.0 vb1 176.0]
     dict for {net xs} $span {
         lassign [dict get $bus $net] low high
         set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.3, [tcl::mathfunc::min {*}[concat $xs [dict get $xbus $net]]])}]
@@ -745,7 +737,7 @@ proc draw_bias {} {
     paint_box hvpsd $xt [expr {$y0 - 0.5}] [expr {$xt + 0.8}] [expr {$y0 + 2.5}]
     paint_box m1 $xt [expr {$y0 - 0.5}] [expr {$xt + 0.8}] [expr {$y0 + 2.5}]
     paint_box hvpsc [expr {$xt + 0.32}] [expr {$y0 - 0.25}] [expr {$xt + 0.48}] [expr {$y0 + 2.25}]
-    paint_box m1 $xt [expr {$y0 + 0.5}] 476.0 [expr {$y0 + 1.5}]
+    paint_box m1 $xt [expr {$y0 + 0.5}] 287.0 [expr {$y0 + 1.5}]
 
     # en to both gates, iref from mn0
     set xen [expr {($x3g + $x0g) / 2.0}]
@@ -756,94 +748,87 @@ proc draw_bias {} {
     paint_box m2 [expr {$x0d - 0.13}] [expr {$y0 + 0.45}] [expr {$x0d + 0.13}] [expr {$y0 + 1.55}]
     paint_box via1 [expr {$x0d - 0.1}] [expr {$y0 + 0.5}] [expr {$x0d + 0.1}] [expr {$y0 + 1.5}]
     set xi [expr {$xt + 2.5}]
-    bias_wire iref_mn0 m2 0.8 $x0d [expr {$y0 + 1.0}] $xi [expr {$y0 + 1.0}] $xi [expr {$y0 - 6.0}] 370.0 [expr {$y0 - 6.0}]
-    bias_wire iref_pin m3 4.0 370.0 [expr {$y0 - 2.4}] 370.0 5.0
-    paint_box via2 368.5 [expr {$y0 - 1.5}] 371.5 [expr {$y0 - 0.7}]
-    paint_box via2 368.5 [expr {$y0 - 6.3}] 371.5 [expr {$y0 - 5.7}]
+    bias_wire iref_mn0 m2 0.8 $x0d [expr {$y0 + 1.0}] $xi [expr {$y0 + 1.0}] $xi [expr {$y0 - 6.0}] 224.0 [expr {$y0 - 6.0}]
+    bias_wire iref_pin m3 4.0 224.0 [expr {$y0 - 2.4}] 224.0 5.0
+    paint_box via2 222.5 [expr {$y0 - 1.5}] 225.5 [expr {$y0 - 0.7}]
+    paint_box via2 222.5 [expr {$y0 - 6.3}] 225.5 [expr {$y0 - 5.7}]
 
     # vb2 riser to stage 2, with rk2 below and cb2 above the row
-    bias_wire vb2_stage2 m3 6.0 343.0 [expr {$y0 - 12.0}] 343.0 139.0
-    paint_box via2 340.5 [expr {$y0 - 2.85}] 345.5 [expr {$y0 - 2.15}]
-    bias_place cb2 $cb2 351.4 99.4
-    paint_box m6 340.0 106.0 352.5 112.0
-    via_stack 340.0 106.0 346.0 112.0 3 6
-    paint_box m5 354.0 120.0 370.0 126.0
-    via_stack 354.0 121.0 370.0 126.0 2 5
+    bias_wire vb2_stage2 m3 6.0 197.0 [expr {$y0 - 12.0}] 197.0 139.0
+    paint_box via2 194.5 [expr {$y0 - 2.85}] 199.5 [expr {$y0 - 2.15}]
+    bias_place cb2 $cb2 205.4 99.4
+    paint_box m6 194.0 106.0 206.5 112.0
+    via_stack 194.0 106.0 200.0 112.0 3 6
+    paint_box m5 208.0 120.0 224.0 126.0
+    via_stack 208.0 121.0 224.0 126.0 2 5
 
-    bias_place rk2 $rk2 342.75 12.6
-    paint_box m2 340.0 72.6 346.0 74.0
-    paint_box via2 340.5 72.9 345.5 73.7
-    bias_wire rk2_vcc m2 2.0 305.0 12.0 343.5 12.0
+    bias_place rk2 $rk2 196.75 12.6
+    paint_box m2 194.0 72.6 200.0 74.0
+    paint_box via2 194.5 72.9 199.5 73.7
+    bias_wire rk2_vcc m2 2.0 159.0 12.0 197.5 12.0
 
     # cpg between pg and vcc
-    bias_place cpg $cpg 379.4 103.4
-    paint_box m5 382.0 [expr {$yvcc + 0.2}] 388.0 104.0
-    via_stack 382.0 [expr {$yvcc + 0.2}] 388.0 [expr {$yvcc + 1.8}] 2 5
-    paint_box m6 389.0 106.0 398.0 112.0
-    via_stack 392.0 106.0 398.0 112.0 3 6
-    bias_wire cpg_pg m3 4.0 395.0 109.0 395.0 [expr {$ypg + 2.0}]
-    paint_box via2 393.5 [expr {$ypg + 0.1}] 396.5 [expr {$ypg + 0.4}]
+    bias_place cpg $cpg 233.4 103.4
+    paint_box m5 236.0 [expr {$yvcc + 0.2}] 242.0 104.0
+    via_stack 236.0 [expr {$yvcc + 0.2}] 242.0 [expr {$yvcc + 1.8}] 2 5
+    paint_box m6 243.0 106.0 252.0 112.0
+    via_stack 246.0 106.0 252.0 112.0 3 6
+    bias_wire cpg_pg m3 4.0 249.0 109.0 249.0 [expr {$ypg + 2.0}]
+    paint_box via2 247.5 [expr {$ypg + 0.1}] 250.5 [expr {$ypg + 0.4}]
 
     # supply spine from the vcc pin over cdec
-    bias_place cdec $cdec 269.4 15.4
-    bias_wire vcc_spine m7 10.0 305.0 5.0 305.0 117.0
-    paint_box via6 300.0 20.0 310.0 74.0
-    via_stack 300.0 8.0 310.0 14.0 2 7
-    via_stack 300.0 83.0 310.0 93.0 2 7
-    via_stack 300.0 112.0 310.0 122.0 3 7
-    bias_wire vcc_stage2 m3 10.0 305.0 117.0 305.0 141.0
+    bias_place cdec $cdec 123.4 15.4
+    bias_wire vcc_spine m7 10.0 159.0 5.0 159.0 117.0
+    paint_box via6 154.0 20.0 164.0 74.0
+    via_stack 154.0 8.0 164.0 14.0 2 7
+    via_stack 154.0 83.0 164.0 93.0 2 7
+    via_stack 154.0 112.0 164.0 122.0 3 7
+    bias_wire vcc_stage2 m3 10.0 159.0 117.0 159.0 141.0
 
     # the row is fed at its centre only, so that both halves of every mirror
     # see the same drop along the supply bar
     set yfeed [expr {($yvcc + $ytap + 0.8) / 2.0}]
-    bias_wire vcc_row m4 3.3 310.0 $yfeed $xc $yfeed
+    bias_wire vcc_row m4 3.3 164.0 $yfeed $xc $yfeed
     via_stack [expr {$xc - 3.0}] $yvcc [expr {$xc + 3.0}] [expr {$ytap + 0.8}] 2 4
 
-    # vcc to stage 1
-    bias_wire vcc_stage1 m7 10.0 305.0 87.0 221.0 87.0
-    via_stack 216.0 82.0 226.0 92.0 3 7
-    bias_wire vcc_stage1 m3 10.0 221.0 87.0 221.0 75.0 197.0 75.0
-
     # vb1 from the row to cb1, rk1 and stage 1
-    via_stack 322.0 79.0 326.0 81.0 2 4
-    bias_wire vb1_stage1 m4 2.0 325.0 80.0 226.0 80.0 226.0 20.5
-    bias_place cb1 $cb1 231.4 29.4
-    paint_box m6 216.0 40.0 232.5 46.0
-    via_stack 216.0 40.0 222.0 46.0 3 6
-    paint_box m4 216.0 40.0 228.0 46.0
-    bias_wire vb1_stage1 m3 6.0 219.0 43.0 199.0 43.0
+    via_stack 176.0 79.0 180.0 81.0 2 4
+    bias_wire vb1_stage1 m4 2.0 179.0 80.0 80.0 80.0 80.0 20.5
+    bias_place cb1 $cb1 85.4 29.4
+    paint_box m6 70.0 40.0 86.5 46.0
+    via_stack 70.0 40.0 76.0 46.0 3 6
+    paint_box m4 70.0 40.0 82.0 46.0
 
-    bias_place rk1 $rk1 257.75 20.5
-    bias_wire rk1_vb1 m2 1.0 258.0 20.7 226.0 20.7
-    via_stack 224.0 19.7 228.0 21.7 2 4
-    paint_box m2 257.8 80.9 258.2 84.0
-    via_stack 256.0 83.0 260.0 91.0 2 7
+    bias_place rk1 $rk1 111.75 20.5
+    bias_wire vcc_rk1 m7 10.0 159.0 87.0 112.0 87.0
+    bias_wire rk1_vb1 m2 1.0 112.0 20.7 80.0 20.7
+    via_stack 78.0 19.7 82.0 21.7 2 4
+    paint_box m2 111.8 80.9 112.2 84.0
+    via_stack 110.0 83.0 114.0 91.0 2 7
 
     # hand-off boxes
-    paint_box m3 196.0 40.0 202.0 46.0
-    paint_box m3 192.0 70.0 202.0 80.0
-    paint_box m3 300.0 136.0 310.0 146.0
-    paint_box m3 340.0 136.0 346.0 142.0
+    paint_box m3 154.0 136.0 164.0 146.0
+    paint_box m3 194.0 136.0 200.0 142.0
 
     # ground strap G2, bottom strip, right column and plate ties
-    via_stack 214.0 126.0 480.0 134.0 1 2
-    via_stack 206.0 1.0 480.0 7.0 1 2
-    via_stack 474.0 1.0 480.0 126.0 1 2
-    paint_box psd 216.0 3.6 470.0 4.4
-    paint_box psc 216.3 3.92 469.7 4.08
-    paint_box m5 236.0 1.0 248.0 30.0
-    via_stack 236.0 1.0 248.0 7.0 2 5
-    paint_box m5 272.0 1.0 296.0 16.0
-    via_stack 272.0 1.0 296.0 7.0 2 5
-    paint_box m5 314.0 1.0 328.0 16.0
-    via_stack 314.0 1.0 328.0 7.0 2 5
+    via_stack 68.0 126.0 291.0 134.0 1 2
+    via_stack 60.0 1.0 291.0 7.0 1 2
+    via_stack 285.0 1.0 291.0 126.0 1 2
+    paint_box psd 70.0 3.6 282.0 4.4
+    paint_box psc 70.3 3.92 281.7 4.08
+    paint_box m5 90.0 1.0 102.0 30.0
+    via_stack 90.0 1.0 102.0 7.0 2 5
+    paint_box m5 126.0 1.0 150.0 16.0
+    via_stack 126.0 1.0 150.0 7.0 2 5
+    paint_box m5 168.0 1.0 182.0 16.0
+    via_stack 168.0 1.0 182.0 7.0 2 5
 
     # pins
-    via_stack 238.0 1.0 248.0 9.0 1 7
-    pin gnd 238.0 0.0 248.0 10.0
-    pin vcc 300.0 0.0 310.0 10.0
-    via_stack 365.0 1.0 375.0 9.0 3 7
-    pin iref 365.0 0.0 375.0 10.0
+    via_stack 92.0 1.0 102.0 9.0 1 7
+    pin gnd 92.0 0.0 102.0 10.0
+    pin vcc 154.0 0.0 164.0 10.0
+    via_stack 219.0 1.0 229.0 9.0 3 7
+    pin iref 219.0 0.0 229.0 10.0
     via_stack [expr {$xen - 5.0}] 1.0 [expr {$xen + 5.0}] 9.0 3 7
     pin en [expr {$xen - 5.0}] 0.0 [expr {$xen + 5.0}] 10.0
 
