@@ -248,12 +248,14 @@ proc draw_stage1 {} {
     cascode_link $x1 $x2 $y0
 
     # b1: q1's base widened inside its ring, out at the left on metal3 to the pin
+    set b1_bottom [expr {$y0 + 0.5}]
     set b1_top [expr {$y0 + 2.4}]
     paint_box metal1 [expr {$x1 - 0.975}] [expr {$y0 + 1.02}] [expr {$x1 + 13.925}] $b1_top
     via_stack [expr {$x1 - 0.925}] [expr {$y0 + 1.03}] [expr {$x1 + 1.575}] $b1_top 1 3
-    paint_box metal3 98.0 [expr {$y0 + 0.5}] [expr {$x1 + 1.575}] $b1_top
-    via_stack 98.0 [expr {$y0 + 0.5}] 104.0 $b1_top 3 7
-    report_route b1 [expr {($x1 - 0.975) - 101.0 + 0.31}] [metal_z 7]
+    paint_box metal3 104.0 $b1_bottom [expr {$x1 + 1.575}] $b1_top
+    via_stack 104.0 $b1_bottom 105.9 $b1_top 3 7
+    set rise [expr {($b1_bottom + $b1_top) / 2.0 - ($y0 + 1.14)}]
+    report_route b1 [expr {($x1 - 0.975) - 104.95 + $rise}] [metal_z 7]
 
     # rb1 from b1 to vb1, in one row with rb5's units
     device rb1 rhigh [expr {$x1 + 3.375}] 296.9 0 {*}$rb1 {*}$res
@@ -311,8 +313,8 @@ proc draw_stage1 {} {
     paint_box metal1 112.82 297.9 115.98 298.06
     paint_box metal1 110.62 295.74 113.78 295.9
     paint_box metal1 108.42 297.9 111.58 298.06
-    paint_box metal1 105.0 295.74 109.38 295.9
-    via_stack 105.0 295.0 107.0 299.6 1 4
+    paint_box metal1 100.0 295.74 109.38 295.9
+    via_stack 100.0 295.0 102.0 299.6 1 4
 
     # re5a to re5c under q5, their ends shared in pairs, e5 left and ground right
     foreach {name y} {re5a 284.3 re5b 281.9 re5c 279.5} {
@@ -332,24 +334,25 @@ proc draw_stage1 {} {
 
     # vb1: q5's collector, rb5a and rb1 onto the trunk down to the bias's vb1 wire
     paint_box metal1 [expr {$x5 - 0.925}] [expr {$y0 - 2.9}] [expr {$x5 + 2.775}] [expr {$y0 - 1.02}]
-    paint_box metal1 105.0 [expr {$y0 - 2.9}] [expr {$x5 + 2.775}] [expr {$y0 - 2.0}]
-    via_stack 105.0 [expr {$y0 - 3.4}] 107.0 [expr {$y0 - 1.5}] 1 4
-    paint_box metal3 105.0 297.4 [expr {$x1 + 2.475}] 299.6
-    paint_box metal4 105.0 79.0 107.0 299.6
+    paint_box metal1 100.0 [expr {$y0 - 2.9}] [expr {$x5 + 2.775}] [expr {$y0 - 2.0}]
+    via_stack 100.0 [expr {$y0 - 3.4}] 102.0 [expr {$y0 - 1.5}] 1 4
+    paint_box metal3 100.0 297.4 [expr {$x1 + 2.475}] 299.6
+    paint_box metal4 100.0 79.0 102.0 299.6
 
     # vs1: cs1 under the stage 2 cascode, its top plate up to the pin on
     # topmetal2 and its bottom plate down onto the bus; rs1 from the rail
-    device cs1 cap_cmim 187.0 254.8 0 {*}$cs1 guard 0
-    paint_box metal7 187.7 265.3 197.7 290
-    via_stack 188.0 265.5 197.4 269.4 6 7
-    paint_box metal5 178.0 227.0 186.0 240.0
+    device cs1 cap_cmim 187.0 257.95 0 {*}$cs1 guard 0
+    paint_box metal7 187.7 268.4 197.7 290
+    via_stack 188.0 268.6 197.4 272.5 6 7
+    set vs1_drop [expr {290 - (268.6 + 272.5) / 2.0}]
+    paint_box metal5 178.0 227.0 186.0 243.0
     via_stack 178.0 227.0 186.0 231.0 1 5
-    device rs1 rppd 160.5 240.5 0 {*}$rs1 {*}$res
-    via_stack 168.5 241.3 170.4 243.3 1 6
-    paint_box metal6 168.5 241.3 173.0 243.3
-    via_stack 151.0 237.9 153.0 239.7 1 3
-    paint_box metal3 151.0 234.0 153.0 239.7
-    report_route vs1 [expr {290 - 267.45}] [expr {[metal_z 7] - [metal_z 6]}]
+    device rs1 rppd 160.5 243.65 0 {*}$rs1 {*}$res
+    via_stack 168.5 244.45 170.4 246.45 1 6
+    paint_box metal6 168.5 244.45 173.0 246.45
+    via_stack 151.0 241.05 153.0 242.85 1 3
+    paint_box metal3 151.0 234.0 153.0 242.85
+    report_route vs1 $vs1_drop [expr {[metal_z 7] - [metal_z 6]}]
 }
 
 # region b: stage 2 with q6's group
@@ -367,6 +370,9 @@ proc draw_stage2 {} {
     set z7 [metal_z 7]
 
     set res {bar 0 guard 0 vias 0}
+
+    # sizes of the cascode-base parts, one device a line
+    set cd2 {w 16 l 16}
     set rd2 {w 20 l 1.5}
 
     # cascode row: q6 and q3 base up, q4 collector up
@@ -394,7 +400,7 @@ proc draw_stage2 {} {
     via_stack [expr {$x3 - 0.975}] [expr {$y0 + 1.03}] [expr {$x3 + 1.0}] [expr {$y0 + 1.45}] 1 3
     via_stack [expr {$x3 - 0.975}] [expr {$y0 + 0.19}] [expr {$x3 + 1.0}] [expr {$y0 + 2.09}] 3 7
     pin b3 [expr {$x3 - 2.775}] 290 [expr {$x3 + 7.225}] 300
-    report_route b3_to_q3_base 0.1 $z7
+    report_route b3_to_q3_base [expr {($y0 + 1.24) - ($y0 + 1.14)}] $z7
 
     # rb2 from vb2
     device rb2 rhigh [expr {$x3 + 11.0}] 297.1 0 w 1 l 1.6 {*}$res
@@ -434,7 +440,7 @@ proc draw_stage2 {} {
     # emitter beside the b3 stack and on the bar under it
     lassign [damping rd2 $rd2 $x4 $y0] xa xb cap_right column_left column_right
     set cd2_top [expr {$y0 - 1.25}]
-    device cd2 cap_cmim [expr {$cap_right - 8.0}] [expr {$cd2_top - 8.0}] 0 w 16 l 16 guard 0
+    device cd2 cap_cmim [expr {$cap_right - 8.0}] [expr {$cd2_top - 8.0}] 0 {*}$cd2 guard 0
     via_stack [expr {$x3 + 1.275}] [expr {$y0 - 0.77}] [expr {$x3 + 13.875}] [expr {$y0 + 0.785}] 2 5
     via_stack [expr {$x3 - 0.7}] 287.0 [expr {$x3 + 15.5}] 287.8 2 5
 
