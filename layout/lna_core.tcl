@@ -86,8 +86,8 @@ proc tap {x1 y1 x2 y2} {
     paint_box psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
 }
 
-# the top row: every hbt of both cascodes with its first emitter at y 292,
-# their pins above them on the top edge
+# the top row: every hbt of both cascodes and both mirror halves with its
+# first emitter at y 292, their pins above them on the top edge
 set row_y 292.0
 array set row_x {q5 113.575 q1 124.125 q2 146.275 q6 167.925 q3 178.475 q4 200.625}
 
@@ -102,11 +102,14 @@ proc cascode_link {xl xu y0} {
 
 # damping resistor of a cascode base, upright in the gap between the hbts:
 # the near head on the upper hbt's base, the far head on a feed column whose
-# topmetal1 reaches the decoupling cap's top plate. Returns the near and far
-# head and the cap's right edge.
+# topmetal1 reaches the decoupling cap's top plate. Returns the x of both
+# heads, of the cap's right edge and of the column's edges.
 proc damping {name size xu y0} {
     set w [dict get $size w]
     set l [dict get $size l]
+
+    # the near head as close to the ring as unrelated poly may come to the
+    # hbt's TRANS marker (0.9 um)
     set xa [expr {$xu - 3.5}]
     set xc [expr {$xa - $l / 2.0 - 0.28}]
     set xb [expr {$xc - $l / 2.0 - 0.28}]
@@ -806,11 +809,11 @@ proc draw_bias {} {
     paint_box m4 70.0 40.0 82.0 46.0
 
     bias_place rk1 $rk1 111.75 20.5
-    bias_wire vcc_rk1 m7 10.0 159.0 87.0 112.0 87.0
     bias_wire rk1_vb1 m2 1.0 112.0 20.7 80.0 20.7
     via_stack 78.0 19.7 82.0 21.7 2 4
     paint_box m2 111.8 80.9 112.2 84.0
     via_stack 110.0 83.0 114.0 91.0 2 7
+    bias_wire vcc_rk1 m7 10.0 159.0 87.0 112.0 87.0
 
     # hand-off boxes
     paint_box m3 154.0 136.0 164.0 146.0
