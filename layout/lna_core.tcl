@@ -288,13 +288,14 @@ proc draw_stage1 {} {
     # the tap between q5 and q1, and the column down to the bus
     tap 119.375 287.0 139.5 287.8
     tap 119.375 287.8 120.175 295.0
-    via_stack 119.4 287.0 139.5 287.8 1 5
-    paint_box metal1 110.0 287.0 119.375 287.8
+    via_stack 114.5 287.0 139.5 287.8 1 5
+    paint_box metal1 110.0 287.0 114.5 287.8
     via_stack 110.0 230.0 112.0 287.8 1 2
 
-    # le's gnd pin onto cd1's bottom plate
+    # le's gnd pin straight down onto the bar
     via_stack 114.5 290.0 117.5 292.5 5 7
-    paint_box metal5 114.5 289.0 123.5 292.5
+    paint_box metal5 114.5 287.0 117.5 292.5
+    report_route le_gnd [expr {(290.0 + 292.5) / 2.0 - (287.0 + 287.8) / 2.0}] [expr {[metal_z 7] - [metal_z 2]}]
 
     set base_side [expr {(($x2 - 0.975) - $xa) + ($xa - $xb) + ($xb - $cap_right)}]
     report_route cd1_loop_base $base_side [metal_z 6]
