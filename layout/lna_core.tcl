@@ -292,9 +292,9 @@ proc draw_stage1 {} {
     paint_box metal1 110.0 287.0 114.5 287.8
     via_stack 110.0 230.0 112.0 287.8 1 2
 
-    # le's gnd pin straight down onto the bar
+    # le's gnd pin straight down onto the bar and across to cd1's bottom plate
     via_stack 114.5 290.0 117.5 292.5 5 7
-    paint_box metal5 114.5 287.0 117.5 292.5
+    paint_box metal5 114.5 287.0 123.5 292.5
     report_route le_gnd [expr {(290.0 + 292.5) / 2.0 - (287.0 + 287.8) / 2.0}] [expr {[metal_z 7] - [metal_z 2]}]
 
     set base_side [expr {(($x2 - 0.975) - $xa) + ($xa - $xb) + ($xb - $cap_right)}]
