@@ -226,16 +226,19 @@ proc draw_stage1 {} {
     pin c2 [expr {$x2 - 6.275}] 290 [expr {$x2 + 3.725}] 300
     pin vs1 187.7 290 197.7 300
 
-    # rfin from the pad up to its pin, cin at the strip's top end: bottom
-    # plate under the strip, top plate under the rf1 pin
+    # rfin from the pad up to its pin, cin beside the pad with its bottom
+    # plate on the pad side, rf1 from cin's top plate up to its pin. Each
+    # strip then lies in series with its own coil, never with the signal.
     paint_box metal7 60 180 72 195
     paint_box metal7 62 180 72 300
-    device cin cap_cmim 76.25 294.0 0 {*}$cin guard 0
-    paint_box metal5 62.5 290.5 71.0 297.5
-    via_stack 62.5 290.5 69.5 297.5 5 7
-    via_stack 74.2 290.2 81.2 298.9 6 7
+    device cin cap_cmim 81 190 0 {*}$cin guard 0
+    paint_box metal5 64.5 186 75.2 194
+    via_stack 64.5 186 71.5 194 5 7
+    paint_box metal6 76 194 86 200.5
+    via_stack 76 197.5 84 200.5 6 7
+    paint_box metal7 74 197.5 84 300
     report_route rfin [expr {(67 - 60) + (290 - 187.5)}] 0
-    report_route rf1 0 [expr {[metal_z 7] - [metal_z 6]}]
+    report_route rf1 [expr {290 - 195.31}] [expr {[metal_z 7] - [metal_z 6]}]
 
     # q5, q1 base up and q2 collector up, side by side under their pins
     place q5 npn13g2_nx2 $x5 $y0 v
