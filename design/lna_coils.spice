@@ -1,18 +1,19 @@
 * the coils beside the drawn core; rs sets the whole model's Q to 12 at 60 GHz
-* (python3 -m vband.coil gives rs for a value)
+* (python3 -m vband.coil gives rs for a value). Each l is the whole series
+* inductance, the drawn routes to the core's pins included (doc/layout.rst).
 .subckt lna_coils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 gnd
 
 * esd shunt, also tunes out the pad and cin's bottom plate
-xlesd rfin gnd gnd coil_2pi l=287p rs=6.2212
+xlesd rfin gnd gnd coil_2pi l=304.2p rs=6.1086
 
 * input match
-xlb rf1 b1 gnd coil_2pi l=198p rs=5.47
-xle e1 gnd gnd coil_2pi l=31.4p rs=0.98467
+xlb rf1 b1 gnd coil_2pi l=173.5p rs=4.9762
+xle e1 gnd gnd coil_2pi l=29.6p rs=0.92842
 
 * stage 1 load and interstage
-xlc1 c2 vs1 gnd coil_2pi l=94p rs=2.8931
-xlm m b3 gnd coil_2pi l=34.1p rs=1.069
+xlc1 c2 vs1 gnd coil_2pi l=105.5p rs=3.2264
+xlm m b3 gnd coil_2pi l=27.5p rs=0.86276
 
 * stage 2 load
-xlc2 c4 vs2 gnd coil_2pi l=138p rs=4.1186
+xlc2 c4 vs2 gnd coil_2pi l=104.2p rs=3.1892
 .ends lna_coils

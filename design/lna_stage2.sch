@@ -13,7 +13,7 @@ T {diode tracks the cascode's vbe} 140 -80 0 0 0.25 0.25 {}
 T {16 um cascode-base decoupling, small enough to keep its loop short} 610 -310 0 0 0.25 0.25 {}
 T {about 23 ohm, holds k above 1.5 with 1.5x the drawn loop} 610 -130 0 0 0.25 0.25 {}
 T {output dc block} 1610 -310 0 0 0.25 0.25 {}
-T {480 ohm across lc2, loads q4 against its negative output resistance} 1940 -310 0 0 0.25 0.25 {}
+T {about 270 ohm across lc2, loads q4 and sets the output match with cout} 1940 -310 0 0 0.25 0.25 {}
 T {20 ohm, keeps the other stage off lc2's return} 2240 -310 0 0 0.25 0.25 {}
 T {local decoupling of lc2's return} 2540 -310 0 0 0.25 0.25 {}
 N 1020 -170 1020 -270 {lab=c3}
@@ -112,8 +112,8 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=cout
 model=cap_cmim
-w=12.07u
-l=12.07u
+w=7.12u
+l=7.12u
 m=1
 spiceprefix=X}
 C {devices/lab_wire.sym} 1020 -220 0 0 {name=l1 sig_type=std_logic lab=c3}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1500 -350 1 0 {name=l24 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1500 -250 3 0 {name=l25 sig_type=std_logic lab=c4}
 C {sg13g2_pr/rppd.sym} 1900 -300 0 0 {name=rsh2
 w=1u
-l=1.6u
+l=0.82u
 model=rppd
 body=gnd
 spiceprefix=X

@@ -196,7 +196,7 @@ proc draw_stage1 {} {
     set re5 {w 20 l 0.5}
     set rt1 {w 0.5 l 4.84}
     set rl1 {w 0.5 l 20.2}
-    set rsh1 {w 1 l 1.17}
+    set rsh1 {w 1 l 0.54}
     set rs1 {w 20 l 1.27}
 
     # ground, signal and ground pads, the column's top at the core's edge
@@ -277,8 +277,8 @@ proc draw_stage1 {} {
 
     # rsh1 above q2 from its collector, over to vs1 on metal4
     device rsh1 rppd [expr {$x2 + 2.225}] 297.6 90 {*}$rsh1 {*}$res
-    paint_box metal1 [expr {$x2 + 2.925}] [expr {$y0 + 1.02}] [expr {$x2 + 3.425}] 297.6
-    paint_box metal1 [expr {$x2 - 0.875}] 297.12 [expr {$x2 + 1.44}] 298.08
+    paint_box metal1 [expr {$x2 + 2.61}] [expr {$y0 + 1.02}] [expr {$x2 + 3.11}] 297.6
+    paint_box metal1 [expr {$x2 - 0.875}] 297.12 [expr {$x2 + 1.755}] 298.08
     via_stack [expr {$x2 - 0.875}] 296.6 [expr {$x2 + 0.725}] 298.6 1 4
     paint_box metal4 [expr {$x2 - 0.875}] 298.0 192.0 299.6
     via_stack 189.0 296.6 192.0 299.6 4 7
@@ -425,10 +425,10 @@ proc draw_stage2 {} {
 
     # cout over the strip's right end with its bottom plate straight on it,
     # the rfout pin over its top plate
-    set cout_x [expr {$x4 + 10.775}]
-    device cout cap_cmim $cout_x 293.3 0 w 12.07 l 12.07 guard 0
-    via_stack [expr {$cout_x - 6.635}] [expr {$y0 + 1.02}] [expr {$x4 + 13.875}] [expr {$y0 + 1.46}] 1 5
-    via_stack [expr {$x4 + 11.075}] 290.5 [expr {$cout_x + 5.6}] 298.8 6 7
+    set cout_x [expr {$x4 + 13.215}]
+    device cout cap_cmim $cout_x 293.3 0 w 7.12 l 7.12 guard 0
+    via_stack [expr {$x4 + 9.1}] [expr {$y0 + 1.02}] [expr {$x4 + 13.875}] [expr {$y0 + 1.46}] 1 5
+    via_stack [expr {$x4 + 11.075}] 290.5 [expr {$cout_x + 3.1}] 296.4 6 7
     pin rfout [expr {$x4 + 11.075}] 290 [expr {$x4 + 21.075}] 300
     report_route c4_to_cout 0 $z5
     report_route cout_to_rfout 0 [expr {$z7 - $z6}]
@@ -500,9 +500,9 @@ proc draw_stage2 {} {
     paint_box m6 240.0 258.7 242.0 266.0
     via_stack 228.0 255.5 230.0 257.2 1 3
     paint_box m3 228.0 234.0 230.0 257.2
-    device rsh2 rppd 216.0 297.6 90 w 1 l 1.6 {*}$res
-    paint_box m1 214.3 [expr {$y0 + 1.02}] 215.0 297.6
-    paint_box m1 217.0 297.12 220.8 298.08
+    device rsh2 rppd 216.0 297.6 90 w 1 l 0.82 {*}$res
+    paint_box m1 214.3 [expr {$y0 + 1.02}] 215.59 298.08
+    paint_box m1 216.61 297.12 220.8 298.08
     via_stack 218.9 296.5 220.8 299.0 1 6
     paint_box m6 218.9 290.0 224.0 299.0
     report_route vs2 0 [expr {$z7 - $z6}]
