@@ -27,8 +27,10 @@ cmix rfout 0 30f
 .save v(xcore.xs1.c1) v(e1) v(c2) v(xcore.xs1.dio1)
 .save v(xcore.xs2.c3) v(c4) v(xcore.xs2.dio2)
 .save v(xcore.vb1) v(xcore.xbias.e5) v(xcore.vb2)
-.save @q.xcore.xs1.xq1.qnpn13g2[ic] @q.xcore.xs2.xq3.qnpn13g2[ic]
-.save @q.xcore.xbias.xq5.qnpn13g2[ic] @q.xcore.xbias.xq6.qnpn13g2[ic]
+* the extracted core keeps each npn13G2 under its flattened name (xs1_xq1)
+* and device probes are not renamed, so they are written that way here
+.save @q.xcore.xs1_xq1.qnpn13g2[ic] @q.xcore.xs2_xq3.qnpn13g2[ic]
+.save @q.xcore.xbias_xq5.qnpn13g2[ic] @q.xcore.xbias_xq6.qnpn13g2[ic]
 
 .options method=gear reltol=1e-4
 .control
@@ -67,10 +69,10 @@ echo "idd_ma = $&idd_on"
 meas tran iref_avg avg i(vpin) from=50n to=60n
 let iref_on = iref_avg*1e6
 echo "iref_ua = $&iref_on"
-meas tran ic1 avg @q.xcore.xs1.xq1.qnpn13g2[ic] from=50n to=60n
-meas tran ic3 avg @q.xcore.xs2.xq3.qnpn13g2[ic] from=50n to=60n
-meas tran ic5 avg @q.xcore.xbias.xq5.qnpn13g2[ic] from=50n to=60n
-meas tran ic6 avg @q.xcore.xbias.xq6.qnpn13g2[ic] from=50n to=60n
+meas tran ic1 avg @q.xcore.xs1_xq1.qnpn13g2[ic] from=50n to=60n
+meas tran ic3 avg @q.xcore.xs2_xq3.qnpn13g2[ic] from=50n to=60n
+meas tran ic5 avg @q.xcore.xbias_xq5.qnpn13g2[ic] from=50n to=60n
+meas tran ic6 avg @q.xcore.xbias_xq6.qnpn13g2[ic] from=50n to=60n
 let ratio15 = ic1/ic5
 let ratio36 = ic3/ic6
 echo "ratio_q1_q5 = $&ratio15"

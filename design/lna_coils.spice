@@ -4,16 +4,16 @@
 .subckt lna_coils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 gnd
 
 * esd shunt, also tunes out the pad and cin's bottom plate
-xlesd rfin gnd gnd coil_2pi l=304.2p rs=6.1086
+xlesd rfin gnd gnd coil_2pi l=305.5p rs=6.0958
 
 * input match
-xlb rf1 b1 gnd coil_2pi l=173.5p rs=4.9762
-xle e1 gnd gnd coil_2pi l=29.6p rs=0.92842
+xlb rf1 b1 gnd coil_2pi l=174.7p rs=5.0025
+xle e1 gnd gnd coil_2pi l=28.1p rs=0.88152
 
 * stage 1 load and interstage
-xlc1 c2 vs1 gnd coil_2pi l=105.5p rs=3.2264
-xlm m b3 gnd coil_2pi l=27.5p rs=0.86276
+xlc1 c2 vs1 gnd coil_2pi l=104.5p rs=3.1978
+xlm m b3 gnd coil_2pi l=30.3p rs=0.9503
 
 * stage 2 load
-xlc2 c4 vs2 gnd coil_2pi l=104.2p rs=3.1892
+xlc2 c4 vs2 gnd coil_2pi l=108p rs=3.2978
 .ends lna_coils

@@ -1,0 +1,179 @@
+Layout of the core
+==================
+
+``lna_core`` holds the GSG pad, cin, both cascodes with their dividers and
+decoupling, Q5 and Q6 with their resistors, the PMOS mirror row, the EN
+switches and the supply and bias decoupling. It is drawn by one Magic Tcl
+script, ``layout/lna_core.tcl``, which places every device and draws every
+wire. The coils stay outside the core as lumped models and join it at labelled
+TopMetal2 pins on its top edge.
+
+.. image:: lna_core.png
+   :width: 600
+
+``make layout`` builds ``build/layout/lna_core.gds`` in three steps. KLayout
+makes the npn13G2 cells from the kit's PCell, one size a run
+(``layout/npn_cell.py``). Magic reads them with ``gds readonly true``, draws
+the rest with the kit's device generators and writes the GDS. A KLayout step
+(``layout/mark_layers.py``) then adds the layers that Magic leaves out of its
+GDS: EXTBlock over both resistor kinds, nSD over rhigh, and the pad marker
+over the whole pad metal. ``make layout-picture`` draws the picture above from
+the GDS.
+
+The core is 291 x 300 um, 87,300 um² (``lna_core.area_um2`` from ``signoff
+run signoff/lna_core.toml``). The area binds nothing.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Region
+     - Contents
+   * - Left edge
+     - Three 60 x 60 um TopMetal2 pads at 100 um pitch, ground, signal and
+       ground, with cin beside the signal pad and its bottom plate on the pad
+       side. A TopMetal2 strip runs from the pad to the rfin pin and another
+       from cin's top plate to the rf1 pin.
+   * - Top row
+     - Every HBT of the amplifier in one row with its first emitter 8 um under
+       the top edge: Q5, Q1 (base up), Q2 (collector up), Q6, Q3 (base up) and
+       Q4 (collector up). Each pin sits straight over the terminal it serves.
+   * - Under the row
+     - cd1 over Q1 and cd2 over Q3, each fed from its damping resistor, which
+       stands in the gap between the lower and the upper HBT. The dividers
+       onto qd1 and qd2, cs1 and cs2, rs1 and rs2.
+   * - Lower right
+     - The bias block: the PMOS row, mn0 and mp3, cpg, rk1 and rk2, cb1, cb2
+       and cdec, with the vcc, iref, en and gnd pins on the bottom edge.
+
+The pins on the top edge are, from left to right: gnd, rfin, rf1, b1, gnd,
+e1, c2, m, b3, vs1, c4, rfout and vs2. The two pins of every coil are at least
+10 um apart, and gnd pins sit beside those of Lesd and Le. Ground is one net:
+Metal1 and Metal2 buses and straps, with a substrate tap beside every HBT and
+the ground pads tied in through TopMetal2 tabs.
+
+Matching
+--------
+
+Q5 sits beside Q1 and Q6 beside Q3, in the same orientation and in the same
+row. rb5 and rb6 are each four units of rb1's and rb2's size (1 x 1.6 um
+rhigh) in series, in the drawing as in the schematic, so that the 4:1 ratio
+includes the resistor heads and LVS compares equal bodies. The PMOS mirror is
+one row of 5 um fingers at 1.38 um pitch with a dummy finger at each end:
+
+::
+
+   dummy | mp1a x12 | mp2a x13 || mp0a || mp2c || mp0b || mp2b x13 | mp1b x12 | dummy
+
+mp2's odd finger sits on the row's axis between mp0's two, so every device is
+mirrored about the axis. The breaks (``||``) end a diffusion island where a
+group would otherwise end on a drain next to another device. LVS merges the
+halves of mp1 and mp2 with their twins and drops the dummies, whose gate,
+source and drain are on vcc.
+
+Routes in series with the coils
+-------------------------------
+
+Magic extracts capacitance only, so the inductance of every route between a
+coil's pin and the device it feeds is missing from the extracted netlist. Each
+such route is measured in the drawing and printed by ``make layout``
+(``build/layout/lna_core.log``), counted at 1 pH/um with the via stacks at
+their height in the kit's cross-section. The coil values in
+``design/lna_coils.spice`` are the whole series inductance that the match
+needs, so the coil to be built is that value less its routes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 12 14 14 12
+
+   * - Coil
+     - Routes (um)
+     - Routes (pH)
+     - Before tuning (pH)
+     - Tuned total (pH)
+     - Coil to build (pH)
+   * - Lesd
+     - rfin 109.5
+     - 109.5
+     - 287
+     - 305.5
+     - 196.0
+   * - Lb
+     - rf1 99.5, b1 28.7
+     - 128.2
+     - 198
+     - 174.7
+     - 46.5
+   * - Le
+     - e1 9.2, Le's ground 13.1
+     - 22.3
+     - 31.4
+     - 28.1
+     - 5.8
+   * - Lc1
+     - c2 10.2, vs1 24.3
+     - 34.4
+     - 94
+     - 104.5
+     - 70.1
+   * - Lm
+     - c2 to cm 4.1, m to cm 4.8, b3 to Q3 10.3
+     - 19.1
+     - 34.1
+     - 30.3
+     - 11.2
+   * - Lc2
+     - c4 10.2, vs2 4.8
+     - 15.0
+     - 138
+     - 108.0
+     - 93.0
+
+cout lies straight on Q4's collector with the rfout pin over its top plate
+(4.1 um and 4.8 um of via stack), and cm lies the same way on Q2's collector
+under the m pin.
+
+Cascode-base loops
+------------------
+
+Each cascode-base decoupling loop runs from the upper HBT's base through its
+damping resistor and the decoupling cap's top plate, through the cap, and from
+its bottom plate back to the ground of the lower HBT. The drawing keeps each
+one short because its inductance makes the common-base stage's output
+resistance negative at high frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Base side (um)
+     - Ground side (um)
+     - Total (pH)
+   * - cd1 (Q2)
+     - 11.1
+     - 3.1
+     - 14.2
+   * - cd2 (Q4)
+     - 11.1
+     - 3.6
+     - 14.7
+
+cd1's bottom plate sits on the tap bar under Q1, to which Le's gnd pin drops
+straight down (13.1 um). Counted to Le's gnd pin instead, the cd1 loop would
+be about 26.5 um. ``make route-sweep`` applies the loops of the table, and 1.5
+times them (Route inductance at the decoupling caps).
+
+Checks
+------
+
+``signoff run signoff/lna_core.toml`` judges the drawn core: the kit's KLayout
+DRC deck with zero errors, LVS by Magic and netgen against
+``build/netlist/lna_core.spice``, the extraction (capacitance only) that
+``signoff/lna.toml`` simulates, the row core_vce_max on the core alone, and
+the planted layout fault. The fault draws re5's ground bar on Metal1 instead
+of Metal2, which shorts Q5's emitter resistors, and LVS catches it. Density
+and antenna rules are not run by that configuration. The rule faults met while
+drawing are listed in Rule faults met while drawing the core.
