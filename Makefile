@@ -21,7 +21,7 @@ build/requirements.stamp: requirements.txt
 	@mkdir -p build
 	@touch $@
 
-typical: netlist build/requirements.stamp
+typical: netlist layout build/requirements.stamp
 	set -e; for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; done
 
 test: netlist pytest signoff
@@ -29,7 +29,7 @@ test: netlist pytest signoff
 pytest: build/requirements.stamp
 	$(PYTHON) -m pytest -q
 
-signoff: netlist build/requirements.stamp
+signoff: netlist layout build/requirements.stamp
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 	set -e; for config in signoff/*.toml; do \
@@ -40,7 +40,7 @@ signoff: netlist build/requirements.stamp
 noise-resistors: netlist
 	$(PYTHON) benches/checks/noise_resistors.py
 
-bias-spread: netlist
+bias-spread: netlist layout
 	$(SIGNOFF) sim $(CONFIG) bias --corner tt --samples 20
 	set -e; for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) bias --corner $$corner --at vdd=2.0,2.1,2.2; \

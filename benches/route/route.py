@@ -80,6 +80,17 @@ def measured():
         if loop not in found:
             raise BenchError(f"{ROUTES.relative_to(ROOT)} has no route {loop}")
         loops[cap] = found[loop] * PH_PER_UM * 1e-12
+
+    # --loop cd1=26.5 replaces a drawn loop by another length in um, for a
+    # loop counted to another ground than the drawing's
+    for word in sys.argv[1:]:
+        cap, _, length = word.removeprefix("--loop=").partition("=")
+        if not word.startswith("--loop=") or cap not in loops:
+            raise BenchError(f"cannot read the argument {word!r}, expected --loop=cd1=LENGTH")
+        try:
+            loops[cap] = float(length) * PH_PER_UM * 1e-12
+        except ValueError:
+            raise BenchError(f"cannot read the length in {word!r}")
     return loops
 
 
