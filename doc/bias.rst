@@ -6,7 +6,10 @@ Q6 for Q3). Each cascode base comes from an rppd divider onto a diode, so the
 lower HBT's collector-emitter voltage is rho (VCC - Vbe) with rho about 0.8,
 whatever EN does. ``make bias-spread`` runs the ``bias`` testbench over 20
 fixed-seed mismatch samples at tt, and at VCC of 2.0, 2.1 and 2.2 V at every
-corner. The figures come from the schematic netlists.
+corner. The figures below come from the schematic netlists with their
+estimated wire loads, made before the core was drawn. The target now
+simulates the extracted core and has not been run on it; the sign-off's own
+``bias`` figures on the extracted core are in the README.
 
 Supply
 ------

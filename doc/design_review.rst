@@ -130,7 +130,8 @@ figures are in the page or report it names.
        from node voltages.
      - Every bench was run once with ``signoff sim`` on the extracted core at
        tt before the whole ``signoff run``, which simulates the extracted
-       core at every corner.
+       core at every corner. Device probes are not renamed, so ``bias`` reads
+       the HBT currents under their extracted names (xs1_xq1).
    * - R10
      - The planted circuit fault patched ``lna_stage1.sch`` only. With the
        layout key set, the simulated netlist comes from the drawing, so the
@@ -140,7 +141,7 @@ figures are in the page or report it names.
        script together, and its build remakes both (``make netlist
        layout``).
      - The ``[[fault]]`` of ``signoff/lna.toml``, caught by row s11_band on
-       the drawn core in ``signoff run``.
+       the drawn core in ``signoff run`` (check faults passed).
    * - R11
      - With inductance in the cd1 and cd2 loops only, K at fast_cold falls
        below 1 between 25 and 30 pH, and the 20 um rule bounds only one side
@@ -152,8 +153,9 @@ figures are in the page or report it names.
        and rd2 were raised to about 23 ohm, because the first drawing was
        unstable with its own loops (Cascode-base loop on the extracted core).
      - ``make route-sweep`` on the extracted core with 0, 1 and 1.5 times the
-       measured loops (Route inductance at the decoupling caps). K must stay
-       at least 1.5 at fast_cold with 1.5 times the loops.
+       measured loops of 14.2 and 14.7 pH (Route inductance at the decoupling
+       caps). K must stay at least 1.5 at fast_cold with 1.5 times the loops,
+       and is 10.9 there (6.9 with cd1's loop counted on to Le's gnd pin).
    * - R12
      - The route from Q1's emitter to the e1 pin adds to Le (31 pH), and Lm
        (34 pH) has routes at both ends. 20 pH more beside Le costs about 1 dB
@@ -162,8 +164,9 @@ figures are in the page or report it names.
      - Q1's emitter lies under the e1 pin and Q3's base under b3. The routes
        are measured by ``make layout`` and the coil to be built is the tuned
        total less its routes.
-     - The layout page lists each route and coil. ``sparam`` at slow_hot on
-       the extracted core in ``signoff run``.
+     - The layout page lists each route and coil (Le's routes are 22.3 pH of
+       its 28.1 pH, Lm's 19.1 of 30.3 pH). ``sparam`` at slow_hot on the
+       extracted core in ``signoff run`` gives 16.4 dB of S21.
    * - R13
      - rb5 was one rhigh of 6.65 um against four times rb1's 1.6 um. Four
        drawn units merge to 6.4 um, outside LVS's 1 % on resistor size.

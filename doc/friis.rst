@@ -31,7 +31,10 @@ Results
 
 The figures come from the schematic netlists, without layout parasitics, in
 the run described under Runs. They hold for the coil values listed there and
-must be made again with ``make friis`` after a change of the design.
+must be made again with ``make friis`` after a change of the design. They were
+made before the core was drawn, with the wire-load estimates then in the
+leaves. The leaves no longer carry wire loads and the coils were tuned again
+on the extracted core, and the page has not been made again since.
 
 =========  =======  =======  =======  =============  =============
 Corner     Block    GA (dB)  NF (dB)  Cum. GA (dB)   Cum. NF (dB)

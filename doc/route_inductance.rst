@@ -101,7 +101,10 @@ Scale  Node    Early   Early HF  Late    Late HF
 The ringing decays at every scale. The impedance probe at fast_cold finds no
 crossing of Im(Z) with Re(Z) < 0 at c1 or c3 for any scale.
 
-CD1_LOOP_TO_LE_GROUND
+cd1's loop is counted to the tap bar under Q1. Counted on to Le's gnd pin
+it is about 26.5 um, and ``make route-sweep`` with ``--loop=cd1=26.5`` gave
+K = 11.36 at 1 times and 6.87 at 1.5 times the loops at fast_cold (14.82 and
+10.02 at tt), with the ringing decaying and no probe crossing in every run.
 
 On the first extracted core, with 26 x 26 um caps behind 13 Ω and loops of
 19.7 and 17.6 pH, the same run gave K = -5.9 at 150 GHz at fast_cold with the

@@ -24,11 +24,17 @@ Q1 and Q2 (Nx = 8) run at the cascode's minimum-noise density of 0.60 mA per
 emitter, where Re(Zopt) at 60 GHz is 56 ohm (doc/technique.rst). Le and Lb set
 the input match and absorb the pad, Lesd and Cin. Stage 2 runs at 5.4 mA. Each
 cascode base is held by an rppd divider onto a diode, which stays on with EN
-low, and reaches the base through a 15 ohm damping resistor. Each load coil
-returns to its own decoupled node, fed from VCC through 20 ohm, so the two
-stages share no supply impedance at 60 GHz. A resistor across each load coil
-flattens the band over the corners and keeps Q4's collector, which shows a
-negative resistance at the fast corners, from destabilising the output.
+low, and is decoupled by a 16 x 16 um cap_cmim behind a 23 ohm damping
+resistor, which keeps the common-base stages stable with the drawn route
+inductance. Each load coil returns to its own decoupled node, fed from VCC
+through 20 ohm, so the two stages share no supply impedance at 60 GHz. A
+resistor across each load coil flattens the band over the corners, and Lc2,
+its resistor and Cout match the output to 50 ohm.
+
+The core is drawn in Magic by `layout/lna_core.tcl` (doc/layout.rst), and every
+figure below comes from its extracted netlist with the coil models beside it.
+
+![drawn core](doc/lna_core.png)
 
 ## Ports
 
@@ -43,54 +49,60 @@ negative resistance at the fast corners, from destabilising the output.
 
 ## Results
 
-The figures come from `signoff run signoff/lna.toml` on the schematic
-netlists of the four leaves with estimated wire loads and the coil models.
-The core is not drawn yet, so no figure is from an extracted layout. Corners
-are tt (2.1 V, 27 C), slow_cold and slow_hot (ss, wcs, 2.0 V, -20 and 85 C)
-and fast_cold and fast_hot (ff, bcs, 2.2 V, -20 and 85 C).
+The figures come from `signoff run signoff/lna.toml`, which simulates the
+netlist extracted from the drawn core (capacitance only) with the coil models
+of `design/lna_coils.spice`, so every figure is from the extracted layout.
+Corners are tt (2.1 V, 27 C), slow_cold and slow_hot (ss, wcs, 2.0 V, -20 and
+85 C) and fast_cold and fast_hot (ff, bcs, 2.2 V, -20 and 85 C).
 
 | figure | limit | tt | worst, corner |
 |---|---|---|---|
-| S21 at 60 GHz | at least 14 dB | 22.0 dB | 17.5 dB, slow_hot |
-| S11, 57 to 64 GHz | at most -10 dB | -14.5 dB | -12.0 dB, fast_cold |
-| noise figure at 60 GHz | at most 6 dB (stretch 5) | 3.72 dB | 5.24 dB, slow_hot |
-| lower -3 dB edge | at most 57 GHz | 52.8 GHz | 55.8 GHz, fast_cold |
-| upper -3 dB edge | at least 64 GHz | 67.8 GHz | 65.1 GHz, slow_hot |
-| least K, 1 to 150 GHz | above 1 | 20.5 | 16.2, slow_cold |
-| largest abs(delta), 1 to 150 GHz | below 1 | 0.896 | 0.900, fast_cold |
-| largest npn13G2 Vce, EN low, edges, high | at most 1.5 V | 1.15 V | 1.28 V, fast_hot |
-| least lower-HBT Vce, enabled | at least 0.8 V | 0.964 V | 0.841 V, slow_cold |
-| supply current at tt | at most 15 mA | 12.8 mA | |
-| transient gain, -40 dBm at 60 GHz | at least 14 dB | 21.7 dB | 16.9 dB, slow_hot |
-| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 20.8 dB least | |
+| S21 at 60 GHz | at least 14 dB | 21.7 dB | 16.4 dB, slow_hot |
+| S11, 57 to 64 GHz | at most -10 dB | -11.6 dB | -10.7 dB, slow_cold |
+| noise figure at 60 GHz | at most 6 dB (stretch 5) | 3.92 dB | 5.65 dB, slow_hot |
+| lower -3 dB edge | at most 57 GHz | 53.0 GHz | 55.8 GHz, fast_cold |
+| upper -3 dB edge | at least 64 GHz | 67.4 GHz | 64.7 GHz, slow_hot |
+| least K, 1 to 150 GHz | above 1 | 23.7 | 18.9, slow_cold |
+| largest abs(delta), 1 to 150 GHz | below 1 | 0.838 | 0.848, fast_cold |
+| largest npn13G2 Vce, EN low, edges, high | at most 1.5 V | 1.14 V | 1.28 V, fast_hot |
+| least lower-HBT Vce, enabled | at least 0.8 V | 0.963 V | 0.840 V, slow_cold |
+| supply current at tt | at most 15 mA | 13.0 mA | |
+| transient gain, -40 dBm at 60 GHz | at least 14 dB | 21.4 dB | 15.8 dB, slow_hot |
+| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 20.6 dB least | |
+| S22, 57 to 64 GHz (own row) | at most -10 dB | -12.3 dB | -10.3 dB, slow_cold |
 | Q1 and Q3 Vce, EN low and settled (own row) | at most 1.5 V | 1.14 V | 1.27 V, fast_hot |
-| ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 1.2 uV | 1.8 uV, slow_hot |
+| ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 1.0 uV | 2.1 uV, slow_hot |
 
-The last two rows are the project's own, kept from the design review. The
-noise figure misses the 5 dB stretch row at slow_hot. The model row, the
-parts not built yet and a stability limit on the route to the cascode-base
-decoupling (doc/route_inductance.rst) stand in `signoff/pending`.
+The last three rows are the project's own. The noise figure misses the 5 dB
+stretch row at slow_hot. `signoff run signoff/lna_core.toml` passes DRC with
+zero errors, LVS and the extraction of the core, whose area is 87,300 um²
+(binding nothing). The model row, the parts not built yet and the mirror
+ratios at the fast corners stand in `signoff/pending`.
 
 ## Use
 
-`make` netlists the xschem leaves and runs the main testbenches at typical.
-`make test` runs the Python tests and `signoff run` on each configuration in
-`signoff/`. Other targets record runs that CI does not make.
+`make` netlists the xschem leaves, draws the core and runs the main
+testbenches at typical on its extracted netlist. `make test` runs the Python
+tests and `signoff run` on each configuration in `signoff/`. `make layout`
+writes `build/layout/lna_core.gds` and prints the measured routes, `make
+layout-picture` redraws `doc/lna_core.png` from it, and `make extract` writes
+the flat netlist `build/extracted/lna_core.spice`. Other targets record runs
+that CI does not make.
 
 | target | run |
 |---|---|
 | `make technique` | current density and emitter count against NFmin and Zopt (doc/technique.rst) |
-| `make friis` | gain and noise budget from block runs at tt and slow_hot (doc/friis.rst) |
-| `make route-sweep` | K and ringing with route inductance at the decoupling caps (doc/route_inductance.rst) |
+| `make friis` | gain and noise budget from block runs of the schematic leaves at tt and slow_hot (doc/friis.rst) |
+| `make route-sweep` | K and ringing with the measured cascode-base loops on the extracted core (doc/route_inductance.rst) |
 | `make noise-resistors` | shows that rhigh and rppd make thermal noise in `.noise` (doc/noise.rst) |
-| `make crossings` | sparam and bias at the supply, temperature and process crossings that the corners do not hold (doc/crossings.rst) |
+| `make crossings` | sparam and bias on the extracted core at the supply, temperature and process crossings that the corners do not hold (doc/crossings.rst) |
 | `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V (doc/bias.rst) |
 
 ## Tools
 
-The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off
-command installed on the design machines. `signoff run` prints a verdict on its
+The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 PDK
+under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and
+`signoff`, the sign-off command installed on the design machines. `signoff run` prints a verdict on its
 last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is listed in `signoff/pending`.
 
@@ -98,9 +110,10 @@ that failed is listed in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| design | xschem leaves, the core and top SPICE levels, the coil model |
+| design | xschem leaves, the core and top SPICE levels, the coil model and the coils |
+| layout | the Magic script of the core and its KLayout steps (npn13G2 cells, markers, picture) |
 | benches | sign-off testbenches, technique, block, route and noise runs |
 | vband | Python measurement: raw files, S-parameters, noise figure, K, band edges, Friis |
-| tests | pytest cases and the planted circuit fault |
+| tests | pytest cases and the planted circuit and layout faults |
 | signoff | sign-off configuration, locked limits and corners, pending list |
 | doc | design notes, the review table and design failures |
