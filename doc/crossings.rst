@@ -41,15 +41,15 @@ Decks
 The run script builds every deck the way the sign-off prepares its own. The
 title line of the testbench comes first, then the ``.lib`` lines of the
 crossing for cornerHBT, cornerRES, cornerCAP and cornerMOShv, the bond pad
-library, ``.temp`` and ``.param vdd``. The four leaf netlists in
-``build/netlist`` (``lna_rfin``, ``lna_stage1``, ``lna_stage2``,
-``lna_bias``) and the design files of the testbench are included by absolute
-path, and the body of the testbench follows unchanged except for
-``set num_threads=1`` at the head of its ``.control`` section. The sign-off
-also loads cornerMOSlv and cornerDIO, which no device of the leaves uses.
-Every value is fixed and mismatch is off. At tt this deck gives the sign-off's
-``sparam`` figures to every printed digit, and the slow_cold rows below repeat
-the sign-off's slow_cold figures.
+library, ``.temp`` and ``.param vdd``. The extracted core
+``build/extracted/lna_core.spice`` (from ``signoff extract``) and the design
+files of the testbench are included by absolute path, and the body of the
+testbench follows with ``set num_threads=1`` at the head of its ``.control``
+section. The extracted core is flat, so the script writes its inner probes
+as the sign-off does (xcore.xs1_c1 for xcore.xs1.c1). The sign-off also loads
+cornerMOSlv and cornerDIO, which no device of the core uses. Every value is
+fixed and mismatch is off. ``--schematic`` runs the schematic netlist of the
+core instead.
 
 The S-parameter figures are computed with ``vband.sparam`` from the
 ``sparam.raw`` file the deck writes, and the bias figures are read from the
@@ -140,7 +140,7 @@ over VCC at every sign-off corner is recorded in ``doc/bias.rst``.
 Runs
 ----
 
-``make crossings`` makes the schematic netlists and runs
+``make crossings`` draws and extracts the core and runs
 ``python3 benches/crossings/run.py``. The script executes 22 ngspice runs,
 three at a time with one thread each, and stops a run after 300 s for
 ``sparam`` and 600 s for ``bias``. Each run has its own folder

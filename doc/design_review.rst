@@ -67,11 +67,11 @@ figures are in the page or report it names.
      - moderate
      - Q5 has 3.3 ohm of rppd in its emitter (three 10 ohm in parallel). This
        is 0.6 ohm under four times Le's 0.98 ohm because Q1 runs hotter than
-       Q5, which raises its current by 2 to 4 %. Ic(Q1)/Ic(Q5) is 3.98 to
-       4.10 over the corners.
+       Q5, which raises its current by 2 to 4 %.
      - ``bias`` prints ``ratio_q1_q5`` and ``ratio_q3_q6`` at every corner.
-       Q3 and Q6 have no emitter resistor, and their ratio reaches 4.16 and
-       4.18 at the fast corners. It is listed in ``signoff/pending``.
+       On the extracted core Ic(Q1)/Ic(Q5) is 4.01 to 4.15 and Ic(Q3)/Ic(Q6)
+       4.00 to 4.20. Q3 and Q6 have no emitter resistor, and both ratios leave
+       4 ± 3 % at the fast corners, which is listed in ``signoff/pending``.
    * - R7
      - Magic extracts no inductance, so the K row never sees 20 to 50 pH of
        route to a cascode-base decoupling cap, which can make the common-base
