@@ -62,29 +62,32 @@ left out, and the mirror ratios have no row.
 Results
 -------
 
-The figures come from the schematic netlists of the four leaves with their
-estimated wire loads and the ``coil_2pi`` models, not from an extracted
-layout. They must be made again with ``make crossings`` after a change of the
-design.
+The figures come from ``make crossings`` on the extracted core with the
+``coil_2pi`` models of ``design/lna_coils.spice``. They must be made again
+after a change of the design. The first run on the extracted core, with the
+coils tuned at the five sign-off corners alone, missed S11 (-9.76 dB) and S22
+(-9.55 dB) at hbt_bcs_cold_2v0 and hbt_bcs_cold_2v2. The coils were tuned
+again with both crossing types in the search, and the run below is the one
+after that.
 
-================  ========  ========  =========  =========  =======  ========
-Crossing          S21 at    S11 max   Lower      Upper      K min    \|Δ\|
-                  60 GHz    (dB)      edge       edge                max
-                  (dB)                (GHz)      (GHz)
-================  ========  ========  =========  =========  =======  ========
-Limit             ≥ 14      ≤ −10     ≤ 57       ≥ 64       ≥ 1      ≤ 1
-slow_cold         21.60     −13.23    50.97      65.42      16.16    0.8904
-fast_hot_2v0      21.05     −14.29    54.70      70.40      28.38    0.8996
-fast_cold_2v0     24.57     −12.14    55.70      70.59      16.51    0.9006
-hbt_wcs_cold_2v0  19.18     −14.46    51.93      68.32      30.24    0.8919
-hbt_wcs_cold_2v2  19.39     −14.49    52.08      68.45      29.93    0.8920
-hbt_wcs_hot_2v0   15.40     −13.68    50.64      67.98      52.76    0.8888
-hbt_wcs_hot_2v2   15.66     −14.07    50.80      68.13      52.29    0.8891
-hbt_bcs_cold_2v0  27.86     −12.15    54.71      67.52      7.55     0.9009
-hbt_bcs_cold_2v2  28.06     −12.07    54.83      67.62      7.46     0.9008
-hbt_bcs_hot_2v0   24.12     −14.16    53.77      67.42      14.07    0.8994
-hbt_bcs_hot_2v2   24.34     −14.17    53.91      67.54      13.96    0.8994
-================  ========  ========  =========  =========  =======  ========
+================  ========  ========  ========  =========  =========  =======  ========
+Crossing          S21 at    S11 max   S22 max   Lower      Upper      K min    \|Δ\|
+                  60 GHz    (dB)      (dB)      edge       edge                max
+                  (dB)                          (GHz)      (GHz)
+================  ========  ========  ========  =========  =========  =======  ========
+Limit             ≥ 14      ≤ −10     ≤ −10     ≤ 57       ≥ 64       ≥ 1      ≤ 1
+slow_cold         20.30     −11.44    −11.03    50.54      64.31      19.94    0.8265
+fast_hot_2v0      21.08     −12.77    −10.50    54.57      69.76      33.90    0.8457
+fast_cold_2v0     24.85     −11.17    −10.37    55.19      69.78      21.14    0.8471
+hbt_wcs_cold_2v0  18.54     −12.82    −13.86    52.25      67.63      37.13    0.8355
+hbt_wcs_cold_2v2  18.80     −12.88    −13.65    52.39      67.75      36.73    0.8357
+hbt_wcs_hot_2v0   14.49     −12.81    −13.99    51.48      67.45      62.35    0.8312
+hbt_wcs_hot_2v2   14.81     −13.09    −13.75    51.64      67.59      61.65    0.8315
+hbt_bcs_cold_2v0  27.86     −10.26    −10.32    53.60      66.20      10.24    0.8413
+hbt_bcs_cold_2v2  28.13     −10.25    −10.30    53.72      66.31      10.14    0.8412
+hbt_bcs_hot_2v0   23.81     −11.54    −11.11    52.95      66.31      17.10    0.8392
+hbt_bcs_hot_2v2   24.10     −11.61    −10.93    53.09      66.44      16.96    0.8394
+================  ========  ========  ========  =========  =========  =======  ========
 
 ================  ========  ========  ========  ==========  ========  ========
 Crossing          Largest   Least     Supply    Largest     Ic(Q1)/   Ic(Q3)/
@@ -92,40 +95,42 @@ Crossing          Largest   Least     Supply    Largest     Ic(Q1)/   Ic(Q3)/
                             Vce (V)             EN low (V)
 ================  ========  ========  ========  ==========  ========  ========
 Limit             ≤ 1.5     ≥ 0.8     tt only   ≤ 1.5
-slow_cold         1.062     0.841     12.72     1.013       3.983     4.001
-fast_hot_2v0      1.122     0.936     12.82     1.117       4.023     4.100
-fast_cold_2v0     1.051     0.875     12.99     1.010       3.968     4.054
-hbt_wcs_cold_2v0  1.065     0.844     12.76     1.001       3.936     3.984
-hbt_wcs_cold_2v2  1.164     1.003     12.95     1.158       3.985     4.036
-hbt_wcs_hot_2v0   1.110     0.890     12.42     1.104       3.960     3.999
-hbt_wcs_hot_2v2   1.265     1.050     12.54     1.261       3.997     4.037
-hbt_bcs_cold_2v0  1.046     0.875     12.93     1.022       4.016     4.053
-hbt_bcs_cold_2v2  1.187     1.034     13.20     1.179       4.098     4.146
-hbt_bcs_hot_2v0   1.140     0.934     12.64     1.133       4.054     4.090
-hbt_bcs_hot_2v2   1.296     1.094     12.80     1.290       4.116     4.159
+slow_cold         1.060     0.840     12.77     1.013       3.990     4.004
+fast_hot_2v0      1.120     0.935     12.97     1.117       4.045     4.119
+fast_cold_2v0     1.051     0.875     13.06     1.010       3.987     4.069
+hbt_wcs_cold_2v0  1.065     0.843     12.87     1.001       3.966     4.012
+hbt_wcs_cold_2v2  1.162     1.003     13.06     1.158       4.016     4.064
+hbt_wcs_hot_2v0   1.107     0.888     12.60     1.104       3.996     4.034
+hbt_wcs_hot_2v2   1.263     1.048     12.73     1.261       4.033     4.073
+hbt_bcs_cold_2v0  1.047     0.875     12.98     1.022       4.024     4.055
+hbt_bcs_cold_2v2  1.184     1.034     13.26     1.179       4.108     4.149
+hbt_bcs_hot_2v0   1.137     0.934     12.76     1.133       4.061     4.093
+hbt_bcs_hot_2v2   1.293     1.094     12.94     1.290       4.125     4.163
 ================  ========  ========  ========  ==========  ========  ========
 
 No limit is missed at any crossing. The worst value of each judged figure is
-compared below with the worst of the five sign-off corners.
+compared below with the worst of the five sign-off corners in ``signoff run``.
 
 =====================  ======  =====================  =============================
 Figure                 Limit   Sign-off corners       Crossings
 =====================  ======  =====================  =============================
-S21 at 60 GHz (dB)     ≥ 14    17.54, slow_hot        15.40, hbt_wcs_hot_2v0
-S11 max (dB)           ≤ −10   −12.02, fast_cold      −12.07, hbt_bcs_cold_2v2
-Lower edge (GHz)       ≤ 57    55.82, fast_cold       55.70, fast_cold_2v0
-Upper edge (GHz)       ≥ 64    65.13, slow_hot        65.42, slow_cold
-K min                  ≥ 1     16.16, slow_cold       7.46, hbt_bcs_cold_2v2
-\|Δ\| max              ≤ 1     0.9004, fast_cold      0.9009, hbt_bcs_cold_2v0
-Largest Vce (V)        ≤ 1.5   1.278, fast_hot        1.296, hbt_bcs_hot_2v2
-Least lower Vce (V)    ≥ 0.8   0.841, slow_cold       0.841, slow_cold
-Lower Vce, EN low (V)  ≤ 1.5   1.273, fast_hot        1.290, hbt_bcs_hot_2v2
+S21 at 60 GHz (dB)     ≥ 14    16.07, slow_hot        14.49, hbt_wcs_hot_2v0
+S11 max (dB)           ≤ −10   −11.11, fast_cold      −10.25, hbt_bcs_cold_2v2
+S22 max (dB)           ≤ −10   −10.27, fast_cold      −10.30, hbt_bcs_cold_2v2
+Lower edge (GHz)       ≤ 57    55.30, fast_cold       55.19, fast_cold_2v0
+Upper edge (GHz)       ≥ 64    64.25, slow_hot        64.31, slow_cold
+K min                  ≥ 1     19.94, slow_cold       10.14, hbt_bcs_cold_2v2
+\|Δ\| max              ≤ 1     0.847, fast_cold       0.8471, fast_cold_2v0
+Largest Vce (V)        ≤ 1.5   1.276, fast_hot        1.293, hbt_bcs_hot_2v2
+Least lower Vce (V)    ≥ 0.8   0.840, slow_cold       0.840, slow_cold
+Lower Vce, EN low (V)  ≤ 1.5   1.274, fast_hot        1.290, hbt_bcs_hot_2v2
 =====================  ======  =====================  =============================
 
-The crossings set the worst case of S21, K, \|Δ\| and both Vce maxima. S21
-loses 2.1 dB against slow_hot when slow HBTs meet fast passives at 85 °C, and
-K halves when fast HBTs meet slow passives at −20 °C. The supply current stays
-between 12.42 and 13.20 mA, under the 15 mA of the tt row.
+The crossings set the worst case of S21, S11, K and both Vce maxima. S21
+loses 1.6 dB against slow_hot when slow HBTs meet fast passives at 85 °C and
+2.0 V, which leaves 0.5 dB of margin, and S11 and S22 keep about 0.3 dB when
+fast HBTs meet slow passives at −20 °C. The supply current stays between
+12.60 and 13.26 mA.
 
 Not run
 -------
