@@ -14,6 +14,7 @@ include mk/route.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/extract.mk
+include mk/tune.mk
 
 # the Python packages of the measurement posts and tests
 build/requirements.stamp: requirements.txt
