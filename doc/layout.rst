@@ -99,38 +99,38 @@ needs, so the coil to be built is that value less its routes.
      - rfin 109.5
      - 109.5
      - 287
-     - 299.6
-     - 190.1
+     - 304.3
+     - 194.8
    * - Lb
      - rf1 99.5, b1 28.7
      - 128.2
      - 198
-     - 176.4
-     - 48.2
+     - 181.5
+     - 53.3
    * - Le
      - e1 9.2, Le's ground 13.1
      - 22.3
      - 31.4
-     - 30.8
-     - 8.5
+     - 28.2
+     - 5.9
    * - Lc1
      - c2 10.2, vs1 24.3
      - 34.4
      - 94
-     - 108.3
-     - 73.9
+     - 107.7
+     - 73.3
    * - Lm
      - c2 to cm 4.1, m to cm 4.8, b3 to Q3 10.3
      - 19.1
      - 34.1
-     - 29.3
-     - 10.2
+     - 27.4
+     - 8.3
    * - Lc2
      - c4 10.2, vs2 4.8
      - 15.0
      - 138
-     - 106.7
-     - 91.7
+     - 106.8
+     - 91.8
 
 cout lies straight on Q4's collector with the rfout pin over its top plate
 (4.1 um and 4.8 um of via stack), and cm lies the same way on Q2's collector

@@ -138,10 +138,12 @@ def main():
         if any(values[name] < least[name] for name in names):
             return 1e3
         try:
-            if any(coil.self_resonance(value, coil.series_resistance(value)) < SELF_RESONANCE
-                   for value in values.values()):
-                return 1e3
+            # None is a coil that does not resonate below 1 THz
+            resonances = [coil.self_resonance(value, coil.series_resistance(value))
+                          for value in values.values()]
         except coil.CoilError:
+            return 1e3
+        if any(found is not None and found < SELF_RESONANCE for found in resonances):
             return 1e3
         count[0] += 1
         results = evaluate(f"run{count[0] % 4}", values)
