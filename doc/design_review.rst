@@ -69,9 +69,9 @@ figures are in the page or report it names.
        is 0.6 ohm under four times Le's 0.98 ohm because Q1 runs hotter than
        Q5, which raises its current by 2 to 4 %.
      - ``bias`` prints ``ratio_q1_q5`` and ``ratio_q3_q6`` at every corner.
-       On the extracted core Ic(Q1)/Ic(Q5) is 3.99 to 4.12 and Ic(Q3)/Ic(Q6)
-       4.00 to 4.20. Q3 and Q6 have no emitter resistor, and their ratio
-       leaves 4 ± 3 % at the fast corners, which is listed in
+       On the extracted core Ic(Q1)/Ic(Q5) is 4.01 to 4.15 and Ic(Q3)/Ic(Q6)
+       4.00 to 4.20. Both leave 4 ± 3 % at fast_hot, and Q3 and Q6, which
+       have no emitter resistor, at fast_cold too. This is listed in
        ``signoff/pending``.
    * - R7
      - Magic extracts no inductance, so the K row never sees 20 to 50 pH of
@@ -166,8 +166,8 @@ figures are in the page or report it names.
        are measured by ``make layout`` and the coil to be built is the tuned
        total less its routes.
      - The layout page lists each route and coil (Le's routes are 22.3 pH of
-       its 30.8 pH, Lm's 19.1 of 29.3 pH). ``sparam`` at slow_hot on the
-       extracted core in ``signoff run`` gives 16.1 dB of S21.
+       its 28.2 pH, Lm's 19.1 of 27.4 pH). ``sparam`` at slow_hot on the
+       extracted core in ``signoff run`` gives 16.2 dB of S21.
    * - R13
      - rb5 was one rhigh of 6.65 um against four times rb1's 1.6 um. Four
        drawn units merge to 6.4 um, outside LVS's 1 % on resistor size.

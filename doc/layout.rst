@@ -132,6 +132,26 @@ needs, so the coil to be built is that value less its routes.
      - 106.8
      - 91.8
 
+The tuned totals come from ``make tune-coils`` (``benches/tune/coils.py``), a
+Nelder-Mead search over the six coils on the extracted core. It maximises the
+least margin of the binding rows at the five sign-off corners and at the two
+crossings that bound S21 and S11 (hbt_wcs_hot_2v0 and hbt_bcs_cold_2v2), with
+the noise figure taken at slow_hot, while it holds S22 near -10.3 dB. Each
+coil must keep 3 pH beside its routes and resonate above 150 GHz. Started from
+the previous set, it tried 168 coil sets and left a least margin of 0.27 (dB,
+GHz, half a dB of S21, a third of K and twice the dB of noise figure). The
+sizes of cout (7.12 um), rsh1 (1 x 0.54 um) and rsh2 (1 x 0.82 um) came from
+the same kind of search with them free, edited in the extracted netlist's
+text, before they were drawn.
+
+With ``--no-s22``, which drops the S22 term, the same search from the same
+set left a least margin of 0.41 with S22 between -6.2 and -10.2 dB over the
+corners and crossings. Holding the output match costs the upper band edge at
+slow_hot 0.12 GHz (64.29 against 64.41 GHz), S21 at hbt_wcs_hot_2v0 0.27 dB
+(14.55 against 14.82 dB) and S11 at hbt_bcs_cold_2v2 0.59 dB (-10.28 against
+-10.87 dB), while every binding row still holds at every corner and
+crossing, so the set with the output match is the one used.
+
 cout lies straight on Q4's collector with the rfout pin over its top plate
 (4.1 um and 4.8 um of via stack), and cm lies the same way on Q2's collector
 under the m pin.

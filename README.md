@@ -57,21 +57,21 @@ Corners are tt (2.1 V, 27 C), slow_cold and slow_hot (ss, wcs, 2.0 V, -20 and
 
 | figure | limit | tt | worst, corner |
 |---|---|---|---|
-| S21 at 60 GHz | at least 14 dB | 21.5 dB | 16.1 dB, slow_hot |
-| S11, 57 to 64 GHz | at most -10 dB | -12.3 dB | -11.1 dB, fast_cold |
-| noise figure at 60 GHz | at most 6 dB (stretch 5) | 3.93 dB | 5.68 dB, slow_hot |
+| S21 at 60 GHz | at least 14 dB | 21.6 dB | 16.2 dB, slow_hot |
+| S11, 57 to 64 GHz | at most -10 dB | -11.9 dB | -10.5 dB, slow_hot |
+| noise figure at 60 GHz | at most 6 dB (stretch 5) | 3.92 dB | 5.67 dB, slow_hot |
 | lower -3 dB edge | at most 57 GHz | 52.5 GHz | 55.3 GHz, fast_cold |
-| upper -3 dB edge | at least 64 GHz | 66.9 GHz | 64.2 GHz, slow_hot |
+| upper -3 dB edge | at least 64 GHz | 66.9 GHz | 64.3 GHz, slow_hot |
 | least K, 1 to 150 GHz | above 1 | 25.0 | 19.9, slow_cold |
-| largest abs(delta), 1 to 150 GHz | below 1 | 0.837 | 0.847, fast_cold |
+| largest abs(delta), 1 to 150 GHz | below 1 | 0.840 | 0.850, fast_cold |
 | largest npn13G2 Vce, EN low, edges, high | at most 1.5 V | 1.14 V | 1.28 V, fast_hot |
 | least lower-HBT Vce, enabled | at least 0.8 V | 0.963 V | 0.840 V, slow_cold |
-| supply current at tt | at most 15 mA | 12.9 mA | |
-| transient gain, -40 dBm at 60 GHz | at least 14 dB | 21.2 dB | 15.5 dB, slow_hot |
-| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 20.6 dB least | |
+| supply current at tt | at most 15 mA | 13.0 mA | |
+| transient gain, -40 dBm at 60 GHz | at least 14 dB | 21.4 dB | 15.6 dB, slow_hot |
+| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 20.7 dB least | |
 | S22, 57 to 64 GHz (own row) | at most -10 dB | -13.2 dB | -10.3 dB, fast_cold |
 | Q1 and Q3 Vce, EN low and settled (own row) | at most 1.5 V | 1.14 V | 1.27 V, fast_hot |
-| ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 1.0 uV | 2.5 uV, slow_hot |
+| ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 1.0 uV | 2.1 uV, slow_hot |
 
 The last three rows are the project's own. The noise figure misses the 5 dB
 stretch row at slow_hot. `signoff run signoff/lna_core.toml` passes DRC with
