@@ -67,8 +67,8 @@ The figures come from ``make crossings`` on the extracted core with the
 after a change of the design. The first run on the extracted core, with the
 coils tuned at the five sign-off corners alone, missed S11 (-9.76 dB) and S22
 (-9.55 dB) at hbt_bcs_cold_2v0 and hbt_bcs_cold_2v2. The coils were tuned
-again with both crossing types in the search, and the run below is the one
-after that.
+again with both crossing types in the search (``make tune-coils``), and the
+run below is the one with the coils it set.
 
 ================  ========  ========  ========  =========  =========  =======  ========
 Crossing          S21 at    S11 max   S22 max   Lower      Upper      K min    \|Δ\|
@@ -76,17 +76,17 @@ Crossing          S21 at    S11 max   S22 max   Lower      Upper      K min    \
                   (dB)                          (GHz)      (GHz)
 ================  ========  ========  ========  =========  =========  =======  ========
 Limit             ≥ 14      ≤ −10     ≤ −10     ≤ 57       ≥ 64       ≥ 1      ≤ 1
-slow_cold         20.30     −11.44    −11.03    50.54      64.31      19.94    0.8265
-fast_hot_2v0      21.08     −12.77    −10.50    54.57      69.76      33.90    0.8457
-fast_cold_2v0     24.85     −11.17    −10.37    55.19      69.78      21.14    0.8471
-hbt_wcs_cold_2v0  18.54     −12.82    −13.86    52.25      67.63      37.13    0.8355
-hbt_wcs_cold_2v2  18.80     −12.88    −13.65    52.39      67.75      36.73    0.8357
-hbt_wcs_hot_2v0   14.49     −12.81    −13.99    51.48      67.45      62.35    0.8312
-hbt_wcs_hot_2v2   14.81     −13.09    −13.75    51.64      67.59      61.65    0.8315
-hbt_bcs_cold_2v0  27.86     −10.26    −10.32    53.60      66.20      10.24    0.8413
-hbt_bcs_cold_2v2  28.13     −10.25    −10.30    53.72      66.31      10.14    0.8412
-hbt_bcs_hot_2v0   23.81     −11.54    −11.11    52.95      66.31      17.10    0.8392
-hbt_bcs_hot_2v2   24.10     −11.61    −10.93    53.09      66.44      16.96    0.8394
+slow_cold         20.43     −10.69    −11.00    50.54      64.35      19.91    0.8292
+fast_hot_2v0      21.22     −12.83    −10.53    54.55      69.74      33.88    0.8488
+fast_cold_2v0     25.05     −11.58    −10.41    55.17      69.75      21.09    0.8498
+hbt_wcs_cold_2v0  18.63     −12.06    −13.88    52.23      67.61      37.31    0.8383
+hbt_wcs_cold_2v2  18.91     −12.29    −13.67    52.36      67.73      36.90    0.8385
+hbt_wcs_hot_2v0   14.55     −11.36    −14.01    51.46      67.43      62.86    0.8343
+hbt_wcs_hot_2v2   14.87     −11.58    −13.77    51.62      67.58      62.14    0.8346
+hbt_bcs_cold_2v0  28.07     −10.24    −10.32    53.62      66.24      10.14    0.8439
+hbt_bcs_cold_2v2  28.34     −10.28    −10.29    53.73      66.34      10.03    0.8438
+hbt_bcs_hot_2v0   23.96     −11.20    −11.14    52.97      66.35      16.97    0.8423
+hbt_bcs_hot_2v2   24.26     −11.31    −10.96    53.11      66.48      16.82    0.8425
 ================  ========  ========  ========  =========  =========  =======  ========
 
 ================  ========  ========  ========  ==========  ========  ========
@@ -95,17 +95,17 @@ Crossing          Largest   Least     Supply    Largest     Ic(Q1)/   Ic(Q3)/
                             Vce (V)             EN low (V)
 ================  ========  ========  ========  ==========  ========  ========
 Limit             ≤ 1.5     ≥ 0.8     tt only   ≤ 1.5
-slow_cold         1.060     0.840     12.77     1.013       3.990     4.004
-fast_hot_2v0      1.120     0.935     12.97     1.117       4.045     4.119
-fast_cold_2v0     1.051     0.875     13.06     1.010       3.987     4.069
-hbt_wcs_cold_2v0  1.065     0.843     12.87     1.001       3.966     4.012
-hbt_wcs_cold_2v2  1.162     1.003     13.06     1.158       4.016     4.064
-hbt_wcs_hot_2v0   1.107     0.888     12.60     1.104       3.996     4.034
-hbt_wcs_hot_2v2   1.263     1.048     12.73     1.261       4.033     4.073
-hbt_bcs_cold_2v0  1.047     0.875     12.98     1.022       4.024     4.055
-hbt_bcs_cold_2v2  1.184     1.034     13.26     1.179       4.108     4.149
-hbt_bcs_hot_2v0   1.137     0.934     12.76     1.133       4.061     4.093
-hbt_bcs_hot_2v2   1.293     1.094     12.94     1.290       4.125     4.163
+slow_cold         1.060     0.840     12.79     1.013       4.009     4.004
+fast_hot_2v0      1.120     0.935     13.00     1.117       4.072     4.119
+fast_cold_2v0     1.051     0.875     13.10     1.010       4.022     4.069
+hbt_wcs_cold_2v0  1.065     0.843     12.89     1.001       3.988     4.012
+hbt_wcs_cold_2v2  1.162     1.003     13.09     1.158       4.038     4.064
+hbt_wcs_hot_2v0   1.107     0.888     12.62     1.104       4.012     4.034
+hbt_wcs_hot_2v2   1.263     1.048     12.75     1.261       4.050     4.073
+hbt_bcs_cold_2v0  1.047     0.874     13.02     1.022       4.057     4.055
+hbt_bcs_cold_2v2  1.184     1.034     13.30     1.179       4.141     4.149
+hbt_bcs_hot_2v0   1.137     0.934     12.79     1.133       4.086     4.093
+hbt_bcs_hot_2v2   1.293     1.094     12.97     1.290       4.150     4.163
 ================  ========  ========  ========  ==========  ========  ========
 
 No limit is missed at any crossing. The worst value of each judged figure is
@@ -114,23 +114,23 @@ compared below with the worst of the five sign-off corners in ``signoff run``.
 =====================  ======  =====================  =============================
 Figure                 Limit   Sign-off corners       Crossings
 =====================  ======  =====================  =============================
-S21 at 60 GHz (dB)     ≥ 14    16.07, slow_hot        14.49, hbt_wcs_hot_2v0
-S11 max (dB)           ≤ −10   −11.11, fast_cold      −10.25, hbt_bcs_cold_2v2
-S22 max (dB)           ≤ −10   −10.27, fast_cold      −10.30, hbt_bcs_cold_2v2
-Lower edge (GHz)       ≤ 57    55.30, fast_cold       55.19, fast_cold_2v0
-Upper edge (GHz)       ≥ 64    64.25, slow_hot        64.31, slow_cold
-K min                  ≥ 1     19.94, slow_cold       10.14, hbt_bcs_cold_2v2
-\|Δ\| max              ≤ 1     0.847, fast_cold       0.8471, fast_cold_2v0
+S21 at 60 GHz (dB)     ≥ 14    16.15, slow_hot        14.55, hbt_wcs_hot_2v0
+S11 max (dB)           ≤ −10   −10.52, slow_hot       −10.24, hbt_bcs_cold_2v0
+S22 max (dB)           ≤ −10   −10.31, fast_cold      −10.29, hbt_bcs_cold_2v2
+Lower edge (GHz)       ≤ 57    55.28, fast_cold       55.17, fast_cold_2v0
+Upper edge (GHz)       ≥ 64    64.29, slow_hot        64.35, slow_cold
+K min                  ≥ 1     19.91, slow_cold       10.03, hbt_bcs_cold_2v2
+\|Δ\| max              ≤ 1     0.850, fast_cold       0.8498, fast_cold_2v0
 Largest Vce (V)        ≤ 1.5   1.276, fast_hot        1.293, hbt_bcs_hot_2v2
 Least lower Vce (V)    ≥ 0.8   0.840, slow_cold       0.840, slow_cold
 Lower Vce, EN low (V)  ≤ 1.5   1.274, fast_hot        1.290, hbt_bcs_hot_2v2
 =====================  ======  =====================  =============================
 
-The crossings set the worst case of S21, S11, K and both Vce maxima. S21
-loses 1.6 dB against slow_hot when slow HBTs meet fast passives at 85 °C and
-2.0 V, which leaves 0.5 dB of margin, and S11 and S22 keep about 0.3 dB when
-fast HBTs meet slow passives at −20 °C. The supply current stays between
-12.60 and 13.26 mA.
+The crossings set the worst case of S21, S11, S22, K and both Vce maxima.
+S21 loses 1.6 dB against slow_hot when slow HBTs meet fast passives at 85 °C
+and 2.0 V, which leaves 0.55 dB of margin, and S11 and S22 keep about 0.25 dB
+when fast HBTs meet slow passives at −20 °C. The supply current stays between
+12.62 and 13.30 mA.
 
 Not run
 -------

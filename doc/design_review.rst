@@ -156,7 +156,7 @@ figures are in the page or report it names.
      - ``make route-sweep`` on the extracted core with 0, 1 and 1.5 times the
        measured loops of 14.2 and 14.7 pH (Route inductance at the decoupling
        caps). K must stay at least 1.5 at fast_cold with 1.5 times the loops,
-       and is 12.1 there (7.9 with cd1's loop counted on to Le's gnd pin).
+       and is 11.9 there (7.6 with cd1's loop counted on to Le's gnd pin).
    * - R12
      - The route from Q1's emitter to the e1 pin adds to Le (31 pH), and Lm
        (34 pH) has routes at both ends. 20 pH more beside Le costs about 1 dB

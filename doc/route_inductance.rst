@@ -72,29 +72,29 @@ tuned coils. They must be made again after a change of the design.
 =========  =====  ======  ========  ===========  ========
 Corner     Scale  K min   at (GHz)  \|Δ\| max    at (GHz)
 =========  =====  ======  ========  ===========  ========
-fast_cold  0      20.945  65.75     0.847        150.00
-fast_cold  1      15.331  65.75     0.869        150.00
-fast_cold  1.5    12.067  65.75     0.859        143.00
-tt         0      25.033  62.50     0.837        150.00
-tt         1      18.974  62.25     0.841        150.00
-tt         1.5    15.567  62.25     0.815        138.25
+fast_cold  0      20.891  65.75     0.850        150.00
+fast_cold  1      15.178  65.75     0.871        150.00
+fast_cold  1.5    11.879  66.00     0.861        142.25
+tt         0      25.006  62.50     0.840        150.00
+tt         1      18.845  62.50     0.843        150.00
+tt         1.5    15.397  62.50     0.818        137.50
 =========  =====  ======  ========  ===========  ========
 
-K stays at 12.1 at fast_cold with 1.5 times the loops, against the 1.5 that
+K stays at 11.9 at fast_cold with 1.5 times the loops, against the 1.5 that
 is asked for. The enable-edge swings at fast_cold are given in mV, and the
 step after 1.1 ns was 0.2 ps in every run.
 
 =====  ======  ======  ========  ======  =========
 Scale  Node    Early   Early HF  Late    Late HF
 =====  ======  ======  ========  ======  =========
-0      c1      1.54    0.3359    0.4185  0.0009129
-0      c3      2.461   0.9003    0.4544  0.0009623
+0      c1      1.54    0.3358    0.4232  0.0009201
+0      c3      2.461   0.9008    0.4548  0.0009627
 0      rfout   0.154   0.151     0.0010  1.231e-06
-1      c1      1.54    0.3357    0.4209  0.0009118
-1      c3      2.461   0.9004    0.4572  0.0009611
+1      c1      1.54    0.3357    0.4256  0.000919
+1      c3      2.461   0.9009    0.4576  0.0009615
 1      rfout   0.154   0.151     0.0010  1.235e-06
-1.5    c1      1.54    0.3357    0.4209  0.0009118
-1.5    c3      2.461   0.9005    0.4572  0.0009611
+1.5    c1      1.54    0.3356    0.4256  0.000919
+1.5    c3      2.461   0.901     0.4576  0.0009615
 1.5    rfout   0.154   0.151     0.0010  1.235e-06
 =====  ======  ======  ========  ======  =========
 
@@ -103,8 +103,8 @@ crossing of Im(Z) with Re(Z) < 0 at c1 or c3 for any scale.
 
 cd1's loop is counted to the tap bar under Q1. Counted on to Le's gnd pin
 it is about 26.5 um, and ``make route-sweep`` with ``--loop=cd1=26.5`` gave
-K = 12.59 at 1 times and 7.90 at 1.5 times the loops at fast_cold (16.09 and
-11.15 at tt), with the ringing decaying and no probe crossing in every run.
+K = 12.35 at 1 times and 7.62 at 1.5 times the loops at fast_cold (15.87 and
+10.87 at tt), with the ringing decaying and no probe crossing in every run.
 
 On the first extracted core, with 26 x 26 um caps behind 13 Ω and loops of
 19.7 and 17.6 pH, the same run gave K = -5.9 at 150 GHz at fast_cold with the
