@@ -137,15 +137,16 @@ Nelder-Mead search over the six coils on the extracted core. It maximises the
 least margin of the binding rows at the five sign-off corners and at the two
 crossings that bound S21 and S11 (hbt_wcs_hot_2v0 and hbt_bcs_cold_2v2), with
 the noise figure taken at slow_hot, while it holds S22 near -10.3 dB. Each
-coil must keep 3 pH beside its routes and resonate above 150 GHz. Started from
-the previous set, it tried 168 coil sets and left a least margin of 0.27 (dB,
-GHz, half a dB of S21, a third of K and twice the dB of noise figure). The
+coil must keep 3 pH beside its routes and resonate above 150 GHz. A margin is
+counted in dB or GHz, with S21's at half weight, K's at a third and the noise
+figure's at twice. Started from the coils then in ``design/lna_coils.spice``,
+the search tried 168 coil sets and left a least margin of 0.27. The
 sizes of cout (7.12 um), rsh1 (1 x 0.54 um) and rsh2 (1 x 0.82 um) came from
 the same kind of search with them free, edited in the extracted netlist's
 text, before they were drawn.
 
-With ``--no-s22``, which drops the S22 term, the same search from the same
-set left a least margin of 0.41 with S22 between -6.2 and -10.2 dB over the
+With ``--no-s22``, which drops the S22 term, the same search started from the
+set it had found left a least margin of 0.41 with S22 between -6.2 and -10.2 dB over the
 corners and crossings. Holding the output match costs the upper band edge at
 slow_hot 0.12 GHz (64.29 against 64.41 GHz), S21 at hbt_wcs_hot_2v0 0.27 dB
 (14.55 against 14.82 dB) and S11 at hbt_bcs_cold_2v2 0.59 dB (-10.28 against

@@ -95,6 +95,7 @@ that CI does not make.
 | `make friis` | gain and noise budget from block runs of the schematic leaves at tt and slow_hot (doc/friis.rst) |
 | `make route-sweep` | K and ringing with the measured cascode-base loops on the extracted core (doc/route_inductance.rst) |
 | `make noise-resistors` | shows that rhigh and rppd make thermal noise in `.noise` (doc/noise.rst) |
+| `make tune-coils` | the search that sets the coils on the extracted core at the corners and the worst crossings (doc/layout.rst) |
 | `make crossings` | sparam and bias on the extracted core at the supply, temperature and process crossings that the corners do not hold (doc/crossings.rst) |
 | `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V (doc/bias.rst) |
 
