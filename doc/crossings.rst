@@ -48,8 +48,7 @@ testbench follows with ``set num_threads=1`` at the head of its ``.control``
 section. The extracted core is flat, so the script writes its inner probes
 as the sign-off does (xcore.xs1_c1 for xcore.xs1.c1). The sign-off also loads
 cornerMOSlv and cornerDIO, which no device of the core uses. Every value is
-fixed and mismatch is off. ``--schematic`` runs the schematic netlist of the
-core instead.
+fixed and mismatch is off.
 
 The S-parameter figures are computed with ``vband.sparam`` from the
 ``sparam.raw`` file the deck writes, and the bias figures are read from the

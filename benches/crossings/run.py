@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import EXTRACTED, SCHEMATIC, BenchError, deck, printed, simulate, spiceinit  # noqa: E402
+from kit import EXTRACTED, BenchError, deck, printed, simulate, spiceinit  # noqa: E402
 from vband import sparam  # noqa: E402
 
 BUILD = ROOT / "build" / "crossings"
@@ -134,10 +134,8 @@ def corner_cells(values):
 def main():
     spiceinit()
     judge = limits()
-    extracted = "--schematic" not in sys.argv[1:]
-    netlist = EXTRACTED if extracted else SCHEMATIC
-    decks = {(name, bench): deck(ROOT / "benches" / f"{bench}.sp", values, netlist=netlist,
-                                 extracted=extracted)
+    decks = {(name, bench): deck(ROOT / "benches" / f"{bench}.sp", values, netlist=EXTRACTED,
+                                 extracted=True)
              for name, values in CROSSINGS.items() for bench in FIGURES}
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
@@ -185,8 +183,7 @@ def main():
                     "verdict": verdict})
 
     # tables
-    source = "extracted core" if extracted else "schematic"
-    print(f"crossings of the sign-off corners, {source} with the coils, no mismatch")
+    print("crossings of the sign-off corners, extracted core with the coils, no mismatch")
     for bench, names in FIGURES.items():
         limit_cells = []
         for figure in names:
