@@ -1,4 +1,6 @@
 amber-vband core bias bench, coils as their series resistance
+.include design/coil_2pi.spice
+.include design/lna_coils.spice
 
 vsup vs 0 {vdd}
 lsup vs vsr 0.5n
@@ -14,13 +16,8 @@ ren enx en 1k
 
 xcore rfin rf1 b1 e1 c2 m b3 c4 rfout iref en vcc vs1 vs2 0 lna_core
 
-* each coil at dc is its series resistance (design/lna_coils.spice)
-rlesd rfin 0 6.2212
-rlb rf1 b1 5.47
-rle e1 0 0.98467
-rlc1 c2 vs1 2.8931
-rlm m b3 1.069
-rlc2 c4 vs2 4.1186
+* the coil models, which are their series resistance at dc
+xcoils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 0 lna_coils
 rl rfout 0 50
 
 .save i(vsup) v(xcore.xs1.c1) v(e1) v(c2) v(xcore.xs2.c3) v(c4)

@@ -10,13 +10,21 @@ EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
 
 TIMEOUT = 300
 
+ROUTES = ROOT / "build" / "layout" / "lna_core.log"
+
+
+def crossing(hbt, passives, mos, vdd, temp):
+    return {"hbt": f"hbt_{hbt}", "res": f"res_{passives}", "cap": f"cap_{passives}",
+            "mos": f"mos_{mos}", "vdd": vdd, "temp": temp}
+
+
+# the sign-off corners of signoff/corners.toml
 CORNERS = {
-    "tt": {"hbt": "hbt_typ", "res": "res_typ", "cap": "cap_typ", "mos": "mos_tt",
-           "vdd": 2.1, "temp": 27.0},
-    "slow_hot": {"hbt": "hbt_wcs", "res": "res_wcs", "cap": "cap_wcs", "mos": "mos_ss",
-                 "vdd": 2.0, "temp": 85.0},
-    "fast_cold": {"hbt": "hbt_bcs", "res": "res_bcs", "cap": "cap_bcs", "mos": "mos_ff",
-                  "vdd": 2.2, "temp": -20.0},
+    "tt": crossing("typ", "typ", "tt", 2.1, 27.0),
+    "slow_cold": crossing("wcs", "wcs", "ss", 2.0, -20.0),
+    "slow_hot": crossing("wcs", "wcs", "ss", 2.0, 85.0),
+    "fast_cold": crossing("bcs", "bcs", "ff", 2.2, -20.0),
+    "fast_hot": crossing("bcs", "bcs", "ff", 2.2, 85.0),
 }
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted", re.IGNORECASE | re.MULTILINE)
@@ -87,6 +95,24 @@ def flat(text, top="xcore"):
         return f"{head}{top}.{'_'.join(path)}"
 
     return re.sub(rf"(\b|@[a-z]\.){top}\.((?:\w+\.)+\w+)(?=[\)\[\s]|$)", joined, text, flags=re.M)
+
+
+# the layout run prints "route NAME LENGTH um (...)" for every route it measures
+def routes():
+    if not ROUTES.is_file():
+        raise BenchError(f"{ROUTES.relative_to(ROOT)} not found, run make layout")
+    found = {}
+    for line in ROUTES.read_text().splitlines():
+        if not line.startswith("route "):
+            continue
+        match = re.match(r"route (\S+) (\S+) um\b", line)
+        if not match:
+            raise BenchError(f"{ROUTES.relative_to(ROOT)}: cannot read {line!r}")
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{ROUTES.relative_to(ROOT)}: cannot read {line!r}")
+    return found
 
 
 def folder(path):

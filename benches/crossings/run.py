@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import EXTRACTED, BenchError, deck, printed, simulate, spiceinit  # noqa: E402
+from kit import EXTRACTED, BenchError, crossing, deck, printed, simulate, spiceinit  # noqa: E402
 from vband import sparam  # noqa: E402
 
 BUILD = ROOT / "build" / "crossings"
@@ -25,11 +25,6 @@ FIGURES = {
     "bias": ("vce_max_v", "vce_lower_min_v", "idd_ma", "vce_off_max_v", "ratio_q1_q5",
              "ratio_q3_q6"),
 }
-
-
-def crossing(hbt, passives, mos, vdd, temp):
-    return {"hbt": f"hbt_{hbt}", "res": f"res_{passives}", "cap": f"cap_{passives}",
-            "mos": f"mos_{mos}", "vdd": vdd, "temp": temp}
 
 
 # process at one end, then HBTs against the passives with the MOS typical

@@ -13,14 +13,14 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import EXTRACTED, BenchError, CORNERS, folder, ngspice, setup, spiceinit  # noqa: E402
+from kit import EXTRACTED, ROUTES, BenchError, CORNERS, folder, ngspice, routes, setup  # noqa: E402
+from kit import spiceinit  # noqa: E402
 from kit import deck as bench_deck  # noqa: E402
 from vband import band, rawfile, sparam  # noqa: E402
 from vband.ringing import swing  # noqa: E402
 
 BENCHES = ROOT / "benches" / "route"
 BUILD = ROOT / "build" / "route"
-ROUTES = ROOT / "build" / "layout" / "lna_core.log"
 
 # the measured loop times these, at 1 pH/um
 SCALES = (0.0, 1.0, 1.5)
@@ -63,18 +63,8 @@ def label(scale):
     return f"x{scale:g}".replace(".", "p")
 
 
-# the layout run prints "route NAME LENGTH um (...)" for every route it measures
 def measured():
-    if not ROUTES.is_file():
-        raise BenchError(f"{ROUTES.relative_to(ROOT)} not found, run make layout")
-    found = {}
-    for line in ROUTES.read_text().splitlines():
-        if not line.startswith("route "):
-            continue
-        match = re.match(r"route (\S+) (\S+) um\b", line)
-        if not match:
-            raise BenchError(f"{ROUTES.relative_to(ROOT)}: cannot read {line!r}")
-        found[match.group(1)] = float(match.group(2))
+    found = routes()
     loops = {}
     for cap, (_, _, loop) in DECOUPLING.items():
         if loop not in found:

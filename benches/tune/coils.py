@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 import math
-import re
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,23 +12,16 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import EXTRACTED, BenchError, deck, simulate, spiceinit  # noqa: E402
+from kit import EXTRACTED, ROUTES, BenchError, CORNERS, crossing, deck, routes  # noqa: E402
+from kit import simulate, spiceinit  # noqa: E402
 from vband import coil, noise, sparam  # noqa: E402
 
 BUILD = ROOT / "build" / "tune"
 COILS = ROOT / "design" / "lna_coils.spice"
-ROUTES = ROOT / "build" / "layout" / "lna_core.log"
 
 # the sign-off corners and the two crossings that bound S21 and S11
-CORNERS = {
-    "tt": ("typ", "typ", "tt", 2.1, 27.0),
-    "slow_cold": ("wcs", "wcs", "ss", 2.0, -20.0),
-    "slow_hot": ("wcs", "wcs", "ss", 2.0, 85.0),
-    "fast_cold": ("bcs", "bcs", "ff", 2.2, -20.0),
-    "fast_hot": ("bcs", "bcs", "ff", 2.2, 85.0),
-    "hbt_bcs_cold_2v2": ("bcs", "wcs", "tt", 2.2, -20.0),
-    "hbt_wcs_hot_2v0": ("wcs", "bcs", "tt", 2.0, 85.0),
-}
+CORNERS = dict(CORNERS, hbt_bcs_cold_2v2=crossing("bcs", "wcs", "tt", 2.2, -20.0),
+               hbt_wcs_hot_2v0=crossing("wcs", "bcs", "tt", 2.0, 85.0))
 NOISE_CORNER = "slow_hot"
 
 # each coil's nodes and the drawn routes in series with it
@@ -47,22 +40,14 @@ EVALUATIONS = 170
 TIMEOUT = 300
 
 
-def setup(name):
-    hbt, passives, mos, vdd, temp = CORNERS[name]
-    return {"hbt": f"hbt_{hbt}", "res": f"res_{passives}", "cap": f"cap_{passives}",
-            "mos": f"mos_{mos}", "vdd": vdd, "temp": temp}
-
-
 def floors():
-    if not ROUTES.is_file():
-        raise BenchError(f"{ROUTES.relative_to(ROOT)} not found, run make layout")
-    found = dict(re.findall(r"^route (\S+) (\S+) um", ROUTES.read_text(), flags=re.M))
+    found = routes()
     least = {}
-    for name, routes in ROUTED.items():
-        missing = [route for route in routes if route not in found]
+    for name, drawn in ROUTED.items():
+        missing = [route for route in drawn if route not in found]
         if missing:
             raise BenchError(f"{ROUTES.relative_to(ROOT)} has no route {missing[0]}")
-        least[name] = sum(float(found[route]) for route in routes) * 1e-12 + SPARE
+        least[name] = sum(found[route] for route in drawn) * 1e-12 + SPARE
     return least
 
 
@@ -77,14 +62,15 @@ def coils_text(values):
 
 def run(tag, corner, bench, coils):
     path = BUILD / f"{tag}_{corner}_{bench}"
-    inputs = BUILD / "coils" / f"{tag}.spice"
-    text = deck(ROOT / "benches" / f"{bench}.sp", setup(corner), netlist=EXTRACTED,
+    text = deck(ROOT / "benches" / f"{bench}.sp", CORNERS[corner], netlist=EXTRACTED,
                 extracted=True)
-    text = text.replace(str(COILS), str(inputs))
+    if f".include {COILS}\n" not in text:
+        raise BenchError(f"{bench}.sp does not include {COILS.relative_to(ROOT)}")
+    text = text.replace(f".include {COILS}\n", f".include {coils}\n")
     simulate(f"{tag} {corner} {bench}", path, text, TIMEOUT)
     if bench == "sparam":
         return sparam.figures(sparam.read_network(path / "sparam.raw"))
-    return {"nf_60g_db": noise.nf_at_db(path / "noise.raw", setup(corner)["temp"], 50.0)}
+    return {"nf_60g_db": noise.nf_at_db(path / "noise.raw", CORNERS[corner]["temp"], 50.0)}
 
 
 def evaluate(tag, values):
@@ -92,7 +78,7 @@ def evaluate(tag, values):
     inputs.parent.mkdir(parents=True, exist_ok=True)
     inputs.write_text(coils_text(values))
     jobs = [(corner, "sparam") for corner in CORNERS] + [(NOISE_CORNER, "noise")]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
         futures = {job: pool.submit(run, tag, *job, inputs) for job in jobs}
     results = {}
     for (corner, _), future in futures.items():
