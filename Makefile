@@ -15,6 +15,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/extract.mk
 include mk/tune.mk
+include mk/model.mk
 
 # the Python packages of the measurement posts and tests
 build/requirements.stamp: requirements.txt
@@ -22,7 +23,7 @@ build/requirements.stamp: requirements.txt
 	@mkdir -p build
 	@touch $@
 
-typical: netlist layout build/requirements.stamp
+typical: netlist layout model build/requirements.stamp
 	set -e; for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; done
 
 test: netlist pytest signoff
@@ -30,7 +31,7 @@ test: netlist pytest signoff
 pytest: build/requirements.stamp
 	$(PYTHON) -m pytest -q
 
-signoff: netlist layout build/requirements.stamp
+signoff: netlist layout model build/requirements.stamp
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 	set -e; for config in signoff/*.toml; do \

@@ -120,3 +120,26 @@ def gain_from_raw(path: str | Path, f: float = F_TONE,
                   periods: int = PERIODS) -> float:
     t, vsrc, vout = read_transient(path)
     return tone_gain_db(t, vsrc, vout, f=f, periods=periods)
+
+
+# gain of each record of a power sweep written with appendwrite, by the
+# available power that v(src) carries; powers must all differ
+def tone_sweep(path: str | Path, f: float = F_TONE,
+               periods: int = PERIODS) -> tuple[np.ndarray, np.ndarray]:
+    raw = rawfile.read(path)
+    found = []
+    for plot in raw:
+        t = plot["time"]
+        src = tone_phasor(t, plot.vector("v(src)", "src"), f, periods, what="v(src)")
+        out = tone_phasor(t, plot.vector("v(out)", "out"), f, periods, what="v(out)")
+        if abs(src) == 0.0 or abs(out) == 0.0:
+            raise FunctionError(f"{path}: a record carries no tone at {f / 1e9:g} GHz")
+        power = 10.0 * np.log10(abs(src) ** 2 / (8.0 * 50.0) / 1e-3)
+        found.append((float(power), float(20.0 * np.log10(2.0 * abs(out) / abs(src)))))
+    if len(found) < 3:
+        raise FunctionError(f"{path}: {len(found)} tone records, at least 3 are needed")
+    found.sort()
+    pin = np.array([power for power, _ in found])
+    if np.any(np.diff(pin) < 1e-3):
+        raise FunctionError(f"{path}: two records carry the same power")
+    return pin, np.array([gain for _, gain in found])
