@@ -15,6 +15,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/extract.mk
 include mk/tune.mk
+include mk/datasheet.mk
 
 # the Python packages of the measurement posts and tests
 build/requirements.stamp: requirements.txt

@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+import csv
+import math
+import shutil
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from kit import CORNERS, EXTRACTED, BenchError, deck, printed, simulate, spiceinit  # noqa: E402
+from vband import noise, sparam  # noqa: E402
+
+BUILD = ROOT / "build" / "datasheet"
+DOC = ROOT / "doc"
+LIMITS = ROOT / "signoff" / "lna.toml"
+WORKERS = 2
+R_SOURCE = 50.0
+
+BENCHES = {
+    "sparam": ROOT / "benches" / "sparam.sp",
+    "noise": ROOT / "benches" / "noise.sp",
+    "ports": ROOT / "benches" / "datasheet" / "ports.sp",
+}
+TIMEOUTS = {"sparam": 300, "noise": 300, "ports": 900}
+RAW = {"sparam": "sparam.raw", "noise": "noise.raw"}
+
+PLOT_RANGE = (40e9, 80e9)
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:red",
+           "fast_cold": "tab:green", "fast_hot": "tab:orange"}
+
+# each port level is printed for the last 20 ns of its phase and for the 20 ns
+# before, and the two must agree to show that the transient has settled
+PORTS = {
+    "iref_v": ("iref_early_v", 1e-3),
+    "idd_en_high_ma": ("idd_en_high_early_ma", 1e-3),
+    "idd_en_low_ma": ("idd_en_low_early_ma", 1e-3),
+    "ien_high_na": ("ien_high_early_na", 1e-2),
+}
+LEVELS = ("en_high_v", "en_low_v", "iref_en_low_v")
+
+COLUMNS = ("corner", "hbt", "res", "mos", "vcc_v", "temp_c", "s21_60g_db", "s11_max_db",
+           "s22_max_db", "f3db_low_ghz", "f3db_high_ghz", "k_min", "delta_max", "nf_60g_db",
+           "iref_v", "iref_en_low_v", "idd_en_high_ma", "idd_en_low_ma", "ien_high_na", "en_high_v",
+           "en_low_v")
+
+
+def rows(path):
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path.relative_to(ROOT)}: {error}")
+    found = rows(ROOT / data["include"]) if "include" in data else []
+    return found + data.get("spec", [])
+
+
+# limit lines of the plots, from the rows that judge every corner
+def limits():
+    found = {}
+    for row in rows(LIMITS):
+        if "corners" in row or "samples" in row or row.get("stretch", False):
+            continue
+        for key in ("min", "max"):
+            if key in row:
+                found[row.get("figure", "")] = row[key]
+    wanted = ("sparam.s21_60g_db", "sparam.s11_max_db", "sparam.s22_max_db", "noise.nf_60g_db")
+    missing = [figure for figure in wanted if figure not in found]
+    if missing:
+        raise BenchError(f"no limit for {', '.join(missing)} in {LIMITS.relative_to(ROOT)}")
+    return found
+
+
+def run(corner, bench, text):
+    label = f"{corner} {bench}"
+    path = BUILD / corner / bench
+    output = simulate(label, path, text, TIMEOUTS[bench])
+    if bench in RAW and not (path / RAW[bench]).is_file():
+        raise BenchError(f"{label}: {(path / RAW[bench]).relative_to(ROOT)} was not written")
+    return output
+
+
+def finite(label, figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{label}: {name} is {value}")
+    return figures
+
+
+def sparam_figures(corner):
+    label = f"{corner} sparam"
+    try:
+        network = sparam.read_network(BUILD / corner / "sparam" / RAW["sparam"])
+        figures = sparam.figures(network)
+    except (ValueError, KeyError, OSError) as error:
+        raise BenchError(f"{label}: {error}")
+    return network, finite(label, figures)
+
+
+def noise_figures(corner):
+    label = f"{corner} noise"
+    path = BUILD / corner / "noise" / RAW["noise"]
+    temp = CORNERS[corner]["temp"]
+    try:
+        frequency, inoise = noise.read_noise(path)
+        curve = noise.noise_figure_db(inoise, temp, R_SOURCE)
+        at_60 = noise.nf_at_db(path, temp, R_SOURCE)
+    except (ValueError, KeyError, OSError) as error:
+        raise BenchError(f"{label}: {error}")
+    return (frequency, curve), finite(label, {"nf_60g_db": at_60})
+
+
+def port_figures(corner, output):
+    label = f"{corner} ports"
+    found = printed(output)
+    figures = {}
+    for name in (*PORTS, *(early for early, _ in PORTS.values()), *LEVELS):
+        if name not in found:
+            raise BenchError(f"{label}: no {name} in the ngspice output")
+        figures[name] = found[name]
+    finite(label, figures)
+    for name, (early, tolerance) in PORTS.items():
+        if abs(figures[name] - figures[early]) > tolerance:
+            raise BenchError(f"{label}: {name} has not settled "
+                             f"({figures[early]:.6g} then {figures[name]:.6g})")
+    return figures
+
+
+# a row at 60 GHz is marked there alone, a row over the band along the band
+def mark(axis, figure_name, value):
+    if figure_name.endswith("_60g_db"):
+        axis.plot([sparam.F_CENTRE / 1e9], [value], marker="_", markersize=14,
+                  markeredgewidth=2, color="black", linestyle="none")
+    else:
+        axis.hlines(value, sparam.MATCH_BAND[0] / 1e9, sparam.MATCH_BAND[1] / 1e9,
+                    color="black", linewidth=1.2)
+
+
+def plot_sparam(networks, limit, path):
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(5.5, 5.8), dpi=100,
+                                gridspec_kw={"height_ratios": (1.4, 1, 1)})
+    panels = (("|S21| (dB)", (1, 0), "sparam.s21_60g_db"),
+              ("|S11| (dB)", (0, 0), "sparam.s11_max_db"),
+              ("|S22| (dB)", (1, 1), "sparam.s22_max_db"))
+    for axis, (title, (row, column), figure_name) in zip(axes, panels):
+        for corner, network in networks.items():
+            keep = (network.f >= PLOT_RANGE[0]) & (network.f <= PLOT_RANGE[1])
+            axis.plot(network.f[keep] / 1e9, sparam.db(network.s[keep, row, column]),
+                      color=COLOURS[corner], linewidth=1.2, label=corner)
+        mark(axis, figure_name, limit[figure_name])
+        axis.axvspan(sparam.MATCH_BAND[0] / 1e9, sparam.MATCH_BAND[1] / 1e9, color="0.9")
+        axis.set_ylabel(title)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=7, ncol=3)
+    axes[-1].set_xlabel("frequency (GHz)")
+    axes[-1].set_xlim(PLOT_RANGE[0] / 1e9, PLOT_RANGE[1] / 1e9)
+    save(figure, path)
+
+
+def plot_nf(curves, limit, path):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    for corner, (frequency, curve) in curves.items():
+        axis.plot(frequency / 1e9, curve, color=COLOURS[corner], linewidth=1.2, label=corner)
+    mark(axis, "noise.nf_60g_db", limit["noise.nf_60g_db"])
+    axis.axvspan(sparam.MATCH_BAND[0] / 1e9, sparam.MATCH_BAND[1] / 1e9, color="0.9")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("noise figure (dB)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    save(figure, path)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": "made by make datasheet-curves "
+                                                  "(benches/datasheet/curves.py)"},
+                   pil_kwargs={"optimize": True})
+    plt.close(figure)
+
+
+def table(lines):
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    text = ["  ".join(cell.ljust(width) if column == 0 else cell.rjust(width)
+                      for column, (cell, width) in enumerate(zip(line, widths)))
+            for line in lines]
+    text.insert(1, "-" * len(text[0]))
+    return "\n".join(text)
+
+
+def main():
+    spiceinit()
+    limit = limits()
+    decks = {(corner, bench): deck(source, values, netlist=EXTRACTED, extracted=True)
+             for corner, values in CORNERS.items() for bench, source in BENCHES.items()}
+    shutil.rmtree(BUILD, ignore_errors=True)
+    BUILD.mkdir(parents=True)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(run, *key, text) for key, text in decks.items()}
+    outputs = {}
+    failures = []
+    for key, future in futures.items():
+        try:
+            outputs[key] = future.result()
+        except BenchError as error:
+            failures.append(str(error))
+    if failures:
+        raise BenchError("runs that failed:\n" + "\n".join(f"  {line}" for line in failures))
+
+    # figures
+    networks, curves, records = {}, {}, []
+    for corner, values in CORNERS.items():
+        networks[corner], sparams = sparam_figures(corner)
+        curves[corner], noises = noise_figures(corner)
+        ports = port_figures(corner, outputs[(corner, "ports")])
+        record = {"corner": corner, "hbt": values["hbt"], "res": values["res"],
+                  "mos": values["mos"], "vcc_v": values["vdd"], "temp_c": values["temp"],
+                  **sparams, **noises, **ports}
+        records.append({column: record[column] for column in COLUMNS})
+
+    # plots
+    plot_sparam(networks, limit, DOC / "datasheet_sparam.png")
+    plot_nf(curves, limit, DOC / "datasheet_nf.png")
+
+    # table
+    path = BUILD / "figures.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        for record in records:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
+                             for key, value in record.items()})
+
+    print("extracted core with the coil models at the sign-off corners")
+    shown = [column for column in COLUMNS if column not in ("hbt", "res", "mos")]
+    lines = [["figure", *CORNERS]]
+    for column in shown[1:]:
+        lines.append([column, *(f"{record[column]:.4g}" for record in records)])
+    print(table(lines))
+    print(f"wrote {path.relative_to(ROOT)}")
+    for name in ("datasheet_sparam.png", "datasheet_nf.png"):
+        size = (DOC / name).stat().st_size
+        print(f"wrote doc/{name} ({size / 1000:.0f} kB)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"datasheet-curves: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,299 @@
+amber-vband datasheet
+=====================
+
+amber-vband is a 60 GHz low-noise amplifier IP for the receive path of a 57 to
+64 GHz WLAN radio in IHP SG13G2. Its drawn core, ``lna_core``, contains the
+ground-signal-ground RF pad, a shunt-coil ESD path behind a cap_cmim DC block,
+two npn13G2 cascodes with a simultaneous noise and power match, and their 4:1
+mirror bias with an enable. The six coils (Lesd, Lb, Le, Lc1, Lm and Lc2) are
+lumped 2-pi models with a Q of 12 and are placed outside the core, which joins
+them at pins on its top edge. With 100 uA drawn out of IREF and EN high, the
+amplifier gives 16.2 to 25.3 dB of gain and a noise figure of 2.8 to 5.7 dB at
+60 GHz over the sign-off corners.
+
+Block diagram
+-------------
+
+::
+
+                            VCC ─ 20 Ω ─ vs1 ─ cs1      VCC ─ 20 Ω ─ vs2 ─ cs2
+                                          │                           │
+                                     Lc1 ∥ rsh1                  Lc2 ∥ rsh2
+                                          │                           │
+    RFIN pad ─┬─ Cin ── Lb ──●── Q1 ─ Q2 ─●── Cm ── Lm ──●── Q3 ─ Q4 ─●── Cout ── RFOUT
+              │              │    │    │ rd1             │        │ rd2
+            Lesd           2.5k   Le   divider         2.5k       divider
+              │            rhigh  │    onto qd1        rhigh      onto qd2
+             GND             │   GND                     │
+            lna_bias (IREF, EN): PMOS mirror 12x and 13.5x ── Q5 and Q6 (Nx 2) ── VB1, VB2
+
+Q1 and Q2 run at the cascode's minimum-noise current density, and Le and Lb
+set the input match. Stage 2 (Q3 and Q4) has no emitter degeneration, and Lc2
+with Cout matches the output to 50 ohm. The reference current drawn out of
+IREF is mirrored by a PMOS row into Q5 and Q6, which bias Q1 and Q3 at four
+times their current. EN gates the PMOS mirror. Each cascode base is held by an
+rppd divider onto a diode, which stays on when EN is low.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 40 36
+
+   * - Port
+     - Type
+     - Function
+     - Level
+   * - RFIN
+     - RF input
+     - Signal pad of the ground-signal-ground pad, AC-coupled inside
+     - 50 ohm source, DC ground through Lesd
+   * - RFOUT
+     - RF output
+     - AC-coupled through Cout
+     - Drives 50 ohm and the mixer input (30 fF)
+   * - VCC
+     - Supply
+     - Amplifier and bias supply
+     - 2.0 to 2.2 V, 12.9 to 13.6 mA with EN high, 0.31 to 0.47 mA with EN low
+   * - GND
+     - Ground
+     - Pad grounds and core ground, one net
+     - 0 V
+   * - IREF
+     - Bias input
+     - Drain of the diode-connected PMOS of the reference mirror
+     - 100 uA drawn out of the pin, which sits at 0.44 to 0.83 V with EN high
+   * - EN
+     - Static input
+     - Enables the bias when high
+     - High is VCC, low is 0 V, input current below 0.01 pA when high
+
+The reference current flows from VCC through the PMOS diode and out of IREF,
+so it is part of the supply current in both EN states. The external sink must
+hold 100 uA with its terminal as low as 0.44 V (slow_hot). EN was run only at
+VCC and at 0 V, and levels in between are not characterised. With EN low the
+reference, the cascode-base dividers and the trickle resistors from VCC to VB1
+and VB2 still draw current. The cascode bases then stay up and no
+collector-emitter voltage approaches VCC.
+
+.. list-table:: Port levels at each corner
+   :header-rows: 1
+
+   * - Corner
+     - IREF, EN high (V)
+     - Supply, EN high (mA)
+     - Supply, EN low (mA)
+   * - tt
+     - 0.634
+     - 13.19
+     - 0.373
+   * - slow_cold
+     - 0.483
+     - 12.92
+     - 0.310
+   * - slow_hot
+     - 0.437
+     - 12.87
+     - 0.339
+   * - fast_cold
+     - 0.827
+     - 13.54
+     - 0.424
+   * - fast_hot
+     - 0.786
+     - 13.64
+     - 0.471
+
+The levels come from ``make datasheet-curves``, which runs
+``benches/datasheet/ports.sp`` on the extracted core with the coil models at
+each corner. The testbench is a transient, because an operating point that
+fails to converge can pass silently as a transient one. EN is held low for
+20 ns, high until 200 ns and low again until 350 ns. Each level is the average
+over the last 20 ns of its phase, and the run fails unless it agrees with the
+20 ns before to within 1 mV, 1 uA or 10 pA. The EN input current is MOS gate
+leakage only and stays below 0.01 pA at every corner.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - Supply voltage (VCC)
+     - 2.0 to 2.2 V
+   * - Temperature
+     - −20 to 85 °C
+   * - Reference current
+     - 100 uA drawn out of IREF
+   * - Source
+     - 50 ohm
+   * - Load
+     - 50 ohm in parallel with the mixer input of 30 fF
+   * - Coils
+     - Lesd, Lb, Le, Lc1, Lm and Lc2 outside the core, each the value in
+       ``design/lna_coils.spice`` less its routes in the core (Layout of the
+       core, section Routes in series with the coils)
+
+The testbenches feed VCC through 0.5 nH and 0.2 ohm, sink IREF with an ideal
+100 uA source shunted by 5 Mohm and 0.2 pF, and drive EN through 1 kohm.
+
+Every figure in this datasheet is given at the five sign-off corners below.
+Mismatch is off.
+
+=========  =======  ==================  =====  ===========
+Corner     MOS      HBT, resistor, cap  VCC    Temperature
+=========  =======  ==================  =====  ===========
+tt         tt       typical             2.1 V  27 °C
+slow_cold  ss       wcs                 2.0 V  −20 °C
+slow_hot   ss       wcs                 2.0 V  85 °C
+fast_cold  ff       bcs                 2.2 V  −20 °C
+fast_hot   ff       bcs                 2.2 V  85 °C
+=========  =======  ==================  =====  ===========
+
+Results
+-------
+
+The figures below come from ``make datasheet-curves``
+(``benches/datasheet/curves.py``). It runs the sign-off's ``sparam`` and
+``noise`` testbenches and the port testbench on the netlist extracted from the
+drawn core (capacitance only) with the coil models beside it, and takes the
+figures with the same Python measurement as the sign-off (``vband.sparam`` and
+``vband.noise``). Every figure in the table is therefore from the extracted
+layout. The remaining rows of the specification (collector-emitter voltages,
+transient gain and S21 over mismatch) are judged by ``signoff run
+signoff/lna.toml`` and are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 9 9 9 9 9 15
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Source
+   * - S21 at 60 GHz (dB)
+     - at least 14
+     - 21.61
+     - 20.43
+     - 16.15
+     - 25.29
+     - 21.48
+     - extracted layout
+   * - S11, 57 to 64 GHz (dB)
+     - at most −10
+     - −11.89
+     - −10.69
+     - −10.52
+     - −11.56
+     - −12.90
+     - extracted layout
+   * - S22, 57 to 64 GHz (dB)
+     - at most −10 (own row)
+     - −13.17
+     - −11.00
+     - −11.66
+     - −10.31
+     - −10.40
+     - extracted layout
+   * - Noise figure at 60 GHz (dB)
+     - at most 6 (stretch 5)
+     - 3.92
+     - 3.94
+     - 5.67
+     - 2.77
+     - 4.04
+     - extracted layout
+   * - Lower −3 dB edge (GHz)
+     - at most 57
+     - 52.54
+     - 50.54
+     - 49.74
+     - 55.28
+     - 54.68
+     - extracted layout
+   * - Upper −3 dB edge (GHz)
+     - at least 64
+     - 66.89
+     - 64.35
+     - 64.29
+     - 69.85
+     - 69.87
+     - extracted layout
+   * - Least K, 1 to 150 GHz
+     - above 1
+     - 25.0
+     - 19.9
+     - 34.7
+     - 20.9
+     - 33.6
+     - extracted layout
+   * - Largest abs(delta), 1 to 150 GHz
+     - below 1
+     - 0.840
+     - 0.829
+     - 0.825
+     - 0.850
+     - 0.849
+     - extracted layout
+   * - Supply current, EN high (mA)
+     - at most 15 at tt
+     - 13.19
+     - 12.92
+     - 12.87
+     - 13.54
+     - 13.64
+     - extracted layout
+
+The noise figure misses the 5 dB stretch at slow_hot. The S22 row is the
+project's own. The supply current is the settled value, averaged from 160 to
+180 ns after the enable edge. The sign-off's ``bias`` testbench averages it
+from 40 to 50 ns after the edge, before the bias has settled, and gives
+13.0 mA at tt.
+
+S-parameters and noise figure
+-----------------------------
+
+The curves are drawn by ``make datasheet-curves`` from the same runs as the
+results, on the extracted core with the coil models at the five corners. The
+band from 57 to 64 GHz is shaded, and the limits are drawn in black, at 60 GHz
+alone for S21 and the noise figure and across the band for S11 and S22.
+
+.. figure:: datasheet_sparam.png
+   :width: 550
+
+   S21, S11 and S22 from 40 to 80 GHz
+
+The gain peaks at 56.8 GHz at slow_hot and at 62.5 GHz at fast_cold. The slow
+corners therefore lose gain at the top of the band and the fast corners at the
+bottom.
+
+.. figure:: datasheet_nf.png
+   :width: 550
+
+   Noise figure from 54 to 66 GHz, referred to 290 K
+
+At slow_hot the noise figure rises above 6 dB from 63.1 GHz, where no row of
+the specification applies.
+
+Model
+-----
+
+Layout
+------
+
+.. image:: lna_core.png
+   :width: 600
+
+The core is 291 x 300 um, 87,300 um² (``lna_core.area_um2`` from ``signoff run
+signoff/lna_core.toml``). The area binds nothing. The RF pads are on the left
+edge, the coil pins on the top edge, and the VCC, IREF, EN and GND pins on the
+bottom edge (Layout of the core).
