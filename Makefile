@@ -16,6 +16,7 @@ include mk/layout.mk
 include mk/extract.mk
 include mk/tune.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 # the Python packages of the measurement posts and tests
 build/requirements.stamp: requirements.txt
