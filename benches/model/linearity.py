@@ -12,13 +12,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 from kit import CORNERS, BenchError, ngspice  # noqa: E402
-from vband import function, model, rawfile  # noqa: E402
+from vband import function, model, rawfile, sparam  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 FITS = ROOT / "build" / "signoff" / "lna.sim.model" / "spec" / "model"
 BUILD = ROOT / "build" / "linearity"
 OSDI = ROOT / "build" / "model" / "lna.osdi"
 PLOT = ROOT / "doc" / "datasheet_gain.png"
+AGREEMENT = ROOT / "doc" / "datasheet_model.png"
 
 # two tones 100 MHz apart, read over one beat period
 TONES = {"f1": 60.0e9, "f2": 60.1e9, "low": 59.9e9, "high": 60.2e9}
@@ -99,6 +100,35 @@ def draw(results):
     plt.close(fig)
 
 
+# S21 and S11 of the model against the transistors, from the model bench's runs
+def draw_agreement():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.6))
+    for index, name in enumerate(CORNERS):
+        colour = f"C{index}"
+        for raw, style, label in (("core_sparam.raw", "-", name), ("model_sparam.raw", "--", None)):
+            path = FITS / name / raw
+            if not path.is_file():
+                raise BenchError(f"{path} not found")
+            ntwk = sparam.read_network(path)
+            axes[0].plot(ntwk.f / 1e9, sparam.db(ntwk.s[:, 1, 0]), style, color=colour, label=label)
+            axes[1].plot(ntwk.f / 1e9, sparam.db(ntwk.s[:, 0, 0]), style, color=colour)
+    for ax, what in zip(axes, ("|S21| (dB)", "|S11| (dB)")):
+        ax.axvspan(57, 64, color="0.9")
+        ax.set_xlabel("frequency (GHz)")
+        ax.set_ylabel(what)
+        ax.grid(True, alpha=0.4)
+    axes[0].legend(fontsize=7)
+    fig.suptitle("extracted core (solid) and model (dashed)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(AGREEMENT, dpi=90)
+    plt.close(fig)
+
+
 def main():
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} not found; run make model")
@@ -119,7 +149,8 @@ def main():
                           for row in result["tones"])
         print(f"{name:10} {cells}")
     draw(results)
-    print(f"wrote {BUILD / 'linearity.csv'} and {PLOT.relative_to(ROOT)}")
+    draw_agreement()
+    print(f"wrote {BUILD / 'linearity.csv'}, {PLOT.relative_to(ROOT)} and {AGREEMENT.relative_to(ROOT)}")
     return 0
 
 

@@ -27,7 +27,7 @@ foreach pin -40 -35 -30
   let peak = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
   alter @vone[sin] = [ 0 $&peak 60g 0 0 0 ]
   alter @vtwo[sin] = [ 0 $&peak 60.1g 0 0 0 ]
-  tran 0.2p 12n 2n 0.2p
+  tran 0.2p 12.05n 2n 0.2p
   write twotone.raw v(src) v(out)
 end
 .endc
