@@ -12,8 +12,10 @@ iref irefs 0 100u
 riref irefs 0 5meg
 ciref irefs 0 0.2p
 
-* enable low 10 ns, high 10 to 60 ns, low again from 60 ns
-ven enx 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
+* enable low 10 ns, high 10 to 160 ns, low again from 160 ns. The supply
+* current still rises 0.2 mA from 40 to 100 ns after the edge, as the HBTs
+* heat, so each state is read over its last 10 ns.
+ven enx 0 pwl(0 0 10n 0 10.1n {vdd} 160n {vdd} 160.1n 0)
 ren enx en 1k
 
 * the core at the top level, so that its probes reach the extracted netlist
@@ -34,7 +36,7 @@ cmix rfout 0 30f
 
 .options method=gear reltol=1e-4
 .control
-tran 10p 100n
+tran 10p 260n
 
 * collector-emitter voltage of every npn13G2
 let vce_q1 = v(xcore.xs1.c1) - v(e1)
@@ -58,33 +60,33 @@ let vce_all = vecmax(vce_each)
 echo "vce_max_v = $&vce_all"
 
 * enabled and settled
-meas tran l_q1 min vce_q1 from=50n to=60n
-meas tran l_q3 min vce_q3 from=50n to=60n
+meas tran l_q1 min vce_q1 from=150n to=160n
+meas tran l_q3 min vce_q3 from=150n to=160n
 compose vce_lower values $&l_q1 $&l_q3
 let vce_low = vecmin(vce_lower)
 echo "vce_lower_min_v = $&vce_low"
-meas tran idd avg i(vsup) from=50n to=60n
+meas tran idd avg i(vsup) from=150n to=160n
 let idd_on = -idd*1000
 echo "idd_ma = $&idd_on"
-meas tran iref_avg avg i(vpin) from=50n to=60n
+meas tran iref_avg avg i(vpin) from=150n to=160n
 let iref_on = iref_avg*1e6
 echo "iref_ua = $&iref_on"
-meas tran ic1 avg @q.xcore.xs1_xq1.qnpn13g2[ic] from=50n to=60n
-meas tran ic3 avg @q.xcore.xs2_xq3.qnpn13g2[ic] from=50n to=60n
-meas tran ic5 avg @q.xcore.xbias_xq5.qnpn13g2[ic] from=50n to=60n
-meas tran ic6 avg @q.xcore.xbias_xq6.qnpn13g2[ic] from=50n to=60n
+meas tran ic1 avg @q.xcore.xs1_xq1.qnpn13g2[ic] from=150n to=160n
+meas tran ic3 avg @q.xcore.xs2_xq3.qnpn13g2[ic] from=150n to=160n
+meas tran ic5 avg @q.xcore.xbias_xq5.qnpn13g2[ic] from=150n to=160n
+meas tran ic6 avg @q.xcore.xbias_xq6.qnpn13g2[ic] from=150n to=160n
 let ratio15 = ic1/ic5
 let ratio36 = ic3/ic6
 echo "ratio_q1_q5 = $&ratio15"
 echo "ratio_q3_q6 = $&ratio36"
 
 * disabled again, settled
-meas tran off_q1 max vce_q1 from=90n to=100n
-meas tran off_q3 max vce_q3 from=90n to=100n
+meas tran off_q1 max vce_q1 from=250n to=260n
+meas tran off_q3 max vce_q3 from=250n to=260n
 compose vce_off values $&off_q1 $&off_q3
 let vce_off_max = vecmax(vce_off)
 echo "vce_off_max_v = $&vce_off_max"
-meas tran idd_low avg i(vsup) from=90n to=100n
+meas tran idd_low avg i(vsup) from=250n to=260n
 let idd_off = -idd_low*1000
 echo "idd_off_ma = $&idd_off"
 .endc

@@ -287,6 +287,122 @@ the specification applies.
 Model
 -----
 
+``model/lna.va`` is a Verilog-A model of the enabled LNA with its coils,
+compiled by ``make model`` with OpenVAF. Its input and output are small RLC
+networks, its gain a transconductance through a band-pass resonator with tanh
+compression, and its noise an input-referred voltage and current. The
+``model`` bench of ``signoff run signoff/lna.toml`` fits one card a corner
+from transistor runs of the extracted core with the coils and then simulates
+the model alone (Behavioural model). The figures below come from ``signoff
+sim signoff/lna.toml model``, run by ``make linearity``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 60 GHz, model (dB)
+     - Model minus core (dB)
+     - Worst S11, model / core (dB)
+     - NF 60 GHz, model / core (dB)
+     - Input P1dB, model / core (dBm)
+   * - tt
+     - 21.58
+     - -0.028
+     - -12.14 / -11.89
+     - 3.92 / 3.92
+     - -22.09 / -22.18
+   * - slow_cold
+     - 20.44
+     - +0.009
+     - -10.54 / -10.69
+     - 3.94 / 3.94
+     - -22.01 / -21.82
+   * - slow_hot
+     - 16.17
+     - +0.012
+     - -10.16 / -10.52
+     - 5.67 / 5.67
+     - -18.83 / -18.66
+   * - fast_cold
+     - 25.26
+     - -0.039
+     - -11.59 / -11.56
+     - 2.77 / 2.77
+     - -23.29 / -23.59
+   * - fast_hot
+     - 21.45
+     - -0.035
+     - -12.88 / -12.90
+     - 4.04 / 4.04
+     - -19.96 / -20.14
+
+The specification holds the model's S21 at 60 GHz within 1 dB of the
+transistors' at each corner (row ``model_s21``), and the project holds it to
+at least 14 dB (row ``model_s21_60g``). The S11, noise figure and compression
+columns bind nothing. The noise figure agrees at 60 GHz because the noise
+current is fitted to it. Away from 60 GHz the model's noise figure is flat,
+while the core's is 0.05 to 0.2 dB lower at 57 GHz and 0.1 to 0.45 dB higher
+at 64 GHz. The model's worst S11 in the band is within 0.4 dB of the core's.
+
+.. figure:: datasheet_model.png
+   :width: 650
+
+   S21 and S11 of the extracted core (solid) and of the model (dashed),
+   drawn by ``make linearity``
+
+Linearity
+---------
+
+Every figure in this section comes from the model fitted at each corner, as
+``make linearity`` runs it (Linearity). The two-tone intercepts use tones at
+60.0 and 60.1 GHz of -40 dBm each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input P1dB (dBm)
+     - Output P1dB (dBm)
+     - IIP3 (dBm)
+     - OIP3 (dBm)
+     - Source
+   * - tt
+     - -22.1
+     - -1.5
+     - -13.2
+     - 8.3
+     - model
+   * - slow_cold
+     - -22.0
+     - -2.6
+     - -13.1
+     - 7.3
+     - model
+   * - slow_hot
+     - -18.8
+     - -3.7
+     - -9.9
+     - 6.2
+     - model
+   * - fast_cold
+     - -23.3
+     - 1.0
+     - -14.4
+     - 10.8
+     - model
+   * - fast_hot
+     - -20.0
+     - 0.5
+     - -11.0
+     - 10.4
+     - model
+
+.. figure:: datasheet_gain.png
+   :width: 600
+
+   Gain against input power at 60 GHz, model (lines) and the extracted core's
+   own tones from the ``model`` bench (dots)
+
 Layout
 ------
 

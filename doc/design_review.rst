@@ -69,9 +69,11 @@ figures are in the page or report it names.
        is 0.6 ohm under four times Le's 0.98 ohm because Q1 runs hotter than
        Q5, which raises its current by 2 to 4 %.
      - ``bias`` prints ``ratio_q1_q5`` and ``ratio_q3_q6`` at every corner.
-       On the extracted core Ic(Q1)/Ic(Q5) is 4.01 to 4.15 and Ic(Q3)/Ic(Q6)
-       4.00 to 4.20. Both leave 4 ± 3 % at fast_hot, and Q3 and Q6, which
-       have no emitter resistor, at fast_cold too. This is listed in
+       On the extracted core Ic(Q1)/Ic(Q5) is 4.01 to 4.16 and Ic(Q3)/Ic(Q6)
+       4.00 to 4.21. Both leave 4 ± 3 % at fast_hot, and Ic(Q3)/Ic(Q6) at
+       fast_cold too, because the mirror HBTs sit 0.09 to 0.29 V below the
+       amplifier HBTs' Vce. Three attempts are recorded in
+       doc/failures/mirror_ratio.rst, and the item stays in
        ``signoff/pending``.
    * - R7
      - Magic extracts no inductance, so the K row never sees 20 to 50 pH of
@@ -138,11 +140,14 @@ figures are in the page or report it names.
        layout key set, the simulated netlist comes from the drawing, so the
        fault would no longer move S11 and would be reported as not caught.
      - serious
-     - The fault swaps rd1's width and length in the leaf and in the layout
-       script together, and its build remakes both (``make netlist
-       layout``).
-     - The ``[[fault]]`` of ``signoff/lna.toml``, caught by row s11_band on
-       the drawn core in ``signoff run`` (check faults passed).
+     - The first fault swaps rd1's width and length in the leaf and in the
+       layout script together, and its build remakes both (``make netlist
+       layout``). The second types Lc2 in nanohenry in
+       ``design/lna_coils.spice``, a level above the core.
+     - Both ``[[fault]]`` entries of ``signoff/lna.toml`` in ``signoff run``
+       on the drawn core (check faults passed): the first caught by row
+       s11_band, the second by the model's row model_s21_60g (9.2 dB at
+       slow_hot).
    * - R11
      - With inductance in the cd1 and cd2 loops only, K at fast_cold falls
        below 1 between 25 and 30 pH, and the 20 um rule bounds only one side

@@ -98,10 +98,13 @@ that CI does not make.
 | `make tune-coils` | the search that sets the coils on the extracted core at the corners and the worst crossings (doc/layout.rst) |
 | `make crossings` | sparam and bias on the extracted core at the supply, temperature and process crossings that the corners do not hold (doc/crossings.rst) |
 | `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V (doc/bias.rst) |
+| `make model` | compiles the Verilog-A model `model/lna.va` with OpenVAF into `build/model/lna.osdi` |
+| `make linearity` | fits the model at the five corners and records gain against input power, P1dB and IIP3 from it (doc/linearity.rst, doc/model.rst) |
+| `make datasheet-curves` | S-parameter and noise curves and port levels of the extracted core at the five corners (doc/datasheet.rst) |
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 PDK
+The project needs ngspice, OpenVAF, xschem, Magic, netgen, KLayout, the IHP SG13G2 PDK
 under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and
 `signoff`, the sign-off command installed on the design machines. `signoff run` prints a verdict on its
 last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
@@ -114,7 +117,8 @@ that failed is listed in `signoff/pending`.
 | design | xschem leaves, the core and top SPICE levels, the coil model and the coils |
 | layout | the Magic script of the core and its KLayout steps (npn13G2 cells, markers, picture) |
 | benches | sign-off testbenches, technique, block, route and noise runs |
-| vband | Python measurement: raw files, S-parameters, noise figure, K, band edges, Friis |
+| model | the Verilog-A model of the LNA |
+| vband | Python measurement: raw files, S-parameters, noise figure, K, band edges, Friis, the model fit |
 | tests | pytest cases and the planted circuit and layout faults |
 | signoff | sign-off configuration, locked limits and corners, pending list |
 | doc | design notes, the review table and design failures |
