@@ -158,15 +158,117 @@ fast_hot   ff       bcs                 2.2 V  85 °C
 Results
 -------
 
-The figures below come from ``make datasheet-curves``
-(``benches/datasheet/curves.py``). It runs the sign-off's ``sparam`` and
-``noise`` testbenches and the port testbench on the netlist extracted from the
-drawn core (capacitance only) with the coil models beside it, and takes the
-figures with the same Python measurement as the sign-off (``vband.sparam`` and
-``vband.noise``). Every figure in the table is therefore from the extracted
-layout. The remaining rows of the specification (collector-emitter voltages,
-transient gain and S21 over mismatch) are judged by ``signoff run
-signoff/lna.toml`` and are not repeated here.
+Every row of the specification and the project's own rows are judged by
+``signoff run signoff/lna.toml``, which simulates the netlist extracted from
+the drawn core (capacitance only) with the coil models beside it at the five
+corners. The figures below are from its run of 2026-12-22, which ended
+SIGNOFF PASS. The model rows judge the Verilog-A model fitted at each corner
+(Model). No figure of this datasheet comes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 20 18
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst, corner
+     - Source
+   * - S21 at 60 GHz
+     - at least 14 dB
+     - 21.6 dB
+     - 16.2 dB, slow_hot
+     - extracted layout
+   * - S11, 57 to 64 GHz
+     - at most -10 dB
+     - -11.9 dB
+     - -10.5 dB, slow_hot
+     - extracted layout
+   * - Noise figure at 60 GHz
+     - at most 6 dB (stretch 5)
+     - 3.92 dB
+     - 5.67 dB, slow_hot
+     - extracted layout
+   * - Lower -3 dB edge
+     - at most 57 GHz
+     - 52.5 GHz
+     - 55.3 GHz, fast_cold
+     - extracted layout
+   * - Upper -3 dB edge
+     - at least 64 GHz
+     - 66.9 GHz
+     - 64.3 GHz, slow_hot
+     - extracted layout
+   * - Least K, 1 to 150 GHz
+     - above 1
+     - 25.0
+     - 19.9, slow_cold
+     - extracted layout
+   * - Largest abs(delta), 1 to 150 GHz
+     - below 1
+     - 0.840
+     - 0.850, fast_cold
+     - extracted layout
+   * - Largest npn13G2 Vce, EN low, both edges, EN high
+     - at most 1.5 V
+     - 1.14 V
+     - 1.28 V, fast_hot
+     - extracted layout
+   * - Least lower-HBT Vce, enabled
+     - at least 0.8 V
+     - 0.963 V
+     - 0.840 V, slow_cold
+     - extracted layout
+   * - Supply current, enabled, at tt
+     - at most 15 mA
+     - 13.19 mA
+     - 
+     - extracted layout
+   * - Transient gain, -40 dBm at 60 GHz
+     - at least 14 dB
+     - 21.4 dB
+     - 15.6 dB, slow_hot
+     - extracted layout
+   * - S21 at 60 GHz, 20 mismatch samples at tt
+     - at least 14 dB
+     - 20.7 dB least
+     - 
+     - extracted layout
+   * - Model S21 at 60 GHz minus the transistors'
+     - within 1 dB
+     - 0.03 dB
+     - 0.04 dB, fast_cold
+     - model and extracted layout
+   * - S22, 57 to 64 GHz (own row)
+     - at most -10 dB
+     - -13.2 dB
+     - -10.3 dB, fast_cold
+     - extracted layout
+   * - Q1 and Q3 Vce, EN low and settled (own row)
+     - at most 1.5 V
+     - 1.14 V
+     - 1.27 V, fast_hot
+     - extracted layout
+   * - Ringing after the enable edge, last 2 ns (own row)
+     - at most 1 mV
+     - 1.0 uV
+     - 2.1 uV, slow_hot
+     - extracted layout
+   * - Model S21 at 60 GHz (own row)
+     - at least 14 dB
+     - 21.6 dB
+     - 16.2 dB, slow_hot
+     - model
+
+The rows marked own are the project's. The noise figure misses the 5 dB
+stretch at slow_hot. The supply current is read 140 to 150 ns after the enable
+edge, once the HBTs have warmed.
+
+The table below repeats the main figures at each corner, from ``make
+datasheet-curves`` (``benches/datasheet/curves.py``), which runs the
+sign-off's ``sparam`` and ``noise`` testbenches and the port testbench on the
+same extracted netlist and takes the figures with the same Python
+measurement. They agree with the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -252,12 +354,6 @@ signoff/lna.toml`` and are not repeated here.
      - 13.54
      - 13.64
      - extracted layout
-
-The noise figure misses the 5 dB stretch at slow_hot. The S22 row is the
-project's own. The supply current is the settled value, averaged from 160 to
-180 ns after the enable edge. The sign-off's ``bias`` testbench averages it
-from 40 to 50 ns after the edge, before the bias has settled, and gives
-13.0 mA at tt.
 
 S-parameters and noise figure
 -----------------------------

@@ -51,7 +51,8 @@ figure below comes from its extracted netlist with the coil models beside it.
 
 The figures come from `signoff run signoff/lna.toml`, which simulates the
 netlist extracted from the drawn core (capacitance only) with the coil models
-of `design/lna_coils.spice`, so every figure is from the extracted layout.
+of `design/lna_coils.spice`, so every figure is from the extracted layout,
+except the two model rows, which come from the model (run of 2026-12-22).
 Corners are tt (2.1 V, 27 C), slow_cold and slow_hot (ss, wcs, 2.0 V, -20 and
 85 C) and fast_cold and fast_hot (ff, bcs, 2.2 V, -20 and 85 C).
 
@@ -66,18 +67,23 @@ Corners are tt (2.1 V, 27 C), slow_cold and slow_hot (ss, wcs, 2.0 V, -20 and
 | largest abs(delta), 1 to 150 GHz | below 1 | 0.840 | 0.850, fast_cold |
 | largest npn13G2 Vce, EN low, edges, high | at most 1.5 V | 1.14 V | 1.28 V, fast_hot |
 | least lower-HBT Vce, enabled | at least 0.8 V | 0.963 V | 0.840 V, slow_cold |
-| supply current at tt | at most 15 mA | 13.0 mA | |
+| supply current at tt | at most 15 mA | 13.2 mA | |
 | transient gain, -40 dBm at 60 GHz | at least 14 dB | 21.4 dB | 15.6 dB, slow_hot |
 | S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 20.7 dB least | |
 | S22, 57 to 64 GHz (own row) | at most -10 dB | -13.2 dB | -10.3 dB, fast_cold |
 | Q1 and Q3 Vce, EN low and settled (own row) | at most 1.5 V | 1.14 V | 1.27 V, fast_hot |
 | ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 1.0 uV | 2.1 uV, slow_hot |
+| model S21 at 60 GHz minus the transistors' | within 1 dB | 0.03 dB | 0.04 dB, fast_cold |
+| model S21 at 60 GHz (own row) | at least 14 dB | 21.6 dB | 16.2 dB, slow_hot |
 
-The last three rows are the project's own. The noise figure misses the 5 dB
-stretch row at slow_hot. `signoff run signoff/lna_core.toml` passes DRC with
-zero errors, LVS and the extraction of the core, whose area is 87,300 um²
-(binding nothing). The model row, the parts not built yet and the mirror
-ratios at the fast corners stand in `signoff/pending`.
+The rows marked own are the project's. The model rows judge the Verilog-A
+model of doc/model.rst, fitted from the extracted core at each corner by the
+`model` bench. The noise figure misses the 5 dB stretch row at slow_hot.
+`signoff run signoff/lna_core.toml` passes DRC with zero errors, LVS and the
+extraction of the core, whose area is 87,300 um² (binding nothing). The mirror
+ratios at the fast corners stand in `signoff/pending` (doc/failures/mirror_ratio.rst).
+The datasheet, doc/datasheet.rst, gives the ports, the conditions, the curves
+at the five corners and the model's linearity.
 
 ## Use
 
