@@ -2,6 +2,8 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -166,3 +168,38 @@ def printed(text):
             except ValueError:
                 pass
     return found
+
+
+# the [[spec]] rows of a configuration and of the files it includes
+def rows(path):
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path.relative_to(ROOT)}: {error}")
+    found = rows(ROOT / data["include"]) if "include" in data else []
+    return found + data.get("spec", [])
+
+
+# run(*key, text) for every key of jobs, a few at a time; the failures are
+# returned as messages, so that every run is tried
+def run_all(jobs, run, workers):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(run, *key, text) for key, text in jobs.items()}
+    results = {}
+    failures = []
+    for key, future in futures.items():
+        try:
+            results[key] = future.result()
+        except BenchError as error:
+            failures.append(str(error))
+    return results, failures
+
+
+# a plain text table, the first column left-aligned, ruled under its heads
+def table(lines, heads=1):
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    text = ["  ".join(cell.ljust(width) if column == 0 else cell.rjust(width)
+                      for column, (cell, width) in enumerate(zip(line, widths)))
+            for line in lines]
+    text.insert(heads, "-" * len(text[0]))
+    return "\n".join(text)

@@ -197,20 +197,20 @@ def _rms(model, p, target, f):
     return float(np.sqrt(np.mean(np.abs(model(p, f) - target) ** 2)))
 
 
-def fit_input(data: Sweep) -> dict:
-    found = _solve(INPUT, INPUT_START, _reflection_residual(s11, data.s11, data.f)).values
-    error = _rms(s11, found, data.s11, data.f)
+def _fit_port(names, start, model, target, f, what):
+    found = _solve(names, start, _reflection_residual(model, target, f)).values
+    error = _rms(model, found, target, f)
     if error > PORT_RMS_MAX:
-        raise FitError(f"input network misses S11 by {error:.3g} rms (limit {PORT_RMS_MAX})")
+        raise FitError(f"{what} by {error:.3g} rms (limit {PORT_RMS_MAX})")
     return found
+
+
+def fit_input(data: Sweep) -> dict:
+    return _fit_port(INPUT, INPUT_START, s11, data.s11, data.f, "input network misses S11")
 
 
 def fit_output(data: Sweep) -> dict:
-    found = _solve(OUTPUT, OUTPUT_START, _reflection_residual(s22, data.s22, data.f)).values
-    error = _rms(s22, found, data.s22, data.f)
-    if error > PORT_RMS_MAX:
-        raise FitError(f"output network misses S22 by {error:.3g} rms (limit {PORT_RMS_MAX})")
-    return found
+    return _fit_port(OUTPUT, OUTPUT_START, s22, data.s22, data.f, "output network misses S22")
 
 
 def db(values):

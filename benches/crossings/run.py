@@ -3,15 +3,14 @@ import csv
 import math
 import shutil
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import EXTRACTED, BenchError, crossing, deck, printed, simulate, spiceinit  # noqa: E402
+from kit import (EXTRACTED, BenchError, crossing, deck, printed, rows, run_all,  # noqa: E402
+                 simulate, spiceinit, table)
 from vband import sparam  # noqa: E402
 
 BUILD = ROOT / "build" / "crossings"
@@ -43,15 +42,6 @@ def crossings():
 
 
 CROSSINGS = crossings()
-
-
-def rows(path):
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path.relative_to(ROOT)}: {error}")
-    found = rows(ROOT / data["include"]) if "include" in data else []
-    return found + data.get("spec", [])
 
 
 # a row is judged at every crossing unless it names its corners or is a
@@ -112,15 +102,6 @@ def run(name, bench, text):
     return figures
 
 
-def table(lines):
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    text = ["  ".join(cell.ljust(width) if column == 0 else cell.rjust(width)
-                      for column, (cell, width) in enumerate(zip(line, widths)))
-            for line in lines]
-    text.insert(2, "-" * len(text[0]))
-    return "\n".join(text)
-
-
 def corner_cells(values):
     return [values["hbt"][4:], values["res"][4:], values["mos"][4:], f"{values['vdd']:.1f}",
             f"{values['temp']:g}"]
@@ -135,15 +116,7 @@ def main():
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {key: pool.submit(run, *key, text) for key, text in decks.items()}
-    results = {}
-    failures = []
-    for key, future in futures.items():
-        try:
-            results[key] = future.result()
-        except BenchError as error:
-            failures.append(str(error))
+    results, failures = run_all(decks, run, WORKERS)
 
     # verdicts
     missed = []
@@ -198,7 +171,7 @@ def main():
             lines.append([name, *corner_cells(values), *cells])
         print()
         print(bench)
-        print(table(lines))
+        print(table(lines, heads=2))
     print()
     print("* misses its limit, a bracketed limit holds at tt only and is not judged here")
 

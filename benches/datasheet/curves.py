@@ -3,8 +3,6 @@ import csv
 import math
 import shutil
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -17,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import CORNERS, EXTRACTED, BenchError, deck, printed, simulate, spiceinit  # noqa: E402
+from kit import (CORNERS, EXTRACTED, BenchError, deck, printed, rows, run_all,  # noqa: E402
+                 simulate, spiceinit, table)
 from vband import noise, sparam  # noqa: E402
 
 BUILD = ROOT / "build" / "datasheet"
@@ -52,15 +51,6 @@ COLUMNS = ("corner", "hbt", "res", "mos", "vcc_v", "temp_c", "s21_60g_db", "s11_
            "s22_max_db", "f3db_low_ghz", "f3db_high_ghz", "k_min", "delta_max", "nf_60g_db",
            "iref_v", "iref_en_low_v", "idd_en_high_ma", "idd_en_low_ma", "ien_high_na", "en_high_v",
            "en_low_v")
-
-
-def rows(path):
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path.relative_to(ROOT)}: {error}")
-    found = rows(ROOT / data["include"]) if "include" in data else []
-    return found + data.get("spec", [])
 
 
 # limit lines of the plots, from the rows that judge every corner
@@ -186,15 +176,6 @@ def save(figure, path):
     plt.close(figure)
 
 
-def table(lines):
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    text = ["  ".join(cell.ljust(width) if column == 0 else cell.rjust(width)
-                      for column, (cell, width) in enumerate(zip(line, widths)))
-            for line in lines]
-    text.insert(1, "-" * len(text[0]))
-    return "\n".join(text)
-
-
 def main():
     spiceinit()
     limit = limits()
@@ -203,15 +184,7 @@ def main():
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {key: pool.submit(run, *key, text) for key, text in decks.items()}
-    outputs = {}
-    failures = []
-    for key, future in futures.items():
-        try:
-            outputs[key] = future.result()
-        except BenchError as error:
-            failures.append(str(error))
+    outputs, failures = run_all(decks, run, WORKERS)
     if failures:
         raise BenchError("runs that failed:\n" + "\n".join(f"  {line}" for line in failures))
 
