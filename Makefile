@@ -12,6 +12,7 @@ include mk/technique.mk
 include mk/friis.mk
 include mk/route.mk
 include mk/crossings.mk
+include mk/drive.mk
 include mk/layout.mk
 include mk/extract.mk
 include mk/tune.mk

@@ -97,6 +97,7 @@ that CI does not make.
 | `make noise-resistors` | shows that rhigh and rppd make thermal noise in `.noise` (doc/noise.rst) |
 | `make tune-coils` | the search that sets the coils on the extracted core at the corners and the worst crossings (doc/layout.rst) |
 | `make crossings` | sparam and bias on the extracted core at the supply, temperature and process crossings that the corners do not hold (doc/crossings.rst) |
+| `make vce-drive` | the largest 60 GHz input that keeps every npn13G2 at or under 1.5 V, at fast_hot and fast_cold (Collector-emitter voltage under drive) |
 | `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V (doc/bias.rst) |
 
 ## Tools
