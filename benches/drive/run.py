@@ -4,8 +4,6 @@ import math
 import re
 import shutil
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import CORNERS, EXTRACTED, BenchError, deck, simulate, spiceinit  # noqa: E402
+from kit import CORNERS, EXTRACTED, BenchError, deck, rows, run_all, simulate, spiceinit  # noqa: E402
 from vband import rawfile  # noqa: E402
 from vband.function import F_TONE, FunctionError, tone_gain_db, tone_phasor  # noqa: E402
 
@@ -39,15 +37,6 @@ SAMPLES_PER_PERIOD = 64
 # halves of the window has not settled. Only the runs up to the first one
 # over the limit decide the result, so only those must settle.
 DRIFT_LIMIT = 5e-3
-
-
-def rows(path):
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path.relative_to(ROOT)}: {error}")
-    found = rows(ROOT / data["include"]) if "include" in data else []
-    return found + data.get("spec", [])
 
 
 def limit():
@@ -175,17 +164,10 @@ def run(corner, pin_dbm, pairs):
 
 
 def batch(jobs, pairs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run, corner, pin, pairs) for corner, pin in jobs]
-    results, failures = [], []
-    for future in futures:
-        try:
-            results.append(future.result())
-        except BenchError as error:
-            failures.append(str(error))
+    results, failures = run_all({job: pairs for job in jobs}, run, WORKERS)
     if failures:
         raise BenchError("runs that failed:\n" + "\n".join(f"  {item}" for item in failures))
-    return results
+    return [results[job] for job in jobs]
 
 
 # the largest power below the first one that exceeds the limit
