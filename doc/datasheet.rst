@@ -499,6 +499,38 @@ Every figure in this section comes from the model fitted at each corner, as
    Gain against input power at 60 GHz, model (lines) and the extracted core's
    own tones from the ``model`` bench (dots)
 
+Largest input
+-------------
+
+The specification's Vce row is judged without a signal. Under a 60 GHz input
+the output swing adds to Q4's collector-emitter voltage. ``make vce-drive``
+raises the available input power on the extracted core with the coils at the
+two corners with 2.2 V until some npn13G2's peak Vce passes 1.5 V (Collector-
+emitter voltage under drive). These figures are from the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest input keeping every Vce at or below 1.5 V (dBm)
+     - Limiting device, its peak Vce (V)
+     - Output power there (dBm)
+     - Source
+   * - fast_hot
+     - -16.0
+     - Q4, 1.494
+     - 3.4
+     - extracted layout
+   * - fast_cold
+     - -22.5
+     - Q4, 1.491
+     - 1.7
+     - extracted layout
+
+The grid steps are 0.5 dB near the limit, and the peaks may read up to about
+4 mV low at the step size used, so the fast_hot figure holds by 2 mV. At
+fast_cold the limit lies 0.8 dB above the input 1 dB compression point.
+
 Layout
 ------
 
@@ -509,3 +541,18 @@ The core is 291 x 300 um, 87,300 um² (``lna_core.area_um2`` from ``signoff run
 signoff/lna_core.toml``). The area binds nothing. The RF pads are on the left
 edge, the coil pins on the top edge, and the VCC, IREF, EN and GND pins on the
 bottom edge (Layout of the core).
+
+Sign-off
+--------
+
+``signoff run signoff/lna.toml --release`` and ``signoff run
+signoff/lna_core.toml --release`` were run once on 2026-12-22, on the design
+as committed with this datasheet. Their last lines were::
+
+    SIGNOFF PASS lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS lna_core: 6 passed; not applicable: lef, rebuilt, goals
+
+The stretch row of the noise figure is missed at slow_hot (5.67 dB against
+5 dB) and gates nothing. ``signoff/pending`` still holds the project's own
+item on the mirror ratios at the fast corners (Mirror ratios at the fast
+corners), which the sign-off command does not judge.

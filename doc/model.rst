@@ -70,7 +70,7 @@ several scaled copies of a typical card. Points from 57 to 64 GHz count twice.
    compression, relative to the -40 dBm tone.
 
 A fit is refused, and the bench fails, when a port misses its reflection by
-more than 0.08 rms, when the gain misses |S21| by more than 1 dB anywhere in
+more than 0.08 rms, when the gain misses the magnitude of S21 by more than 1 dB in
 57 to 64 GHz, or when the -40 dBm tone is compressed by more than 0.05 dB in
 the fitted model. The model's card is written to ``model.spice`` in the run
 folder, and ``benches/model/model.sp`` simulates it with the same fixtures
