@@ -359,7 +359,7 @@ S-parameters and noise figure
 -----------------------------
 
 The curves are drawn by ``make datasheet-curves`` from the same runs as the
-results, on the extracted core with the coil models at the five corners. The
+figures at each corner, on the extracted core with the coil models at the five corners. The
 band from 57 to 64 GHz is shaded, and the limits are drawn in black, at 60 GHz
 alone for S21 and the noise figure and across the band for S11 and S22.
 

@@ -4,7 +4,7 @@
 module lna(rfin, rfout, gnd);
     inout rfin, rfout, gnd;
     electrical rfin, rfout, gnd;
-    electrical pad, mid, base, tail, res, core;
+    electrical pad, mid, tail, res, core;
 
     // input: lp parallel to cp at the pad, then rs, ls and cs in series to ground
     parameter real lp = 160p from (0:inf);
