@@ -546,7 +546,7 @@ Sign-off
 --------
 
 ``signoff run signoff/lna.toml --release`` and ``signoff run
-signoff/lna_core.toml --release`` were run once on 2026-12-22, on the design
+signoff/lna_core.toml --release`` were run on 2026-12-22, on the design
 as committed with this datasheet. Their last lines were::
 
     SIGNOFF PASS lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
