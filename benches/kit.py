@@ -62,26 +62,36 @@ def core(netlist=SCHEMATIC):
     return f".include {netlist}\n"
 
 
-# a bench as the sign-off prepares it: title, corner, core netlist, then the body
-# with its design includes made absolute, because it runs in its own folder
-def deck(bench, values, control=None, netlist=SCHEMATIC, extracted=False):
+# a bench's title and body, its design includes made absolute, because it runs
+# in its own folder, and its control section replaced where one is given
+def parts(bench, control=None):
     bench = Path(bench)
+    if not bench.is_file():
+        raise BenchError(f"bench {bench} not found")
     text = bench.read_text()
     text = re.sub(r"^\.include (design/\S+)", lambda match: f".include {ROOT / match.group(1)}",
                   text, flags=re.M)
-    relative = re.search(r"^\.(include|lib)\s+([^/\s]\S*)", text, flags=re.M | re.I)
-    if relative:
-        raise BenchError(f"{bench.name}: cannot place {relative.group(2)} in a run folder")
     if control is not None:
-        text = re.sub(r"^\.control\b.*", lambda match: control, text, flags=re.M | re.S)
+        text, count = re.subn(r"^\.control\b.*", lambda match: control, text, flags=re.M | re.S)
+        if count != 1:
+            raise BenchError(f"{bench.name}: no .control section")
 
     # ngspice runs two threads unless told otherwise, which overloads the cores
     # when several runs go side by side
-    text, count = re.subn(r"^\.control\n", ".control\nset num_threads=1\n", text,
-                          count=1, flags=re.M)
-    if count != 1:
-        raise BenchError(f"{bench.name}: no .control section")
-    title, body = text.split("\n", 1)
+    if not re.search(r"^set num_threads=1$", text, flags=re.M):
+        text, count = re.subn(r"^\.control\n", ".control\nset num_threads=1\n", text,
+                              count=1, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{bench.name}: no .control section")
+    return text.split("\n", 1)
+
+
+# a bench as the sign-off prepares it: title, corner, core netlist, then the body
+def deck(bench, values, control=None, netlist=SCHEMATIC, extracted=False):
+    title, body = parts(bench, control)
+    relative = re.search(r"^\.(include|lib)\s+([^/\s]\S*)", body, flags=re.M | re.I)
+    if relative:
+        raise BenchError(f"{Path(bench).name}: cannot place {relative.group(2)} in a run folder")
     if extracted:
         body = flat(body)
     return f"{title}\n{setup(values)}{core(netlist)}{body}"

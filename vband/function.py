@@ -8,6 +8,7 @@ from scipy.interpolate import CubicSpline
 from . import rawfile
 
 F_TONE = 60e9
+R_SOURCE = 50.0
 PERIODS = 20
 SAMPLES_PER_PERIOD = 128
 
@@ -122,6 +123,16 @@ def gain_from_raw(path: str | Path, f: float = F_TONE,
     return tone_gain_db(t, vsrc, vout, f=f, periods=periods)
 
 
+# power available from a 50 ohm source of a given open-circuit peak voltage, and back
+def available_dbm(peak):
+    power = np.asarray(peak, dtype=float) ** 2 / (8.0 * R_SOURCE)
+    return 10.0 * np.log10(power / 1e-3)
+
+
+def source_peak(dbm):
+    return np.sqrt(8.0 * R_SOURCE * 1e-3 * 10.0 ** (np.asarray(dbm, dtype=float) / 10.0))
+
+
 # gain of each record of a power sweep written with appendwrite, by the
 # available power that v(src) carries; powers must all differ
 def tone_sweep(path: str | Path, f: float = F_TONE,
@@ -134,8 +145,7 @@ def tone_sweep(path: str | Path, f: float = F_TONE,
         out = tone_phasor(t, plot.vector("v(out)", "out"), f, periods, what="v(out)")
         if abs(src) == 0.0 or abs(out) == 0.0:
             raise FunctionError(f"{path}: a record carries no tone at {f / 1e9:g} GHz")
-        power = 10.0 * np.log10(abs(src) ** 2 / (8.0 * 50.0) / 1e-3)
-        found.append((float(power), float(20.0 * np.log10(2.0 * abs(out) / abs(src)))))
+        found.append((float(available_dbm(abs(src))), float(20.0 * np.log10(2.0 * abs(out) / abs(src)))))
     if len(found) < 3:
         raise FunctionError(f"{path}: {len(found)} tone records, at least 3 are needed")
     found.sort()

@@ -8,6 +8,7 @@ from scipy.constants import Boltzmann
 from scipy.optimize import brentq, least_squares
 
 from . import band
+from .function import available_dbm, source_peak
 from .noise import T0, kelvin
 
 Z0 = 50.0
@@ -29,6 +30,7 @@ SMALL_SIGNAL_DB = 0.05
 INPUT = ("lp", "cp", "rs", "ls", "cs")
 OUTPUT = ("rout", "lout", "co", "cout")
 GAIN = ("gm", "f0", "q")
+CARD = INPUT + OUTPUT + GAIN + ("vn2", "in2", "isat")
 
 # starting points, near the typical fit; each fit also starts from scaled copies
 INPUT_START = {"lp": 160e-12, "cp": 70e-15, "rs": 28.0, "ls": 240e-12, "cs": 40e-15}
@@ -277,15 +279,6 @@ def drive(p, f: float = F_CENTRE) -> float:
     return float(abs(p["gm"] * control(p, f) * bandpass(f, p["f0"], p["q"])))
 
 
-def available_dbm(source_peak):
-    power = np.asarray(source_peak, dtype=float) ** 2 / (8.0 * Z0)
-    return 10.0 * np.log10(power / 1e-3)
-
-
-def source_peak(dbm):
-    return np.sqrt(8.0 * Z0 * 1e-3 * 10.0 ** (np.asarray(dbm, dtype=float) / 10.0))
-
-
 # isat from the compression of the transistors' tone gain at each power. The
 # first power must be small signal, and the fit holds the points between 0.2
 # and 3 dB of compression, where the 1 dB point lies.
@@ -317,7 +310,7 @@ def fit_isat(pin_dbm, gain_db, transconductance: float) -> float:
     if not result.success:
         raise FitError(f"compression fit did not converge: {result.message}")
     isat = float(math.exp(result.x[0]))
-    first = compression_db(transconductance * source_peak(pin[0]) / isat)[0]
+    first = compression_db(reference / isat)[0]
     if first < -SMALL_SIGNAL_DB:
         raise FitError(f"the first power is compressed {-first:.3g} dB, so it is not small signal")
     return isat
@@ -357,8 +350,8 @@ def fit(data: Sweep, nf_db: float, rn: float, temp_c: float, pin_dbm, gain_db) -
 
 
 def card(p, name: str = "lna_fit") -> str:
-    missing = [key for key in INPUT + OUTPUT + GAIN + ("vn2", "in2", "isat") if key not in p]
+    missing = [key for key in CARD if key not in p]
     if missing:
         raise FitError(f"model card lacks {', '.join(missing)}")
-    values = " ".join(f"{key}={p[key]:.8g}" for key in INPUT + OUTPUT + GAIN + ("vn2", "in2", "isat"))
+    values = " ".join(f"{key}={p[key]:.8g}" for key in CARD)
     return f".model {name} lna {values}\n"

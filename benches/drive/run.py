@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import csv
-import math
 import re
 import shutil
 import sys
@@ -15,7 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from kit import CORNERS, EXTRACTED, BenchError, deck, rows, run_all, simulate, spiceinit  # noqa: E402
 from vband import rawfile  # noqa: E402
-from vband.function import F_TONE, FunctionError, tone_gain_db, tone_phasor  # noqa: E402
+from vband.function import (F_TONE, FunctionError, available_dbm, source_peak,  # noqa: E402
+                            tone_gain_db, tone_phasor)
 
 BENCH = ROOT / "benches" / "drive" / "drive.sp"
 BUILD = ROOT / "build" / "drive"
@@ -85,10 +85,6 @@ def probes(text, ports, found):
             for device, (collector, emitter) in found.items()}
 
 
-def vpk(pin_dbm):
-    return math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
-
-
 def prepared(values, pin_dbm):
     text = deck(BENCH, values, netlist=EXTRACTED, extracted=True)
     text, count = re.subn(r"^\.param pin_dbm=\S+$", f".param pin_dbm={pin_dbm:g}", text,
@@ -132,7 +128,7 @@ def measure(label, raw, pairs, pin_dbm):
                             periods=WINDOW_PERIODS, max_step=MAX_STEP)
     except FunctionError as error:
         raise BenchError(f"{label}: {error}")
-    available = 10 * math.log10(abs(source) ** 2 / 400 / 1e-3)
+    available = float(available_dbm(abs(source)))
     if abs(available - pin_dbm) > 0.01:
         raise BenchError(f"{label}: the source gives {available:.3f} dBm, not {pin_dbm:g}")
 
@@ -227,7 +223,7 @@ def main():
         for record in sorted(records, key=lambda item: (item["corner"], item["pin"])):
             worst = record["peaks"][record["worst"]]
             writer.writerow([record["corner"], record["grid"], f"{record['pin']:g}",
-                             f"{vpk(record['pin']):.6g}",
+                             f"{float(source_peak(record['pin'])):.6g}",
                              *(f"{record['peaks'][name]:.5f}" for name in names),
                              record["worst"], f"{worst:.5f}", f"{record['drift'] * 1e3:.2f}",
                              f"{record['pout']:.3f}", f"{record['gain']:.3f}",

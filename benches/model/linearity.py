@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import numpy as np  # noqa: E402
 
 from kit import CORNERS, BenchError, ngspice  # noqa: E402
 from vband import function, model, rawfile, sparam  # noqa: E402
@@ -41,7 +40,7 @@ def two_tone(path):
             periods = round(f * BEAT)
             phasor[name] = abs(function.tone_phasor(t, out, f, periods, what=f"v(out) at {f / 1e9:g} GHz"))
         drive = abs(function.tone_phasor(t, src, TONES["f1"], round(TONES["f1"] * BEAT), what="v(src)"))
-        pin = float(model.available_dbm(drive))
+        pin = float(function.available_dbm(drive))
         fundamental = dbm(0.5 * (phasor["f1"] + phasor["f2"]))
         third = dbm(0.5 * (phasor["low"] + phasor["high"]))
         oip3 = fundamental + (fundamental - third) / 2.0

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import shutil
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
-from kit import BenchError, ngspice, spiceinit  # noqa: E402
+from kit import BenchError, ngspice, parts, spiceinit  # noqa: E402
 from vband import band, function, model, noise, rawfile, sparam  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -42,23 +41,10 @@ def existing(path, what):
     return path
 
 
-# a deck of the project with the corner and cells that signoff gives, its
-# design includes made absolute and, where given, its control section replaced
-def prepared(bench, header, netlist, control=None):
-    text = existing(bench, "bench").read_text()
-    text = re.sub(r"^\.include (design/\S+)", lambda match: f".include {ROOT / match.group(1)}",
-                  text, flags=re.M)
-    if control is not None:
-        text, count = re.subn(r"^\.control\b.*", lambda match: control, text, flags=re.M | re.S)
-        if count != 1:
-            raise BenchError(f"{bench}: no .control section")
-    if not re.search(r"^set num_threads=1$", text, flags=re.M):
-        text, count = re.subn(r"^\.control\n", ".control\nset num_threads=1\n", text,
-                              count=1, flags=re.M)
-        if count != 1:
-            raise BenchError(f"{bench}: no .control section")
-    title, body = text.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+# a deck of the project with the corner and cells that signoff gives
+def prepared(bench, *includes, control=None):
+    title, body = parts(bench, control)
+    return "".join([f"{title}\n", *(f".include {path}\n" for path in includes), body])
 
 
 def network_sweep(path):
@@ -100,7 +86,7 @@ def main():
 
     # transistors
     deck = run / "core_sparam.sp"
-    deck.write_text(prepared(ROOT / "benches" / "sparam.sp", header, netlist, SPARAM_CONTROL))
+    deck.write_text(prepared(ROOT / "benches" / "sparam.sp", header, netlist, control=SPARAM_CONTROL))
     ngspice("core s-parameters", run, deck.name, TIMEOUT)
     deck = run / "core_drive.sp"
     deck.write_text(prepared(HERE / "drive.sp", header, netlist))
@@ -118,8 +104,7 @@ def main():
     # model
     # at the corner's temperature, for the source resistor's noise
     deck = run / "model.sp"
-    title, body = existing(HERE / "model.sp", "bench").read_text().split("\n", 1)
-    deck.write_text(f"{title}\n.include {header}\n{body}")
+    deck.write_text(prepared(HERE / "model.sp", header))
     ngspice("model", run, deck.name, TIMEOUT)
     model_ntwk, _ = network_sweep(run / "model_sparam.raw")
     model_nf = noise.nf_at_db(run / "model_noise.raw", temp, model.Z0)
