@@ -15,12 +15,17 @@ ciref irefs 0 0.2p
 ven enx 0 pwl(0 0 1n 0 1.1n {vdd})
 ren enx en 1k
 
+* gain high (1) or low (0), driven like en
+.param gain_high=1
+vgain gainx 0 {gain_high*vdd}
+rgain gainx gain 1k
+
 * -40 dBm available from 50 ohm is 6.32 mV peak open circuit
 vtone src 0 dc 0 sin(0 6.325m 60g 0 0 0)
 rsrc src rfin 50
 
 * the core at the top level, so that its probes reach the extracted netlist
-xcore rfin rf1 b1 e1 c2 m b3 c4 out iref en vcc vs1 vs2 0 lna_core
+xcore rfin rf1 b1 e1 c2 m b3 c4 out iref en gain vcc vs1 vs2 0 lna_core
 xcoils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 0 lna_coils
 rload out 0 50
 cmix out 0 30f

@@ -299,3 +299,16 @@ C {devices/lab_pin.sym} 2200 160 1 0 {name=l44 sig_type=std_logic lab=vb2}
 C {devices/lab_pin.sym} 2200 260 3 0 {name=l45 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2200 330 1 0 {name=l46 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2200 430 3 0 {name=l47 sig_type=std_logic lab=gnd}
+T {floating en disables the bias} 2310 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 2200 550 0 0 {name=rpd
+w=0.5u
+l=60u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 2200 500 1 0 {name=l48 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2200 600 3 0 {name=l49 sig_type=std_logic lab=gnd}
+N 2200 520 2200 500 {lab=en}
+N 2200 580 2200 600 {lab=gnd}

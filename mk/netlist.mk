@@ -1,6 +1,6 @@
 NETLIST_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 NETLIST_DIR := $(NETLIST_ROOT)/build/netlist
-NETLIST_LEAVES := lna_rfin lna_stage1 lna_stage2 lna_bias
+NETLIST_LEAVES := lna_rfin lna_stage1 lna_stage2 lna_bias lna_gain
 NETLIST_FILES := $(NETLIST_LEAVES:%=$(NETLIST_DIR)/%.spice)
 NETLIST_XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 

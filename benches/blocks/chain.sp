@@ -6,6 +6,7 @@ amber-vband whole chain, s-parameters and noise parameters
 .include ../../../build/netlist/lna_stage1.spice
 .include ../../../build/netlist/lna_stage2.spice
 .include ../../../build/netlist/lna_bias.spice
+.include ../../../build/netlist/lna_gain.spice
 .include ../../../design/lna_core.spice
 .include ../../../design/lna_coils.spice
 .include ../../../design/lna_top.spice
@@ -20,7 +21,12 @@ ciref iref 0 0.2p
 ven enx 0 {vdd}
 ren enx en 1k
 
-xdut rfin rfout iref en vcc 0 lna_top
+* gain high (1) or low (0), driven like en
+.param gain_high=1
+vgain gainx 0 {gain_high*vdd}
+rgain gainx gain 1k
+
+xdut rfin rfout iref en gain vcc 0 lna_top
 cload rfout 0 30f
 
 * ports

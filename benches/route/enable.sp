@@ -19,7 +19,12 @@ ciref irefs 0 0.2p
 ven enx 0 pwl(0 0 1n 0 1.1n {vdd})
 ren enx en 1k
 
-xcore rfin rf1 b1 e1 c2 m b3 c4 rfout iref en vcc vs1 vs2 0 lna_core
+* gain high (1) or low (0), driven like en
+.param gain_high=1
+vgain gainx 0 {gain_high*vdd}
+rgain gainx gain 1k
+
+xcore rfin rf1 b1 e1 c2 m b3 c4 rfout iref en gain vcc vs1 vs2 0 lna_core
 xcoils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 0 lna_coils
 rin rfin 0 50
 rl rfout 0 50
