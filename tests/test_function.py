@@ -101,3 +101,88 @@ def test_post_fails_on_a_short_transient(tmp_path):
     run_ngspice(tmp_path, deck.replace(old, "tran 0.25p 300p"), name="short.cir",
                 files=("pad10.lib",), outputs=("function.raw",))
     assert_failed(run_post("function", tmp_path), "shorter than the 20 periods")
+
+
+# gain at two powers from a record whose tone steps at a known time
+
+WEAK, STRONG = -40.0, -15.0
+SWITCH = 8 * 60 * T  # 8 ns, whole periods
+
+
+def power_step(t, weak_gain_db, strong_gain_db, powers=(WEAK, STRONG), switch=SWITCH):
+    peaks = function.source_peak(np.array(powers))
+    amplitude = np.where(t < switch, peaks[0], peaks[1])
+    gain = np.where(t < switch, 10 ** (weak_gain_db / 20), 10 ** (strong_gain_db / 20))
+    vsrc = amplitude * np.sin(W * t)
+    vout = 0.5 * gain * amplitude * np.sin(W * t - 0.8) + 0.01
+    return vsrc, vout
+
+
+def test_power_step_gains_by_hand():
+    t = variable_time(1000, seed=SEED + 4)
+    vsrc, vout = power_step(t, 9.0, 8.3)
+    weak, strong = function.power_step_gains(t, vsrc, vout, SWITCH, (WEAK, STRONG))
+    assert weak == pytest.approx(9.0, abs=2e-3)
+    assert strong == pytest.approx(8.3, abs=2e-3)
+    assert weak - strong == pytest.approx(0.7, abs=3e-3)
+    # an expanding amplifier gives a negative loss
+    weak, strong = function.power_step_gains(t, *power_step(t, 8.3, 9.0), SWITCH, (WEAK, STRONG))
+    assert weak - strong == pytest.approx(-0.7, abs=3e-3)
+
+
+def test_power_step_checks_each_power():
+    t = variable_time(1000, seed=SEED + 5)
+    vsrc, vout = power_step(t, 9.0, 8.3, powers=(STRONG, WEAK))
+    with pytest.raises(FunctionError, match="not -40 dBm"):
+        function.power_step_gains(t, vsrc, vout, SWITCH, (WEAK, STRONG))
+    vsrc, vout = power_step(t, 9.0, 8.3, powers=(WEAK, -16.0))
+    with pytest.raises(FunctionError, match=r"gives -16\.00\d* dBm before .* not -15 dBm"):
+        function.power_step_gains(t, vsrc, vout, SWITCH, (WEAK, STRONG))
+    # a step at another time puts the strong tone into the weak window
+    vsrc, vout = power_step(t, 9.0, 8.3, switch=SWITCH - 10 * T)
+    with pytest.raises(FunctionError, match="not -40 dBm"):
+        function.power_step_gains(t, vsrc, vout, SWITCH, (WEAK, STRONG))
+
+
+def test_power_step_needs_both_windows():
+    t = variable_time(400, seed=SEED + 6)
+    vsrc, vout = power_step(t, 9.0, 8.3)
+    with pytest.raises(FunctionError, match="outside the record"):
+        function.power_step_gains(t, vsrc, vout, SWITCH, (WEAK, STRONG))
+    t = variable_time(490, seed=SEED + 7)
+    vsrc, vout = power_step(t, 9.0, 8.3, switch=480 * T)
+    with pytest.raises(FunctionError, match="shorter than the 20 periods"):
+        function.power_step_gains(t, vsrc, vout, 480 * T, (WEAK, STRONG))
+    t = variable_time(40, seed=SEED + 8)
+    vsrc, vout = power_step(t, 9.0, 8.3, switch=10 * T)
+    with pytest.raises(FunctionError, match="shorter"):
+        function.power_step_gains(t, vsrc, vout, 10 * T, (WEAK, STRONG))
+    bad = vout.copy()
+    bad[-3] = np.inf
+    with pytest.raises(FunctionError, match="non-finite"):
+        function.power_step_gains(t, vsrc, bad, 30 * T, (WEAK, STRONG))
+
+
+def test_post_strong_through_ngspice(tmp_path):
+    run_ngspice(tmp_path, "power_step_tran.cir", outputs=("strong.raw",))
+    figures = parse_figures(run_post("strong", tmp_path))
+    assert list(figures) == ["gain_weak_db", "gain_strong_db", "gain_loss_db"]
+    assert figures["gain_weak_db"] == pytest.approx(20 * np.log10(2), abs=5e-3)
+    assert figures["gain_strong_db"] == pytest.approx(0.0, abs=5e-3)
+    assert figures["gain_loss_db"] == pytest.approx(6.0206, abs=5e-3)
+
+
+def test_post_strong_fails_on_a_step_at_another_time(tmp_path):
+    deck = (CASES / "power_step_tran.cir").read_text()
+    assert deck.count("4e-9") == 2
+    run_ngspice(tmp_path, deck.replace("4e-9", "3e-9"), name="early.cir",
+                outputs=("strong.raw",))
+    assert_failed(run_post("strong", tmp_path), "not -40 dBm")
+
+
+def test_post_strong_fails_without_its_tone(tmp_path):
+    deck = (CASES / "power_step_tran.cir").read_text()
+    run_ngspice(tmp_path, deck.replace("write strong.raw v(src) v(out)",
+                                       "write strong.raw v(out)"),
+                name="no_source.cir", outputs=("strong.raw",))
+    assert_failed(run_post("strong", tmp_path), "src")

@@ -52,13 +52,13 @@ def test_usage_errors(tmp_path):
     assert_failed(run_post("nobench", tmp_path), "unknown bench 'nobench'")
 
 
-@pytest.mark.parametrize("bench", ["sparam", "noise", "function"])
+@pytest.mark.parametrize("bench", ["sparam", "noise", "function", "strong"])
 def test_missing_run_folder_fails(tmp_path, bench):
     assert_failed(run_post(bench, None, temp="27"), "SIGNOFF_DIR is not set")
     assert_failed(run_post(bench, tmp_path / "absent", temp="27"), "not a folder")
 
 
-@pytest.mark.parametrize("bench", ["sparam", "noise", "function"])
+@pytest.mark.parametrize("bench", ["sparam", "noise", "function", "strong"])
 def test_missing_raw_file_fails(tmp_path, bench):
     assert_failed(run_post(bench, tmp_path, temp="27"),
                   rf"{bench}\.raw does not exist")

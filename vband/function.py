@@ -16,6 +16,9 @@ SAMPLES_PER_PERIOD = 128
 # most of it cancels in the gain because both vectors share their time points
 MAX_STEP = 1.0 / 8.0
 
+# the spline reads a tone's amplitude within about 1e-4, 0.001 dB
+POWER_TOLERANCE_DB = 0.01
+
 
 class FunctionError(ValueError):
     pass
@@ -121,6 +124,38 @@ def gain_from_raw(path: str | Path, f: float = F_TONE,
                   periods: int = PERIODS) -> float:
     t, vsrc, vout = read_transient(path)
     return tone_gain_db(t, vsrc, vout, f=f, periods=periods)
+
+
+# the tone's gain at two available powers, from a record whose source steps
+# from the first to the second at switch; each gain comes from the last
+# periods before the step or before the end, and each power is checked
+def power_step_gains(t, vsrc, vout, switch: float, powers: tuple[float, float],
+                     f: float = F_TONE, periods: int = PERIODS,
+                     tolerance_db: float = POWER_TOLERANCE_DB) -> tuple[float, float]:
+    t, vsrc = _check_record(t, vsrc, "v(src)")
+    _, vout = _check_record(t, vout, "v(out)")
+    if not t[0] < switch < t[-1]:
+        raise FunctionError(f"power step at {switch * 1e9:g} ns lies outside the record "
+                            f"({t[0] * 1e9:g} to {t[-1] * 1e9:g} ns)")
+    if t[-1] - periods / f < switch - 1e-9 / f:
+        raise FunctionError(f"record after the power step at {switch * 1e9:g} ns is shorter "
+                            f"than the {periods} periods to analyse")
+    gains = []
+    for end, dbm in zip((switch, t[-1]), powers):
+        keep = t <= end + 1e-6 / f
+        src = tone_phasor(t[keep], vsrc[keep], f, periods, what="v(src)")
+        found = float(available_dbm(abs(src))) if abs(src) > 0 else -np.inf
+        if not abs(found - dbm) <= tolerance_db:
+            raise FunctionError(f"v(src) gives {found:.4f} dBm before {end * 1e9:g} ns, "
+                                f"not {dbm:g} dBm")
+        gains.append(tone_gain_db(t[keep], vsrc[keep], vout[keep], f, periods))
+    return gains[0], gains[1]
+
+
+def power_step_from_raw(path: str | Path, switch: float, powers: tuple[float, float],
+                        f: float = F_TONE, periods: int = PERIODS) -> tuple[float, float]:
+    t, vsrc, vout = read_transient(path)
+    return power_step_gains(t, vsrc, vout, switch, powers, f=f, periods=periods)
 
 
 # power available from a 50 ohm source of a given open-circuit peak voltage, and back

@@ -67,6 +67,19 @@ def _function() -> dict[str, float]:
     return {"gain_db": function.gain_from_raw(path)}
 
 
+# the tone of the strong bench steps from -40 to -15 dBm at 4 ns
+STRONG_SWITCH = 4e-9
+STRONG_POWERS = (-40.0, -15.0)
+
+
+def _strong() -> dict[str, float]:
+    path = _raw("strong.raw")
+    from . import function
+
+    weak, strong = function.power_step_from_raw(path, STRONG_SWITCH, STRONG_POWERS)
+    return {"gain_weak_db": weak, "gain_strong_db": strong, "gain_loss_db": weak - strong}
+
+
 def _enable() -> dict[str, float]:
     path = _raw("enable.raw")
     from . import ringing
@@ -79,6 +92,7 @@ BENCHES: dict[str, Callable[[], dict[str, float]]] = {
     "noise": _noise,
     "function": _function,
     "enable": _enable,
+    "strong": _strong,
 }
 
 
