@@ -45,12 +45,13 @@ CROSSINGS = crossings()
 
 
 # a row is judged at every crossing unless it names its corners or is a
-# stretch. Mismatch rows repeat a fixed row and are left out.
+# stretch. Mismatch rows repeat a fixed row and are left out, and so are the
+# low-gain rows, because the crossings run in high gain.
 def limits():
     found = {bench: [] for bench in FIGURES}
     for row in rows(CONFIG):
         bench, _, figure = row.get("figure", "").partition(".")
-        if bench not in FIGURES or "samples" in row:
+        if bench not in FIGURES or "samples" in row or "at" in row:
             continue
         if figure not in FIGURES[bench]:
             raise BenchError(f"row {row.get('name')}: {bench} prints no {figure}")

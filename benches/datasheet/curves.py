@@ -52,11 +52,11 @@ COLUMNS = ("corner", "hbt", "res", "mos", "vcc_v", "temp_c", "s21_60g_db", "s11_
            "en_low_v")
 
 
-# limit lines of the plots, from the rows that judge every corner
+# limit lines of the plots, from the high-gain rows that judge every corner
 def limits():
     found = {}
     for row in rows(LIMITS):
-        if "corners" in row or "samples" in row or row.get("stretch", False):
+        if "corners" in row or "samples" in row or "at" in row or row.get("stretch", False):
             continue
         for key in ("min", "max"):
             if key in row:
