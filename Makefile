@@ -18,6 +18,7 @@ include mk/extract.mk
 include mk/tune.mk
 include mk/model.mk
 include mk/datasheet.mk
+include mk/ports.mk
 
 # the Python packages of the measurement posts and tests
 build/requirements.stamp: requirements.txt

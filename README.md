@@ -108,6 +108,7 @@ that CI does not make.
 | `make model` | compiles the Verilog-A model `model/lna.va` with OpenVAF into `build/model/lna.osdi` |
 | `make linearity` | fits the model at the five corners and records gain against input power, P1dB and IIP3 from it (doc/linearity.rst, doc/model.rst) |
 | `make datasheet-curves` | S-parameter and noise curves and port levels of the extracted core at the five corners (doc/datasheet.rst) |
+| `make ports` | switching thresholds and open-pin states of GAIN and EN at the five corners (doc/ports.rst) |
 
 ## Tools
 
