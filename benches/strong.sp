@@ -15,8 +15,8 @@ ciref irefs 0 0.2p
 ven enx 0 {vdd}
 ren enx en 1k
 
-* low gain, which the strong-signal rows judge
-.param gain_high=0
+* gain high (1) or low (0), driven like en; the strong-signal rows run it low
+.param gain_high=1
 vgain gainx 0 {gain_high*vdd}
 rgain gainx gain 1k
 
