@@ -3,33 +3,46 @@
 amber-vband is a 60 GHz low-noise amplifier for the receive path of a 57 to
 64 GHz WLAN radio in IHP SG13G2. It contains the ground-signal-ground RF pad,
 a shunt-coil ESD path behind a cap_cmim DC block, two npn13G2 cascodes with
-the simultaneous noise and power match, and their 4:1 mirror bias with an
-enable, all at transistor level. The coils are lumped 2-pi models with a Q of
-12, outside the drawn core.
+the simultaneous noise and power match, their 4:1 mirror bias with an enable,
+and a switched gain step of about 12 dB for strong signals, all at transistor
+level. The coils are lumped 2-pi models with a Q of 12, outside the drawn core.
 
 ```
-                         VCC ─ 20 Ω ─ vs1 ─ cs1      VCC ─ 20 Ω ─ vs2 ─ cs2
-                                       │                           │
-                                  Lc1 ∥ rsh1                  Lc2 ∥ rsh2
-                                       │                           │
- RFIN pad ─┬─ Cin ── Lb ──●── Q1 ─ Q2 ─●── Cm ── Lm ──●── Q3 ─ Q4 ─●── Cout ── RFOUT
-           │              │    │    │ rd1             │        │ rd2
-         Lesd           2.5k   Le   divider         2.5k       divider
-           │            rhigh  │    onto qd1        rhigh      onto qd2
-          GND             │   GND                     │
+                          VCC ─ 20 Ω ─ vs1 ─ cs1       VCC ─ 20 Ω ─ vs2 ─ cs2
+                                        │                            │
+                                   Lc1 ∥ rsh1                   Lc2 ∥ rsh2
+                                        │                            │
+ RFIN pad ─┬─ Cin ── Lb ──●── Q1 ─ c1 ─┬─ Q2a ─┬─ c2 ── Cm ── Lm ──●── Q3 ─ Q4 ─●── Cout ── RFOUT
+           │              │    │       ├─ Q2b ─┘                  │        │ rd2
+         Lesd           2.5k   Le      └─ Qs ── vdump ─ cdump     2.5k      divider
+           │            rhigh  │         (VCC through rdump)      rhigh     onto qd2
+          GND             │   GND                                  │
          lna_bias (IREF, EN): PMOS mirror 12x and 13.5x ── Q5 and Q6 (Nx 2) ── VB1, VB2
+         lna_gain (GAIN): one complementary pair ── drivers from a rail of its own ── bases of Q2b and Qs
 ```
 
-Q1 and Q2 (Nx = 8) run at the cascode's minimum-noise density of 0.60 mA per
-emitter, where Re(Zopt) at 60 GHz is 56 ohm (doc/technique.rst). Le and Lb set
-the input match and absorb the pad, Lesd and Cin. Stage 2 runs at 5.4 mA. Each
-cascode base is held by an rppd divider onto a diode, which stays on with EN
-low, and is decoupled by a 16 x 16 um cap_cmim behind a 23 ohm damping
-resistor, which keeps the common-base stages stable with the drawn route
-inductance. Each load coil returns to its own decoupled node, fed from VCC
-through 20 ohm, so the two stages share no supply impedance at 60 GHz. A
-resistor across each load coil flattens the band over the corners, and Lc2,
-its resistor and Cout match the output to 50 ohm.
+Q1 (Nx = 8) runs at the cascode's minimum-noise density of 0.60 mA per
+emitter, where Re(Zopt) at 60 GHz is 56 ohm (doc/technique.rst), and its upper
+device is split into Q2a (Nx = 2) and Q2b (Nx = 6), so that in high gain the
+cascode is the one the technique sized. Le and Lb set the input match and
+absorb the pad, Lesd and Cin. Stage 2 runs at 5.4 mA. Each cascode base is held
+by an rppd divider onto a diode, which stays on with EN low, and is decoupled
+by a cap_cmim behind a 23 ohm damping resistor, which keeps the common-base
+stages stable with the drawn route inductance. Each load coil returns to its
+own decoupled node, fed from VCC through 20 ohm, so the two stages share no
+supply impedance at 60 GHz. A resistor across each load coil flattens the band
+over the corners, and Lc2, its resistor and Cout match the output to 50 ohm.
+
+The gain step steers current at stage 1's middle node c1 (doc/gain_step.rst).
+In high gain Q2a and Q2b pass Q1's current to the load. In low gain Q2b is off
+and Qs (Nx = 6) takes its place, dumping six eighths of the current into
+vdump, a node of its own that is decoupled beside Qs and fed from VCC through
+6.5 ohm. Eight upper emitters share Q1's current at one density in both modes,
+so c1, Q1's Vce, the input match and the supply current stay as they are, and
+the step is an emitter ratio (12 dB by area). The bases of Q2b and Qs are
+switched by a leaf of their own between a rail at the cascode-base level and a
+park node about a Vbe lower, with a strong pull-up and a weak pull-down, so the
+rising base is up before the falling one leaves.
 
 The core is drawn in Magic by `layout/lna_core.tcl` (doc/layout.rst), and every
 figure below comes from its extracted netlist with the coil models beside it.
@@ -45,7 +58,8 @@ figure below comes from its extracted netlist with the coil models beside it.
 | VCC | supply | 2.0 to 2.2 V |
 | GND | ground | pad grounds and core ground |
 | IREF | bias input | 100 uA drawn out of the pin |
-| EN | static input | high (VCC) enables the bias, low (0 V) disables it |
+| EN | static input | high (VCC) enables the bias, and low (0 V) or open (rhigh pull-down) disables it |
+| GAIN | static input | high (VCC) or open (rhigh pull-up) selects high gain, and low (0 V) selects low gain |
 
 ## Results
 
