@@ -4,7 +4,7 @@ set out [file join $root build layout]
 drc off
 gds readonly true
 gds rescale false
-foreach emitters {1 2 8} {
+foreach emitters {1 2 4 6 8} {
     gds read [file join $out npn13g2_nx$emitters.gds]
 }
 load lna_core
@@ -12,8 +12,13 @@ box 0 0 0 0
 
 # common primitives
 
+# stage 2 and the parts of stage 1 under it keep the coordinates of the
+# floorplan with one upper hbt and are drawn xshift to the right
+set xshift 0.0
+
 proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    global xshift
+    box values [expr {$x1 + $xshift}]um ${y1}um [expr {$x2 + $xshift}]um ${y2}um
     paint $layer
 }
 
@@ -50,9 +55,10 @@ proc device_cell {kind args} {
 
 # the cell's origin at x y (a generated device's centre, an npn's first emitter)
 proc place {name cell x y {orient 0}} {
+    global xshift
     select clear
     box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    getcell $cell $orient child 0 0 parent [expr {$x + $xshift}]um ${y}um
     identify $name
     select clear
 }
@@ -87,9 +93,14 @@ proc tap {x1 y1 x2 y2} {
 }
 
 # the top row: every hbt of both cascodes and both mirror halves with its
-# first emitter at y 292, their pins above them on the top edge
+# first emitter at y 292, their pins above them on the top edge; q6, q3 and
+# q4 before xshift
 set row_y 292.0
-array set row_x {q5 113.575 q1 124.125 q2 146.275 q6 167.925 q3 178.475 q4 200.625}
+array set row_x {q5 113.575 q1 124.125 qs 146.275 q2a 168.125 q2b 187.575}
+array set row_x {q6 167.925 q3 178.475 q4 200.625}
+
+# the room that qs and the split of q2 take in the row, by which stage 2 moves
+set stage2_shift 37.6
 
 # lower hbt's collector (base up) out at its right end and over the damping
 # resistor's top end on metal2 into the upper hbt's emitter
@@ -100,11 +111,13 @@ proc cascode_link {xl xu y0} {
     paint_box m2 [expr {$xl + 14.12}] [expr {$y0 - 0.3}] [expr {$xu - 0.925}] [expr {$y0 + 0.4}]
 }
 
-# damping resistor of a cascode base, upright in the gap between the hbts:
-# the near head on the upper hbt's base, the far head on a feed column whose
-# topmetal1 reaches the decoupling cap's top plate. Returns the x of both
-# heads, of the cap's right edge and of the column's edges.
-proc damping {name size xu y0} {
+# damping resistor of a cascode base, upright in the gap left of the upper
+# hbt: the near head on its base, the far head on a feed column whose
+# topmetal1 reaches the decoupling cap's top plate. The cap lies left of the
+# column, or right of it over the resistor and under the upper hbt. Returns
+# the x of both heads, of the cap's edge by the column and of the column's
+# edges.
+proc damping {name size xu y0 {side left}} {
     set w [dict get $size w]
     set l [dict get $size l]
 
@@ -131,9 +144,13 @@ proc damping {name size xu y0} {
     set column_right [expr {$feed + 0.205}]
     set feed_bottom [expr {$y0 - 17.5}]
     set feed_top [expr {$y0 - 2.8}]
-    set cap_right [expr {$feed - 1.15}]
+    if {$side eq "left"} {
+        set cap_edge [expr {$feed - 1.15}]
+    } else {
+        set cap_edge [expr {$feed + 1.15}]
+    }
     paint_box m1 [expr {min($xb - 0.08, $column_left)}] $ylo [expr {max($xb + 0.08, $column_right)}] [expr {$ylo + 1.0}]
-    paint_box m1 $column_left 266.2 $column_right $feed_bottom
+    paint_box m1 $column_left $ylo $column_right $feed_bottom
     via_stack $column_left $feed_bottom $column_right $feed_top 1 4
     set middle [expr {($feed_bottom + $feed_top) / 2.0}]
     foreach {y1 y2} [list $feed_bottom [expr {$middle - 0.15}] [expr {$middle + 0.15}] $feed_top] {
@@ -141,8 +158,12 @@ proc damping {name size xu y0} {
         paint_box via4 [expr {$feed - 0.25}] [expr {$y1 + 0.06}] [expr {$column_right - 0.06}] [expr {$y2 - 0.06}]
         paint_box via5 [expr {$feed - 0.31}] $y1 [expr {$feed + 0.31}] $y2
     }
-    paint_box m6 [expr {$cap_right - 1.0}] $feed_bottom [expr {$feed + 0.66}] $feed_top
-    return [list $xa $xb $cap_right $column_left $column_right]
+    if {$side eq "left"} {
+        paint_box m6 [expr {$cap_edge - 1.0}] $feed_bottom [expr {$feed + 0.66}] $feed_top
+    } else {
+        paint_box m6 [expr {$feed - 0.66}] $feed_bottom [expr {$cap_edge + 1.0}] $feed_top
+    }
+    return [list $xa $xb $cap_edge $column_left $column_right]
 }
 
 # rt from vcc and rl onto the diode qd, casd between them at the foot of the
@@ -152,9 +173,10 @@ proc divider {index dx rt rl column_right} {
     device rt$index rppd $x 262.5 0 {*}$rt bar 0 guard 0 vias 0
     device rl$index rppd [expr {$x + 6.0}] 256.0 0 {*}$rl bar 0 guard 0 vias 0
 
-    # casd
+    # casd, up the feed column to the damping resistor
     paint_box m1 [expr {$x - 0.23}] 265.12 [expr {$x + 0.23}] 266.2
     paint_box m1 [expr {$x - 0.3}] 266.2 $column_right 267.6
+    paint_box m1 [expr {$column_right - 0.62}] 266.2 $column_right 271.5
 
     # qd diode-connected, emitter down to the bus
     place qd$index npn13g2_nx1 [expr {$x + 12.0}] 249.5
@@ -175,29 +197,20 @@ proc divider {index dx rt rl column_right} {
 # region a: pads, cin, stage 1 with q5's group, strap g1
 
 proc draw_stage1 {} {
-    global row_x row_y
+    global row_x row_y stage2_shift
     set y0 $row_y
     set x5 $row_x(q5)
     set x1 $row_x(q1)
-    set x2 $row_x(q2)
 
     # resistors without bar contacts (CntB.h1), guard ring or metal2 on their heads
     set res {bar 0 guard 0 vias 0}
 
     # sizes, one device a line
-    # rd1, rs1 and re5 are wide and short because each is only some ohms, and
-    # rs1 carries the whole of stage 1's current
+    # re5 is wide and short because it is only some ohms
     set cin {w 10.62 l 10.62}
-    set cd1 {w 16 l 16}
-    set cs1 {w 30 l 30}
-    set rd1 {w 20 l 1.5}
     set rb1 {w 1 l 1.6}
     set rb5 {w 1 l 1.6}
     set re5 {w 20 l 0.5}
-    set rt1 {w 0.5 l 4.84}
-    set rl1 {w 0.5 l 20.2}
-    set rsh1 {w 1 l 0.54}
-    set rs1 {w 20 l 1.27}
 
     # ground, signal and ground pads, the column's top at the core's edge
     set pad [device_cell bondpad width 60 height 60 shape square depth 1]
@@ -209,7 +222,7 @@ proc draw_stage1 {} {
     foreach layer {metal1 metal2} {
         paint_box $layer 60 0 68 232
         paint_box $layer 20 26 68 32
-        paint_box $layer 20 226 220.5 232
+        paint_box $layer 20 226 [expr {220.5 + $stage2_shift}] 232
     }
     paint_box metal7 20 30 40 40
     via_stack 21 26 39 39 1 7
@@ -223,8 +236,6 @@ proc draw_stage1 {} {
     pin b1 96 290 106 300
     pin gnd 108 290 118 300
     pin e1 [expr {$x1 + 3.875}] 290 [expr {$x1 + 13.875}] 300
-    pin c2 [expr {$x2 - 6.275}] 290 [expr {$x2 + 3.725}] 300
-    pin vs1 187.7 290 197.7 300
 
     # rfin from the pad up to its pin, cin beside the pad with its bottom
     # plate on the pad side, rf1 from cin's top plate up to its pin. Each
@@ -240,18 +251,14 @@ proc draw_stage1 {} {
     report_route rfin [expr {(67 - 60) + (290 - 187.5)}] 0
     report_route rf1 [expr {290 - 195.31}] [expr {[metal_z 7] - [metal_z 6]}]
 
-    # q5, q1 base up and q2 collector up, side by side under their pins
+    # q5 and q1 base up, side by side under their pins
     place q5 npn13g2_nx2 $x5 $y0 v
     place q1 npn13g2_nx8 $x1 $y0 v
-    place q2 npn13g2_nx8 $x2 $y0 0
 
     # e1: the emitter strip lies under its pin, so the route is the stack alone
     via_stack [expr {$x1 + 3.975}] [expr {$y0 - 0.77}] [expr {$x1 + 13.775}] [expr {$y0 + 0.785}] 2 6
     via_stack [expr {$x1 + 3.875}] [expr {$y0 - 0.94}] [expr {$x1 + 13.875}] [expr {$y0 + 0.96}] 6 7
     report_route e1 0 [expr {[metal_z 7] - [metal_z 2]}]
-
-    # c1
-    cascode_link $x1 $x2 $y0
 
     # b1: q1's base widened inside its ring, out at the left on metal3 to the pin
     set b1_bottom [expr {$y0 + 0.5}]
@@ -269,25 +276,7 @@ proc draw_stage1 {} {
     paint_box metal1 [expr {$x1 + 0.875}] 297.9 [expr {$x1 + 3.855}] 298.3
     via_stack [expr {$x1 + 0.875}] 297.4 [expr {$x1 + 2.475}] 299.6 1 3
 
-    # c2: a narrow stack on the left end of q2's collector, its plate centred
-    # on the strip and under the c2 pin; cm takes the strip's right end
-    via_stack [expr {$x2 - 0.925}] [expr {$y0 + 1.02}] [expr {$x2 + 1.2}] [expr {$y0 + 1.46}] 1 3
-    via_stack [expr {$x2 - 0.925}] [expr {$y0 + 0.29}] [expr {$x2 + 1.2}] [expr {$y0 + 2.19}] 3 7
-    report_route c2 0 [metal_z 7]
-
-    # rsh1 above q2 from its collector, over to vs1 on metal4
-    device rsh1 rppd [expr {$x2 + 2.225}] 297.6 90 {*}$rsh1 {*}$res
-    paint_box metal1 [expr {$x2 + 2.61}] [expr {$y0 + 1.02}] [expr {$x2 + 3.11}] 297.6
-    paint_box metal1 [expr {$x2 - 0.875}] 297.12 [expr {$x2 + 1.755}] 298.08
-    via_stack [expr {$x2 - 0.875}] 296.6 [expr {$x2 + 0.725}] 298.6 1 4
-    paint_box metal4 [expr {$x2 - 0.875}] 298.0 192.0 299.6
-    via_stack 189.0 296.6 192.0 299.6 4 7
-
-    # cas1: rd1 and its feed, cd1 over q1
-    lassign [damping rd1 $rd1 $x2 $y0] xa xb cap_right column_left column_right
-    device cd1 cap_cmim [expr {$cap_right - 8.0}] [expr {$y0 - 10.38}] 0 {*}$cd1 guard 0
-
-    # ground under q1: a tap bar, its stack straight up to cd1's bottom plate,
+    # ground under q1: a tap bar, its stack straight up to cdl's bottom plate,
     # the tap between q5 and q1, and the column down to the bus
     tap 119.375 287.0 139.5 287.8
     tap 119.375 287.8 120.175 295.0
@@ -295,21 +284,10 @@ proc draw_stage1 {} {
     paint_box metal1 110.0 287.0 114.5 287.8
     via_stack 110.0 230.0 112.0 287.8 1 2
 
-    # le's gnd pin straight down onto the bar and across to cd1's bottom plate
+    # le's gnd pin straight down onto the bar and across to cdl's bottom plate
     via_stack 114.5 290.0 117.5 292.5 5 7
-    paint_box metal5 114.5 287.0 123.5 292.5
+    paint_box metal5 114.5 287.0 125.5 292.5
     report_route le_gnd [expr {(290.0 + 292.5) / 2.0 - (287.0 + 287.8) / 2.0}] [expr {[metal_z 7] - [metal_z 2]}]
-
-    set base_side [expr {(($x2 - 0.975) - $xa) + ($xa - $xb) + ($xb - $cap_right)}]
-    report_route cd1_loop_base $base_side [metal_z 6]
-    report_route cd1_loop_ground 0 [expr {[metal_z 5] - [metal_z 2]}]
-    report_route cd1_loop $base_side [expr {[metal_z 6] + [metal_z 5] - [metal_z 2]}]
-
-    # divider rt1 and rl1 onto qd1
-    divider 1 0 $rt1 $rl1 $column_right
-
-    # vcc rail under both stages, fed from the stage 2 trunk
-    paint_box metal3 120.9 234.0 230.0 237.0
 
     # rb5: four units of rb1's size above q5, b5 at the first
     paint_box metal1 [expr {$x5 - 0.975}] [expr {$y0 + 1.02}] [expr {$x5 + 2.825}] [expr {$y0 + 2.4}]
@@ -345,9 +323,171 @@ proc draw_stage1 {} {
     via_stack 100.0 [expr {$y0 - 3.4}] 102.0 [expr {$y0 - 1.5}] 1 4
     paint_box metal3 100.0 297.4 [expr {$x1 + 2.475}] 299.6
     paint_box metal4 100.0 79.0 102.0 299.6
+}
 
-    # vs1: cs1 under the stage 2 cascode, its top plate up to the pin on
-    # topmetal2 and its bottom plate down onto the bus; rs1 from the rail
+# stage 1's upper row: qs beside q1, then q2a and q2b, collectors up and
+# every emitter on the c1 strip. Each cap's bottom plate sits on the ground
+# bar, which runs on from q1 under the row in pieces between the feed
+# columns, joined on metal5 above the columns' tops.
+
+# tap bar under an hbt of the row, its stack up to the cap plates
+proc ground_bar {x1 x2} {
+    tap $x1 287.0 $x2 287.8
+    via_stack $x1 287.0 $x2 287.8 1 5
+}
+
+# metal5 over a feed column's top, from one bottom plate to the next
+proc ground_bridge {x1 x2} {
+    paint_box m5 $x1 289.45 $x2 290.2
+}
+
+proc draw_cascode1 {} {
+    global row_x row_y stage2_shift casbd
+    set y0 $row_y
+    set x1 $row_x(q1)
+    set xs $row_x(qs)
+    set x2a $row_x(q2a)
+    set x2b $row_x(q2b)
+    set z2 [metal_z 2]
+    set z5 [metal_z 5]
+    set z6 [metal_z 6]
+    set z7 [metal_z 7]
+    set res {bar 0 guard 0 vias 0}
+
+    # sizes, one device a line
+    # the damping resistors and rdump are wide and short because each is
+    # only some ohms
+    set cd1 {w 16 l 16}
+    set cdh {w 14 l 14}
+    set cdl {w 14 l 14}
+    set cdump {w 16 l 16}
+    set rd1 {w 20 l 1.5}
+    set rdh {w 20 l 1.5}
+    set rdl {w 20 l 1.5}
+    set rdump {w 20 l 0.5}
+    set rsh1 {w 1 l 0.54}
+    set rt1 {w 0.5 l 4.84}
+    set rl1 {w 0.5 l 20.2}
+
+    place qs npn13g2_nx6 $xs $y0 0
+    place q2a npn13g2_nx2 $x2a $y0 0
+    place q2b npn13g2_nx6 $x2b $y0 0
+
+    # c1
+    cascode_link $x1 $x2b $y0
+
+    # c2: both collectors joined on metal3, the stack and the pin over the
+    # left end of q2b's collector, which carries three quarters of the current
+    set c2_left [expr {$x2b - 10.0}]
+    via_stack [expr {$x2a + 0.5}] [expr {$y0 + 1.02}] [expr {$x2a + 2.775}] [expr {$y0 + 1.46}] 1 3
+    via_stack [expr {$x2b - 0.925}] [expr {$y0 + 1.02}] [expr {$x2b + 1.2}] [expr {$y0 + 1.46}] 1 3
+    paint_box m3 [expr {$x2a + 0.5}] [expr {$y0 + 0.29}] [expr {$x2b + 1.2}] [expr {$y0 + 2.19}]
+    via_stack $c2_left [expr {$y0 + 0.29}] $x2b [expr {$y0 + 2.19}] 3 7
+    pin c2 $c2_left 290 $x2b 300
+    report_route c2 0 $z7
+    report_route c2_q2a [expr {$c2_left - ($x2a + 2.775)}] $z7
+
+    # cm over the right end of q2b's collector, the m pin over its top plate
+    set cm_x [expr {$x2b + 7.05}]
+    set cm_y 294.5
+    device cm cap_cmim $cm_x $cm_y 0 w 5.36 l 5.36 guard 0
+    via_stack [expr {$cm_x - 3.28}] [expr {$y0 + 1.02}] [expr {$x2b + 10.175}] [expr {$y0 + 1.46}] 1 5
+    via_stack [expr {$cm_x - 2.4}] [expr {$cm_y - 2.4}] [expr {$cm_x + 2.4}] [expr {$cm_y + 2.4}] 6 7
+    pin m [expr {$cm_x - 5.0}] 290 [expr {$cm_x + 5.0}] 300
+    report_route c2_to_cm 0 $z5
+    report_route m_to_cm_top 0 [expr {$z7 - $z6}]
+
+    # rsh1 above q2a from its collector, over to vs1 on metal4
+    device rsh1 rppd [expr {$x2a + 2.225}] 297.6 90 {*}$rsh1 {*}$res
+    paint_box metal1 [expr {$x2a + 2.61}] [expr {$y0 + 1.02}] [expr {$x2a + 3.11}] 297.6
+    paint_box metal1 [expr {$x2a - 0.875}] 297.12 [expr {$x2a + 1.755}] 298.08
+    via_stack [expr {$x2a - 0.875}] 296.6 [expr {$x2a + 0.725}] 298.6 1 4
+    paint_box metal4 [expr {$x2a - 0.875}] 298.0 [expr {192.0 + $stage2_shift}] 299.6
+
+    # casb_lg: rdl in the gap by q1, cdl over q1; its feed column carries
+    # casbd_lg down to the gain switch
+    lassign [damping rdl $rdl $xs $y0] xa xb cap_edge column_left column_right
+    set cdl_x [expr {$cap_edge - 7.0}]
+    device cdl cap_cmim $cdl_x [expr {$y0 - 9.38}] 0 {*}$cdl guard 0
+    set lg_base [expr {(($xs - 0.975) - $xa) + ($xa - $xb) + ($xb - $cap_edge)}]
+    paint_box m4 $column_left 219.5 $column_right [expr {$y0 - 17.5}]
+    set casbd(lg) [list $column_left $column_right]
+    set q1_plate [expr {$cdl_x + 7.6}]
+    ground_bridge [expr {$q1_plate - 0.1}] [expr {$xs - 3.875}]
+
+    # vdump: cdump under qs, its top plate up over qs to qs's collector on
+    # topmetal1; rdump under it from the rail
+    set cdump_x [expr {$xs + 4.625}]
+    set cdump_top [expr {$y0 - 2.38}]
+    device cdump cap_cmim $cdump_x [expr {$cdump_top - 8.0}] 0 {*}$cdump guard 0
+    via_stack [expr {$xs + 1.0}] [expr {$y0 + 1.02}] [expr {$xs + 9.0}] [expr {$y0 + 1.46}] 1 3
+    via_stack [expr {$xs + 1.0}] [expr {$y0 + 0.29}] [expr {$xs + 9.0}] [expr {$y0 + 2.19}] 3 6
+    paint_box m6 [expr {$xs + 1.0}] [expr {$y0 - 3.0}] [expr {$xs + 9.0}] [expr {$y0 + 2.19}]
+    set collector [expr {($y0 + 1.24) - $cdump_top}]
+    set vdump_along [expr {($cdump_x - 8.6) - $q1_plate}]
+    device rdump rppd [expr {$xs + 5.325}] 262.0 0 {*}$rdump {*}$res
+    set x [expr {$xs + 3.725}]
+    via_stack $x 262.45 [expr {$x + 3.0}] 263.05 1 2
+    paint_box m2 $x 262.45 [expr {$x + 3.0}] 272.4
+    via_stack $x 268.4 [expr {$x + 3.0}] 272.4 2 6
+    paint_box m6 $x 268.4 [expr {$x + 3.0}] 274.5
+    via_stack $x 260.8 [expr {$x + 3.0}] 261.55 1 3
+    paint_box m3 $x 234.0 [expr {$x + 3.0}] 261.55
+
+    # cas1: rd1 in the gap by qs, cd1 over it and under q2a; divider rt1 and
+    # rl1 onto qd1 under q1
+    lassign [damping rd1 $rd1 $x2a $y0 right] xa xb cap_edge column_left column_right
+    device cd1 cap_cmim [expr {$cap_edge + 8.0}] [expr {$y0 - 10.38}] 0 {*}$cd1 guard 0
+    set cd1_base [expr {(($x2a - 0.975) - $xa) + ($xa - $xb) + ($cap_edge - $xb)}]
+    set cd1_along [expr {($cap_edge - 0.6) - $q1_plate}]
+    ground_bar [expr {$xs - 2.57}] [expr {$column_left - 0.6}]
+    ground_bridge [expr {$cdump_x + 8.5}] [expr {$cap_edge - 0.5}]
+    paint_box m5 [expr {$cdump_x + 8.5}] 273.1 [expr {$cap_edge - 0.5}] 274.2
+    divider 1 0 $rt1 $rl1 $column_right
+    set cd1_right [expr {$cap_edge + 16.6}]
+
+    # casb_hg: rdh in the gap by q2a, cdh over it and under q2b; its feed
+    # column carries casbd_hg down to the gain switch
+    lassign [damping rdh $rdh $x2b $y0 right] xa xb cap_edge column_left column_right
+    device cdh cap_cmim [expr {$cap_edge + 7.0}] [expr {$y0 - 9.38}] 0 {*}$cdh guard 0
+    set hg_base [expr {(($x2b - 0.975) - $xa) + ($xa - $xb) + ($cap_edge - $xb)}]
+    set hg_along [expr {($cap_edge - 0.6) - $q1_plate}]
+    ground_bar [expr {$x2a - 2.57}] [expr {$column_left - 0.6}]
+    ground_bar [expr {$x2b - 2.57}] [expr {161.0 + $stage2_shift}]
+    ground_bridge [expr {$cd1_right - 0.1}] [expr {$cap_edge - 0.5}]
+    paint_box m4 $column_left 219.5 $column_right [expr {$y0 - 17.5}]
+    set casbd(hg) [list $column_left $column_right]
+
+    # each loop from the base, or qs's collector, through the cap to the bar
+    # under it, and the same loop counted on along the bar to its part under q1
+    set ground [expr {$z5 - $z2}]
+    foreach {name base along} [list cd1_loop $cd1_base $cd1_along casb_hg_loop $hg_base $hg_along \
+            casb_lg_loop $lg_base 0.0] {
+        report_route ${name}_base $base $z6
+        report_route ${name}_ground 0 $ground
+        report_route $name $base [expr {$z6 + $ground}]
+        report_route ${name}_to_q1 [expr {$base + $along}] [expr {$z6 + $ground}]
+    }
+    report_route vdump_loop_collector $collector $z6
+    report_route vdump_loop_ground 0 $ground
+    report_route vdump_loop $collector [expr {$z6 + $ground}]
+    report_route vdump_loop_to_q1 [expr {$collector + $vdump_along}] [expr {$z6 + $ground}]
+}
+
+# vs1: cs1 under the stage 2 cascode, its top plate up to the pin on
+# topmetal2 and its bottom plate down onto the bus; rs1 from the rail.
+# Drawn with stage 2.
+
+proc draw_vs1 {} {
+    set res {bar 0 guard 0 vias 0}
+
+    # sizes, one device a line
+    # rs1 is wide and short because it carries the whole of stage 1's current
+    set cs1 {w 30 l 30}
+    set rs1 {w 20 l 1.27}
+
+    pin vs1 187.7 290 197.7 300
+    via_stack 189.0 296.6 192.0 299.6 4 7
     device cs1 cap_cmim 187.0 257.95 0 {*}$cs1 guard 0
     paint_box metal7 187.7 268.4 197.7 290
     via_stack 188.0 268.6 197.4 272.5 6 7
@@ -367,7 +507,6 @@ proc draw_stage1 {} {
 proc draw_stage2 {} {
     global row_x row_y
     set y0 $row_y
-    set x2 $row_x(q2)
     set x6 $row_x(q6)
     set x3 $row_x(q3)
     set x4 $row_x(q4)
@@ -433,16 +572,6 @@ proc draw_stage2 {} {
     report_route c4_to_cout 0 $z5
     report_route cout_to_rfout 0 [expr {$z7 - $z6}]
 
-    # cm over the right end of q2's collector, the m pin over its top plate
-    set cm_x [expr {$x2 + 10.75}]
-    set cm_y 294.5
-    device cm cap_cmim $cm_x $cm_y 0 w 5.36 l 5.36 guard 0
-    via_stack [expr {$cm_x - 3.28}] [expr {$y0 + 1.02}] [expr {$x2 + 13.875}] [expr {$y0 + 1.46}] 1 5
-    via_stack [expr {$cm_x - 2.4}] [expr {$cm_y - 2.4}] [expr {$cm_x + 2.4}] [expr {$cm_y + 2.4}] 6 7
-    pin m [expr {$cm_x - 5.0}] 290 [expr {$cm_x + 5.0}] 300
-    report_route c2_to_cm 0 $z5
-    report_route m_to_cm_top 0 [expr {$z7 - $z6}]
-
     # cas2: rd2 and its feed, cd2 over q3 with its bottom plate on q3's
     # emitter beside the b3 stack and on the bar under it
     lassign [damping rd2 $rd2 $x4 $y0] xa xb cap_right column_left column_right
@@ -460,10 +589,7 @@ proc draw_stage2 {} {
     # divider rt2 and rl2 onto qd2
     divider 2 [expr {$x3 - $row_x(q1)}] {w 0.5 l 4.84} {w 0.5 l 20.2} $column_right
 
-    # vb2: hand-off box, up and across on metal4, up beside q6 to the top edge
-    via_stack 194.0 136.0 200.0 142.0 3 4
-    paint_box m4 195.0 136.0 198.0 251.0
-    paint_box m4 164.2 248.0 198.0 251.0
+    # vb2 up beside q6 to the top edge, from the end of its metal4 hand-off
     via_stack 164.2 248.0 165.8 251.0 3 4
     paint_box m3 164.2 248.0 165.2 299.6
     paint_box m3 164.2 297.4 [expr {$x3 + 11.6}] 299.6
@@ -484,10 +610,6 @@ proc draw_stage2 {} {
     paint_box m1 [expr {$x6 - 0.975}] [expr {$y0 + 1.02}] 173.155 295.0
     paint_box m1 172.195 294.9 173.155 296.205
 
-    # vcc: hand-off box and trunk up to the rail
-    paint_box m3 154.0 136.0 164.0 146.0
-    paint_box m3 156.0 136.0 162.0 237.0
-
     # vs2: cs2 under its pin, its bottom plate onto the ground column, rs2 below
     # it from the rail, rsh2 above q4 from c4
     device cs2 cap_cmim 237.0 280.0 0 w 30 l 30 guard 0
@@ -506,6 +628,21 @@ proc draw_stage2 {} {
     via_stack 218.9 296.5 220.8 299.0 1 6
     paint_box m6 218.9 290.0 224.0 299.0
     report_route vs2 0 [expr {$z7 - $z6}]
+}
+
+# hand-offs from the bias to both stages, not moved with stage 2
+
+proc draw_handoffs {} {
+    global stage2_shift
+
+    # vcc: trunk from the bias's hand-off box up to the rail under both stages
+    paint_box m3 156.0 136.0 162.0 237.0
+    paint_box m3 120.9 234.0 [expr {230.0 + $stage2_shift}] 237.0
+
+    # vb2: up on metal4 from its hand-off box and across to the riser beside q6
+    via_stack 194.0 136.0 200.0 142.0 3 4
+    paint_box m4 195.0 136.0 198.0 251.0
+    paint_box m4 195.0 248.0 [expr {165.8 + $stage2_shift}] 251.0
 }
 
 # region c: bias, strap g2
@@ -575,6 +712,7 @@ proc draw_bias {} {
     set cdec [device_cell cap_cmim w 60 l 60 doports 0]
     set rk1 [device_cell rhigh w 0.5 l 60 bar 0 guard 0 doports 0]
     set rk2 [device_cell rhigh w 0.5 l 60 bar 0 guard 0 doports 0]
+    set rpd [device_cell rhigh w 0.5 l 60 bar 0 guard 0 doports 0]
 
     # mirror row, islands left to right, each opening on a source (S) or a drain (D)
     # mp2 has an odd finger count, so its odd finger sits on the row's axis between
@@ -766,6 +904,12 @@ proc draw_bias {} {
     paint_box via2 222.5 [expr {$y0 - 1.5}] 225.5 [expr {$y0 - 0.7}]
     paint_box via2 222.5 [expr {$y0 - 6.3}] 225.5 [expr {$y0 - 5.7}]
 
+    # rpd beside the en wire, from en to the bottom strip
+    bias_place rpd $rpd 268.0 12.6
+    paint_box m2 268.0 72.6 [expr {$xen + 1.0}] 74.0
+    via_stack [expr {$xen - 1.0}] 72.6 [expr {$xen + 1.0}] 74.0 2 3
+    paint_box m2 268.0 6.0 268.9 13.2
+
     # vb2 riser to stage 2, with rk2 below and cb2 above the row
     bias_wire vb2_stage2 m3 6.0 197.0 [expr {$y0 - 12.0}] 197.0 139.0
     paint_box via2 194.5 [expr {$y0 - 2.85}] 199.5 [expr {$y0 - 2.15}]
@@ -850,10 +994,175 @@ proc draw_bias {} {
     }
 }
 
+# region d: the gain switch, in the free middle of the core between strap g2
+# and stage 1's bus
+
+# single fingers of the bias switch side by side on shared strips, given as
+# pairs of size and finger count; returns the strips' x and the gates' x
+proc fingers {kind xs y0 args} {
+    set strips [list $xs]
+    set gates {}
+    foreach {size count} $args {
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [bias_switch $kind $xs $y0 [dict get $size w] [dict get $size l]] source xg xs
+            lappend strips $xs
+            lappend gates $xg
+        }
+    }
+    return [list $strips $gates]
+}
+
+# metal1 from a strip or a gate pad at x, ending at y, to a bus from y1 to y2
+proc tie {x y y1 y2} {
+    paint_box m1 [expr {$x - 0.13}] [expr {min($y, $y1)}] [expr {$x + 0.13}] [expr {max($y, $y2)}]
+    via_stack [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2 1 2
+}
+
+proc draw_gain {} {
+    global casbd
+    set res {bar 0 guard 0 vias 0}
+
+    # sizes, one device a line; mpl and mph are four fingers each
+    set mpl {w 5.0 l 0.45}
+    set mph {w 5.0 l 0.45}
+    set mql {w 0.5 l 1.0}
+    set mqh {w 0.5 l 1.0}
+    set mpa {w 2.0 l 0.45}
+    set mpb {w 2.0 l 0.45}
+    set mna {w 1.0 l 0.45}
+    set mnb {w 1.0 l 0.45}
+    set rtg {w 2 l 4.84}
+    set rlg {w 2 l 20.2}
+    set crail {w 30 l 30}
+    set rpu [device_cell rhigh w 0.5 l 60 bar 0 guard 0 doports 0]
+
+    # pmos islands in one well: mpl and mph on shared rail strips, then mql
+    # and mqh, then mpa and mpb; mna and mnb beside the well
+    set y0 206.0
+    lassign [fingers pmos 138.0 $y0 $mpl 4 $mph 4] drivers driver_gates
+    lassign [fingers pmos 146.05 $y0 $mql 1 $mqh 1] parks park_gates
+    lassign [fingers pmos 150.25 $y0 $mpa 1 $mpb 1] pmos pmos_gates
+    lassign [fingers nmos 155.4 $y0 $mna 1 $mnb 1] nmos nmos_gates
+
+    # strips up to the buses above the well's fingers: rail, casbd_lg and
+    # casbd_hg; gain_b and gain_t from both inverters
+    set top [expr {$y0 + 4.9}]
+    foreach i {0 2 4 6 8} {tie [lindex $drivers $i] $top 211.4 212.0}
+    foreach i {1 3} {tie [lindex $drivers $i] $top 212.4 213.0}
+    foreach i {5 7} {tie [lindex $drivers $i] $top 213.4 214.0}
+    tie [lindex $parks 0] [expr {$y0 + 0.4}] 212.4 213.0
+    tie [lindex $parks 2] [expr {$y0 + 0.4}] 213.4 214.0
+    tie [lindex $pmos 0] [expr {$y0 + 1.9}] 211.4 212.0
+    tie [lindex $pmos 2] [expr {$y0 + 1.9}] 212.4 213.0
+    tie [lindex $nmos 0] [expr {$y0 + 0.9}] 211.4 212.0
+    tie [lindex $nmos 2] [expr {$y0 + 0.9}] 212.4 213.0
+    paint_box m2 134.6 211.4 [expr {[lindex $drivers 8] + 0.18}] 212.0
+    paint_box m2 [expr {[lindex $drivers 1] - 0.18}] 212.4 [expr {[lindex $parks 0] + 0.18}] 213.0
+    paint_box m2 [expr {[lindex $drivers 5] - 0.18}] 213.4 [expr {[lindex $parks 2] + 0.18}] 214.0
+    paint_box m2 [expr {[lindex $pmos 0] - 0.18}] 211.4 [expr {[lindex $nmos 0] + 0.18}] 212.0
+    paint_box m2 [expr {[lindex $pmos 2] - 0.18}] 212.4 [expr {[lindex $nmos 2] + 0.18}] 213.0
+
+    # gates down to the buses below: gain_t, gain_b and gain
+    set pad [expr {$y0 - 0.55}]
+    foreach x [lrange $driver_gates 0 3] {tie $x $pad 205.05 205.45}
+    foreach x [lrange $driver_gates 4 7] {tie $x $pad 204.05 204.45}
+    tie [lindex $park_gates 0] $pad 204.05 204.45
+    tie [lindex $park_gates 1] $pad 205.05 205.45
+    tie [lindex $pmos_gates 0] $pad 203.05 203.45
+    tie [lindex $pmos_gates 1] $pad 204.05 204.45
+    tie [lindex $nmos_gates 0] $pad 203.05 203.45
+    tie [lindex $nmos_gates 1] $pad 204.05 204.45
+    paint_box m2 [expr {[lindex $driver_gates 0] - 0.18}] 205.05 153.9 205.45
+    paint_box m2 [expr {[lindex $driver_gates 4] - 0.18}] 204.05 [expr {[lindex $nmos_gates 1] + 0.18}] 204.45
+    paint_box m2 [expr {[lindex $pmos_gates 0] - 0.18}] 203.05 164.5 203.45
+
+    # gain_b and gain_t from the inverter outputs down to the gate buses
+    via_stack 152.4 204.05 152.9 204.45 2 3
+    paint_box m3 152.4 204.05 152.9 212.0
+    via_stack 152.4 211.4 152.9 212.0 2 3
+    via_stack 153.4 205.05 153.9 205.45 2 3
+    paint_box m3 153.4 205.05 153.9 213.0
+    via_stack 153.4 212.4 153.9 213.0 2 3
+
+    # well, its tap and vcc from the trunk; mpa's and mpb's source on the tap
+    paint_box nwell 137.2 205.38 152.7 217.1
+    paint_box hvnsd 137.85 215.6 152.06 216.4
+    paint_box hvnsc 138.1 215.92 151.81 216.08
+    paint_box m1 132.1 215.6 152.06 216.4
+    set x [lindex $pmos 1]
+    paint_box m1 [expr {$x - 0.13}] [expr {$y0 + 1.9}] [expr {$x + 0.13}] 215.6
+    via_stack 150.0 215.6 152.0 216.4 1 3
+    paint_box m3 150.0 215.6 156.5 216.4
+
+    # nmos source and its substrate tap up to stage 1's bus
+    set x [lindex $nmos 1]
+    paint_box m1 [expr {$x - 0.13}] [expr {$y0 + 0.9}] [expr {$x + 0.13}] 226.0
+    set xt [expr {[lindex $nmos 2] + 1.2}]
+    paint_box hvpsd $xt [expr {$y0 - 0.5}] [expr {$xt + 0.8}] [expr {$y0 + 2.5}]
+    paint_box m1 $xt [expr {$y0 - 0.5}] [expr {$xt + 0.8}] 226.0
+    paint_box hvpsc [expr {$xt + 0.32}] [expr {$y0 - 0.25}] [expr {$xt + 0.48}] [expr {$y0 + 2.25}]
+
+    # rail: rtg from the well tap's vcc, crail down onto strap g2, rlg on to park
+    device rtg rppd 133.0 195.0 0 {*}$rtg {*}$res
+    device rlg rppd 150.0 188.0 0 {*}$rlg {*}$res
+    device crail cap_cmim 120.0 149.0 0 {*}$crail guard 0
+    paint_box m1 132.1 197.6 133.9 215.6
+    paint_box m1 132.1 191.9 136.6 192.5
+    via_stack 134.6 190.6 136.6 193.0 1 6
+    paint_box m6 133.0 162.0 136.6 193.0
+    paint_box m2 134.6 193.0 135.6 212.0
+    paint_box m2 134.6 198.1 151.0 198.7
+    via_stack 149.1 198.1 150.9 198.7 1 2
+    via_stack 105.0 133.4 135.0 134.0 2 5
+
+    # park: the strip between mql and mqh down to rlg's foot and qdg,
+    # diode-connected with its emitter and tap on strap g2
+    place qdg npn13g2_nx4 151.0 172.0 0
+    set x [lindex $parks 1]
+    paint_box m1 [expr {$x - 0.13}] 172.9 [expr {$x + 0.13}] [expr {$y0 + 0.1}]
+    paint_box m1 [expr {$x - 0.13}] 172.9 149.3 173.46
+    paint_box m1 [expr {$x - 0.13}] 177.3 150.98 177.8
+    paint_box m1 148.5 170.74 149.3 173.46
+    paint_box m1 148.5 170.74 150.1 170.98
+    paint_box m1 148.5 173.02 150.1 173.46
+    paint_box m2 153.0 134.0 155.0 171.5
+    tap 160.5 169.0 161.3 175.5
+    paint_box m1 160.5 134.0 161.3 169.0
+
+    # casbd_lg straight down from rdl's feed column, casbd_hg across from rdh's
+    lassign $casbd(lg) x1 x2
+    paint_box m4 $x1 212.4 $x2 219.5
+    via_stack $x1 212.4 $x2 213.0 2 4
+    lassign $casbd(hg) x1 x2
+    paint_box m4 142.6 219.5 $x2 220.5
+    paint_box m4 142.6 213.4 143.4 220.5
+    via_stack 142.6 213.4 143.4 214.0 2 4
+
+    # gain: from its pin up on metal3 and across on metal5 to the gain bus;
+    # rpu from vcc near the pin
+    via_stack 162.5 202.5 164.5 203.9 2 5
+    paint_box m5 162.5 202.5 260.0 203.9
+    via_stack 258.0 202.5 260.0 203.9 3 5
+    paint_box m3 258.0 5.0 260.0 203.9
+    via_stack 254.0 1.0 264.0 9.0 3 7
+    pin gain 254.0 0.0 264.0 10.0
+    report_route gain_pin [expr {(203.2 - 5.0) + (259.0 - 163.5)}] 0
+    bias_place rpu $rpu 252.0 12.6
+    paint_box m2 197.0 11.0 252.8 13.0
+    paint_box m2 252.0 72.6 260.0 74.0
+    via_stack 258.0 72.6 260.0 74.0 2 3
+}
+
 # a failed step must stop the build, not leave a partial drawing
 if {[catch {
     draw_stage1
+    draw_cascode1
+    set xshift $stage2_shift
+    draw_vs1
     draw_stage2
+    set xshift 0.0
+    draw_handoffs
+    draw_gain
     draw_bias
     select top cell
     gds write [file join $out lna_core.magic.gds]

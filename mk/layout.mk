@@ -2,7 +2,7 @@ LAYOUT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 LAYOUT_DIR := $(LAYOUT_ROOT)/build/layout
 LAYOUT_KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT_MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_NPN := $(LAYOUT_DIR)/npn13g2_nx1.gds $(LAYOUT_DIR)/npn13g2_nx2.gds $(LAYOUT_DIR)/npn13g2_nx8.gds
+LAYOUT_NPN := $(foreach nx,1 2 4 6 8,$(LAYOUT_DIR)/npn13g2_nx$(nx).gds)
 LAYOUT_GDS := $(LAYOUT_DIR)/lna_core.gds
 
 .PHONY: layout layout-picture
