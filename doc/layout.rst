@@ -2,10 +2,11 @@ Layout of the core
 ==================
 
 ``lna_core`` holds the GSG pad, cin, both cascodes with their dividers and
-decoupling, Q5 and Q6 with their resistors, the PMOS mirror row, the EN
-switches and the supply and bias decoupling. It is drawn by one Magic Tcl
-script, ``layout/lna_core.tcl``, which places every device and draws every
-wire. The coils stay outside the core as lumped models and join it at labelled
+decoupling, the gain step's Q2b and Qs with theirs, Q5 and Q6 with their
+resistors, the PMOS mirror row, the EN switches, the gain switch and the
+supply and bias decoupling. It is drawn by one Magic Tcl script,
+``layout/lna_core.tcl``, which places every device and draws every wire. The
+coils stay outside the core as lumped models and join it at labelled
 TopMetal2 pins on its top edge.
 
 .. image:: lna_core.png
@@ -13,12 +14,12 @@ TopMetal2 pins on its top edge.
 
 ``make layout`` builds ``build/layout/lna_core.gds`` in three steps. KLayout
 makes the npn13G2 cells from the kit's PCell, one size a run
-(``layout/npn_cell.py``). Magic reads them with ``gds readonly true``, draws
-the rest with the kit's device generators and writes the GDS. A KLayout step
-(``layout/mark_layers.py``) then adds the layers that Magic leaves out of its
-GDS: EXTBlock over both resistor kinds, nSD over rhigh, and the pad marker
-over the whole pad metal. ``make layout-picture`` draws the picture above from
-the GDS.
+(``layout/npn_cell.py``), for 1, 2, 4, 6 and 8 emitters. Magic reads them
+with ``gds readonly true``, draws the rest with the kit's device generators and
+writes the GDS. A KLayout step (``layout/mark_layers.py``) then adds the
+layers that Magic leaves out of its GDS: EXTBlock over both resistor kinds,
+nSD over rhigh, and the pad marker over the whole pad metal. ``make
+layout-picture`` draws the picture above from the GDS.
 
 The core is 291 x 300 um, 87,300 um² (``lna_core.area_um2`` from ``signoff
 run signoff/lna_core.toml``). The area binds nothing.
@@ -39,21 +40,34 @@ Floorplan
        from cin's top plate to the rf1 pin.
    * - Top row
      - Every HBT of the amplifier in one row with its first emitter 8 um under
-       the top edge: Q5, Q1 (base up), Q2 (collector up), Q6, Q3 (base up) and
-       Q4 (collector up). Each pin sits straight over the terminal it serves.
+       the top edge: Q5, Q1 (base up), Qs, Q2a and Q2b (collector up), Q6, Q3
+       (base up) and Q4 (collector up). Each pin sits straight over the
+       terminal it serves.
    * - Under the row
-     - cd1 over Q1 and cd2 over Q3, each fed from its damping resistor, which
-       stands in the gap between the lower and the upper HBT. The dividers
-       onto qd1 and qd2, cs1 and cs2, rs1 and rs2.
+     - The cascode-base caps, each fed from its damping resistor, which stands
+       in the gap left of its upper HBT: cdl over Q1 (rdl), cd1 under Q2a
+       (rd1), cdh under Q2b (rdh) and cd2 over Q3 (rd2). cdump under Qs with
+       rdump below it. The dividers onto qd1 and qd2, cs1 and cs2, rs1 and rs2.
+   * - Middle
+     - The gain switch: one NWell with mpl and mph, mql and mqh, mpa and mpb,
+       then mna and mnb with their substrate tap, rtg, rlg, qdg and crail.
+       casbd_lg and casbd_hg run down on Metal4 from the feed columns of rdl
+       and rdh, clear of the RF strips.
    * - Lower right
      - The bias block: the PMOS row, mn0 and mp3, cpg, rk1 and rk2, cb1, cb2
-       and cdec, with the vcc, iref, en and gnd pins on the bottom edge.
+       and cdec, with the vcc, iref, gain, en and gnd pins on the bottom edge,
+       rpu beside the gain wire and rpd beside the en wire.
 
 The pins on the top edge are, from left to right: gnd, rfin, rf1, b1, gnd,
-e1, c2, m, b3, vs1, c4, rfout and vs2. The two pins of every coil are at least
-10 um apart, and gnd pins sit beside those of Lesd and Le. Ground is one net:
-Metal1 and Metal2 buses and straps, with a substrate tap beside every HBT and
-the ground pads tied in through TopMetal2 tabs.
+e1, c2, m, b3, vs1, c4, rfout and vs2. The two pins of every coil are at
+least 10 um apart, and gnd pins sit beside those of Lesd and Le. Ground is one
+net: Metal1 and Metal2 buses and straps, with a substrate tap beside every HBT
+and the ground pads tied in through TopMetal2 tabs.
+
+The emitters of Qs, Q2a and Q2b share one Metal2 strip (c1) from Q1's
+collector. Stage 2 and the parts of stage 1 under it (cs1, rs1 and the vs1
+pin) are drawn 37.6 um right of where the floorplan with one upper HBT had
+them, so the m and b3 pins stay 23.7 um apart.
 
 Matching
 --------
@@ -114,7 +128,7 @@ needs, so the coil to be built is that value less its routes.
      - 28.2
      - 5.9
    * - Lc1
-     - c2 10.2, vs1 24.3
+     - c2 10.2 (16.9 from Q2a), vs1 24.3
      - 34.4
      - 94
      - 107.7
@@ -154,8 +168,12 @@ slow_hot 0.12 GHz (64.29 against 64.41 GHz), S21 at hbt_wcs_hot_2v0 0.27 dB
 crossing, so the set with the output match is the one used.
 
 cout lies straight on Q4's collector with the rfout pin over its top plate
-(4.1 um and 4.8 um of via stack), and cm lies the same way on Q2's collector
-under the m pin.
+(4.1 um and 4.8 um of via stack), and cm lies the same way on the right end of
+Q2b's collector under the m pin. The c2 stack and pin sit on the left end of
+Q2b's collector, which carries six of the eight emitters' current in high
+gain. Q2a's collector joins it over 6.7 um of Metal3, so in low gain, where
+Q2a carries the whole signal, its route is 16.9 um. The route column counts
+Q2b's.
 
 Cascode-base loops
 ------------------
@@ -164,28 +182,60 @@ Each cascode-base decoupling loop runs from the upper HBT's base through its
 damping resistor and the decoupling cap's top plate, through the cap, and from
 its bottom plate back to the ground of the lower HBT. The drawing keeps each
 one short because its inductance makes the common-base stage's output
-resistance negative at high frequency.
+resistance negative at high frequency. vdump's loop runs the same way from
+Qs's collector through cdump, whose top plate is reached over Qs on
+TopMetal1.
+
+The ground of stage 1 is the tap bar under Q1, to which Le's gnd pin drops
+straight down (13.1 um). The bar runs on under Qs, Q2a and Q2b in pieces
+between the damping resistors' feed columns, each piece a substrate tap with
+its stack up to Metal5, and the caps' bottom plates join the pieces on Metal5
+over the columns' tops. Every bottom plate sits on the bar, so each ground
+side is the via stack alone. cdl's plate lies on the part under Q1 and
+cdump's 2.1 um from it, while cd1's and cdh's lie 23 and 42 um along the bar,
+because Qs stands between Q1 and the Q2 pair. That order keeps cm next to Q3
+and the m and b3 pins as close as before. The loops as measured by ``make
+layout`` (1 pH/um):
 
 .. list-table::
    :header-rows: 1
 
    * - Loop
-     - Base side (um)
+     - Base or collector side (um)
      - Ground side (um)
      - Total (pH)
-   * - cd1 (Q2)
+     - Counted to the bar under Q1 (pH)
+   * - cd1 (Q2a)
      - 11.1
      - 3.1
+     - 14.2
+     - 37.2
+   * - casb_hg (Q2b)
+     - 11.1
+     - 3.1
+     - 14.2
+     - 56.6
+   * - casb_lg (Qs)
+     - 11.1
+     - 3.1
+     - 14.2
+     - 14.2
+   * - vdump (Qs's collector)
+     - 9.0
+     - 3.1
+     - 12.1
      - 14.2
    * - cd2 (Q4)
      - 11.1
      - 3.6
      - 14.7
+     -
 
-cd1's bottom plate sits on the tap bar under Q1, to which Le's gnd pin drops
-straight down (13.1 um). Counted to Le's gnd pin instead, the cd1 loop would
-be about 26.5 um. ``make route-sweep`` applies the loops of the table, and 1.5
-times them (Route inductance at the decoupling caps).
+The last column is printed as ``NAME_to_q1``. cd1 and cdh lie right of their
+feed columns, over the damping resistor and under their own HBT, while cdl and
+cd2 lie left of theirs, and the base side is the same either way. ``make
+route-sweep`` applies the cd1 and cd2 loops of the table, and 1.5 times them
+(Route inductance at the decoupling caps).
 
 Checks
 ------
