@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -87,14 +88,71 @@ def parts(bench, control=None):
 
 
 # a bench as the sign-off prepares it: title, corner, core netlist, then the body
-def deck(bench, values, control=None, netlist=SCHEMATIC, extracted=False):
+def deck(bench, values, control=None, netlist=SCHEMATIC, extracted=False, mode=None):
     title, body = parts(bench, control)
     relative = re.search(r"^\.(include|lib)\s+([^/\s]\S*)", body, flags=re.M | re.I)
     if relative:
         raise BenchError(f"{Path(bench).name}: cannot place {relative.group(2)} in a run folder")
     if extracted:
         body = flat(body)
+    if mode is not None:
+        body = gain(body, mode, Path(bench).name)
     return f"{title}\n{setup(values)}{core(netlist)}{body}"
+
+
+# GAIN is driven from {gain_high*vdd}, and a low-gain run overrides the deck's
+# own default after it, as a row with at = {gain_high = 0} does
+GAINS = {"high": 1, "low": 0}
+
+
+def gain(text, mode, name="deck"):
+    if mode not in GAINS:
+        raise BenchError(f"{name}: no gain mode {mode!r}, expected {' or '.join(GAINS)}")
+    found = re.findall(r"^\.param gain_high=(\S+)\s*$", text, flags=re.M)
+    if found != ["1"]:
+        raise BenchError(f"{name}: expected one line .param gain_high=1, found "
+                         f"{', '.join(found) or 'none'}")
+    if GAINS[mode] == 1:
+        return text
+    return re.sub(r"^\.param gain_high=1\s*$", f".param gain_high=1\n.param gain_high={GAINS[mode]}",
+                  text, flags=re.M)
+
+
+# the recorded runs take the extracted core; --schematic runs them on the
+# schematic instead, which no record may quote as the drawn core's
+def options(description, corners, modes=tuple(GAINS), default=None):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--schematic", action="store_true",
+                        help=f"simulate {SCHEMATIC.relative_to(ROOT)} instead of "
+                             f"{EXTRACTED.relative_to(ROOT)}")
+    parser.add_argument("--corners", type=names(corners), default=list(default or corners),
+                        help=f"comma-separated subset of {','.join(corners)}")
+    parser.add_argument("--modes", type=names(modes), default=list(modes),
+                        help=f"comma-separated subset of {','.join(modes)}")
+    return parser
+
+
+def names(allowed):
+    def chosen(text):
+        picked = [word for word in text.split(",") if word]
+        unknown = [word for word in picked if word not in allowed]
+        if unknown or not picked:
+            raise argparse.ArgumentTypeError(f"expected names from {','.join(allowed)}, "
+                                             f"got {text!r}")
+        return [word for word in allowed if word in picked]
+    return chosen
+
+
+# an extracted core from before the gain step has no gain port and is refused
+def netlist(arguments):
+    path, extracted = (SCHEMATIC, False) if arguments.schematic else (EXTRACTED, True)
+    if not path.is_file():
+        raise BenchError(f"{path.relative_to(ROOT)} not found, run "
+                         f"{'make netlist' if arguments.schematic else 'make extract'}")
+    ports = subcircuits(path.read_text(), str(path.relative_to(ROOT))).get("lna_core", {})
+    if "gain" not in ports.get("ports", []):
+        raise BenchError(f"{path.relative_to(ROOT)} has no .subckt lna_core with a gain port")
+    return path, extracted
 
 
 # the extracted core is flat, so a deck run by hand probes xcore.xs1_c1 where
@@ -107,6 +165,111 @@ def flat(text, top="xcore"):
         return f"{head}{top}.{'_'.join(path)}"
 
     return re.sub(rf"(\b|@[a-z]\.){top}\.((?:\w+\.)+\w+)(?=[\)\[\s]|$)", joined, text, flags=re.M)
+
+
+# the .subckt blocks of a netlist by name, each with its ports and the words
+# of its lines, continuation lines joined
+def subcircuits(text, name="netlist"):
+    found = {}
+    current = None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"{name}: continuation without a line")
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2 or words[1].lower() in found:
+                raise BenchError(f"{name}: cannot read {line!r}")
+            current = {"ports": [word.lower() for word in words[2:] if "=" not in word],
+                       "lines": []}
+            found[words[1].lower()] = current
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+    return found
+
+
+# every npn13G2 below the top cell with its collector and emitter as the top
+# cell sees them: a port by its name, an inner net by its path, joined with
+# "." below a subcircuit instance (xs1.c1) and kept as written in a flat
+# netlist (xs1_c1). Devices are named by their path joined with "_".
+def transistors(text, top="lna_core", model="npn13g2", name="netlist"):
+    cells = subcircuits(text, name)
+    if top not in cells:
+        raise BenchError(f"{name}: no .subckt {top}")
+    found = {}
+
+    def walk(cell, path, nets):
+        for words in cells[cell]["lines"]:
+            if not words[0].lower().startswith("x"):
+                continue
+            plain = [word.lower() for word in words[1:] if "=" not in word]
+            if len(plain) < 2:
+                raise BenchError(f"{name}: cannot read {' '.join(words)!r}")
+            kind, pins = plain[-1], plain[:-1]
+            inner = path + [words[0].lower()]
+
+            def net(pin):
+                return nets.get(pin) or ".".join(path + [pin])
+
+            if kind == model:
+                if len(pins) != 4:
+                    raise BenchError(f"{name}: {' '.join(words)!r} is not c b e sub")
+                found["_".join(inner)] = (net(pins[0]), net(pins[2]))
+            elif kind in cells:
+                ports = cells[kind]["ports"]
+                if len(ports) != len(pins):
+                    raise BenchError(f"{name}: {words[0]} wires {len(pins)} nets to "
+                                     f"{len(ports)} ports of {kind}")
+                walk(kind, inner, dict(zip(ports, map(net, pins))))
+
+    walk(top, [], {port: port for port in cells[top]["ports"]})
+    if not found:
+        raise BenchError(f"{name}: no {model} under {top}")
+    return cells[top]["ports"], found
+
+
+# each decoupling cap gets its loop inductance in series on the decoupled side,
+# on a new node named after the loop; every other line is kept as it is.
+# caps maps a loop to its (decoupled node, return node).
+def decoupled(text, caps, inductance, name="netlist"):
+    lines = []
+    found = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if not words or not lowered[0].startswith("x") or "cap_cmim" not in lowered:
+            lines.append(line)
+            continue
+        pins = lowered[1:lowered.index("cap_cmim")]
+        for loop, (node, return_node) in caps.items():
+            if sorted(pins) != sorted((node, return_node)):
+                continue
+            if loop in found:
+                raise BenchError(f"{name}, line {number}: a second cap from {node} to "
+                                 f"{return_node}")
+            inner = f"{node}_{loop}"
+            if re.search(rf"(?<![\w.]){re.escape(inner)}(?![\w.])", text, flags=re.I):
+                raise BenchError(f"{name}: the node {inner} exists already")
+            pieces = re.split(r"(\s+)", line)
+            start = 2 if pieces[0] == "" else 0
+            pieces[start + 2 * (1 + pins.index(node))] = inner
+            lines.append(f"lroute_{loop} {node} {inner} {inductance[loop]:.6g}")
+            line = "".join(pieces)
+            found.add(loop)
+        lines.append(line)
+    missing = [loop for loop in caps if loop not in found]
+    if missing:
+        raise BenchError(f"{name}: no decoupling cap for {', '.join(missing)} "
+                         f"({', '.join(caps[loop][0] for loop in missing)})")
+    return "\n".join(lines) + "\n"
 
 
 # the layout run prints "route NAME LENGTH um (...)" for every route it measures

@@ -1,10 +1,6 @@
 amber-vband route-inductance enable-edge bench
-* the deck runs from build/route/<run>, which holds the extracted core with
-* the loops added, so its probes use the flat names
-.include setup.inc
-.include ../../../design/coil_2pi.spice
-.include ../../../design/lna_coils.spice
-.include lna_core.spice
+.include design/coil_2pi.spice
+.include design/lna_coils.spice
 
 * supply and reference sink
 vsup vs 0 {vdd}
@@ -30,7 +26,7 @@ rin rfin 0 50
 rl rfout 0 50
 cmix rfout 0 30f
 
-.save v(xcore.xs1_c1) v(xcore.xs2_c3) v(rfout)
+.save v(xcore.xs1.c1) v(xcore.xs2.c3) v(rfout)
 
 * trapezoidal integration is kept because gear damps a ring near 300 GHz
 * at this step and could hide it
@@ -39,6 +35,6 @@ cmix rfout 0 30f
 .control
 set num_threads=1
 tran 0.1p 36n 0 0.2p
-write enable.raw v(xcore.xs1_c1) v(xcore.xs2_c3) v(rfout)
+write enable.raw v(xcore.xs1.c1) v(xcore.xs2.c3) v(rfout)
 .endc
 .end

@@ -1,10 +1,6 @@
 amber-vband route-inductance impedance probe at the cascode middle nodes
-* the deck runs from build/route/<run>, which holds the extracted core with
-* the loops added, so its probes use the flat names
-.include setup.inc
-.include ../../../design/coil_2pi.spice
-.include ../../../design/lna_coils.spice
-.include lna_core.spice
+.include design/coil_2pi.spice
+.include design/lna_coils.spice
 
 * supply, reference sink and enable
 vsup vs 0 {vdd}
@@ -29,18 +25,18 @@ rl rfout 0 50
 cmix rfout 0 30f
 
 * 1 A probes, one driven at a time, so the node voltage is the impedance
-iprobe1 0 xcore.xs1_c1 dc 0 ac 1
-iprobe3 0 xcore.xs2_c3 dc 0 ac 0
+iprobe1 0 xcore.xs1.c1 dc 0 ac 1
+iprobe3 0 xcore.xs2.c3 dc 0 ac 0
 
 .options sparse
 
 .control
 set num_threads=1
 ac lin 1197 1e9 300e9
-write probe_c1.raw v(xcore.xs1_c1)
+write probe_c1.raw v(xcore.xs1.c1)
 alter @iprobe1[acmag]=0
 alter @iprobe3[acmag]=1
 ac lin 1197 1e9 300e9
-write probe_c3.raw v(xcore.xs2_c3)
+write probe_c3.raw v(xcore.xs2.c3)
 .endc
 .end

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 import csv
 import math
-import re
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import EXTRACTED, ROUTES, BenchError, CORNERS, folder, ngspice, routes, setup  # noqa: E402
-from kit import spiceinit  # noqa: E402
+from kit import ROUTES, BenchError, CORNERS, decoupled, flat, folder, ngspice  # noqa: E402
+from kit import netlist, options, routes, run_all, spiceinit  # noqa: E402
 from kit import deck as bench_deck  # noqa: E402
 from vband import band, rawfile, sparam  # noqa: E402
 from vband.ringing import swing  # noqa: E402
@@ -25,15 +23,18 @@ BUILD = ROOT / "build" / "route"
 # the measured loop times these, at 1 pH/um
 SCALES = (0.0, 1.0, 1.5)
 PH_PER_UM = 1.0
-CORNERS = {name: CORNERS[name] for name in ("fast_cold", "tt")}
-EDGE_CORNER = "fast_cold"
+RUN_CORNERS = ("fast_cold", "fast_hot")
 
-# cascode-base decoupling caps of the flat extracted core: decoupled node,
-# return node and the loop that the drawing measures for them
+# decoupling caps to ground: decoupled node in the extracted core and in the
+# schematic's leaf, and the loop that the drawing measures for it
 DECOUPLING = {
-    "cd1": ("xs1_casd1", "gnd", "cd1_loop"),
-    "cd2": ("xs2_casd2", "gnd", "cd2_loop"),
+    "cd1": ("xs1_casd1", "casd1", "cd1_loop"),
+    "cd2": ("xs2_casd2", "casd2", "cd2_loop"),
+    "casb_hg": ("casbd_hg", "casbd_hg", "casb_hg_loop"),
+    "casb_lg": ("casbd_lg", "casbd_lg", "casb_lg_loop"),
+    "vdump": ("xs1_vdump", "vdump", "vdump_loop"),
 }
+RETURN = "gnd"
 
 # .sp sweep of sparam.sp and ac sweep of impedance.sp
 SPARAM_SWEEP = (1e9, 150e9, 597)
@@ -46,15 +47,16 @@ WINDOW = 2e-9
 MAX_STEP = 0.3e-12
 RING_LIMIT = 1e-3
 NODES = {
-    "c1": "v(xcore.xs1_c1)",
-    "c3": "v(xcore.xs2_c3)",
+    "c1": "v(xcore.xs1.c1)",
+    "c3": "v(xcore.xs2.c3)",
     "rfout": "v(rfout)",
 }
-PROBES = {"c1": ("probe_c1.raw", NODES["c1"]), "c3": ("probe_c3.raw", NODES["c3"])}
+PROBES = {"c1": "probe_c1.raw", "c3": "probe_c3.raw"}
 
 # K must keep this margin with 1.5 times the measured loops
 K_LIMIT = 1.5
 DELTA_LIMIT = 1.0
+DECKS = ("sparam", "enable", "impedance")
 TIMEOUTS = {"sparam": 300, "enable": 900, "impedance": 300}
 WORKERS = 3
 
@@ -63,83 +65,66 @@ def label(scale):
     return f"x{scale:g}".replace(".", "p")
 
 
-def measured():
-    found = routes()
-    loops = {}
-    for cap, (_, _, loop) in DECOUPLING.items():
-        if loop not in found:
-            raise BenchError(f"{ROUTES.relative_to(ROOT)} has no route {loop}")
-        loops[cap] = found[loop] * PH_PER_UM * 1e-12
+def arguments():
+    parser = options("K, ringing and probe impedance with the decoupling loops added",
+                     tuple(CORNERS), default=RUN_CORNERS)
+    parser.add_argument("--loop", action="append", default=[], metavar="NAME=LENGTH",
+                        help=f"loop length in um in place of the drawn one, NAME one of "
+                             f"{', '.join(DECOUPLING)}")
+    return parser.parse_args()
 
-    # --loop cd1=26.5 replaces a drawn loop by another length in um, for a
-    # loop counted to another ground than the drawing's
-    for word in sys.argv[1:]:
-        cap, _, length = word.removeprefix("--loop=").partition("=")
-        if not word.startswith("--loop=") or cap not in loops:
-            raise BenchError(f"cannot read the argument {word!r}, expected --loop=cd1=LENGTH")
+
+# --loop cd1=26.5 replaces a drawn loop by another length in um, for a loop
+# counted to another ground than the drawing's; the rest come from the layout
+def measured(given):
+    lengths = {}
+    for word in given:
+        cap, _, length = word.partition("=")
+        if cap not in DECOUPLING:
+            raise BenchError(f"cannot read --loop {word!r}, expected NAME=LENGTH with NAME "
+                             f"one of {', '.join(DECOUPLING)}")
         try:
-            loops[cap] = float(length) * PH_PER_UM * 1e-12
+            lengths[cap] = float(length)
         except ValueError:
-            raise BenchError(f"cannot read the length in {word!r}")
-    return loops
-
-
-# each decoupling cap gets its loop in series on the decoupled side; every
-# other line of the extracted netlist is kept as it is
-def variant(text, loops, scale):
-    lines = []
-    found = set()
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        lowered = [word.lower() for word in words]
-        if not words or not lowered[0].startswith("x") or "cap_cmim" not in lowered:
-            lines.append(line)
-            continue
-        pins = lowered[1:lowered.index("cap_cmim")]
-        for cap, (node, return_node, _) in DECOUPLING.items():
-            if sorted(pins) != sorted((node, return_node)):
+            raise BenchError(f"cannot read the length in --loop {word!r}")
+        if not (math.isfinite(lengths[cap]) and lengths[cap] >= 0):
+            raise BenchError(f"--loop {word!r} is not a length")
+    if len(lengths) < len(DECOUPLING):
+        found = routes()
+        for cap, (_, _, loop) in DECOUPLING.items():
+            if cap in lengths:
                 continue
-            if cap in found:
-                raise BenchError(f"extracted core, line {number}: a second cap from {node} to "
-                                 f"{return_node}")
-            inner = f"{node}_{cap}"
-            if inner in text:
-                raise BenchError(f"extracted core: the node {inner} exists already")
-            parts = re.split(r"(\s+)", line)
-            start = 2 if parts[0] == "" else 0
-            parts[start + 2 * (1 + pins.index(node))] = inner
-            lines.append(f"lroute_{cap} {node} {inner} {loops[cap] * scale:.6g}")
-            line = "".join(parts)
-            found.add(cap)
-        lines.append(line)
-    missing = sorted(set(DECOUPLING) - found)
-    if missing:
-        raise BenchError(f"extracted core: the decoupling caps {missing} were not found")
-    return "\n".join(lines) + "\n"
+            if loop not in found:
+                raise BenchError(f"{ROUTES.relative_to(ROOT)} has no route {loop}")
+            lengths[cap] = found[loop]
+    return {cap: lengths[cap] * PH_PER_UM * 1e-12 for cap in DECOUPLING}
 
 
-def variants():
-    if not EXTRACTED.is_file():
-        raise BenchError(f"{EXTRACTED.relative_to(ROOT)} not found, run make extract")
-    text = EXTRACTED.read_text()
-    loops = measured()
-    return loops, {scale: variant(text, loops, scale) for scale in SCALES}
+def decoupled_nodes(extracted):
+    return {cap: (nodes[0] if extracted else nodes[1], RETURN)
+            for cap, nodes in DECOUPLING.items()}
 
 
-# the s-parameters come from the sign-off's own testbench on the variant core
-def run(corner, scale, deck, core):
-    name = f"{corner}_{label(scale)}_{deck}"
+def variants(path, extracted, loops):
+    caps = decoupled_nodes(extracted)
+    text = path.read_text()
+    name = str(path.relative_to(ROOT))
+    return {scale: decoupled(text, caps, {cap: value * scale for cap, value in loops.items()},
+                             name)
+            for scale in SCALES}
+
+
+def run(corner, mode, scale, bench, job):
+    name = f"{corner}_{mode}_{label(scale)}_{bench}"
     path = folder(BUILD / name)
-    (path / "lna_core.spice").write_text(core)
-    if deck == "sparam":
-        text = bench_deck(ROOT / "benches" / "sparam.sp", CORNERS[corner],
-                          netlist=path / "lna_core.spice", extracted=True)
-        (path / "sparam.sp").write_text(text)
-    else:
-        shutil.copy(BENCHES / f"{deck}.sp", path / f"{deck}.sp")
-        (path / "setup.inc").write_text(setup(CORNERS[corner]))
-    ngspice(name, path, f"{deck}.sp", TIMEOUTS[deck])
-    return name, path
+    (path / "lna_core.spice").write_text(job["core"])
+    text = bench_deck(ROOT / "benches" / "sparam.sp" if bench == "sparam" else
+                      BENCHES / f"{bench}.sp", CORNERS[corner],
+                      netlist=path / "lna_core.spice", extracted=job["extracted"], mode=mode)
+    (path / "deck.sp").write_text(text)
+    ngspice(name, path, "deck.sp", TIMEOUTS[bench])
+    readers = {"sparam": stability, "enable": ringing, "impedance": probe}
+    return readers[bench](name, path, job["extracted"])
 
 
 def check_sweep(name, frequency, sweep):
@@ -150,7 +135,7 @@ def check_sweep(name, frequency, sweep):
                          f"{low / 1e9:g} to {high / 1e9:g} GHz")
 
 
-def stability(name, folder):
+def stability(name, folder, extracted):
     path = folder / "sparam.raw"
     if not path.is_file():
         raise BenchError(f"{name}: {path} was not written")
@@ -169,12 +154,17 @@ def stability(name, folder):
             "delta_max": delta_max, "delta_max_ghz": delta_at / 1e9}
 
 
-def ringing(name, folder):
+def vector(node, extracted):
+    return flat(NODES[node]) if extracted else NODES[node]
+
+
+def ringing(name, folder, extracted):
     path = folder / "enable.raw"
     if not path.is_file():
         raise BenchError(f"{name}: {path} was not written")
+    vectors = {node: vector(node, extracted) for node in NODES}
     try:
-        plot = rawfile.read(path).plot(vectors=tuple(NODES.values()))
+        plot = rawfile.read(path).plot(vectors=tuple(vectors.values()))
     except rawfile.RawFileError as error:
         raise BenchError(f"{name}: {error}")
     time = np.asarray(plot.scale.real, dtype=float)
@@ -189,34 +179,34 @@ def ringing(name, folder):
                          f"{EARLY[0] * 1e9:g} ns, more than {MAX_STEP * 1e12:g} ps")
 
     figures = {"max_step_ps": step * 1e12}
-    for node, vector in NODES.items():
-        values = np.asarray(plot[vector])
+    for node, name_in_plot in vectors.items():
+        values = np.asarray(plot[name_in_plot])
         if np.iscomplexobj(values):
             values = values.real
         if not np.all(np.isfinite(values)):
-            raise BenchError(f"{name}: {vector} is not finite")
+            raise BenchError(f"{name}: {name_in_plot} is not finite")
         try:
             for window, (start, stop) in (("early", EARLY), ("late", late)):
                 peak, high = swing(time, values, start, stop)
                 figures[f"{node}_{window}_pp_mv"] = peak * 1e3
                 figures[f"{node}_{window}_hf_mv"] = high * 1e3
         except ValueError as error:
-            raise BenchError(f"{name}: {vector}: {error}")
+            raise BenchError(f"{name}: {name_in_plot}: {error}")
     return figures
 
 
-def crossings(name, path, vector):
+def crossings(name, path, name_in_plot):
     if not path.is_file():
         raise BenchError(f"{name}: {path} was not written")
     try:
-        plot = rawfile.read(path).plot(vectors=(vector,))
+        plot = rawfile.read(path).plot(vectors=(name_in_plot,))
     except rawfile.RawFileError as error:
         raise BenchError(f"{name}: {error}")
     frequency = np.asarray(plot.scale.real, dtype=float)
     check_sweep(name, frequency, PROBE_SWEEP)
-    impedance = np.asarray(plot[vector], dtype=complex)
+    impedance = np.asarray(plot[name_in_plot], dtype=complex)
     if not np.all(np.isfinite(impedance)):
-        raise BenchError(f"{name}: {vector} is not finite")
+        raise BenchError(f"{name}: {name_in_plot} is not finite")
 
     found = []
     reactance = impedance.imag
@@ -230,9 +220,9 @@ def crossings(name, path, vector):
     return found
 
 
-def probe(name, folder):
-    return {f"{node}_negative_ghz": crossings(name, folder / raw, vector)
-            for node, (raw, vector) in PROBES.items()}
+def probe(name, folder, extracted):
+    return {f"{node}_negative_ghz": crossings(name, folder / raw, vector(node, extracted))
+            for node, raw in PROBES.items()}
 
 
 def table(rows, widths):
@@ -247,130 +237,123 @@ def listed(values):
     return " ".join(f"{value:.1f}" for value in values) if values else "none"
 
 
-def main():
-    spiceinit()
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice not found")
-    loops, cores = variants()
-    BUILD.mkdir(parents=True, exist_ok=True)
-    csv_path = BUILD / "results.csv"
-    if csv_path.exists():
-        csv_path.unlink()
-
-    jobs = [(corner, scale, "sparam") for corner in CORNERS for scale in SCALES]
-    jobs += [(EDGE_CORNER, scale, deck) for deck in ("enable", "impedance")
-             for scale in SCALES]
-    readers = {"sparam": stability, "enable": ringing, "impedance": probe}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {(corner, scale, deck): pool.submit(run, corner, scale, deck, cores[scale])
-                   for corner, scale, deck in jobs}
-        failures = []
-        results = {}
-        for (corner, scale, deck), future in futures.items():
-            try:
-                name, folder = future.result()
-                figures = readers[deck](name, folder)
-            except BenchError as error:
-                failures.append(str(error))
-                continue
-            results.setdefault((corner, scale), {}).update(figures)
-    if failures:
-        raise BenchError("; ".join(failures))
-
-    for key, figures in results.items():
-        for figure, value in figures.items():
-            if isinstance(value, float) and not math.isfinite(value):
-                raise BenchError(f"{key[0]}_{label(key[1])}: {figure} is {value}")
-
-    # findings
-    findings = []
-    for (corner, scale), figures in results.items():
-        run_name = f"{corner}, {scale:g} x the loops"
-        if corner == EDGE_CORNER and scale == max(SCALES) and not figures["k_min"] >= K_LIMIT:
-            findings.append(f"{run_name}: K falls to {figures['k_min']:.3f} at "
-                            f"{figures['k_min_ghz']:.2f} GHz, under {K_LIMIT:g}")
-        if not figures["k_min"] > 1:
-            findings.append(f"{run_name}: K falls to {figures['k_min']:.3f} at "
-                            f"{figures['k_min_ghz']:.2f} GHz")
+def findings(results):
+    found = []
+    for (corner, mode, scale), figures in sorted(results.items()):
+        run_name = f"{corner}, {mode} gain, {scale:g} x the loops"
+        if scale == max(SCALES) and not figures["k_min"] >= K_LIMIT:
+            found.append(f"{run_name}: K falls to {figures['k_min']:.3f} at "
+                         f"{figures['k_min_ghz']:.2f} GHz, under {K_LIMIT:g}")
+        elif not figures["k_min"] > 1:
+            found.append(f"{run_name}: K falls to {figures['k_min']:.3f} at "
+                         f"{figures['k_min_ghz']:.2f} GHz")
         if not figures["delta_max"] < DELTA_LIMIT:
-            findings.append(f"{run_name}: |delta| reaches {figures['delta_max']:.3f} "
-                            f"at {figures['delta_max_ghz']:.2f} GHz")
-        if corner != EDGE_CORNER:
-            continue
+            found.append(f"{run_name}: |delta| reaches {figures['delta_max']:.3f} "
+                         f"at {figures['delta_max_ghz']:.2f} GHz")
         for node in NODES:
             early = figures[f"{node}_early_hf_mv"]
             late = figures[f"{node}_late_hf_mv"]
             if not (late < RING_LIMIT * 1e3 and late < early):
-                findings.append(f"{run_name}: {node} rings {late:.4g} mV peak-to-peak "
-                                f"in the last 2 ns, {early:.4g} mV after the edge")
+                found.append(f"{run_name}: {node} rings {late:.4g} mV peak-to-peak "
+                             f"in the last 2 ns, {early:.4g} mV after the edge")
+    return found
 
-    # tables
-    print("measured cascode-base decoupling loops, extracted core with the coils")
+
+def report(results, loops, netlist_path, extracted):
+    print(f"decoupling loops added to {netlist_path.relative_to(ROOT)} with the coils")
     print()
     rows = [("cap", "node", "loop (pH)")]
-    for cap, (node, _, _) in DECOUPLING.items():
+    for cap, (node, _) in decoupled_nodes(extracted).items():
         rows.append((cap, node, f"{loops[cap] * 1e12:.1f}"))
-    print(table(rows, (5, 10, 10)))
+    print(table(rows, (8, 10, 10)))
 
     print()
-    rows = [("corner", "scale", "K min", "at (GHz)", "|delta| max", "at (GHz)")]
-    for (corner, scale), figures in sorted(results.items()):
-        rows.append((corner, f"{scale:g}", f"{figures['k_min']:.3f}",
+    rows = [("corner", "gain", "scale", "K min", "at (GHz)", "|delta| max", "at (GHz)")]
+    for (corner, mode, scale), figures in sorted(results.items()):
+        rows.append((corner, mode, f"{scale:g}", f"{figures['k_min']:.3f}",
                      f"{figures['k_min_ghz']:.2f}", f"{figures['delta_max']:.3f}",
                      f"{figures['delta_max_ghz']:.2f}"))
-    print(table(rows, (10, 6, 9, 9, 12, 9)))
+    print(table(rows, (10, 5, 6, 9, 9, 12, 9)))
 
     print()
-    print(f"{EDGE_CORNER}, enable edge at 1 ns, peak-to-peak in mV, "
-          f"hf after a quadratic fit is removed")
-    rows = [("scale", "node", "early", "early hf", "late", "late hf", "step (ps)")]
-    for scale in SCALES:
-        figures = results[(EDGE_CORNER, scale)]
+    print("enable edge at 1 ns, peak-to-peak in mV, hf after a quadratic fit is removed")
+    rows = [("corner", "gain", "scale", "node", "early", "early hf", "late", "late hf",
+             "step (ps)")]
+    for (corner, mode, scale), figures in sorted(results.items()):
         for node in NODES:
-            rows.append((f"{scale:g}", node,
+            rows.append((corner, mode, f"{scale:g}", node,
                          f"{figures[f'{node}_early_pp_mv']:.4g}",
                          f"{figures[f'{node}_early_hf_mv']:.4g}",
                          f"{figures[f'{node}_late_pp_mv']:.4g}",
                          f"{figures[f'{node}_late_hf_mv']:.4g}",
                          f"{figures['max_step_ps']:.3f}"))
-    print(table(rows, (6, 6, 10, 10, 10, 10, 10)))
+    print(table(rows, (10, 5, 6, 6, 10, 10, 10, 10, 10)))
 
     print()
-    print(f"{EDGE_CORNER}, 1 A probe, Im(Z) = 0 with Re(Z) < 0 (GHz)")
-    rows = [("scale", "c1", "c3")]
-    for scale in SCALES:
-        figures = results[(EDGE_CORNER, scale)]
-        rows.append((f"{scale:g}", listed(figures["c1_negative_ghz"]),
-                     listed(figures["c3_negative_ghz"])))
-    print(table(rows, (6, 20, 20)))
+    print("1 A probe, Im(Z) = 0 with Re(Z) < 0 (GHz)")
+    rows = [("corner", "gain", "scale", *PROBES)]
+    for (corner, mode, scale), figures in sorted(results.items()):
+        rows.append((corner, mode, f"{scale:g}",
+                     *(listed(figures[f"{node}_negative_ghz"]) for node in PROBES)))
+    print(table(rows, (10, 5, 6, *(20 for _ in PROBES))))
 
-    # results file
-    fields = ["corner", "scale", "loop_cd1_ph", "loop_cd2_ph", "k_min", "k_min_ghz",
-              "delta_max", "delta_max_ghz", "max_step_ps"]
+
+def write(path, results, loops):
+    fields = ["corner", "mode", "scale", *(f"loop_{cap}_ph" for cap in DECOUPLING),
+              "k_min", "k_min_ghz", "delta_max", "delta_max_ghz", "max_step_ps"]
     fields += [f"{node}_{window}_{kind}_mv" for node in NODES
                for window in ("early", "late") for kind in ("pp", "hf")]
     fields += [f"{node}_negative_ghz" for node in PROBES]
-    with open(csv_path, "w", newline="") as handle:
+    with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
-        for (corner, scale), figures in sorted(results.items()):
-            row = {"corner": corner, "scale": f"{scale:g}",
-                   "loop_cd1_ph": f"{loops['cd1'] * scale * 1e12:.4g}",
-                   "loop_cd2_ph": f"{loops['cd2'] * scale * 1e12:.4g}"}
-            for field in fields[4:]:
-                value = figures.get(field)
-                if isinstance(value, list):
-                    row[field] = listed(value)
-                elif value is not None:
-                    row[field] = f"{value:.6g}"
+        for (corner, mode, scale), figures in sorted(results.items()):
+            row = {"corner": corner, "mode": mode, "scale": f"{scale:g}"}
+            for cap in DECOUPLING:
+                row[f"loop_{cap}_ph"] = f"{loops[cap] * scale * 1e12:.4g}"
+            for field in fields[3 + len(DECOUPLING):]:
+                value = figures[field]
+                row[field] = listed(value) if isinstance(value, list) else f"{value:.6g}"
             writer.writerow(row)
-    print()
-    print(f"wrote {csv_path.relative_to(ROOT)}")
 
-    if findings:
-        raise BenchError("\n  ".join(["findings:"] + findings))
-    print(f"K at least {K_LIMIT:g} at {EDGE_CORNER} with {max(SCALES):g} times the loops, "
-          f"|delta| below {DELTA_LIMIT:g} and the ringing decays in every run")
+
+def main():
+    chosen = arguments()
+    spiceinit()
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice not found")
+    netlist_path, extracted = netlist(chosen)
+    loops = measured(chosen.loop)
+    cores = variants(netlist_path, extracted, loops)
+    shutil.rmtree(BUILD, ignore_errors=True)
+    BUILD.mkdir(parents=True)
+
+    jobs = {(corner, mode, scale, bench): {"core": cores[scale], "extracted": extracted}
+            for corner in chosen.corners for mode in chosen.modes for scale in SCALES
+            for bench in DECKS}
+    found, failures = run_all(jobs, run, WORKERS)
+    if failures:
+        raise BenchError("runs that failed:\n" + "\n".join(f"  {item}" for item in failures))
+    results = {}
+    for (corner, mode, scale, _), figures in found.items():
+        results.setdefault((corner, mode, scale), {}).update(figures)
+    for key, figures in results.items():
+        for figure, value in figures.items():
+            if isinstance(value, float) and not math.isfinite(value):
+                raise BenchError(f"{'_'.join(map(str, key))}: {figure} is {value}")
+
+    report(results, loops, netlist_path, extracted)
+    path = BUILD / "results.csv"
+    write(path, results, loops)
+    print()
+    print(f"wrote {path.relative_to(ROOT)}")
+
+    missed = findings(results)
+    if missed:
+        raise BenchError("\n  ".join(["findings:"] + missed))
+    print(f"K at least {K_LIMIT:g} with {max(SCALES):g} times the loops, |delta| below "
+          f"{DELTA_LIMIT:g} and the ringing decays in every run "
+          f"({', '.join(chosen.corners)}; {' and '.join(chosen.modes)} gain)")
 
 
 if __name__ == "__main__":
