@@ -32,11 +32,8 @@ xcoils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 0 lna_coils
 rload out 0 50
 cmix out 0 30f
 
+* the run script saves the collector and emitter of every npn13G2 after this line
 .save v(src) v(out)
-* collector and emitter of every npn13G2
-.save v(xcore.xs1.c1) v(e1) v(c2) v(xcore.xs1.dio1)
-.save v(xcore.xs2.c3) v(c4) v(xcore.xs2.dio2)
-.save v(xcore.vb1) v(xcore.xbias.e5) v(xcore.vb2)
 
 .options method=gear reltol=1e-4
 .control

@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import CORNERS, EXTRACTED, BenchError, deck, rows, run_all, simulate, spiceinit  # noqa: E402
-from vband import rawfile  # noqa: E402
+from kit import (CORNERS, BenchError, deck, netlist, options, rows, run_all,  # noqa: E402
+                 simulate, spiceinit, table, transistors)
+from vband import drive, model, rawfile  # noqa: E402
 from vband.function import (F_TONE, FunctionError, available_dbm, source_peak,  # noqa: E402
                             tone_gain_db, tone_phasor)
 
@@ -22,10 +23,17 @@ BUILD = ROOT / "build" / "drive"
 CONFIG = ROOT / "signoff" / "lna.toml"
 ROW = "vce_max"
 
-RUN_CORNERS = ("fast_hot", "fast_cold")
-COARSE = [-40.0 + 2.0 * index for index in range(16)]
+# 2 dB steps from -40 dBm to each mode's first top, extended 6 dB at a time
+# up to the ceiling until the first power over the Vce row and the 1 dB drop
+# are found, then 0.5 dB steps across both
+TOP = {"high": -10.0, "low": 0.0}
+BOTTOM = -40.0
+CEILING = 16.0
+COARSE_STEP = 2.0
+EXTEND = 3
 FINE_STEP = 0.5
-WORKERS = 2
+STEP_LEAST = 7.0
+WORKERS = 3
 TIMEOUT = 900
 
 # the last 2 ns of the record, 120 periods
@@ -48,22 +56,9 @@ def limit():
     raise BenchError(f"{CONFIG.relative_to(ROOT)} has no row {ROW}")
 
 
-# every npn13G2 of the extracted core with its collector and emitter nets
-def devices():
-    if not EXTRACTED.is_file():
-        raise BenchError(f"{EXTRACTED.relative_to(ROOT)} not found, run make extract")
-    text = EXTRACTED.read_text()
-    header = re.search(r"^\.subckt\s+lna_core\s+(.*)$", text, flags=re.M | re.I)
-    if not header:
-        raise BenchError(f"{EXTRACTED.relative_to(ROOT)}: no .subckt lna_core")
-    found = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 6 and fields[0][0] in "xX" and fields[5].lower() == "npn13g2":
-            found[fields[0]] = (fields[1], fields[3])
-    if not found:
-        raise BenchError(f"{EXTRACTED.relative_to(ROOT)}: no npn13g2 device")
-    return header.group(1).split(), found
+def coarse(mode):
+    count = round((TOP[mode] - BOTTOM) / COARSE_STEP)
+    return [BOTTOM + COARSE_STEP * index for index in range(count + 1)]
 
 
 # a net of the core as the deck sees it: a port becomes the net wired to it
@@ -85,12 +80,20 @@ def probes(text, ports, found):
             for device, (collector, emitter) in found.items()}
 
 
-def prepared(values, pin_dbm):
-    text = deck(BENCH, values, netlist=EXTRACTED, extracted=True)
+# the deck with its power, and a .save of every collector and emitter
+def prepared(job, pin_dbm):
+    text = deck(BENCH, CORNERS[job["corner"]], netlist=job["netlist"],
+                extracted=job["extracted"], mode=job["mode"])
     text, count = re.subn(r"^\.param pin_dbm=\S+$", f".param pin_dbm={pin_dbm:g}", text,
                           flags=re.M)
     if count != 1:
         raise BenchError(f"{BENCH.name}: no single .param pin_dbm line")
+    nets = sorted({net for pair in job["pairs"].values() for net in pair if net})
+    text, count = re.subn(r"^\.save v\(src\) v\(out\)$",
+                          lambda match: match.group(0) + "\n.save "
+                          + " ".join(f"v({net})" for net in nets), text, flags=re.M)
+    if count != 1:
+        raise BenchError(f"{BENCH.name}: no single .save v(src) v(out) line")
     return text
 
 
@@ -110,7 +113,7 @@ def measure(label, raw, pairs, pin_dbm):
         for key in (f"v({name})", name):
             if key in plot:
                 return plot[key]
-        raise BenchError(f"{label}: {BENCH.name} saves no v({name})")
+        raise BenchError(f"{label}: the run saved no v({name})")
 
     t = plot["time"]
     keep = np.append(np.diff(t) > 0, True)
@@ -147,130 +150,179 @@ def measure(label, raw, pairs, pin_dbm):
     return {"peaks": peaks, "drift": drift, "gain": gain, "pout": pin_dbm + gain}
 
 
-def run(corner, pin_dbm, pairs):
-    label = f"{corner} {pin_dbm:+.1f} dBm"
-    path = BUILD / f"{corner}_{pin_dbm:+.1f}dBm"
-    simulate(label, path, prepared(CORNERS[corner], pin_dbm), TIMEOUT)
+def run(corner, mode, pin_dbm, job):
+    label = f"{corner} {mode} gain {pin_dbm:+.1f} dBm"
+    path = BUILD / f"{corner}_{mode}_{pin_dbm:+.1f}dBm"
+    simulate(label, path, prepared(job, pin_dbm), TIMEOUT)
     raw = path / "drive.raw"
     if not raw.is_file():
         raise BenchError(f"{label}: {raw.relative_to(ROOT)} was not written")
-    result = measure(label, raw, pairs, pin_dbm)
+    result = measure(label, raw, job["pairs"], pin_dbm)
     worst = max(result["peaks"], key=result["peaks"].get)
-    return dict(result, corner=corner, pin=pin_dbm, worst=worst)
+    return dict(result, corner=corner, mode=mode, pin=pin_dbm, worst=worst)
 
 
-def batch(jobs, pairs):
-    results, failures = run_all({job: pairs for job in jobs}, run, WORKERS)
+def batch(keys, jobs):
+    results, failures = run_all({key: jobs[key[:2]] for key in keys}, run, WORKERS)
     if failures:
         raise BenchError("runs that failed:\n" + "\n".join(f"  {item}" for item in failures))
-    return [results[job] for job in jobs]
+    return [results[key] for key in keys]
 
 
-# the largest power below the first one that exceeds the limit
-def largest(records, bound):
-    passed = None
-    for record in sorted(records, key=lambda item: item["pin"]):
-        if record["peaks"][record["worst"]] > bound:
-            return passed, record
-        passed = record
-    return passed, None
+def track(records, corner, mode):
+    return sorted((item for item in records if item["corner"] == corner and item["mode"] == mode),
+                  key=lambda item: item["pin"])
 
 
-# input power where the gain is 1 dB under that of the lowest power,
-# linear in dB between grid powers
-def compression(records):
-    ordered = sorted(records, key=lambda item: item["pin"])
-    target = ordered[0]["gain"] - 1.0
-    for below, above in zip(ordered, ordered[1:]):
-        if above["gain"] <= target:
-            share = (below["gain"] - target) / (below["gain"] - above["gain"])
-            return below["pin"] + share * (above["pin"] - below["pin"])
-    return None
+def worst_peak(record):
+    return record["peaks"][record["worst"]]
+
+
+# 0.5 dB steps across the first power over the bound and across the 1 dB drop
+def refinement(own, bound):
+    pins = [item["pin"] for item in own]
+    wanted = []
+    passed, failed = drive.largest(pins, [worst_peak(item) for item in own], bound)
+    if passed is not None and failed is not None:
+        wanted += drive.between(passed, failed, FINE_STEP)
+    bracket = drive.compression_bracket(pins, [item["gain"] for item in own])
+    if bracket is not None:
+        wanted += drive.between(*bracket, FINE_STEP)
+    return sorted(set(wanted) - set(pins))
+
+
+def summary(own, bound):
+    pins = [item["pin"] for item in own]
+    passed, failed = drive.largest(pins, [worst_peak(item) for item in own], bound)
+    try:
+        p1db = model.p1db_in(pins, [item["gain"] for item in own])
+    except model.FitError as error:
+        p1db, why = None, str(error)
+    else:
+        why = ""
+    by_pin = {item["pin"]: item for item in own}
+    return {"passed": by_pin.get(passed), "failed": by_pin.get(failed), "p1db": p1db,
+            "p1db_why": why}
+
+
+def write(path, records, names):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "mode", "pin_dbm", "vpk_v",
+                         *(f"vce_{name}_v" for name in names), "worst", "vce_worst_v",
+                         "drift_mv", "pout_dbm", "gain_db", "verdict"])
+        for record in sorted(records, key=lambda item: (item["corner"], item["mode"], item["pin"])):
+            writer.writerow([record["corner"], record["mode"], f"{record['pin']:g}",
+                             f"{float(source_peak(record['pin'])):.6g}",
+                             *(f"{record['peaks'][name]:.5f}" for name in names),
+                             record["worst"], f"{worst_peak(record):.5f}",
+                             f"{record['drift'] * 1e3:.2f}", f"{record['pout']:.3f}",
+                             f"{record['gain']:.3f}", record["verdict"]])
 
 
 def main():
+    chosen = options("largest 60 GHz input with every npn13G2 at or under the Vce row, "
+                     "and the 1 dB point, in each gain mode", tuple(CORNERS)).parse_args()
     spiceinit()
     bound = limit()
-    ports, found = devices()
-    pairs = probes(prepared(CORNERS[RUN_CORNERS[0]], COARSE[0]), ports, found)
+    netlist_path, extracted = netlist(chosen)
+    ports, found = transistors(netlist_path.read_text(), name=str(netlist_path.relative_to(ROOT)))
+    pairs = probes(deck(BENCH, CORNERS["tt"], netlist=netlist_path, extracted=extracted),
+                   ports, found)
+    jobs = {(corner, mode): {"corner": corner, "mode": mode, "netlist": netlist_path,
+                             "extracted": extracted, "pairs": pairs}
+            for corner in chosen.corners for mode in chosen.modes}
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
 
-    print(f"npn13G2 of the extracted core: {', '.join(sorted(pairs))}")
-    records = batch([(corner, pin) for pin in reversed(COARSE) for corner in RUN_CORNERS], pairs)
-    for record in records:
-        record["grid"] = "coarse"
-
-    # half-dB steps above the last coarse power that passes
-    fine = []
-    for corner in RUN_CORNERS:
-        passed, failed = largest([item for item in records if item["corner"] == corner], bound)
-        if passed is None or failed is None:
-            continue
-        steps = round((failed["pin"] - passed["pin"]) / FINE_STEP)
-        fine += [(corner, passed["pin"] + FINE_STEP * step) for step in range(1, steps)]
-    for record in batch(fine, pairs):
-        record["grid"] = "fine"
-        records.append(record)
-
-    # table
     names = sorted(pairs)
-    path = BUILD / "results.csv"
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["corner", "grid", "pin_dbm", "vpk_v", *(f"vce_{name}_v" for name in names),
-                         "worst", "vce_worst_v", "drift_mv", "pout_dbm", "gain_db", "verdict"])
-        for record in sorted(records, key=lambda item: (item["corner"], item["pin"])):
-            worst = record["peaks"][record["worst"]]
-            writer.writerow([record["corner"], record["grid"], f"{record['pin']:g}",
-                             f"{float(source_peak(record['pin'])):.6g}",
-                             *(f"{record['peaks'][name]:.5f}" for name in names),
-                             record["worst"], f"{worst:.5f}", f"{record['drift'] * 1e3:.2f}",
-                             f"{record['pout']:.3f}", f"{record['gain']:.3f}",
-                             "met" if worst <= bound else "exceeded"])
+    print(f"npn13G2 of {netlist_path.relative_to(ROOT)}: {', '.join(names)}")
+    records = batch([(corner, mode, pin) for mode in chosen.modes for pin in reversed(coarse(mode))
+                     for corner in chosen.corners], jobs)
+    while True:
+        more = []
+        for corner, mode in jobs:
+            own = track(records, corner, mode)
+            more += [(corner, mode, pin) for pin in drive.extension(
+                [item["pin"] for item in own], [worst_peak(item) for item in own],
+                [item["gain"] for item in own], bound, COARSE_STEP, EXTEND, CEILING)]
+        if not more:
+            break
+        records += batch(more, jobs)
+    fine = [(corner, mode, pin) for corner, mode in jobs
+            for pin in refinement(track(records, corner, mode), bound)]
+    records += batch(fine, jobs)
+    for record in records:
+        record["verdict"] = "met" if worst_peak(record) <= bound else "exceeded"
 
-    missing, unsettled = [], []
-    for corner in RUN_CORNERS:
-        own = sorted((item for item in records if item["corner"] == corner),
-                     key=lambda item: item["pin"])
+    # tables
+    problems = []
+    results = {}
+    for corner, mode in jobs:
+        own = track(records, corner, mode)
         print()
-        print(f"{corner}, {ROW} at most {bound:g} V, peak Vce over the last "
+        print(f"{corner}, {mode} gain, {ROW} at most {bound:g} V, peak Vce over the last "
               f"{WINDOW_PERIODS} periods")
-        print(f"{'pin dBm':>8} {'pout dBm':>9} {'gain dB':>8}  "
-              + " ".join(f"{name:>10}" for name in names) + f"  {'drift mV':>8}  worst")
+        lines = [["pin dBm", "pout dBm", "gain dB", *names, "drift mV", "worst"]]
         for item in own:
-            cells = " ".join(f"{item['peaks'][name]:10.4f}" for name in names)
-            print(f"{item['pin']:8.1f} {item['pout']:9.2f} {item['gain']:8.2f}  {cells}  "
-                  f"{item['drift'] * 1e3:8.2f}  {item['worst']}")
-        passed, failed = largest(own, bound)
-        if passed is None or failed is None:
-            missing.append(corner)
-            continue
-        unsettled += [f"{corner} {item['pin']:g} dBm ({item['drift'] * 1e3:.1f} mV)"
-                      for item in own
-                      if item["pin"] <= failed["pin"] and item["drift"] > DRIFT_LIMIT]
-        compressed = compression(own)
-        print(f"{corner}: largest input {passed['pin']:.1f} dBm, {passed['worst']} at "
-              f"{passed['peaks'][passed['worst']]:.4f} V, output {passed['pout']:.2f} dBm, "
-              f"gain {passed['gain']:.2f} dB; {failed['pin']:.1f} dBm puts {failed['worst']} "
-              f"at {failed['peaks'][failed['worst']]:.4f} V")
-        later = [item['pin'] for item in own if item['pin'] > failed['pin']
-                 and item['peaks'][item['worst']] <= bound]
-        if later:
-            print(f"{corner}: peak Vce is within the limit again at "
-                  f"{', '.join(f'{pin:g}' for pin in later)} dBm")
-        if compressed is None:
-            print(f"{corner}: the gain does not drop 1 dB within the grid")
+            lines.append([f"{item['pin']:.1f}", f"{item['pout']:.2f}", f"{item['gain']:.2f}",
+                          *(f"{item['peaks'][name]:.4f}" for name in names),
+                          f"{item['drift'] * 1e3:.2f}", item["worst"]])
+        print(table(lines))
+        result = results[(corner, mode)] = summary(own, bound)
+        passed, failed = result["passed"], result["failed"]
+        if failed is None:
+            problems.append(f"{corner} {mode} gain: no power up to {own[-1]['pin']:g} dBm takes "
+                            f"any npn13G2 over {bound:g} V")
+        elif passed is None:
+            problems.append(f"{corner} {mode} gain: {failed['worst']} is over {bound:g} V "
+                            f"at {failed['pin']:g} dBm already")
         else:
-            print(f"{corner}: gain {own[0]['gain']:.2f} dB at {own[0]['pin']:g} dBm, "
-                  f"1 dB lower at {compressed:.1f} dBm input")
+            print(f"{corner}, {mode} gain: largest input {passed['pin']:.1f} dBm, "
+                  f"{passed['worst']} at {worst_peak(passed):.4f} V; {failed['pin']:.1f} dBm "
+                  f"puts {failed['worst']} at {worst_peak(failed):.4f} V")
+            problems += [f"{corner} {mode} gain {item['pin']:g} dBm has not settled "
+                         f"({item['drift'] * 1e3:.1f} mV)" for item in own
+                         if item["pin"] <= failed["pin"] and item["drift"] > DRIFT_LIMIT]
+            later = [item["pin"] for item in own
+                     if item["pin"] > failed["pin"] and worst_peak(item) <= bound]
+            if later:
+                print(f"{corner}, {mode} gain: peak Vce is within the limit again at "
+                      f"{', '.join(f'{pin:g}' for pin in later)} dBm")
+        if result["p1db"] is None:
+            problems.append(f"{corner} {mode} gain: no 1 dB point ({result['p1db_why']})")
+        else:
+            print(f"{corner}, {mode} gain: gain {own[0]['gain']:.2f} dB at {own[0]['pin']:g} dBm, "
+                  f"1 dB lower at {result['p1db']:.2f} dBm input")
+
+    print()
+    lines = [["corner", *(f"{mode} P1dB" for mode in chosen.modes),
+              *(f"{mode} largest" for mode in chosen.modes), "step", "verdict"]]
+    for corner in chosen.corners:
+        own = [results[(corner, mode)] for mode in chosen.modes]
+        cells = [corner, *(f"{item['p1db']:.2f}" if item["p1db"] is not None else "none"
+                           for item in own),
+                 *(f"{item['passed']['pin']:.1f}" if item["passed"] and item["failed"] else "none"
+                   for item in own)]
+        points = {mode: results[(corner, mode)]["p1db"] for mode in chosen.modes}
+        if len(points) == 2 and None not in points.values():
+            difference, held = drive.step_verdict(points["high"], points["low"], STEP_LEAST)
+            cells += [f"{difference:.2f}", "pass" if held else "miss"]
+            if not held:
+                problems.append(f"{corner}: the low-gain 1 dB point is {difference:.2f} dB above "
+                                f"the high-gain one, under {STEP_LEAST:g} dB")
+        else:
+            cells += ["", ""]
+        lines.append(cells)
+    print(f"input 1 dB point and largest input within {bound:g} V (dBm), low-gain 1 dB point "
+          f"at least {STEP_LEAST:g} dB above high gain")
+    print(table(lines))
+
+    path = BUILD / "results.csv"
+    write(path, records, names)
     print(f"wrote {path.relative_to(ROOT)}")
-    if unsettled:
-        raise BenchError(f"peak Vce moves by more than {DRIFT_LIMIT * 1e3:g} mV within the "
-                         f"window at {', '.join(unsettled)}, the record has not settled")
-    if missing:
-        raise BenchError(f"no crossing of {bound:g} V between {COARSE[0]:g} and "
-                         f"{COARSE[-1]:g} dBm at {', '.join(missing)}")
+    if problems:
+        raise BenchError("\n  ".join(["findings:", *problems]))
 
 
 if __name__ == "__main__":
