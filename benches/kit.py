@@ -93,8 +93,7 @@ def deck(bench, values, control=None, netlist=SCHEMATIC, extracted=False, mode=N
     relative = re.search(r"^\.(include|lib)\s+([^/\s]\S*)", body, flags=re.M | re.I)
     if relative:
         raise BenchError(f"{Path(bench).name}: cannot place {relative.group(2)} in a run folder")
-    if extracted:
-        body = flat(body)
+    body = flat(body) if extracted else nested(body)
     if mode is not None:
         body = gain(body, mode, Path(bench).name)
     return f"{title}\n{setup(values)}{core(netlist)}{body}"
@@ -270,6 +269,14 @@ def decoupled(text, caps, inductance, name="netlist"):
         raise BenchError(f"{name}: no decoupling cap for {', '.join(missing)} "
                          f"({', '.join(caps[loop][0] for loop in missing)})")
     return "\n".join(lines) + "\n"
+
+
+# the testbenches probe devices under their flat names (@q.xcore.xs1_xq1.qnpn13g2),
+# which a run on the schematic reaches as @q.xcore.xs1.xq1.qnpn13g2
+def nested(text, top="xcore"):
+    return re.sub(rf"(@[a-z]\.{top}\.)((?:x[a-z0-9]+_)+x[a-z0-9]+)(?=\.)",
+                  lambda match: match.group(1) + match.group(2).replace("_x", ".x"), text,
+                  flags=re.M | re.I)
 
 
 # the layout run prints "route NAME LENGTH um (...)" for every route it measures

@@ -10,6 +10,8 @@ and are not rows of ``signoff run``.
 
 The runs use the two shortest sign-off testbenches, ``benches/sparam.sp`` and
 ``benches/bias.sp``, and take the same figures from them as the sign-off.
+Both run in high gain, and ``sparam`` runs once more in low gain for the
+match, K and Δ of that mode.
 
 Crossings
 ---------
@@ -48,7 +50,9 @@ testbench follows with ``set num_threads=1`` at the head of its ``.control``
 section. The extracted core is flat, so the script writes its inner probes
 as the sign-off does (xcore.xs1_c1 for xcore.xs1.c1). The sign-off also loads
 cornerMOSlv and cornerDIO, which no device of the core uses. Every value is
-fixed and mismatch is off.
+fixed and mismatch is off. The low-gain run adds ``.param gain_high=0`` after
+the testbench's own line, as a row with ``at = {gain_high = 0}`` does in the
+sign-off.
 
 The S-parameter figures are computed with ``vband.sparam`` from the
 ``sparam.raw`` file the deck writes, and the bias figures are read from the
@@ -58,12 +62,21 @@ of ``signoff/lna.limits.toml`` and ``signoff/lna.toml`` that name a
 tt only, so its figure is printed and not judged. The mismatch row of S21 is
 left out, and the mirror ratios have no row.
 
+A row with ``at = {gain_high = 0}`` judges the low-gain run and a row without
+``at`` the high-gain runs. Where no low-gain row names S11, S22, K or Δ, the
+high-gain row of that figure judges the low-gain run too, because the gain
+step keeps the same budget for these four in both modes. S21 and the band
+edges of the low-gain run are printed and judged only by a low-gain row of
+their own.
+
 Results
 -------
 
-The figures come from ``make crossings`` on the extracted core with the
-``coil_2pi`` models of ``design/lna_coils.spice``. They must be made again
-after a change of the design. The first run on the extracted core, with the
+The figures below come from ``make crossings`` on the extracted core of the
+circuit before the gain step (one Q2 of eight emitters, no GAIN pin), in high
+gain, with the ``coil_2pi`` models of ``design/lna_coils.spice`` as they were
+then. They are replaced by a run of both modes on the drawn core with the
+gain step, which does not exist yet. The first run on the extracted core, with the
 coils tuned at the five sign-off corners alone, missed S11 (-9.76 dB) and S22
 (-9.55 dB) at hbt_bcs_cold_2v0 and hbt_bcs_cold_2v2. The coils were tuned
 again with both crossing types in the search (``make tune-coils``), and the
@@ -145,14 +158,25 @@ Runs
 ----
 
 ``make crossings`` draws and extracts the core and runs
-``python3 benches/crossings/run.py``. The script executes 22 ngspice runs,
+``python3 benches/crossings/run.py``. The script executes 33 ngspice runs,
 three at a time with one thread each, and stops a run after 300 s for
 ``sparam`` and 600 s for ``bias``. Each run has its own folder
-``build/crossings/<crossing>_<bench>`` with ``deck.sp`` and ``ngspice.log``.
+``build/crossings/<crossing>_<bench>_<mode>`` with ``deck.sp`` and
+``ngspice.log``.
 
-A table is printed for each testbench, and a figure that misses its limit is
-marked with an asterisk. ``build/crossings/results.csv`` holds one line per
-crossing, figure and row, with the libraries, VCC, temperature, value, limit
-and verdict (met, missed, printed or failed). The script exits non-zero when
-a run fails, when a figure is missing or not finite and when a limit is
-missed.
+A table is printed for each testbench and mode, and a figure that misses its
+limit is marked with an asterisk. ``build/crossings/results.csv`` holds one
+line per crossing, testbench, mode, figure and row, with the libraries, VCC,
+temperature, value, limit and verdict (met, missed, printed or failed). The
+script exits non-zero when a run fails, when a figure is missing or not
+finite and when a limit is missed.
+
+=====================  =========================================================
+Option                 Use
+=====================  =========================================================
+``--corners LIST``     comma-separated crossings, all eleven unless given
+``--modes LIST``       high, low or both (the default); high runs ``sparam`` and
+                       ``bias``, low runs ``sparam``
+``--schematic``        ``build/netlist/lna_core.spice`` in place of the extracted
+                       core, for a trial of the script, never the record
+=====================  =========================================================

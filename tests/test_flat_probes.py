@@ -19,3 +19,13 @@ def test_device_probes_keep_the_model_device_apart():
 def test_top_level_and_flat_names_are_left_alone():
     text = ".save v(xcore.vb1) v(rfout) v(xcore.xs1_c1) @q.xcore.xs1_xq1.qnpn13g2[ic]"
     assert flat(text) == text
+
+
+def test_flat_device_probes_reach_the_schematic():
+    from kit import nested
+
+    text = "meas tran ic5 avg @q.xcore.xbias_xq5.qnpn13g2[ic] from=50n"
+    assert nested(text) == "meas tran ic5 avg @q.xcore.xbias.xq5.qnpn13g2[ic] from=50n"
+    assert flat(nested(text)) == text
+    nodes = ".save v(xcore.xs1_c1) v(xcore.casbd_hg) @q.xcore.xs1.xq1.qnpn13g2[ic]"
+    assert nested(nodes) == nodes

@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import (EXTRACTED, BenchError, crossing, deck, printed, rows, run_all,  # noqa: E402
-                 simulate, spiceinit, table)
+from kit import (BenchError, crossing, deck, netlist, options, printed, rows,  # noqa: E402
+                 run_all, simulate, spiceinit, table)
 from vband import sparam  # noqa: E402
 
 BUILD = ROOT / "build" / "crossings"
@@ -18,12 +18,18 @@ CONFIG = ROOT / "signoff" / "lna.toml"
 WORKERS = 3
 TIMEOUTS = {"sparam": 300, "bias": 600}
 
+SPARAM = ("s21_60g_db", "s11_max_db", "s22_max_db", "f3db_low_ghz", "f3db_high_ghz", "k_min",
+          "delta_max")
 FIGURES = {
-    "sparam": ("s21_60g_db", "s11_max_db", "s22_max_db", "f3db_low_ghz", "f3db_high_ghz", "k_min",
-               "delta_max"),
-    "bias": ("vce_max_v", "vce_lower_min_v", "idd_ma", "vce_off_max_v", "ratio_q1_q5",
-             "ratio_q3_q6"),
+    ("sparam", "high"): SPARAM,
+    ("bias", "high"): ("vce_max_v", "vce_lower_min_v", "idd_ma", "vce_off_max_v", "ratio_q1_q5",
+                       "ratio_q3_q6"),
+    ("sparam", "low"): SPARAM,
 }
+
+# low-gain figures that the high-gain row judges where no low-gain row exists,
+# because their budget is the same in both modes
+SHARED = ("s11_max_db", "s22_max_db", "k_min", "delta_max")
 
 
 # process at one end, then HBTs against the passives with the MOS typical
@@ -44,21 +50,34 @@ def crossings():
 CROSSINGS = crossings()
 
 
+# a row with at = {gain_high = 0} is low gain's and a row without at is high
+# gain's; a row run at other parameters is no crossing's
+def row_mode(row):
+    at = row.get("at", {})
+    if set(at) - {"gain_high"}:
+        return None
+    return "low" if at.get("gain_high", 1) == 0 else "high"
+
+
 # a row is judged at every crossing unless it names its corners or is a
 # stretch. Mismatch rows repeat a fixed row and are left out.
-def limits():
-    found = {bench: [] for bench in FIGURES}
-    for row in rows(CONFIG):
+def limits(table_rows):
+    found = {run: [] for run in FIGURES}
+    for row in table_rows:
         bench, _, figure = row.get("figure", "").partition(".")
-        if bench not in FIGURES or "samples" in row:
+        run = (bench, row_mode(row))
+        if run not in FIGURES or "samples" in row:
             continue
-        if figure not in FIGURES[bench]:
+        if figure not in FIGURES[run]:
             raise BenchError(f"row {row.get('name')}: {bench} prints no {figure}")
         if "min" not in row and "max" not in row:
             raise BenchError(f"row {row['name']}: no min or max")
         judged = "corners" not in row and not row.get("stretch", False)
-        found[bench].append({"name": row["name"], "figure": figure, "min": row.get("min"),
-                             "max": row.get("max"), "judged": judged})
+        found[run].append({"name": row["name"], "figure": figure, "min": row.get("min"),
+                           "max": row.get("max"), "judged": judged})
+    own = {row["figure"] for row in found[("sparam", "low")]}
+    found[("sparam", "low")] += [row for row in found[("sparam", "high")]
+                                 if row["figure"] in SHARED and row["figure"] not in own]
     return found
 
 
@@ -77,9 +96,9 @@ def bound(row):
     return text if row["judged"] else f"({text})"
 
 
-def run(name, bench, text):
-    label = f"{name} {bench}"
-    path = BUILD / f"{name}_{bench}"
+def run(name, bench, mode, text):
+    label = f"{name} {bench} {mode} gain"
+    path = BUILD / f"{name}_{bench}_{mode}"
     output = simulate(label, path, text, TIMEOUTS[bench])
     if bench == "sparam":
         raw = path / "sparam.raw"
@@ -93,7 +112,7 @@ def run(name, bench, text):
         found = printed(output)
 
     figures = {}
-    for figure in FIGURES[bench]:
+    for figure in FIGURES[(bench, mode)]:
         if figure not in found:
             raise BenchError(f"{label}: no {figure}")
         if not math.isfinite(found[figure]):
@@ -108,11 +127,15 @@ def corner_cells(values):
 
 
 def main():
+    chosen = options("sparam and bias at the crossings of the sign-off corners",
+                     tuple(CROSSINGS)).parse_args()
     spiceinit()
-    judge = limits()
-    decks = {(name, bench): deck(ROOT / "benches" / f"{bench}.sp", values, netlist=EXTRACTED,
-                                 extracted=True)
-             for name, values in CROSSINGS.items() for bench in FIGURES}
+    netlist_path, extracted = netlist(chosen)
+    judge = limits(rows(CONFIG))
+    runs = [run for run in FIGURES if run[1] in chosen.modes]
+    decks = {(name, bench, mode): deck(ROOT / "benches" / f"{bench}.sp", CROSSINGS[name],
+                                       netlist=netlist_path, extracted=extracted, mode=mode)
+             for name in chosen.corners for bench, mode in runs}
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
 
@@ -122,12 +145,13 @@ def main():
     missed = []
     marked = set()
     records = []
-    for (name, bench) in decks:
+    for (name, bench, mode) in decks:
         values = CROSSINGS[name]
-        figures = results.get((name, bench))
-        for figure in FIGURES[bench]:
+        figures = results.get((name, bench, mode))
+        for figure in FIGURES[(bench, mode)]:
             value = figures[figure] if figures else None
-            applying = [row for row in judge[bench] if row["figure"] == figure] or [None]
+            applying = ([row for row in judge[(bench, mode)] if row["figure"] == figure]
+                        or [None])
             for row in applying:
                 if value is None:
                     verdict = "failed"
@@ -137,11 +161,11 @@ def main():
                     verdict = "met"
                 else:
                     verdict = "missed"
-                    marked.add((name, bench, figure))
-                    missed.append(f"{name}: {row['name']} {bench}.{figure} = {value:.4g} "
-                                  f"({bound(row)})")
+                    marked.add((name, bench, mode, figure))
+                    missed.append(f"{name}, {mode} gain: {row['name']} {bench}.{figure} = "
+                                  f"{value:.4g} ({bound(row)})")
                 records.append({
-                    "crossing": name, "bench": bench, "hbt": values["hbt"],
+                    "crossing": name, "bench": bench, "mode": mode, "hbt": values["hbt"],
                     "res": values["res"], "cap": values["cap"], "mos": values["mos"],
                     "vdd_v": f"{values['vdd']:g}", "temp_c": f"{values['temp']:g}",
                     "figure": figure, "value": "" if value is None else f"{value:.6g}",
@@ -151,29 +175,32 @@ def main():
                     "verdict": verdict})
 
     # tables
-    print("crossings of the sign-off corners, extracted core with the coils, no mismatch")
-    for bench, names in FIGURES.items():
+    print(f"crossings of the sign-off corners, {netlist_path.relative_to(ROOT)} with the coils, "
+          f"no mismatch")
+    for bench, mode in runs:
+        names = FIGURES[(bench, mode)]
         limit_cells = []
         for figure in names:
-            applying = [row for row in judge[bench] if row["figure"] == figure]
+            applying = [row for row in judge[(bench, mode)] if row["figure"] == figure]
             limit_cells.append(" ".join(bound(row) for row in applying))
         lines = [["crossing", "hbt", "res/cap", "mos", "vcc", "temp", *names],
                  ["limit", "", "", "", "", "", *limit_cells]]
-        for name, values in CROSSINGS.items():
-            figures = results.get((name, bench))
+        for name in chosen.corners:
+            figures = results.get((name, bench, mode))
             cells = []
             for figure in names:
                 if figures is None:
                     cells.append("failed")
                     continue
-                mark = " *" if (name, bench, figure) in marked else "  "
+                mark = " *" if (name, bench, mode, figure) in marked else "  "
                 cells.append(f"{figures[figure]:.4g}{mark}")
-            lines.append([name, *corner_cells(values), *cells])
+            lines.append([name, *corner_cells(CROSSINGS[name]), *cells])
         print()
-        print(bench)
+        print(f"{bench}, {mode} gain")
         print(table(lines, heads=2))
     print()
-    print("* misses its limit, a bracketed limit holds at tt only and is not judged here")
+    print("* misses its limit, a bracketed limit holds at tt only and is not judged here, "
+          "and no limit is printed where none applies")
 
     path = BUILD / "results.csv"
     with open(path, "w", newline="") as handle:
@@ -189,7 +216,7 @@ def main():
         if missed:
             lines += ["limits missed:", *(f"  {finding}" for finding in missed)]
         raise BenchError("\n".join(lines))
-    print(f"every limit is met at {len(CROSSINGS)} crossings")
+    print(f"every limit is met at {len(chosen.corners)} crossings")
 
 
 if __name__ == "__main__":
