@@ -166,6 +166,41 @@ def flat(text, top="xcore"):
     return re.sub(rf"(\b|@[a-z]\.){top}\.((?:\w+\.)+\w+)(?=[\)\[\s]|$)", joined, text, flags=re.M)
 
 
+# the figures of a small-signal run, taken from its folder as the sign-off's
+# post step takes them; scikit-rf is imported only where it is needed
+def small_signal(label, path, bench, temp):
+    from vband import noise, sparam
+
+    try:
+        if bench == "sparam":
+            return sparam.figures(sparam.read_network(path / "sparam.raw"))
+        if bench == "noise":
+            return {"nf_60g_db": noise.nf_at_db(path / "noise.raw", temp, 50.0)}
+    except (ValueError, KeyError, OSError) as error:
+        raise BenchError(f"{label}: {error}")
+    raise BenchError(f"{label}: no figures are taken from {bench}")
+
+
+# a sign-off testbench run with another coil file, and its figures
+def coil_run(label, path, bench, values, coils, netlist, extracted, mode="high",
+             timeout=TIMEOUT):
+    text = deck(ROOT / "benches" / f"{bench}.sp", values, netlist=netlist, extracted=extracted,
+                mode=mode)
+    simulate(label, path, with_coils(text, coils, f"{bench}.sp"), timeout)
+    return small_signal(label, path, bench, values["temp"])
+
+
+# a deck with another coil file in place of design/lna_coils.spice
+COILS = ROOT / "design" / "lna_coils.spice"
+
+
+def with_coils(text, path, name="deck"):
+    line = f".include {COILS}\n"
+    if text.count(line) != 1:
+        raise BenchError(f"{name} does not include {COILS.relative_to(ROOT)} once")
+    return text.replace(line, f".include {path}\n")
+
+
 # the .subckt blocks of a netlist by name, each with its ports and the words
 # of its lines, continuation lines joined
 def subcircuits(text, name="netlist"):

@@ -133,17 +133,38 @@ needs, so the coil to be built is that value less its routes.
      - 91.8
 
 The tuned totals come from ``make tune-coils`` (``benches/tune/coils.py``), a
-Nelder-Mead search over the six coils on the extracted core. It maximises the
-least margin of the binding rows at the five sign-off corners and at the two
-crossings that bound S21 and S11 (hbt_wcs_hot_2v0 and hbt_bcs_cold_2v2), with
-the noise figure taken at slow_hot, while it holds S22 near -10.3 dB. Each
-coil must keep 3 pH beside its routes and resonate above 150 GHz. A margin is
-counted in dB or GHz, with S21's at half weight, K's at a third and the noise
-figure's at twice. Started from the coils then in ``design/lna_coils.spice``,
-the search tried 168 coil sets and left a least margin of 0.27. The
-sizes of cout (7.12 um), rsh1 (1 x 0.54 um) and rsh2 (1 x 0.82 um) came from
-the same kind of search with them free, edited in the extracted netlist's
-text, before they were drawn.
+Nelder-Mead search over the six coils on the extracted core in high gain. It
+maximises the least margin of the binding rows at the five sign-off corners
+and at the two crossings that bound S21 and S11 (hbt_wcs_hot_2v0 and
+hbt_bcs_cold_2v2), with the noise figure taken at slow_hot, while it holds
+S22 near -10.3 dB. Each coil must keep 3 pH beside its routes and resonate
+above 150 GHz, also at 0.97 and 1.03 times its value. A margin is counted in
+dB or GHz, with S21's at half weight, K's at a third and the noise figure's
+at twice. Each search tries at most 170 coil sets.
+
+A second search, started from the set that the first one found, also holds
+band_low, band_high, S11 and S22 with every coil at 0.97 and at 1.03 times
+its value, each with the series resistance of its scaled value (Coil
+tolerance). These four margins are taken only at the corner that decides
+each row at each end, found by running the first set at every corner at both
+ends, and the band is widened where they need it. S21 at slow_hot may fall
+at most 1 dB under the first set's, which enters the search as one more
+margin. The script then runs the set it found at every corner at all three
+factors, prints every figure, and prints each row and corner that still
+misses at either end with the loss of S21 at slow_hot, which is how far the
+search got where the tolerance costs more than the 1 dB. A set on which a
+binding row misses at the nominal values is not written. Otherwise the set
+is written into ``design/lna_coils.spice``, whose heading names the script
+and the netlist. ``--no-tolerance`` stops after the first search,
+``--evaluations N`` sets the count of each search, and ``--schematic``
+writes ``build/tune/lna_coils.spice`` instead, for a trial of the script.
+
+The totals in the table come from the first search alone, run on the core
+before the gain step. Started from the coils then in
+``design/lna_coils.spice``, it tried 168 coil sets and left a least margin of
+0.27. The sizes of cout (7.12 um), rsh1 (1 x 0.54 um) and rsh2 (1 x 0.82 um)
+came from the same kind of search with them free, edited in the extracted
+netlist's text, before they were drawn.
 
 With ``--no-s22``, which drops the S22 term, the same search started from the
 set it had found left a least margin of 0.41 with S22 between -6.2 and -10.2 dB over the

@@ -1,39 +1,52 @@
 Route inductance at the decoupling caps
 =======================================
 
-The bases of the cascode HBTs Q2 and Q4 are fed from the rppd dividers at
+The bases of the cascode HBTs Q2a and Q4 are fed from the rppd dividers at
 casd1 and casd2. Each divider node is decoupled to ground by a 16 x 16 um
 cap_cmim (cd1, cd2) and reaches its base through an rppd damping resistor of
-20 x 1.5 um, about 23 Ω (rd1, rd2). The loop from the base through rd, the
-cap and the ground back to the lower HBT has inductance that Magic does not
-extract. Above the loop's series resonance the base sees an inductance, which
-makes the common-base stage's output resistance negative, so the K and Δ
-figures of the sign-off would never see an instability that this loop causes.
+20 x 1.5 um, about 23 Ω (rd1, rd2). The switched bases of Q2b and Qs are
+decoupled the same way at casbd_hg and casbd_lg (cdh and rdh, cdl and rdl),
+and the collector of Qs dumps into vdump, which cdump decouples. The loop from
+the base or collector through its cap and the ground back to the lower HBT
+has inductance that Magic does not extract. Above the loop's series resonance
+the base sees an inductance, which makes the common-base stage's output
+resistance negative, so the K and Δ figures of the sign-off would never see
+an instability that this loop causes.
 
 The drawing keeps each loop short and measures it (Layout of the core,
-Cascode-base loops). ``make route-sweep`` adds the measured loop to the
-extracted core and looks for oscillation in three independent ways. K must
-stay at least 1.5 at fast_cold with 1.5 times the measured loops. Where it
-does not, the damping in the cascode base is raised, not the loop's limit.
+Cascode-base loops). ``make route-sweep`` adds the measured loops to the
+extracted core and looks for oscillation in three independent ways, in high
+and in low gain. K must stay at least 1.5 with 1.5 times every measured loop
+at fast_cold and fast_hot in both modes. Where it does not, the damping at
+the node is raised, not the loop's limit.
 
-========  =========  ======  =============
-Cap       Node       Return  Loop (pH)
-========  =========  ======  =============
-cd1       xs1_casd1  gnd     14.2
-cd2       xs2_casd2  gnd     14.7
-========  =========  ======  =============
+========  ===========  ===========  ======  ==============
+Cap       Node         Loop         Return  Used in
+========  ===========  ===========  ======  ==============
+cd1       xs1_casd1    cd1_loop     gnd     both modes
+cd2       xs2_casd2    cd2_loop     gnd     both modes
+cdh       casbd_hg     casb_hg_loop gnd     high gain
+cdl       casbd_lg     casb_lg_loop gnd     low gain
+cdump     xs1_vdump    vdump_loop   gnd     low gain
+========  ===========  ===========  ======  ==============
+
+The nodes are those of the extracted core. The script stops when a loop is
+missing from the layout's log or a cap is missing from the netlist or found
+twice there.
 
 Method
 ------
 
 The run script reads the loops from the ``route`` lines that ``make layout``
-prints (``cd1_loop``, ``cd2_loop``, in um at 1 pH/um) and copies the extracted
-netlist ``build/extracted/lna_core.spice`` into every run folder with an
-inductor in series with each cap on the decoupled side, on a new node per cap
+prints (in um at 1 pH/um) and copies the extracted netlist
+``build/extracted/lna_core.spice`` into every run folder with an inductor in
+series with each cap on the decoupled side, on a new node per cap
 (xs1_casd1_cd1 for cd1). Every other line of the netlist is kept as
-extracted. The inductance is 0, 1 and 1.5 times the measured loop. The script
-stops when either cap is missing or found twice. The coils are those of
-``design/lna_coils.spice``, beside the core at the deck's top level.
+extracted. The inductance is 0, 1 and 1.5 times the measured loop, all loops
+scaled together. The coils are those of ``design/lna_coils.spice``, beside
+the core at the deck's top level. Every deck is run in high gain as it stands
+and in low gain with ``.param gain_high=0`` after its own line, as the
+sign-off's low-gain rows run it.
 
 Stability factors
    The sign-off testbench ``benches/sparam.sp`` itself, an ``.sp`` analysis
@@ -60,14 +73,17 @@ Impedance probe
    crossing hints at an internal oscillation but does not prove one, so it is
    reported and not judged.
 
-The stability factors are run at fast_cold, the worst corner for stability,
-and at tt. The enable edge and the impedance probe are run at fast_cold only.
+All three are run at fast_cold and fast_hot, in both modes and at every
+scale. fast_cold is the worst corner for stability, and the low-gain K falls
+first at fast_hot when the vdump loop grows.
 
 Results
 -------
 
-The figures come from ``make route-sweep`` on the extracted core with the
-tuned coils. They must be made again after a change of the design.
+The figures below come from ``make route-sweep`` on the extracted core of
+the circuit before the gain step (one Q2 of eight emitters, no GAIN pin),
+with its two loops, at fast_cold and tt. They are replaced by a run on the
+drawn core with the gain step, which does not exist yet.
 
 =========  =====  ======  ========  ===========  ========
 Corner     Scale  K min   at (GHz)  \|Δ\| max    at (GHz)
@@ -116,29 +132,45 @@ Runs
 ----
 
 ``make route-sweep`` makes the layout, extracts it with ``signoff extract``
-and runs ``python3 benches/route/route.py``. The script executes twelve
-ngspice runs, at most three at a time and each on one thread, with a time-out
-of 900 s for the transient and 300 s for the others. The decks are
-``benches/sparam.sp`` and ``benches/route/enable.sp`` and ``impedance.sp``.
-Every run has its own folder under ``build/route/``, named after the corner,
-the scale and the deck (``fast_cold_x1p5_enable``), which holds the variant
-core, the corner set-up and the ngspice log. The corner set-up and the
-ngspice call come from ``benches/kit.py``. Every deck sets ``.options
-sparse``, and a run whose log does not report the sparse solver fails.
-``--loop=cd1=LENGTH`` replaces a drawn loop by another length in um.
+and runs ``python3 benches/route/route.py``. The script executes 36 ngspice
+runs (two corners, two modes, three scales and three decks), at most three at
+a time and each on one thread, with a time-out of 900 s for the transient and
+300 s for the others. The decks are ``benches/sparam.sp`` and
+``benches/route/enable.sp`` and ``impedance.sp``, prepared as the sign-off
+prepares its own. Every run has its own folder under ``build/route/``, named
+after the corner, the mode, the scale and the deck
+(``fast_cold_low_x1p5_enable``), which holds the variant core, the deck and
+the ngspice log. Every deck sets ``.options sparse``, and a run whose log does
+not report the sparse solver fails.
 
-The script prints the tables and writes ``build/route/results.csv``. It exits
-non-zero when a run fails or times out, a raw file or vector is missing, a
-figure is not finite, K is under 1.5 at fast_cold with 1.5 times the loops or
-under 1 anywhere, \|Δ\| is 1 or more, or the ringing does not decay.
+The script prints the tables and writes ``build/route/results.csv`` with the
+mode of each run. It exits non-zero when a run fails or times out, a raw file
+or vector is missing, a figure is not finite, K is under 1.5 with 1.5 times
+the loops or under 1 anywhere, \|Δ\| is 1 or more, or the ringing does not
+decay.
+
+=====================  ==========================================================
+Option                 Use
+=====================  ==========================================================
+``--loop NAME=UM``     a loop length in um in place of the drawn one (cd1, cd2,
+                       casb_hg, casb_lg, vdump), repeated for several
+``--corners LIST``     comma-separated sign-off corners, fast_cold,fast_hot unless
+                       given
+``--modes LIST``       high, low or both (the default)
+``--schematic``        ``build/netlist/lna_core.spice`` in place of the extracted
+                       core, with the caps found under their leaf names; every
+                       loop must then be given with ``--loop`` unless the layout's
+                       log holds it
+=====================  ==========================================================
+
+A run on the schematic is a trial of the script, never the record.
 
 Not covered
 -----------
 
 The following were not run:
 
-* inductance at the other decoupling caps (cs1, cs2, cb1, cb2, cdec, cpg) and
-  in series with the coupling caps cin, cm and cout
+* inductance at the other decoupling caps (cs1, cs2, cb1, cb2, cdec, cpg and
+  the gain leaf's crail) and in series with the coupling caps cin, cm and cout
 * mutual inductance between routes, and between the routes and the coils
-* corners other than fast_cold and tt, and the enable edge and impedance
-  probe at tt
+* corners other than fast_cold and fast_hot

@@ -178,3 +178,38 @@ def test_cli(tmp_path):
 def test_a_coil_that_cannot_reach_q_12_fails():
     with pytest.raises(CoilError, match="cannot reach"):
         coil.series_resistance(2e-9)
+
+
+TWO_COILS = """.subckt pair a b c gnd
+xla a b gnd coil_2pi l=120p rs=3.6347
+* a comment with l=5p
+xlb b c gnd coil_2pi l=300p rs=6.0639
+.ends pair
+"""
+
+
+def test_values_text_gives_the_rs_of_the_value():
+    assert coil.values_text(120e-12) == "l=120p rs=3.6347"
+    assert coil.values_text(240e-12) == "l=240p rs=6.0639"
+
+
+def test_rescaled_moves_every_coil_with_its_rs():
+    text = coil.rescaled(TWO_COILS, 1.03)
+    found = {item.name: item for item in coil.instances(text)}
+    assert found["xla"].l == pytest.approx(123.6e-12)
+    assert found["xla"].rs == pytest.approx(coil.series_resistance(123.6e-12), rel=1e-4)
+    assert found["xla"].rs > 3.6347
+    assert found["xlb"].l == pytest.approx(309e-12)
+    assert "* a comment with l=5p" in text
+    back = coil.rescaled(TWO_COILS, 0.5)
+    assert coil.instances(back)[0].l == pytest.approx(60e-12)
+
+
+def test_rescaled_refuses_a_coil_over_two_lines_or_a_bad_factor():
+    split = TWO_COILS.replace("l=120p rs=3.6347", "l=120p\n+ rs=3.6347")
+    with pytest.raises(CoilError, match="single rs="):
+        coil.rescaled(split, 1.03)
+    with pytest.raises(CoilError):
+        coil.rescaled(TWO_COILS, 0.0)
+    with pytest.raises(CoilError, match="no coil_2pi"):
+        coil.rescaled(".subckt pair a b\n.ends\n", 1.03)

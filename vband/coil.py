@@ -194,6 +194,32 @@ def read_instances(path: str | Path, subckt: str = SUBCKT) -> list[CoilInstance]
     return instances(text, subckt)
 
 
+# l in pH and the rs that holds the model's Q, as a coil's instance carries them
+def values_text(l) -> str:
+    l = _positive(l, "inductance")
+    return f"l={l * 1e12:.6g}p rs={series_resistance(l):.5g}"
+
+
+# a coil file with every coil at factor times its l, each with the rs that
+# gives its new value the model's Q; every coil must stand on one line
+def rescaled(text: str, factor: float, subckt: str = SUBCKT) -> str:
+    factor = _positive(factor, "factor")
+    lines = text.splitlines(keepends=True)
+    found = instances(text, subckt)
+    if not found:
+        raise CoilError(f"no {subckt} instance")
+    for coil in found:
+        values = dict(word.split("=") for word in values_text(coil.l * factor).split())
+        line = lines[coil.line - 1]
+        for key, value in values.items():
+            line, count = re.subn(rf"(?<=\s){key}\s*=\s*\S+", f"{key}={value}", line,
+                                  flags=re.IGNORECASE)
+            if count != 1:
+                raise CoilError(f"line {coil.line}: {coil.name} has no single {key}= on its line")
+        lines[coil.line - 1] = line
+    return "".join(lines)
+
+
 def main(argv: Sequence[str] | None = None) -> int:
     args = list(sys.argv[1:] if argv is None else argv)
     if not args or any(a.startswith("-") for a in args):

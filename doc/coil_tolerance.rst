@@ -1,0 +1,79 @@
+Coil tolerance
+==============
+
+The six coils of the LNA are built outside the core, and each is set to the
+whole series inductance that the match needs (Layout of the core, Routes in
+series with the coils). A built coil will not hit its value exactly, so the
+binding rows and the output match are recorded here with every coil at 0.97,
+1.00 and 1.03 times its value at the five sign-off corners.
+
+The coils of ``design/lna_coils.spice`` are scaled together. Each scaled coil
+gets the series resistance that gives its new value the model's Q of 12 at
+60 GHz (``python3 -m vband.coil``), so the loss follows the value as it would
+in a coil drawn a little larger or smaller. The core, the corners and the
+testbenches are those of the sign-off, in high gain.
+
+Recorded figures
+----------------
+
+=====================  ==========  =========================================
+Figure                 Testbench   Row
+=====================  ==========  =========================================
+S21 at 60 GHz          sparam      s21_60g
+S11, 57 to 64 GHz      sparam      s11_band
+S22, 57 to 64 GHz      sparam      s22_band
+Lower -3 dB edge       sparam      band_low
+Upper -3 dB edge       sparam      band_high
+Least K                sparam      k_min
+Largest \|Δ\|          sparam      delta_max
+Noise figure, 60 GHz   noise       nf_60g
+=====================  ==========  =========================================
+
+The limits are read from the rows of the sign-off configuration. S22 has a
+row of the project's own and the others are the specification's. The figures
+are taken from the raw files exactly as the sign-off's post step takes them
+(``vband.sparam`` and ``vband.noise``).
+
+The coil search of ``make tune-coils`` holds band_low, band_high, S11 and S22
+at both ends of this tolerance at the corners that decide each row, for at
+most 1 dB of S21 at slow_hot (Layout of the core, Routes in series with the
+coils). This record checks the set it writes at every corner.
+
+Record
+------
+
+.. the record below is written by make coil-tolerance (benches/tune/tolerance.py)
+
+No record has been made yet on the extracted core of the circuit with the
+gain step, whose drawing is not finished.
+
+.. end of the record
+
+Runs
+----
+
+``make coil-tolerance`` draws and extracts the core and runs ``python3
+benches/tune/tolerance.py``. The script writes the three coil files into
+``build/tolerance/`` and executes 30 ngspice runs (five corners, three
+factors, ``sparam`` and ``noise``), three at a time with one thread each, and
+stops a run after 300 s. Each run has its own folder
+``build/tolerance/<corner>_<factor>_<bench>`` (``slow_hot_x1p03_sparam``).
+
+The script prints one table of every row, factor and corner, writes
+``build/tolerance/results.csv`` with one line per corner, factor and row, and
+replaces the record above between its two comment lines. It names the
+commit, the date and the netlist of its run there. It exits non-zero when a
+run fails, a figure is missing or not finite, or a limit is missed at any
+factor.
+
+``--corners`` takes a comma-separated subset of the corners and
+``--schematic`` takes ``build/netlist/lna_core.spice`` in place of the
+extracted core. Either writes ``build/tolerance/record.rst`` and leaves this
+page alone.
+
+Not covered
+-----------
+
+The coils are scaled together, not one at a time or in opposite directions,
+and their Q is held at 12. Low gain, the crossings, the transient testbenches
+and mismatch are not run with the coils scaled.
