@@ -9,9 +9,8 @@ the five sign-off corners, the largest available input power at 60 GHz for
 which every npn13G2 of the extracted core stays at or below 1.5 V. The same
 runs give the input 1 dB compression point of each mode.
 
-In low gain, Qs takes six of the eight upper emitters' share of Q1's current,
-so stage 2 sees about 12 dB less signal and Q1's own swing sets the
-compression. The low-gain 1 dB point must lie at least 7 dB above the
+In low gain, Qs carries six eighths of Q1's current into vdump, so stage 2
+sees about 12 dB less signal and Q1's own swing sets the compression. The low-gain 1 dB point must lie at least 7 dB above the
 high-gain one at every corner.
 
 Results
@@ -58,7 +57,8 @@ open-circuit peak voltage is sqrt(8 · 50 Ω · P). A low-gain run sets
 The run script lists every npn13G2 of the netlist with its collector and
 emitter nets and adds a ``.save`` of each net to the deck, so a device added
 to the circuit is measured without a change of the deck. Its Vce is the
-difference of the two node voltages.
+difference of the two node voltages. The run stops when a device of the
+table below is missing from the netlist.
 
 ===========  ============  ============================  ==================
 Device       Extracted     Role                          Vce

@@ -41,6 +41,11 @@ WINDOW_PERIODS = 120
 MAX_STEP = 1.0 / 16.0
 SAMPLES_PER_PERIOD = 64
 
+# every npn13G2 of the circuit, by its path in the core; one missing from the
+# netlist stops the run, because its Vce would go unseen
+DEVICES = ("xs1_xq1", "xs1_xq2a", "xs1_xq2b", "xs1_xqs", "xs1_xqd1", "xs2_xq3", "xs2_xq4",
+           "xs2_xqd2", "xbias_xq5", "xbias_xq6", "xgain_xqdg")
+
 # a record whose peak Vce still moves by more than this between the two
 # halves of the window has not settled. Only the runs up to the first one
 # over the limit decide the result, so only those must settle.
@@ -227,6 +232,9 @@ def main():
     bound = limit()
     netlist_path, extracted = netlist(chosen)
     ports, found = transistors(netlist_path.read_text(), name=str(netlist_path.relative_to(ROOT)))
+    missing = [device for device in DEVICES if device not in found]
+    if missing:
+        raise BenchError(f"{netlist_path.relative_to(ROOT)} has no npn13G2 {', '.join(missing)}")
     pairs = probes(deck(BENCH, CORNERS["tt"], netlist=netlist_path, extracted=extracted),
                    ports, found)
     jobs = {(corner, mode): {"corner": corner, "mode": mode, "netlist": netlist_path,
