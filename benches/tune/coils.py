@@ -264,14 +264,6 @@ def main():
     print()
     print_figures(results, corners)
 
-    failed = [f"{row} at {corner}: margin {value:.3f}" for (corner, factor), figures
-              in sorted(results.items()) if factor == 1.0
-              for row, value in {**binding(figures),
-                                 "delta_max": 1 - figures["delta_max"]}.items() if value <= 0]
-    if failed:
-        raise BenchError("a binding row misses in high gain, no coils written:\n  "
-                         + "\n  ".join(failed))
-
     if not chosen.no_tolerance:
         s21 = results[(NOISE_CORNER, 1.0)]["s21_60g_db"]
         misses = [f"{row} at {corner} x{factor:g}: margin {margin:.3f}"
@@ -287,6 +279,16 @@ def main():
         else:
             print(f"band_low, band_high, S11 and S22 hold with every coil at "
                   f"{' and '.join(f'{factor:g}' for factor in TOLERANCE)} times its value")
+
+    # K must stay above 1 and delta below it, the other limits hold on the line
+    failed = [f"{row} at {corner}: margin {value:.3f}" for (corner, factor), figures
+              in sorted(results.items()) if factor == 1.0
+              for row, value in {**binding(figures),
+                                 "delta_max": 1 - figures["delta_max"]}.items()
+              if value < 0 or (value == 0 and row in ("k_min", "delta_max"))]
+    if failed:
+        raise BenchError("a binding row misses in high gain, no coils written:\n  "
+                         + "\n  ".join(failed))
 
     target = COILS if extracted else BUILD / "lna_coils.spice"
     target.write_text(coils_text(chosen_set["values"], netlist_path))
