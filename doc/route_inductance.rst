@@ -20,15 +20,15 @@ and in low gain. K must stay at least 1.5 with 1.5 times every measured loop
 at fast_cold and fast_hot in both modes. Where it does not, the damping at
 the node is raised, not the loop's limit.
 
-========  ===========  ===========  ======  ==============
-Cap       Node         Loop         Return  Used in
-========  ===========  ===========  ======  ==============
-cd1       xs1_casd1    cd1_loop     gnd     both modes
-cd2       xs2_casd2    cd2_loop     gnd     both modes
-cdh       casbd_hg     casb_hg_loop gnd     high gain
-cdl       casbd_lg     casb_lg_loop gnd     low gain
-cdump     xs1_vdump    vdump_loop   gnd     low gain
-========  ===========  ===========  ======  ==============
+========  ===========  ============  ======  =====================================
+Cap       Node         Loop          Return  Decouples
+========  ===========  ============  ======  =====================================
+cd1       xs1_casd1    cd1_loop      gnd     Q2a's base, on in both modes
+cd2       xs2_casd2    cd2_loop      gnd     Q4's base, on in both modes
+cdh       casbd_hg     casb_hg_loop  gnd     Q2b's base, on in high gain
+cdl       casbd_lg     casb_lg_loop  gnd     Qs's base, on in low gain
+cdump     xs1_vdump    vdump_loop    gnd     Qs's collector, on in low gain
+========  ===========  ============  ======  =====================================
 
 The nodes are those of the extracted core. The script stops when a loop is
 missing from the layout's log or a cap is missing from the netlist or found
