@@ -24,6 +24,10 @@ CORNERS = dict(CORNERS, hbt_bcs_cold_2v2=crossing("bcs", "wcs", "tt", 2.2, -20.0
                hbt_wcs_hot_2v0=crossing("wcs", "bcs", "tt", 2.0, 85.0))
 NOISE_CORNER = "slow_hot"
 
+# low gain's own rows on match, band and K, at the sign-off corners
+LOW_GAIN = " low"
+LOW_GAIN_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+
 # each coil's nodes and the drawn routes in series with it
 NODES = {"xlesd": ("rfin", "gnd"), "xlb": ("rf1", "b1"), "xle": ("e1", "gnd"),
          "xlc1": ("c2", "vs1"), "xlm": ("m", "b3"), "xlc2": ("c4", "vs2")}
@@ -96,9 +100,12 @@ def coils_text(values, netlist_path):
 
 
 def run(tag, corner, factor, bench, job):
-    return coil_run(f"{tag} {corner} x{factor:g} {bench}",
-                    BUILD / f"{tag}_{corner}_x{factor:g}_{bench}", bench, CORNERS[corner],
-                    job["coils"][factor], job["netlist"], job["extracted"], timeout=TIMEOUT)
+    mode = "low" if corner.endswith(LOW_GAIN) else "high"
+    corner = corner.removesuffix(LOW_GAIN)
+    return coil_run(f"{tag} {corner} x{factor:g} {bench} {mode}",
+                    BUILD / f"{tag}_{corner}_x{factor:g}_{bench}_{mode}", bench, CORNERS[corner],
+                    job["coils"][factor], job["netlist"], job["extracted"], mode=mode,
+                    timeout=TIMEOUT)
 
 
 # figures by (corner, factor) of every job, a job being (corner, factor, bench)
@@ -131,9 +138,19 @@ def binding(figures):
     return found
 
 
+def binding_low(figures):
+    return {"s11_band": -10 - figures["s11_max_db"], "s22_band": -10 - figures["s22_max_db"],
+            "band_low": 57 - figures["f3db_low_ghz"], "band_high": figures["f3db_high_ghz"] - 64,
+            "k_min": (figures["k_min"] - 1) / 3}
+
+
+def rows_of(corner, figures):
+    return binding_low(figures) if corner.endswith(LOW_GAIN) else binding(figures)
+
+
 def margins(results):
-    return [value for (_, factor), figures in results.items() if factor == 1.0
-            for value in binding(figures).values()]
+    return [value for (corner, factor), figures in results.items() if factor == 1.0
+            for value in rows_of(corner, figures).values()]
 
 
 # the tolerance margins of the deciding runs and the S21 left of the budget
@@ -190,7 +207,9 @@ def search(start, least, jobs, setting, evaluations, s22_weight, reference_s21=N
 
 
 def nominal_jobs(corners):
-    return [(corner, 1.0, "sparam") for corner in corners] + [(NOISE_CORNER, 1.0, "noise")]
+    return ([(corner, 1.0, "sparam") for corner in corners] + [(NOISE_CORNER, 1.0, "noise")]
+            + [(corner + LOW_GAIN, 1.0, "sparam") for corner in LOW_GAIN_CORNERS
+               if corner in corners])
 
 
 def print_values(values, start, least):
@@ -204,7 +223,7 @@ def print_figures(results, corners):
             "nf_60g_db")
     lines = [["corner", "coils", *keys]]
     for factor in (1.0, *TOLERANCE):
-        for corner in corners:
+        for corner in [*corners, *(corner + LOW_GAIN for corner in corners)]:
             figures = results.get((corner, factor))
             if figures is None:
                 continue
@@ -283,11 +302,11 @@ def main():
     # K must stay above 1 and delta below it, the other limits hold on the line
     failed = [f"{row} at {corner}: margin {value:.3f}" for (corner, factor), figures
               in sorted(results.items()) if factor == 1.0
-              for row, value in {**binding(figures),
+              for row, value in {**rows_of(corner, figures),
                                  "delta_max": 1 - figures["delta_max"]}.items()
               if value < 0 or (value == 0 and row in ("k_min", "delta_max"))]
     if failed:
-        raise BenchError("a binding row misses in high gain, no coils written:\n  "
+        raise BenchError("a binding row misses, no coils written:\n  "
                          + "\n  ".join(failed))
 
     target = COILS if extracted else BUILD / "lna_coils.spice"
