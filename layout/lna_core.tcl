@@ -96,7 +96,7 @@ proc tap {x1 y1 x2 y2} {
 # first emitter at y 292, their pins above them on the top edge; q6, q3 and
 # q4 before xshift
 set row_y 292.0
-array set row_x {q5 113.575 q1 124.125 qs 146.275 q2a 168.125 q2b 187.575}
+array set row_x {q5 121.915 qs 132.465 q1 150.915 q2a 173.405 q2b 187.575}
 array set row_x {q6 167.925 q3 178.475 q4 200.625}
 
 # the room that qs and the split of q2 take in the row, by which stage 2 moves
@@ -111,37 +111,54 @@ proc cascode_link {xl xu y0} {
     paint_box m2 [expr {$xl + 14.12}] [expr {$y0 - 0.3}] [expr {$xu - 0.925}] [expr {$y0 + 0.4}]
 }
 
-# damping resistor of a cascode base, upright in the gap left of the upper
-# hbt: the near head on its base, the far head on a feed column whose
-# topmetal1 reaches the decoupling cap's top plate. The cap lies left of the
-# column, or right of it over the resistor and under the upper hbt. Returns
-# the x of both heads, of the cap's edge by the column and of the column's
-# edges.
-proc damping {name size xu y0 {side left}} {
+# the same link out of the left end of q1's collector, into an upper hbt
+# whose emitter strip ends at xe
+proc cascode_link_left {xl xe y0} {
+    paint_box m1 [expr {$xl - 1.97}] [expr {$y0 - 1.46}] [expr {$xl - 0.925}] [expr {$y0 - 1.02}]
+    via_stack [expr {$xl - 1.97}] [expr {$y0 - 1.46}] [expr {$xl - 1.17}] [expr {$y0 - 1.02}] 1 2
+    paint_box m2 [expr {$xl - 1.97}] [expr {$y0 - 1.46}] [expr {$xl - 1.17}] [expr {$y0 + 0.4}]
+    paint_box m2 $xe [expr {$y0 - 0.3}] [expr {$xl - 1.17}] [expr {$y0 + 0.4}]
+}
+
+# damping resistor of a cascode base, upright in the gap beside the upper
+# hbt (toward left or right of it): the near head on the base strip, whose
+# end is at base, the far head on a feed column whose topmetal1 reaches the
+# decoupling cap's top plate. The cap lies on the given side of the column.
+# drop sets the resistor's foot below the row, and pieces the y ranges of the
+# column's metal5 and topvia1 (two by default). Returns the x of both heads,
+# of the cap's edge by the column and of the column's edges, and the base
+# side's lateral length.
+proc damping {name size base y0 toward side {drop 20.76} {pieces {}}} {
     set w [dict get $size w]
     set l [dict get $size l]
+    set s [expr {$toward eq "left" ? -1.0 : 1.0}]
 
     # the near head as close to the ring as unrelated poly may come to the
     # hbt's TRANS marker (0.9 um)
-    set xa [expr {$xu - 3.5}]
-    set xc [expr {$xa - $l / 2.0 - 0.28}]
-    set xb [expr {$xc - $l / 2.0 - 0.28}]
-    set ylo [expr {$y0 - 20.76}]
+    set xa [expr {$base + $s * 2.525}]
+    set xc [expr {$xa + $s * ($l / 2.0 + 0.28)}]
+    set xb [expr {$xc + $s * ($l / 2.0 + 0.28)}]
+    set ylo [expr {$y0 - $drop}]
     set yhi [expr {$ylo + $w - 0.04}]
     device $name rppd $xc [expr {($ylo + $yhi) / 2.0}] 90 {*}$size bar 0 guard 0 vias 0
 
     # near head up to the base strip
     paint_box m1 [expr {$xa - 0.08}] $ylo [expr {$xa + 0.08}] [expr {$y0 - 1.02}]
-    paint_box m1 [expr {$xa - 0.08}] [expr {$y0 - 1.26}] [expr {$xu - 0.975}] [expr {$y0 - 1.02}]
+    paint_box m1 [expr {min($xa - 0.08, $base)}] [expr {$y0 - 1.26}] [expr {max($xa + 0.08, $base)}] [expr {$y0 - 1.02}]
 
     # the feed column stops short of the resistor body up to metal4; its
     # metal5 and topvia1 are 0.62 um wide and centred on the far head, 0.24 um
-    # from the cap's bottom plate, in two pieces so that none runs 10 um beside
+    # from the cap's bottom plate, in pieces so that none runs 10 um beside
     # the plate. The far head's wire runs back to the column, so rd drawn with
     # w and l swapped still joins both nets.
-    set feed [expr {$xa - 2.06}]
-    set column_left [expr {$feed - 0.415}]
-    set column_right [expr {$feed + 0.205}]
+    set feed [expr {$xa + $s * 2.06}]
+    if {$s < 0} {
+        set column_left [expr {$feed - 0.415}]
+        set column_right [expr {$feed + 0.205}]
+    } else {
+        set column_left [expr {$feed - 0.205}]
+        set column_right [expr {$feed + 0.415}]
+    }
     set feed_bottom [expr {$y0 - 17.5}]
     set feed_top [expr {$y0 - 2.8}]
     if {$side eq "left"} {
@@ -152,18 +169,29 @@ proc damping {name size xu y0 {side left}} {
     paint_box m1 [expr {min($xb - 0.08, $column_left)}] $ylo [expr {max($xb + 0.08, $column_right)}] [expr {$ylo + 1.0}]
     paint_box m1 $column_left $ylo $column_right $feed_bottom
     via_stack $column_left $feed_bottom $column_right $feed_top 1 4
-    set middle [expr {($feed_bottom + $feed_top) / 2.0}]
-    foreach {y1 y2} [list $feed_bottom [expr {$middle - 0.15}] [expr {$middle + 0.15}] $feed_top] {
+    if {$pieces eq ""} {
+        set middle [expr {($feed_bottom + $feed_top) / 2.0}]
+        set pieces [list [list $feed_bottom [expr {$middle - 0.15}]] [list [expr {$middle + 0.15}] $feed_top]]
+    }
+    foreach piece $pieces {
+        lassign $piece y1 y2
         paint_box m5 [expr {$feed - 0.31}] $y1 [expr {$feed + 0.31}] $y2
-        paint_box via4 [expr {$feed - 0.25}] [expr {$y1 + 0.06}] [expr {$column_right - 0.06}] [expr {$y2 - 0.06}]
+        if {$s < 0} {
+            paint_box via4 [expr {$feed - 0.25}] [expr {$y1 + 0.06}] [expr {$column_right - 0.06}] [expr {$y2 - 0.06}]
+        } else {
+            paint_box via4 [expr {$column_left + 0.06}] [expr {$y1 + 0.06}] [expr {$feed + 0.25}] [expr {$y2 - 0.06}]
+        }
         paint_box via5 [expr {$feed - 0.31}] $y1 [expr {$feed + 0.31}] $y2
     }
+    set bottom [lindex $pieces 0 0]
+    set top [lindex $pieces end 1]
     if {$side eq "left"} {
-        paint_box m6 [expr {$cap_edge - 1.0}] $feed_bottom [expr {$feed + 0.66}] $feed_top
+        paint_box m6 [expr {$cap_edge - 1.0}] $bottom [expr {$feed + 0.66}] $top
     } else {
-        paint_box m6 [expr {$feed - 0.66}] $feed_bottom [expr {$cap_edge + 1.0}] $feed_top
+        paint_box m6 [expr {$feed - 0.66}] $bottom [expr {$cap_edge + 1.0}] $top
     }
-    return [list $xa $xb $cap_edge $column_left $column_right]
+    set lateral [expr {abs($xa - $base) + abs($xb - $xa) + abs($cap_edge - $xb)}]
+    return [list $xa $xb $cap_edge $column_left $column_right $lateral]
 }
 
 # rt from vcc and rl onto the diode qd, casd between them at the foot of the
@@ -197,7 +225,7 @@ proc divider {index dx rt rl column_right} {
 # region a: pads, cin, stage 1 with q5's group, strap g1
 
 proc draw_stage1 {} {
-    global row_x row_y stage2_shift
+    global row_x row_y stage2_shift le_stack
     set y0 $row_y
     set x5 $row_x(q5)
     set x1 $row_x(q1)
@@ -229,13 +257,17 @@ proc draw_stage1 {} {
     paint_box metal7 20 232 40 240
     via_stack 21 226 39 239 1 7
 
-    # pins, each coil's pair at least 10 um apart
+    # pins, each coil's pair at least 10 um apart, le's gnd pin right of e1
+    set e1_left [expr {$x1 - 2.35}]
+    set b1_right [expr {$e1_left - 2.0}]
+    set le_stack [list [expr {$e1_left + 20.0}] [expr {$e1_left + 30.0}]]
+    lassign $le_stack le_left le_right
     pin gnd 25 290 35 300
     pin rfin 62 290 72 300
     pin rf1 74 290 84 300
-    pin b1 96 290 106 300
-    pin gnd 108 290 118 300
-    pin e1 [expr {$x1 + 3.875}] 290 [expr {$x1 + 13.875}] 300
+    pin b1 [expr {$b1_right - 10.0}] 290 $b1_right 300
+    pin e1 $e1_left 290 [expr {$e1_left + 10.0}] 300
+    pin gnd $le_left 290 $le_right 300
 
     # rfin from the pad up to its pin, cin beside the pad with its bottom
     # plate on the pad side, rf1 from cin's top plate up to its pin. Each
@@ -251,24 +283,26 @@ proc draw_stage1 {} {
     report_route rfin [expr {(67 - 60) + (290 - 187.5)}] 0
     report_route rf1 [expr {290 - 195.31}] [expr {[metal_z 7] - [metal_z 6]}]
 
-    # q5 and q1 base up, side by side under their pins
+    # q5 and q1 base up under their pins
     place q5 npn13g2_nx2 $x5 $y0 v
     place q1 npn13g2_nx8 $x1 $y0 v
 
     # e1: the emitter strip lies under its pin, so the route is the stack alone
-    via_stack [expr {$x1 + 3.975}] [expr {$y0 - 0.77}] [expr {$x1 + 13.775}] [expr {$y0 + 0.785}] 2 6
-    via_stack [expr {$x1 + 3.875}] [expr {$y0 - 0.94}] [expr {$x1 + 13.875}] [expr {$y0 + 0.96}] 6 7
+    via_stack [expr {$x1 - 0.825}] [expr {$y0 - 0.77}] [expr {$e1_left + 9.9}] [expr {$y0 + 0.785}] 2 6
+    via_stack [expr {$x1 - 0.925}] [expr {$y0 - 0.94}] [expr {$e1_left + 10.0}] [expr {$y0 + 0.96}] 6 7
     report_route e1 0 [expr {[metal_z 7] - [metal_z 2]}]
 
-    # b1: q1's base widened inside its ring, out at the left on metal3 to the pin
-    set b1_bottom [expr {$y0 + 0.5}]
+    # b1: q1's base widened inside its ring, out at the left on metal3 above
+    # the e1 stack to the pin's stack
+    set b1_bottom [expr {$y0 + 1.03}]
     set b1_top [expr {$y0 + 2.4}]
+    set b1_stack [expr {$b1_right - 2.0}]
     paint_box metal1 [expr {$x1 - 0.975}] [expr {$y0 + 1.02}] [expr {$x1 + 13.925}] $b1_top
-    via_stack [expr {$x1 - 0.925}] [expr {$y0 + 1.03}] [expr {$x1 + 1.575}] $b1_top 1 3
-    paint_box metal3 104.0 $b1_bottom [expr {$x1 + 1.575}] $b1_top
-    via_stack 104.0 $b1_bottom 105.9 $b1_top 3 7
+    via_stack [expr {$x1 - 0.925}] $b1_bottom [expr {$x1 + 1.575}] $b1_top 1 3
+    paint_box metal3 $b1_stack $b1_bottom [expr {$x1 + 1.575}] $b1_top
+    via_stack $b1_stack [expr {$y0 + 0.5}] [expr {$b1_stack + 1.9}] $b1_top 3 7
     set rise [expr {($b1_bottom + $b1_top) / 2.0 - ($y0 + 1.14)}]
-    report_route b1 [expr {($x1 - 0.975) - 104.95 + $rise}] [metal_z 7]
+    report_route b1 [expr {($x1 - 0.975) - ($b1_stack + 0.95) + $rise}] [metal_z 7]
 
     # rb1 from b1 to vb1, in one row with rb5's units
     device rb1 rhigh [expr {$x1 + 3.375}] 296.9 0 {*}$rb1 {*}$res
@@ -276,46 +310,44 @@ proc draw_stage1 {} {
     paint_box metal1 [expr {$x1 + 0.875}] 297.9 [expr {$x1 + 3.855}] 298.3
     via_stack [expr {$x1 + 0.875}] 297.4 [expr {$x1 + 2.475}] 299.6 1 3
 
-    # ground under q1: a tap bar, its stack straight up to cdl's bottom plate,
-    # the tap between q5 and q1, and the column down to the bus
-    tap 119.375 287.0 139.5 287.8
-    tap 119.375 287.8 120.175 295.0
-    via_stack 114.5 287.0 139.5 287.8 1 5
-    paint_box metal1 110.0 287.0 114.5 287.8
+    # ground beside q5: the tap between q5 and qs and the column down to the
+    # bus; the bar under q5 and qs is drawn with qs
+    tap [expr {$x5 + 5.8}] 287.8 [expr {$x5 + 6.6}] 295.0
+    paint_box metal1 110.0 287.0 [expr {$x5 + 0.925}] 287.8
     via_stack 110.0 230.0 112.0 287.8 1 2
 
-    # le's gnd pin straight down onto the bar and across to cdl's bottom plate
-    via_stack 114.5 290.0 117.5 292.5 5 7
-    paint_box metal5 114.5 287.0 125.5 292.5
-    report_route le_gnd [expr {(290.0 + 292.5) / 2.0 - (287.0 + 287.8) / 2.0}] [expr {[metal_z 7] - [metal_z 2]}]
+    # le's gnd pin straight down onto cd1's bottom plate and the bar
+    via_stack $le_left 290.0 $le_right 291.9 5 7
+    paint_box metal5 $le_left 287.0 $le_right 291.9
+    report_route le_gnd [expr {(290.0 + 291.9) / 2.0 - (287.0 + 287.8) / 2.0}] [expr {[metal_z 7] - [metal_z 2]}]
 
     # rb5: four units of rb1's size above q5, b5 at the first
     paint_box metal1 [expr {$x5 - 0.975}] [expr {$y0 + 1.02}] [expr {$x5 + 2.825}] [expr {$y0 + 2.4}]
-    paint_box metal1 115.02 294.0 115.98 295.9
-    foreach {name x} {rb5d 115.5 rb5c 113.3 rb5b 111.1 rb5a 108.9} {
-        device $name rhigh $x 296.9 0 {*}$rb5 {*}$res
+    paint_box metal1 [expr {$x5 + 1.445}] 294.0 [expr {$x5 + 2.405}] 295.9
+    foreach {name dx} {rb5d 1.925 rb5c -0.275 rb5b -2.475 rb5a -4.675} {
+        device $name rhigh [expr {$x5 + $dx}] 296.9 0 {*}$rb5 {*}$res
     }
-    paint_box metal1 112.82 297.9 115.98 298.06
-    paint_box metal1 110.62 295.74 113.78 295.9
-    paint_box metal1 108.42 297.9 111.58 298.06
-    paint_box metal1 100.0 295.74 109.38 295.9
+    paint_box metal1 [expr {$x5 - 0.755}] 297.9 [expr {$x5 + 2.405}] 298.06
+    paint_box metal1 [expr {$x5 - 2.955}] 295.74 [expr {$x5 + 0.205}] 295.9
+    paint_box metal1 [expr {$x5 - 5.155}] 297.9 [expr {$x5 - 1.995}] 298.06
+    paint_box metal1 100.0 295.74 [expr {$x5 - 4.195}] 295.9
     via_stack 100.0 295.0 102.0 299.6 1 4
 
     # re5a to re5c under q5, their ends shared in pairs, e5 left and ground right
     foreach {name y} {re5a 284.3 re5b 281.9 re5c 279.5} {
-        device $name rppd 122.925 $y 0 {*}$re5 {*}$res
+        device $name rppd [expr {$x5 + 9.35}] $y 0 {*}$re5 {*}$res
     }
-    paint_box metal1 112.945 282.35 132.905 283.85
-    paint_box metal1 112.945 279.95 132.905 281.45
-    paint_box metal1 112.945 284.5 113.925 285.3
-    paint_box metal1 131.925 278.4 132.905 279.1
-    paint_box metal2 113.025 279.95 113.825 292.785
-    via_stack 113.025 284.55 113.825 285.25 1 2
-    via_stack 113.025 280.1 113.825 281.3 1 2
-    paint_box metal2 132.025 277.6 132.825 283.85
-    via_stack 132.025 282.4 132.825 283.8 1 2
-    via_stack 132.025 278.4 132.825 279.1 1 2
-    paint_box metal2 132.025 283.85 132.825 287.8
+    paint_box metal1 [expr {$x5 - 0.63}] 282.35 [expr {$x5 + 19.33}] 283.85
+    paint_box metal1 [expr {$x5 - 0.63}] 279.95 [expr {$x5 + 19.33}] 281.45
+    paint_box metal1 [expr {$x5 - 0.63}] 284.5 [expr {$x5 + 0.35}] 285.3
+    paint_box metal1 [expr {$x5 + 18.35}] 278.4 [expr {$x5 + 19.33}] 279.1
+    paint_box metal2 [expr {$x5 - 0.55}] 279.95 [expr {$x5 + 0.25}] 292.785
+    via_stack [expr {$x5 - 0.55}] 284.55 [expr {$x5 + 0.25}] 285.25 1 2
+    via_stack [expr {$x5 - 0.55}] 280.1 [expr {$x5 + 0.25}] 281.3 1 2
+    paint_box metal2 [expr {$x5 + 18.45}] 277.6 [expr {$x5 + 19.25}] 283.85
+    via_stack [expr {$x5 + 18.45}] 282.4 [expr {$x5 + 19.25}] 283.8 1 2
+    via_stack [expr {$x5 + 18.45}] 278.4 [expr {$x5 + 19.25}] 279.1 1 2
+    paint_box metal2 [expr {$x5 + 18.45}] 283.85 [expr {$x5 + 19.25}] 287.8
 
     # vb1: q5's collector, rb5a and rb1 onto the trunk down to the bias's vb1 wire
     paint_box metal1 [expr {$x5 - 0.925}] [expr {$y0 - 2.9}] [expr {$x5 + 2.775}] [expr {$y0 - 1.02}]
@@ -325,10 +357,10 @@ proc draw_stage1 {} {
     paint_box metal4 100.0 79.0 102.0 299.6
 }
 
-# stage 1's upper row: qs beside q1, then q2a and q2b, collectors up and
-# every emitter on the c1 strip. Each cap's bottom plate sits on the ground
-# bar, which runs on from q1 under the row in pieces between the feed
-# columns, joined on metal5 above the columns' tops.
+# stage 1's upper row: qs left of q1, then q2a and q2b right of it, collectors
+# up and every emitter on c1. Each cap's bottom plate sits on the ground bar,
+# which runs under the row in pieces between the feed columns, joined on
+# metal5 above the columns' tops.
 
 # tap bar under an hbt of the row, its stack up to the cap plates
 proc ground_bar {x1 x2} {
@@ -341,9 +373,17 @@ proc ground_bridge {x1 x2} {
     paint_box m5 $x1 289.45 $x2 290.2
 }
 
+# lateral length on metal5 from a bottom plate to le's gnd stack
+proc to_le_stack {plate_left plate_right} {
+    global le_stack
+    lassign $le_stack left right
+    return [expr {max(0.0, $left - $plate_right, $plate_left - $right)}]
+}
+
 proc draw_cascode1 {} {
-    global row_x row_y stage2_shift casbd
+    global row_x row_y stage2_shift casbd le_stack
     set y0 $row_y
+    set x5 $row_x(q5)
     set x1 $row_x(q1)
     set xs $row_x(qs)
     set x2a $row_x(q2a)
@@ -373,22 +413,30 @@ proc draw_cascode1 {} {
     place q2a npn13g2_nx2 $x2a $y0 0
     place q2b npn13g2_nx6 $x2b $y0 0
 
-    # c1
+    # c1 from both ends of q1's collector: left into qs, right into q2a and
+    # on into q2b. Each branch is counted from the collector's end along
+    # metal2 to the near end of the emitter strip.
+    cascode_link_left $x1 [expr {$xs + 10.175}] $y0
     cascode_link $x1 $x2b $y0
+    set rise [expr {($y0 + 0.05) - ($y0 - 1.24)}]
+    report_route c1_qs [expr {($x1 - 0.925) - ($xs + 10.175) + $rise}] $z2
+    report_route c1_q2a [expr {($x2a - 0.925) - ($x1 + 13.875) + $rise}] $z2
+    report_route c1_q2b [expr {($x2b - 0.925) - ($x1 + 13.875) + $rise}] $z2
 
     # c2: both collectors joined on metal3, the stack and the pin over the
     # left end of q2b's collector, which carries three quarters of the current
-    set c2_left [expr {$x2b - 10.0}]
+    set c2_left [expr {$x2b - 7.0}]
+    set c2_right [expr {$x2b + 3.0}]
     via_stack [expr {$x2a + 0.5}] [expr {$y0 + 1.02}] [expr {$x2a + 2.775}] [expr {$y0 + 1.46}] 1 3
     via_stack [expr {$x2b - 0.925}] [expr {$y0 + 1.02}] [expr {$x2b + 1.2}] [expr {$y0 + 1.46}] 1 3
     paint_box m3 [expr {$x2a + 0.5}] [expr {$y0 + 0.29}] [expr {$x2b + 1.2}] [expr {$y0 + 2.19}]
-    via_stack $c2_left [expr {$y0 + 0.29}] $x2b [expr {$y0 + 2.19}] 3 7
-    pin c2 $c2_left 290 $x2b 300
+    via_stack $c2_left [expr {$y0 + 0.29}] $c2_right [expr {$y0 + 2.19}] 3 7
+    pin c2 $c2_left 290 $c2_right 300
     report_route c2 0 $z7
     report_route c2_q2a [expr {$c2_left - ($x2a + 2.775)}] $z7
 
     # cm over the right end of q2b's collector, the m pin over its top plate
-    set cm_x [expr {$x2b + 7.05}]
+    set cm_x [expr {$x2b + 10.05}]
     set cm_y 294.5
     device cm cap_cmim $cm_x $cm_y 0 w 5.36 l 5.36 guard 0
     via_stack [expr {$cm_x - 3.28}] [expr {$y0 + 1.02}] [expr {$x2b + 10.175}] [expr {$y0 + 1.46}] 1 5
@@ -404,16 +452,19 @@ proc draw_cascode1 {} {
     via_stack [expr {$x2a - 0.875}] 296.6 [expr {$x2a + 0.725}] 298.6 1 4
     paint_box metal4 [expr {$x2a - 0.875}] 298.0 [expr {192.0 + $stage2_shift}] 299.6
 
-    # casb_lg: rdl in the gap by q1, cdl over q1; its feed column carries
-    # casbd_lg down to the gain switch
-    lassign [damping rdl $rdl $xs $y0] xa xb cap_edge column_left column_right
-    set cdl_x [expr {$cap_edge - 7.0}]
+    # casb_lg: rdl in the gap right of qs, cdl over q1; its feed column
+    # carries casbd_lg down to the gain switch
+    lassign [damping rdl $rdl [expr {$xs + 10.225}] $y0 right right] xa xb cap_edge column_left column_right lg_base
+    set cdl_x [expr {$cap_edge + 7.0}]
     device cdl cap_cmim $cdl_x [expr {$y0 - 9.38}] 0 {*}$cdl guard 0
-    set lg_base [expr {(($xs - 0.975) - $xa) + ($xa - $xb) + ($xb - $cap_edge)}]
-    paint_box m4 $column_left 219.5 $column_right [expr {$y0 - 17.5}]
+    set lg_along [to_le_stack [expr {$cdl_x - 7.6}] [expr {$cdl_x + 7.6}]]
+    paint_box m4 $column_left 222.0 $column_right [expr {$y0 - 17.5}]
     set casbd(lg) [list $column_left $column_right]
-    set q1_plate [expr {$cdl_x + 7.6}]
-    ground_bridge [expr {$q1_plate - 0.1}] [expr {$xs - 3.875}]
+
+    # ground bar under q5 and qs up to rdl, under q1 and q2a from it
+    tap [expr {$x5 + 5.8}] 287.0 [expr {$xa - 0.93}] 287.8
+    via_stack [expr {$x5 + 0.925}] 287.0 [expr {$xa - 0.93}] 287.8 1 5
+    set q1_bar [expr {$column_right + 0.6}]
 
     # vdump: cdump under qs, its top plate up over qs to qs's collector on
     # topmetal1; rdump under it from the rail
@@ -424,9 +475,10 @@ proc draw_cascode1 {} {
     via_stack [expr {$xs + 1.0}] [expr {$y0 + 0.29}] [expr {$xs + 9.0}] [expr {$y0 + 2.19}] 3 6
     paint_box m6 [expr {$xs + 1.0}] [expr {$y0 - 3.0}] [expr {$xs + 9.0}] [expr {$y0 + 2.19}]
     set collector [expr {($y0 + 1.24) - $cdump_top}]
-    set vdump_along [expr {($cdump_x - 8.6) - $q1_plate}]
-    device rdump rppd [expr {$xs + 5.325}] 262.0 0 {*}$rdump {*}$res
-    set x [expr {$xs + 3.725}]
+    set vdump_along [to_le_stack [expr {$cdump_x - 8.6}] [expr {$cdump_x + 8.6}]]
+    ground_bridge [expr {$cdump_x + 8.5}] [expr {$cdl_x - 7.5}]
+    device rdump rppd [expr {$xs + 7.325}] 262.0 0 {*}$rdump {*}$res
+    set x [expr {$xs + 5.725}]
     via_stack $x 262.45 [expr {$x + 3.0}] 263.05 1 2
     paint_box m2 $x 262.45 [expr {$x + 3.0}] 272.4
     via_stack $x 268.4 [expr {$x + 3.0}] 272.4 2 6
@@ -434,44 +486,47 @@ proc draw_cascode1 {} {
     via_stack $x 260.8 [expr {$x + 3.0}] 261.55 1 3
     paint_box m3 $x 234.0 [expr {$x + 3.0}] 261.55
 
-    # cas1: rd1 in the gap by qs, cd1 over it and under q2a; divider rt1 and
-    # rl1 onto qd1 under q1
-    lassign [damping rd1 $rd1 $x2a $y0 right] xa xb cap_edge column_left column_right
-    device cd1 cap_cmim [expr {$cap_edge + 8.0}] [expr {$y0 - 10.38}] 0 {*}$cd1 guard 0
-    set cd1_base [expr {(($x2a - 0.975) - $xa) + ($xa - $xb) + ($cap_edge - $xb)}]
-    set cd1_along [expr {($cap_edge - 0.6) - $q1_plate}]
-    ground_bar [expr {$xs - 2.57}] [expr {$column_left - 0.6}]
-    ground_bridge [expr {$cdump_x + 8.5}] [expr {$cap_edge - 0.5}]
-    paint_box m5 [expr {$cdump_x + 8.5}] 273.1 [expr {$cap_edge - 0.5}] 274.2
+    # cas1: rd1 in the gap right of q2a, cd1 left of it under le's gnd pin,
+    # divider rt1 and rl1 onto qd1. rd1's column carries topvia1 only low and
+    # rdh's only high, so that the two columns can stand side by side, and
+    # rd1's foot is below rdh's, so that rd1 with w and l swapped passes under
+    # rdh.
+    lassign [damping rd1 $rd1 [expr {$x2a + 2.825}] $y0 right left 23.0 {{274.5 280.1}}] \
+        xa xb cap_edge column_left column_right cd1_base
+    set cd1_x [expr {$cap_edge - 8.0}]
+    device cd1 cap_cmim $cd1_x [expr {$y0 - 11.5}] 0 {*}$cd1 guard 0
+    set cd1_along [to_le_stack [expr {$cd1_x - 8.6}] [expr {$cd1_x + 8.6}]]
+    ground_bar $q1_bar [expr {$xa - 0.93}]
     divider 1 0 $rt1 $rl1 $column_right
-    set cd1_right [expr {$cap_edge + 16.6}]
 
-    # casb_hg: rdh in the gap by q2a, cdh over it and under q2b; its feed
-    # column carries casbd_hg down to the gain switch
-    lassign [damping rdh $rdh $x2b $y0 right] xa xb cap_edge column_left column_right
-    device cdh cap_cmim [expr {$cap_edge + 7.0}] [expr {$y0 - 9.38}] 0 {*}$cdh guard 0
-    set hg_base [expr {(($x2b - 0.975) - $xa) + ($xa - $xb) + ($cap_edge - $xb)}]
-    set hg_along [expr {($cap_edge - 0.6) - $q1_plate}]
-    ground_bar [expr {$x2a - 2.57}] [expr {$column_left - 0.6}]
+    # cdl's and cd1's bottom plates end 0.04 um apart, which metal5 spacing
+    # does not allow, so they are joined
+    paint_box m5 [expr {$cdl_x + 7.5}] [expr {$y0 - 16.98}] [expr {$cd1_x - 8.5}] [expr {$y0 - 2.9}]
+
+    # casb_hg: rdh in the gap left of q2b, cdh under q2b; its feed column
+    # carries casbd_hg down to the gain switch
+    lassign [damping rdh $rdh [expr {$x2b - 0.975}] $y0 left right 20.76 {{282.0 289.2}}] \
+        xa xb cap_edge column_left column_right hg_base
+    set cdh_x [expr {$cap_edge + 7.0}]
+    device cdh cap_cmim $cdh_x [expr {$y0 - 9.38}] 0 {*}$cdh guard 0
+    set hg_along [to_le_stack [expr {$cdh_x - 7.6}] [expr {$cdh_x + 7.6}]]
     ground_bar [expr {$x2b - 2.57}] [expr {161.0 + $stage2_shift}]
-    ground_bridge [expr {$cd1_right - 0.1}] [expr {$cap_edge - 0.5}]
+    ground_bridge [expr {[lindex $le_stack 1] - 0.1}] [expr {$cdh_x - 7.5}]
     paint_box m4 $column_left 219.5 $column_right [expr {$y0 - 17.5}]
     set casbd(hg) [list $column_left $column_right]
 
-    # each loop from the base, or qs's collector, through the cap to the bar
-    # under it, and the same loop counted on along the bar to its part under q1
+    # each loop from the base, or qs's collector, through the cap to its
+    # bottom plate, and on metal5 back to le's gnd stack
     set ground [expr {$z5 - $z2}]
     foreach {name base along} [list cd1_loop $cd1_base $cd1_along casb_hg_loop $hg_base $hg_along \
-            casb_lg_loop $lg_base 0.0] {
+            casb_lg_loop $lg_base $lg_along] {
         report_route ${name}_base $base $z6
-        report_route ${name}_ground 0 $ground
-        report_route $name $base [expr {$z6 + $ground}]
-        report_route ${name}_to_q1 [expr {$base + $along}] [expr {$z6 + $ground}]
+        report_route ${name}_ground $along $ground
+        report_route $name [expr {$base + $along}] [expr {$z6 + $ground}]
     }
     report_route vdump_loop_collector $collector $z6
-    report_route vdump_loop_ground 0 $ground
-    report_route vdump_loop $collector [expr {$z6 + $ground}]
-    report_route vdump_loop_to_q1 [expr {$collector + $vdump_along}] [expr {$z6 + $ground}]
+    report_route vdump_loop_ground $vdump_along $ground
+    report_route vdump_loop [expr {$collector + $vdump_along}] [expr {$z6 + $ground}]
 }
 
 # vs1: cs1 under the stage 2 cascode, its top plate up to the pin on
@@ -574,7 +629,7 @@ proc draw_stage2 {} {
 
     # cas2: rd2 and its feed, cd2 over q3 with its bottom plate on q3's
     # emitter beside the b3 stack and on the bar under it
-    lassign [damping rd2 $rd2 $x4 $y0] xa xb cap_right column_left column_right
+    lassign [damping rd2 $rd2 [expr {$x4 - 0.975}] $y0 left left] xa xb cap_right column_left column_right
     set cd2_top [expr {$y0 - 1.25}]
     device cd2 cap_cmim [expr {$cap_right - 8.0}] [expr {$cd2_top - 8.0}] 0 {*}$cd2 guard 0
     via_stack [expr {$x3 + 1.275}] [expr {$y0 - 0.77}] [expr {$x3 + 13.875}] [expr {$y0 + 0.785}] 2 5
@@ -587,7 +642,7 @@ proc draw_stage2 {} {
     report_route cd2_loop [expr {$top + $bottom}] [expr {$z6 + $z5 - $z2}]
 
     # divider rt2 and rl2 onto qd2
-    divider 2 [expr {$x3 - $row_x(q1)}] {w 0.5 l 4.84} {w 0.5 l 20.2} $column_right
+    divider 2 54.35 {w 0.5 l 4.84} {w 0.5 l 20.2} $column_right
 
     # vb2 up beside q6 to the top edge, from the end of its metal4 hand-off
     via_stack 164.2 248.0 165.8 251.0 3 4
@@ -1129,10 +1184,12 @@ proc draw_gain {} {
     tap 160.5 169.0 161.3 175.5
     paint_box m1 160.5 134.0 161.3 169.0
 
-    # casbd_lg straight down from rdl's feed column, casbd_hg across from rdh's
+    # casbd_lg down from rdl's feed column and across above casbd_hg to its
+    # drop onto the bus, casbd_hg across from rdh's
     lassign $casbd(lg) x1 x2
-    paint_box m4 $x1 212.4 $x2 219.5
-    via_stack $x1 212.4 $x2 213.0 2 4
+    paint_box m4 140.3 222.0 $x2 223.0
+    paint_box m4 140.3 212.4 140.92 223.0
+    via_stack 140.3 212.4 140.92 213.0 2 4
     lassign $casbd(hg) x1 x2
     paint_box m4 142.6 219.5 $x2 220.5
     paint_box m4 142.6 213.4 143.4 220.5
