@@ -40,40 +40,47 @@ Floorplan
        from cin's top plate to the rf1 pin.
    * - Top row
      - Every HBT of the amplifier in one row with its first emitter 8 um under
-       the top edge: Q5, Q1 (base up), Qs, Q2a and Q2b (collector up), Q6, Q3
-       (base up) and Q4 (collector up). Each pin sits straight over the
-       terminal it serves.
+       the top edge: Q5 (base up), Qs (collector up), Q1 (base up), Q2a and
+       Q2b (collector up), Q6, Q3 (base up) and Q4 (collector up). Each pin
+       sits straight over the terminal it serves.
    * - Under the row
      - The cascode-base caps, each fed from its damping resistor, which stands
-       in the gap left of its upper HBT: cdl over Q1 (rdl), cd1 under Q2a
-       (rd1), cdh under Q2b (rdh) and cd2 over Q3 (rd2). cdump under Qs with
-       rdump below it. The dividers onto qd1 and qd2, cs1 and cs2, rs1 and rs2.
+       in a gap beside its upper HBT: cdl under Q1 (rdl, right of Qs), cd1
+       under Le's ground pin between Q1 and Q2a (rd1, right of Q2a), cdh under
+       Q2b (rdh, left of Q2b) and cd2 over Q3 (rd2, left of Q4). cdump under
+       Qs with rdump below it. The dividers onto qd1 and qd2, cs1 and cs2,
+       rs1 and rs2.
    * - Middle
      - The gain switch: one NWell with mpl and mph, mql and mqh, mpa and mpb,
        then mna and mnb with their substrate tap, rtg, rlg, qdg and crail.
        casbd_lg and casbd_hg run down on Metal4 from the feed columns of rdl
-       and rdh, clear of the RF strips.
+       and rdh, clear of the RF strips. casbd_lg turns left at y = 222 um,
+       above casbd_hg, to reach the gain switch's bus.
    * - Lower right
      - The bias block: the PMOS row, mn0 and mp3, cpg, rk1 and rk2, cb1, cb2
        and cdec, with the vcc, iref, gain, en and gnd pins on the bottom edge,
        rpu beside the gain wire and rpd beside the en wire.
 
-The pins on the top edge are, from left to right: gnd, rfin, rf1, b1, gnd,
-e1, c2, m, b3, vs1, c4, rfout and vs2. The two pins of every coil are at
+The pins on the top edge are, from left to right: gnd, rfin, rf1, b1, e1,
+gnd, c2, m, b3, vs1, c4, rfout and vs2. The two pins of every coil are at
 least 10 um apart, and gnd pins sit beside those of Lesd and Le. Ground is one
 net: Metal1 and Metal2 buses and straps, with a substrate tap beside every HBT
 and the ground pads tied in through TopMetal2 tabs.
 
-The emitters of Qs, Q2a and Q2b share one Metal2 strip (c1) from Q1's
-collector. Stage 2 and the parts of stage 1 under it (cs1, rs1 and the vs1
-pin) are drawn 37.6 um right of where the floorplan with one upper HBT had
-them, so the m and b3 pins stay 23.7 um apart.
+The c1 strip on Metal2 leaves Q1's collector at both ends, to the left into
+the emitters of Qs and to the right through those of Q2a into Q2b's. Stage 2
+and the parts of stage 1 under it (cs1, rs1 and the vs1 pin) are drawn
+37.6 um right of where the floorplan with one upper HBT had them. Q2b stands
+at the right end of stage 1, and cm and the m pin sit on the right end of its
+collector, 10 um right of its first emitter, to leave room for Le's gnd pin
+left of the c2 pin. The m and b3 pins are 20.7 um apart centre to centre and
+10.7 um apart at their edges.
 
 Matching
 --------
 
-Q5 sits beside Q1 and Q6 beside Q3, in the same orientation and in the same
-row. rb5 and rb6 are each four units of rb1's and rb2's size (1 x 1.6 um
+Q5 sits in the same row and orientation as Q1, with Qs between them, and Q6
+beside Q3. rb5 and rb6 are each four units of rb1's and rb2's size (1 x 1.6 um
 rhigh) in series, in the drawing as in the schematic, so that the 4:1 ratio
 includes the resistor heads and LVS compares equal bodies. The PMOS mirror is
 one row of 5 um fingers at 1.38 um pitch with a dummy finger at each end:
@@ -116,19 +123,19 @@ needs, so the coil to be built is that value less its routes.
      - 304.3
      - 194.8
    * - Lb
-     - rf1 99.5, b1 28.7
-     - 128.2
+     - rf1 99.5, b1 15.2
+     - 114.7
      - 198
      - 181.5
-     - 53.3
+     - 66.8
    * - Le
-     - e1 9.2, Le's ground 13.1
-     - 22.3
+     - e1 9.2, Le's ground 12.8
+     - 22.0
      - 31.4
      - 28.2
-     - 5.9
+     - 6.2
    * - Lc1
-     - c2 10.2 (16.9 from Q2a), vs1 24.3
+     - c2 10.2 (14.6 from Q2a), vs1 24.3
      - 34.4
      - 94
      - 107.7
@@ -154,7 +161,10 @@ the noise figure taken at slow_hot, while it holds S22 near -10.3 dB. Each
 coil must keep 3 pH beside its routes and resonate above 150 GHz. A margin is
 counted in dB or GHz, with S21's at half weight, K's at a third and the noise
 figure's at twice. Started from the coils then in ``design/lna_coils.spice``,
-the search tried 168 coil sets and left a least margin of 0.27. The
+the search tried 168 coil sets and left a least margin of 0.27. It was run
+on the drawing before the stage-1 row took its present order and not again
+since, so the routes in the table are those that ``make layout`` prints for
+the present drawing while the coil values are the tuned ones. The
 sizes of cout (7.12 um), rsh1 (1 x 0.54 um) and rsh2 (1 x 0.82 um) came from
 the same kind of search with them free, edited in the extracted netlist's
 text, before they were drawn.
@@ -171,31 +181,55 @@ cout lies straight on Q4's collector with the rfout pin over its top plate
 (4.1 um and 4.8 um of via stack), and cm lies the same way on the right end of
 Q2b's collector under the m pin. The c2 stack and pin sit on the left end of
 Q2b's collector, which carries six of the eight emitters' current in high
-gain. Q2a's collector joins it over 6.7 um of Metal3, so in low gain, where
-Q2a carries the whole signal, its route is 16.9 um. The route column counts
+gain. Q2a's collector joins it over 4.4 um of Metal3, so in low gain, where
+Q2a carries the whole signal, its route is 14.6 um. The route column counts
 Q2b's.
+
+The b1 pin stands 2 um left of e1, so b1's route is 15.2 um and Lb's two
+pins are 52.6 um apart at their edges.
+
+c1 runs on Metal2 and is not in series with a coil, but it lies between Q1
+and each upper emitter and Magic does not extract its inductance either.
+``make layout`` prints each branch from the end of Q1's collector to the near
+end of the emitter strip, the rise from the collector to the strip included:
+
+=======  ===========
+Branch   Length (um)
+=======  ===========
+c1_qs    9.6
+c1_q2a   9.9
+c1_q2b   24.1
+=======  ===========
 
 Cascode-base loops
 ------------------
 
 Each cascode-base decoupling loop runs from the upper HBT's base through its
 damping resistor and the decoupling cap's top plate, through the cap, and from
-its bottom plate back to the ground of the lower HBT. The drawing keeps each
-one short because its inductance makes the common-base stage's output
+its bottom plate back to the emitter ground of its stage. The drawing keeps
+each one short because its inductance makes the common-base stage's output
 resistance negative at high frequency. vdump's loop runs the same way from
 Qs's collector through cdump, whose top plate is reached over Qs on
 TopMetal1.
 
-The ground of stage 1 is the tap bar under Q1, to which Le's gnd pin drops
-straight down (13.1 um). The bar runs on under Qs, Q2a and Q2b in pieces
+Stage 1's emitter ground is where Le's gnd pin lands. The pin stands 10 um
+right of e1, over the gap between Q1 and Q2a, and its stack drops straight
+onto Metal5 and the ground bar (12.8 um). The bar runs under the row in pieces
 between the damping resistors' feed columns, each piece a substrate tap with
 its stack up to Metal5, and the caps' bottom plates join the pieces on Metal5
-over the columns' tops. Every bottom plate sits on the bar, so each ground
-side is the via stack alone. cdl's plate lies on the part under Q1 and
-cdump's 2.1 um from it, while cd1's and cdh's lie 23 and 42 um along the bar,
-because Qs stands between Q1 and the Q2 pair. That order keeps cm next to Q3
-and the m and b3 pins as close as before. The loops as measured by ``make
-layout`` (1 pH/um):
+over the columns' tops. The ground side of a stage-1 loop is the stack from
+the bottom plate down to the bar (3.1 um) and the run on Metal5 from the
+plate's edge to the edge of Le's gnd stack.
+
+cd1 lies straight under Le's gnd stack, with cdl under Q1 on its left and cdh
+under Q2b on its right. For that, rdl stands right of Qs and rd1 right of Q2a,
+and the feed columns of rd1 and rdh stand side by side between cd1 and cdh.
+Only the lower part of rd1's column and the upper part of rdh's carry
+TopVia1, so that their TopMetal1 straps keep their spacing, and rd1's foot is
+2.2 um lower than rdh's, so that rd1 drawn with w and l swapped passes under
+rdh. cd1's top edge sits 1.1 um below those of the other caps, clear of
+the gnd stack's TopMetal1. The loops as printed by ``make layout``
+(1 pH/um):
 
 .. list-table::
    :header-rows: 1
@@ -204,38 +238,44 @@ layout`` (1 pH/um):
      - Base or collector side (um)
      - Ground side (um)
      - Total (pH)
-     - Counted to the bar under Q1 (pH)
    * - cd1 (Q2a)
      - 11.1
      - 3.1
      - 14.2
-     - 37.2
    * - casb_hg (Q2b)
      - 11.1
-     - 3.1
-     - 14.2
-     - 56.6
+     - 7.1
+     - 18.2
    * - casb_lg (Qs)
      - 11.1
-     - 3.1
-     - 14.2
-     - 14.2
+     - 8.6
+     - 19.8
    * - vdump (Qs's collector)
      - 9.0
-     - 3.1
-     - 12.1
-     - 14.2
+     - 26.0
+     - 35.0
    * - cd2 (Q4)
      - 11.1
      - 3.6
      - 14.7
-     -
 
-The last column is printed as ``NAME_to_q1``. cd1 and cdh lie right of their
-feed columns, over the damping resistor and under their own HBT, while cdl and
-cd2 lie left of theirs, and the base side is the same either way. ``make
-route-sweep`` applies the cd1 and cd2 loops of the table, and 1.5 times them
-(Route inductance at the decoupling caps).
+The ground sides include 4.0 um on Metal5 for casb_hg, 5.5 um for casb_lg and
+22.9 um for vdump. cd2's loop is counted to the bar under Q3, which carries
+Q3's emitters.
+
+vdump's loop is 15.0 pH over the 20 pH held for it (amber-vband
+architecture, section Gain step). Le's gnd stack cannot stand over Q1, because
+e1 covers Q1's emitter strip and the two pins of Le must be 10 um apart, so it
+stands between Q1 and the Q2 pair, and only the plate under it and those on
+either side come within 6 um of it. cdl reaches under Q1 from rdl's column,
+but cdump has to stay under Qs, where Qs's collector reaches its top plate
+straight down in 9.0 um, and Qs lies on the far side of Q1. K at fast_cold in
+low gain falls below 1 with about 120 pH in this loop (same section).
+
+cd1 lies left of its feed column, under Le's gnd pin, while cdl and cdh lie
+right of theirs and cd2 left of its own, and the base side is the same either
+way. ``make route-sweep`` applies the cd1 and cd2 loops of the table, and 1.5
+times them (Route inductance at the decoupling caps).
 
 Checks
 ------
