@@ -12,6 +12,7 @@ SCHEMATIC = ROOT / "build" / "netlist" / "lna_core.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
 
 TIMEOUT = 300
+WORKERS = 3
 
 ROUTES = ROOT / "build" / "layout" / "lna_core.log"
 
@@ -128,7 +129,16 @@ def options(description, corners, modes=tuple(GAINS), default=None):
                         help=f"comma-separated subset of {','.join(corners)}")
     parser.add_argument("--modes", type=names(modes), default=list(modes),
                         help=f"comma-separated subset of {','.join(modes)}")
+    parser.add_argument("--workers", type=count, default=WORKERS,
+                        help=f"ngspice runs side by side, {WORKERS} unless given")
     return parser
+
+
+def count(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a count of at least 1")
+    return value
 
 
 def names(allowed):

@@ -33,7 +33,6 @@ COARSE_STEP = 2.0
 EXTEND = 3
 FINE_STEP = 0.5
 STEP_LEAST = 7.0
-WORKERS = 3
 TIMEOUT = 900
 
 # the last 2 ns of the record, 120 periods
@@ -167,8 +166,8 @@ def run(corner, mode, pin_dbm, job):
     return dict(result, corner=corner, mode=mode, pin=pin_dbm, worst=worst)
 
 
-def batch(keys, jobs):
-    results, failures = run_all({key: jobs[key[:2]] for key in keys}, run, WORKERS)
+def batch(keys, jobs, workers):
+    results, failures = run_all({key: jobs[key[:2]] for key in keys}, run, workers)
     if failures:
         raise BenchError("runs that failed:\n" + "\n".join(f"  {item}" for item in failures))
     return [results[key] for key in keys]
@@ -246,7 +245,7 @@ def main():
     names = sorted(pairs)
     print(f"npn13G2 of {netlist_path.relative_to(ROOT)}: {', '.join(names)}")
     records = batch([(corner, mode, pin) for mode in chosen.modes for pin in reversed(coarse(mode))
-                     for corner in chosen.corners], jobs)
+                     for corner in chosen.corners], jobs, chosen.workers)
     while True:
         more = []
         for corner, mode in jobs:
@@ -256,10 +255,10 @@ def main():
                 [item["gain"] for item in own], bound, COARSE_STEP, EXTEND, CEILING)]
         if not more:
             break
-        records += batch(more, jobs)
+        records += batch(more, jobs, chosen.workers)
     fine = [(corner, mode, pin) for corner, mode in jobs
             for pin in refinement(track(records, corner, mode), bound)]
-    records += batch(fine, jobs)
+    records += batch(fine, jobs, chosen.workers)
     for record in records:
         record["verdict"] = "met" if worst_peak(record) <= bound else "exceeded"
 

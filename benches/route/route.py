@@ -58,7 +58,6 @@ K_LIMIT = 1.5
 DELTA_LIMIT = 1.0
 DECKS = ("sparam", "enable", "impedance")
 TIMEOUTS = {"sparam": 300, "enable": 900, "impedance": 300}
-WORKERS = 3
 
 
 def label(scale):
@@ -331,7 +330,7 @@ def main():
     jobs = {(corner, mode, scale, bench): {"core": cores[scale], "extracted": extracted}
             for corner in chosen.corners for mode in chosen.modes for scale in SCALES
             for bench in DECKS}
-    found, failures = run_all(jobs, run, WORKERS)
+    found, failures = run_all(jobs, run, chosen.workers)
     if failures:
         raise BenchError("runs that failed:\n" + "\n".join(f"  {item}" for item in failures))
     results = {}

@@ -46,7 +46,6 @@ SELF_RESONANCE = 150e9
 S22_TARGET = -10.3
 EVALUATIONS = 170
 TIMEOUT = 300
-WORKERS = 3
 
 # every coil at each factor must still hold the match and the band, for at
 # most this loss of S21 at slow_hot against the set found without it
@@ -117,7 +116,7 @@ def evaluate(tag, values, jobs, setting):
         files[factor].parent.mkdir(parents=True, exist_ok=True)
         files[factor].write_text(coil.rescaled(text, factor))
     job = dict(setting, coils=files)
-    found, failures = run_all({(tag, *key): job for key in jobs}, run, WORKERS)
+    found, failures = run_all({(tag, *key): job for key in jobs}, run, setting["workers"])
     if failures:
         raise BenchError("runs that failed:\n" + "\n".join(f"  {item}" for item in failures))
     results = {}
@@ -236,7 +235,7 @@ def main():
     chosen = arguments()
     spiceinit()
     netlist_path, extracted = netlist(chosen)
-    setting = {"netlist": netlist_path, "extracted": extracted}
+    setting = {"netlist": netlist_path, "extracted": extracted, "workers": chosen.workers}
     s22_weight = 0.0 if chosen.no_s22 else 1.0
     start = {instance.name.lower(): instance.l for instance in coil.read_instances(COILS)}
     if sorted(start) != sorted(NODES):
