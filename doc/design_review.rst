@@ -4,7 +4,8 @@ Design review
 Each finding below is a failing case worked through the plan before any
 circuit was designed, with only the specification and the plan as input. A
 second reading of the plan added two cases (S1, S2), and a review of the
-layout, model and datasheet plan added R9 to R13. The table keeps each
+layout, model and datasheet plan added R9 to R13, and a review of the gain
+step, tried on a copy of the extracted core, added R14 to R18. The table keeps each
 finding with the fix that went into the circuit and the test or run that
 covers it. A run named here is a make target or a ``signoff`` bench, and its
 figures are in the page or report it names.
@@ -181,3 +182,58 @@ figures are in the page or report it names.
        schematic and in the drawing.
      - LVS of ``lna_core`` in ``signoff run signoff/lna_core.toml``; the bias
        ratios printed by ``bias`` at every corner.
+   * - R14
+     - Qs's collector routed to cdec would cross the core, 150 to 200 pH at
+       1 pH/um. In low gain at fast_cold, with 1.5 times the base loops, K
+       falls to 3.8 at 100 pH and -3.5 at 120 pH; at 300 pH the step is about
+       4 dB. The extracted core has no inductance, so the low-gain K row alone
+       would not see it.
+     - serious
+     - Qs's collector has its own node, vdump, with cdump under Qs returned
+       to stage 1's emitter ground and fed from VCC through rdump (rppd).
+       The loops of vdump, casb_hg and casb_lg are measured both sides.
+     - ``make layout`` prints the loops of casb_hg, casb_lg and vdump;
+       ``make route-sweep`` runs both modes at fast_cold and fast_hot with 1.5
+       times every drawn loop, K at least 1.5 (Route inductance at the
+       decoupling caps). vdump's drawn loop is over 20 pH and stands in
+       ``signoff/pending`` (Order of stage 1's row).
+   * - R15
+     - Each GAIN edge left both switched bases low for about 2 ns, so Q2a
+       alone carried Q1's current, and the rising base drew its charge from
+       casd1: Q1's Vce fell to 0.656 V at slow_cold for 8 to 13 ns, which a
+       bias bench reading at 150 ns does not see.
+     - serious
+     - The inverters of ``design/lna_gain.sch`` switch make-before-break from
+       one complementary pair, and their upper rail is a decoupled divider
+       tap of its own (Gain switch edges).
+     - ``bias`` toggles GAIN while enabled and while disabled at every corner
+       in ``signoff run``; vce_lower_min and vce_max are taken over the whole
+       record after EN has risen, GAIN edges included.
+   * - R16
+     - The plan put the low-gain 1 dB point about 12 dB above high gain's;
+       at slow_hot it was 8.2 dB above, because Q1 compresses 0.5 dB already
+       at -14 dBm.
+     - moderate
+     - The budget is at least 7 dB above high gain's, found on the
+       transistors with a grid of 1 dB or finer.
+     - ``make vce-drive`` in both modes at the five corners
+       (Collector-emitter voltage under drive); the low-gain compression row
+       at -15 dBm in ``signoff run``.
+   * - R17
+     - The plan put the low-gain noise figure at about 10 dB; ``.noise`` on
+       the modified core gave 10.7 to 14.3 dB.
+     - moderate
+     - The budget is 11 to 15 dB, printed and not binding.
+     - ``noise`` with gain_high = 0 at every corner in ``signoff run``,
+       printed as the stretch row low_gain_nf_60g_stretch (at most 15 dB).
+   * - R18
+     - Two inverters with their own thresholds (0.95 and 1.35 V) left both
+       switched bases up for GAIN between 1.0 and 1.3 V, and GAIN and EN had
+       no pull, so a floating pin had no defined state.
+     - moderate
+     - Both inverters are driven from one complementary pair; an rhigh
+       pull-up on GAIN (floating is high gain) and an rhigh pull-down on EN
+       (floating is disabled).
+     - ``make ports`` sweeps GAIN and EN from 0 V to VCC at every corner and
+       gives each pin's thresholds and floating state for the datasheet's
+       ports table (Switching thresholds of GAIN and EN).

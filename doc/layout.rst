@@ -201,7 +201,10 @@ Q2b's collector under the m pin. The c2 stack and pin sit on the left end of
 Q2b's collector, which carries six of the eight emitters' current in high
 gain. Q2a's collector joins it over 4.4 um of Metal3, so in low gain, where
 Q2a carries the whole signal, its route is 14.6 um. The route column counts
-Q2b's.
+Q2b's. That Metal3 strip, its via stack and Qs's collector stack to Metal6
+stand 0.96 um and more above the row's lower edge, clear of c1's Metal2 strip,
+because c1's capacitance to c2 and vdump cost the upper band edge at slow_hot
+(Loading of stage 1's middle node c1).
 
 The b1 pin stands 2 um left of e1, so b1's route is 15.2 um and Lb's two
 pins are 52.6 um apart at their edges.

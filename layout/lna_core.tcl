@@ -429,8 +429,8 @@ proc draw_cascode1 {} {
     set c2_right [expr {$x2b + 3.0}]
     via_stack [expr {$x2a + 0.5}] [expr {$y0 + 1.02}] [expr {$x2a + 2.775}] [expr {$y0 + 1.46}] 1 3
     via_stack [expr {$x2b - 0.925}] [expr {$y0 + 1.02}] [expr {$x2b + 1.2}] [expr {$y0 + 1.46}] 1 3
-    paint_box m3 [expr {$x2a + 0.5}] [expr {$y0 + 0.29}] [expr {$x2b + 1.2}] [expr {$y0 + 2.19}]
-    via_stack $c2_left [expr {$y0 + 0.29}] $c2_right [expr {$y0 + 2.19}] 3 7
+    paint_box m3 [expr {$x2a + 0.5}] [expr {$y0 + 0.96}] [expr {$x2b + 1.2}] [expr {$y0 + 2.86}]
+    via_stack $c2_left [expr {$y0 + 0.96}] $c2_right [expr {$y0 + 2.86}] 3 7
     pin c2 $c2_left 290 $c2_right 300
     report_route c2 0 $z7
     report_route c2_q2a [expr {$c2_left - ($x2a + 2.775)}] $z7
@@ -472,8 +472,8 @@ proc draw_cascode1 {} {
     set cdump_top [expr {$y0 - 2.38}]
     device cdump cap_cmim $cdump_x [expr {$cdump_top - 8.0}] 0 {*}$cdump guard 0
     via_stack [expr {$xs + 1.0}] [expr {$y0 + 1.02}] [expr {$xs + 9.0}] [expr {$y0 + 1.46}] 1 3
-    via_stack [expr {$xs + 1.0}] [expr {$y0 + 0.29}] [expr {$xs + 9.0}] [expr {$y0 + 2.19}] 3 6
-    paint_box m6 [expr {$xs + 1.0}] [expr {$y0 - 3.0}] [expr {$xs + 9.0}] [expr {$y0 + 2.19}]
+    via_stack [expr {$xs + 1.0}] [expr {$y0 + 0.96}] [expr {$xs + 9.0}] [expr {$y0 + 2.86}] 3 6
+    paint_box m6 [expr {$xs + 1.0}] [expr {$y0 - 3.0}] [expr {$xs + 9.0}] [expr {$y0 + 2.86}]
     set collector [expr {($y0 + 1.24) - $cdump_top}]
     set vdump_along [to_le_stack [expr {$cdump_x - 8.6}] [expr {$cdump_x + 8.6}]]
     ground_bridge [expr {$cdump_x + 8.5}] [expr {$cdl_x - 7.5}]

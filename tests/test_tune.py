@@ -39,6 +39,18 @@ def test_the_cost_follows_the_worst_corner_in_either_order():
     assert first > tune.cost({("slow_hot", 1.0): good, ("tt", 1.0): good}, 0.0)
 
 
+def test_a_nominal_miss_costs_more_than_a_larger_tolerance_miss():
+    nominal_miss = {("slow_hot", 1.0): dict(FIGURES, f3db_high_ghz=63.9, nf_60g_db=5.9),
+                    ("slow_hot", 1.03): dict(FIGURES, f3db_high_ghz=63.3)}
+    tolerance_miss = {("slow_hot", 1.0): dict(FIGURES, f3db_high_ghz=64.1, nf_60g_db=5.9),
+                      ("slow_hot", 1.03): dict(FIGURES, f3db_high_ghz=63.1)}
+    assert (tune.cost(nominal_miss, 0.0, reference_s21=18.0)
+            > tune.cost(tolerance_miss, 0.0, reference_s21=18.0))
+    # a nominal margin under the floor costs as a miss does
+    assert (tune.cost(tolerance_miss, 0.0, reference_s21=18.0, floor=0.2)
+            > tune.cost(tolerance_miss, 0.0, reference_s21=18.0))
+
+
 def test_a_missing_figure_fails():
     with pytest.raises(KeyError):
         tune.binding({key: value for key, value in FIGURES.items() if key != "k_min"})

@@ -51,6 +51,10 @@ TIMEOUT = 300
 # most this loss of S21 at slow_hot against the set found without it
 TOLERANCE = (0.97, 1.03)
 S21_COST = 1.0
+NOMINAL_WEIGHT = 10.0
+# the share of the least nominal margin found without the tolerance that the
+# search with it must keep
+NOMINAL_KEEP = 0.5
 
 
 def arguments():
@@ -161,15 +165,22 @@ def tolerance_margins(results, reference_s21):
     return found
 
 
-def cost(results, s22_weight, reference_s21=None):
-    found = margins(results) + tolerance_margins(results, reference_s21)
+# the binding rows at the coils' own values come first: with the tolerance,
+# a nominal margin under the floor costs ten times the shortfall on top, so
+# the search never trades the margin of a row of the specification for a
+# scaled run that it cannot hold anyway
+def cost(results, s22_weight, reference_s21=None, floor=0.0):
+    nominal = margins(results)
+    found = nominal + tolerance_margins(results, reference_s21)
     value = -min(found) - 0.05 * sum(min(margin, 2) for margin in found) / len(found)
+    value += NOMINAL_WEIGHT * max(0.0, floor - min(nominal))
     value += s22_weight * sum(max(0, figures["s22_max_db"] - S22_TARGET)
                               for (_, factor), figures in results.items() if factor == 1.0)
     return value
 
 
-def search(start, least, jobs, setting, evaluations, s22_weight, reference_s21=None):
+def search(start, least, jobs, setting, evaluations, s22_weight, reference_s21=None,
+           floor=0.0):
     names = list(NODES)
     best = {}
     count = [0]
@@ -189,7 +200,7 @@ def search(start, least, jobs, setting, evaluations, s22_weight, reference_s21=N
             return 1e3
         count[0] += 1
         results = evaluate(f"run{count[0] % 4}", values, jobs, setting)
-        value = cost(results, s22_weight, reference_s21)
+        value = cost(results, s22_weight, reference_s21, floor)
         if not best or value < best["cost"]:
             best.update(cost=value, values=values, results=results)
         return value
@@ -265,13 +276,15 @@ def main():
                        for row in HELD)]))
         pairs = sorted({(corner, factor) for corner, factor in decide.values()})
         jobs = nominal_jobs(corners) + [(corner, factor, "sparam") for corner, factor in pairs]
+        floor = NOMINAL_KEEP * max(0.0, min(margins(reference["results"])))
         chosen_set = search(reference["values"], least, jobs, setting, chosen.evaluations,
-                            s22_weight, reference_s21)
+                            s22_weight, reference_s21, floor)
         print()
         least_margin = min(margins(chosen_set["results"])
                            + tolerance_margins(chosen_set["results"], reference_s21))
         print(f"with the tolerance: {chosen_set['count']} coil sets, least margin "
-              f"{least_margin:.3f}")
+              f"{least_margin:.3f}, least nominal margin "
+              f"{min(margins(chosen_set['results'])):.3f} (floor {floor:.3f})")
         print_values(chosen_set["values"], start, least)
 
     # every corner and factor of the set found
