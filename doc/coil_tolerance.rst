@@ -39,6 +39,38 @@ at both ends of this tolerance at the corners that decide each row, for at
 most 1 dB of S21 at slow_hot (Layout of the core, Routes in series with the
 coils). This record checks the set it writes at every corner.
 
+Search with the tolerance
+-------------------------
+
+The coil search of ``make tune-coils`` did not find a set that holds the four
+rows at both ends of the tolerance. Three attempts are recorded:
+
+1. A run of the search, on the core as drawn then, whose second search had no
+   floor under the nominal margins. Its first search left a least margin of
+   0.153; its second traded that margin away (S11 at fast_cold -10.00 dB, the
+   upper edge at slow_hot 64.00 GHz) and still missed at 0.97 times S22 at
+   fast_cold (-8.98 dB) and fast_hot (-9.07 dB) and S11 at fast_cold
+   (-9.64 dB), and at 1.03 times the upper edge at slow_hot (63.10 GHz) and
+   slow_cold (63.23 GHz), for 0.02 dB of S21 at slow_hot.
+2. Runs of the sign-off's sparam and noise decks at slow_hot on copies of the
+   extracted core with one value changed: a smaller Lc1 that widens the band by
+   about 1 GHz costs 0.04 dB more noise figure and a worse S11 at fast_cold, and
+   rsh1 at 170 instead of 200 ohm gives 0.31 GHz for 0.07 dB. The noise
+   figure at slow_hot has less than 0.1 dB to give, so neither closes the
+   0.9 GHz that 1.03 times the coils takes from the upper edge.
+3. The run of 2026-12-22 (Layout of the core, Routes in series with the
+   coils), whose second search keeps at least half of the first search's
+   least nominal margin. It wrote its set, with every binding row held at
+   the nominal values, and got as far as S22 at 0.97 times at fast_cold
+   (-8.96 dB) and fast_hot (-9.05 dB), S11 at 0.97 times at fast_cold
+   (-9.72 dB), and the upper edge at 1.03 times at slow_hot (63.12 GHz) and
+   slow_cold (63.26 GHz), for 0.04 dB of S21 at slow_hot.
+
+The limit is not the 1 dB of S21: the upper edge at slow_hot and the noise
+figure there bind against each other at the nominal values already, so the
+band cannot be widened by the coils alone. The tolerance stands in
+``signoff/pending`` with these figures.
+
 Record
 ------
 

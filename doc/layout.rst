@@ -119,39 +119,39 @@ needs, so the coil to be built is that value less its routes.
    * - Lesd
      - rfin 109.5
      - 109.5
-     - 287
-     - 304.3
-     - 194.8
+     - 294.5
+     - 289.2
+     - 179.7
    * - Lb
      - rf1 99.5, b1 15.2
      - 114.7
-     - 198
-     - 181.5
-     - 66.8
+     - 155.3
+     - 154.3
+     - 39.6
    * - Le
      - e1 9.2, Le's ground 12.8
      - 22.0
-     - 31.4
-     - 28.2
-     - 6.2
+     - 33.2
+     - 36.2
+     - 14.2
    * - Lc1
      - c2 10.2 (14.6 from Q2a), vs1 24.3
      - 34.4
-     - 94
-     - 107.7
-     - 73.3
+     - 103.6
+     - 104.5
+     - 70.1
    * - Lm
      - c2 to cm 4.1, m to cm 4.8, b3 to Q3 10.3
      - 19.1
-     - 34.1
-     - 27.4
-     - 8.3
+     - 22.1
+     - 22.2
+     - 3.1
    * - Lc2
      - c4 10.2, vs2 4.8
      - 15.0
-     - 138
      - 106.8
-     - 91.8
+     - 106.9
+     - 91.9
 
 The tuned totals come from ``make tune-coils`` (``benches/tune/coils.py``), a
 Nelder-Mead search over the six coils on the extracted core in high gain. It
@@ -180,14 +180,24 @@ and the netlist. ``--no-tolerance`` stops after the first search,
 ``--evaluations N`` sets the count of each search, and ``--schematic``
 writes ``build/tune/lna_coils.spice`` instead, for a trial of the script.
 
-The totals in the table come from the first search alone, run on the core
-before the gain step. Started from the coils then in
-``design/lna_coils.spice``, it tried 168 coil sets and left a least margin of
-0.27. The sizes of cout (7.12 um), rsh1 (1 x 0.54 um) and rsh2 (1 x 0.82 um)
-came from the same kind of search with them free, edited in the extracted
-netlist's text, before they were drawn.
+The totals in the table come from the run of ``make tune-coils`` of
+2026-12-22 on the drawn core with the gain step (``benches/tune/coils.py
+--workers 7``, 8 min 54 s). Started from the column before tuning, the set
+that the first search of the run before it had found, the first search tried 161 coil sets and left a least margin of 0.037. The second
+search tried 141 sets and wrote the table's totals, with a least margin at
+the nominal values of 0.022: the upper band edge at slow_hot is 64.02 GHz and
+the noise figure there 5.976 dB, and these two trade against each other
+through Lc1 and Lb. It did not hold the tolerance (Coil tolerance, Search
+with the tolerance). The sizes of cout (7.12 um), rsh1 (1 x 0.54 um) and rsh2
+(1 x 0.82 um) came from the same kind of search with them free, edited in the
+extracted netlist's text, before they were drawn, on the core before the gain
+step.
 
-With ``--no-s22``, which drops the S22 term, the same search started from the
+Lm's total is 22.2 pH against 19.1 pH of routes, so the coil to build there is
+little more than the link between the m and b3 pins.
+
+On the core before the gain step, with ``--no-s22``, which drops the S22
+term, the same search started from the
 set it had found left a least margin of 0.41 with S22 between -6.2 and -10.2 dB over the
 corners and crossings. Holding the output match costs the upper band edge at
 slow_hot 0.12 GHz (64.29 against 64.41 GHz), S21 at hbt_wcs_hot_2v0 0.27 dB

@@ -1,8 +1,8 @@
 PORTS_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 
-# the drawn core does not hold the gain switch yet, so the port bench runs on
-# the schematic; make ports PORTS_NETLIST=extracted runs the extracted core
-PORTS_NETLIST ?= schematic
+# the port bench runs on the extracted core; make ports PORTS_NETLIST=schematic
+# runs the netlist of the schematic leaves
+PORTS_NETLIST ?= extracted
 
 .PHONY: ports
 
