@@ -76,8 +76,38 @@ Record
 
 .. the record below is written by make coil-tolerance (benches/tune/tolerance.py)
 
-No record has been made yet on the extracted core of the circuit with the
-gain step, whose drawing is not finished.
+The record below comes from ``make coil-tolerance`` at commit ``6efc04bdac``
+on 2026-12-22, on ``build/extracted/lna_core.spice`` in high gain. A figure
+marked with an asterisk misses its limit.
+
+==================  =====  =====  ======  =========  ========  =========  ========
+Figure              Limit  Coils  tt      slow_cold  slow_hot  fast_cold  fast_hot
+==================  =====  =====  ======  =========  ========  =========  ========
+S21 at 60 GHz (dB)  ≥ 14   0.97   21.08   20.36      16.17     23.94      20.41
+                           1.00   21.19   20.17      16        24.39      20.82
+                           1.03   21.17   19.89      15.75     24.72      21.1
+S11 max (dB)        ≤ -10  0.97   -12.61  -13.84     -15.75    -9.723 *   -11.49
+                           1.00   -13.56  -15.3      -17.36    -10.06     -12.04
+                           1.03   -14.74  -17.15     -19.31    -10.49     -12.69
+S22 max (dB)        ≤ -10  0.97   -11.4   -12.34     -13.23    -8.961 *   -9.051 *
+                           1.00   -13.2   -11.13     -11.83    -10.37     -10.47
+                           1.03   -11.78  -10.15     -10.71    -12.09     -12.21
+Lower edge (GHz)    ≤ 57   0.97   53.94   51.98      51.11     56.65      56.02
+                           1.00   53.05   51.14      50.28     55.69      55.08
+                           1.03   52.19   50.33      49.49     54.78      54.18
+Upper edge (GHz)    ≥ 64   0.97   67.7    65.09      64.96     70.8       70.76
+                           1.00   66.74   64.16      64.02     69.82      69.76
+                           1.03   65.82   63.26 *    63.12 *   68.88      68.81
+K min               ≥ 1    0.97   35.84   28.3       48.92     30.7       49.1
+                           1.00   36.78   28.88      49.61     31.81      50.66
+                           1.03   37.73   29.47      50.32     32.92      52.23
+\|Δ\| max           ≤ 1    0.97   0.8077  0.7996     0.7962    0.8131     0.8141
+                           1.00   0.8122  0.8039     0.7999    0.8185     0.8187
+                           1.03   0.8162  0.8078     0.8033    0.8235     0.8228
+NF at 60 GHz (dB)   ≤ 6    0.97   4.182   4.209      5.967     2.974      4.321
+                           1.00   4.181   4.215      5.976     2.971      4.311
+                           1.03   4.187   4.227      5.996     2.972      4.309
+==================  =====  =====  ======  =========  ========  =========  ========
 
 .. end of the record
 

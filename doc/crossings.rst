@@ -72,15 +72,17 @@ their own.
 Results
 -------
 
-The figures below come from ``make crossings`` on the extracted core of the
-circuit before the gain step (one Q2 of eight emitters, no GAIN pin), in high
-gain, with the ``coil_2pi`` models of ``design/lna_coils.spice`` as they were
-then. They are replaced by a run of both modes on the drawn core with the
-gain step, which does not exist yet. The first run on the extracted core, with the
-coils tuned at the five sign-off corners alone, missed S11 (-9.76 dB) and S22
-(-9.55 dB) at hbt_bcs_cold_2v0 and hbt_bcs_cold_2v2. The coils were tuned
-again with both crossing types in the search (``make tune-coils``), and the
-run below is the one with the coils it set.
+The figures below come from the run of 2026-12-22 of ``python3
+benches/crossings/run.py``, the script that ``make crossings`` runs, on the
+extracted core of the drawn circuit with the gain step and the coils of
+``design/lna_coils.spice`` as ``make tune-coils`` set them that day (2 min 45
+s, three runs side by side). It ended with every limit met at the eleven
+crossings. Earlier, before the gain step, the first run with the coils tuned
+at the five sign-off corners alone missed S11 (-9.76 dB) and S22 (-9.55 dB)
+at hbt_bcs_cold_2v0 and hbt_bcs_cold_2v2, and the coil search has held both
+crossing types since.
+
+High gain, ``sparam``:
 
 ================  ========  ========  ========  =========  =========  =======  ========
 Crossing          S21 at    S11 max   S22 max   Lower      Upper      K min    \|Δ\|
@@ -88,18 +90,20 @@ Crossing          S21 at    S11 max   S22 max   Lower      Upper      K min    \
                   (dB)                          (GHz)      (GHz)
 ================  ========  ========  ========  =========  =========  =======  ========
 Limit             ≥ 14      ≤ −10     ≤ −10     ≤ 57       ≥ 64       ≥ 1      ≤ 1
-slow_cold         20.43     −10.69    −11.00    50.54      64.35      19.91    0.8292
-fast_hot_2v0      21.22     −12.83    −10.53    54.55      69.74      33.88    0.8488
-fast_cold_2v0     25.05     −11.58    −10.41    55.17      69.75      21.09    0.8498
-hbt_wcs_cold_2v0  18.63     −12.06    −13.88    52.23      67.61      37.31    0.8383
-hbt_wcs_cold_2v2  18.91     −12.29    −13.67    52.36      67.73      36.90    0.8385
-hbt_wcs_hot_2v0   14.55     −11.36    −14.01    51.46      67.43      62.86    0.8343
-hbt_wcs_hot_2v2   14.87     −11.58    −13.77    51.62      67.58      62.14    0.8346
-hbt_bcs_cold_2v0  28.07     −10.24    −10.32    53.62      66.24      10.14    0.8439
-hbt_bcs_cold_2v2  28.34     −10.28    −10.29    53.73      66.34      10.03    0.8438
-hbt_bcs_hot_2v0   23.96     −11.20    −11.14    52.97      66.35      16.97    0.8423
-hbt_bcs_hot_2v2   24.26     −11.31    −10.96    53.11      66.48      16.82    0.8425
+slow_cold         20.17     −15.30    −11.13    51.14      64.16      28.88    0.8039
+fast_hot_2v0      20.57     −12.18    −10.61    54.96      69.64      51.03    0.8191
+fast_cold_2v0     24.18     −10.21    −10.47    55.59      69.72      32.09    0.8191
+hbt_wcs_cold_2v0  18.28     −14.27    −14.05    52.70      67.38      54.29    0.8124
+hbt_wcs_cold_2v2  18.53     −14.08    −13.83    52.83      67.50      53.73    0.8122
+hbt_wcs_hot_2v0   14.33     −16.73    −14.19    51.90      67.14      90.47    0.8090
+hbt_wcs_hot_2v2   14.63     −16.57    −13.95    52.05      67.28      89.56    0.8090
+hbt_bcs_cold_2v0  27.37     −10.59    −10.32    54.17      66.25      15.47    0.8138
+hbt_bcs_cold_2v2  27.61     −10.44    −10.29    54.28      66.36      15.32    0.8133
+hbt_bcs_hot_2v0   23.46     −12.67    −11.18    53.49      66.28      25.50    0.8130
+hbt_bcs_hot_2v2   23.74     −12.53    −11.00    53.62      66.41      25.30    0.8127
 ================  ========  ========  ========  =========  =========  =======  ========
+
+High gain, ``bias``:
 
 ================  ========  ========  ========  ==========  ========  ========
 Crossing          Largest   Least     Supply    Largest     Ic(Q1)/   Ic(Q3)/
@@ -107,42 +111,54 @@ Crossing          Largest   Least     Supply    Largest     Ic(Q1)/   Ic(Q3)/
                             Vce (V)             EN low (V)
 ================  ========  ========  ========  ==========  ========  ========
 Limit             ≤ 1.5     ≥ 0.8     tt only   ≤ 1.5
-slow_cold         1.060     0.840     12.79     1.013       4.009     4.004
-fast_hot_2v0      1.120     0.935     13.00     1.117       4.072     4.119
-fast_cold_2v0     1.051     0.875     13.10     1.010       4.022     4.069
-hbt_wcs_cold_2v0  1.065     0.843     12.89     1.001       3.988     4.012
-hbt_wcs_cold_2v2  1.162     1.003     13.09     1.158       4.038     4.064
-hbt_wcs_hot_2v0   1.107     0.888     12.62     1.104       4.012     4.034
-hbt_wcs_hot_2v2   1.263     1.048     12.75     1.261       4.050     4.073
-hbt_bcs_cold_2v0  1.047     0.874     13.02     1.022       4.057     4.055
-hbt_bcs_cold_2v2  1.184     1.034     13.30     1.179       4.141     4.149
-hbt_bcs_hot_2v0   1.137     0.934     12.79     1.133       4.086     4.093
-hbt_bcs_hot_2v2   1.293     1.094     12.97     1.290       4.150     4.163
+slow_cold         1.148     0.835     13.18     1.013       3.954     4.004
+fast_hot_2v0      1.162     0.932     13.66     1.117       3.995     4.122
+fast_cold_2v0     1.116     0.871     13.45     1.010       3.917     4.067
+hbt_wcs_cold_2v0  1.144     0.839     13.29     1.001       3.922     4.011
+hbt_wcs_cold_2v2  1.214     0.999     13.58     1.158       3.972     4.064
+hbt_wcs_hot_2v0   1.148     0.884     13.33     1.104       3.966     4.033
+hbt_wcs_hot_2v2   1.311     1.044     13.59     1.261       4.005     4.073
+hbt_bcs_cold_2v0  1.118     0.868     13.35     1.022       3.961     4.056
+hbt_bcs_cold_2v2  1.230     1.023     13.71     1.179       4.046     4.155
+hbt_bcs_hot_2v0   1.173     0.929     13.49     1.133       4.022     4.100
+hbt_bcs_hot_2v2   1.335     1.089     13.81     1.290       4.090     4.176
 ================  ========  ========  ========  ==========  ========  ========
 
-No limit is missed at any crossing. The worst value of each judged figure is
-compared below with the worst of the five sign-off corners in ``signoff run``.
+Low gain, ``sparam``; S21 has no low-gain row and is printed only:
 
-=====================  ======  =====================  =============================
-Figure                 Limit   Sign-off corners       Crossings
-=====================  ======  =====================  =============================
-S21 at 60 GHz (dB)     ≥ 14    16.15, slow_hot        14.55, hbt_wcs_hot_2v0
-S11 max (dB)           ≤ −10   −10.52, slow_hot       −10.24, hbt_bcs_cold_2v0
-S22 max (dB)           ≤ −10   −10.31, fast_cold      −10.29, hbt_bcs_cold_2v2
-Lower edge (GHz)       ≤ 57    55.28, fast_cold       55.17, fast_cold_2v0
-Upper edge (GHz)       ≥ 64    64.29, slow_hot        64.35, slow_cold
-K min                  ≥ 1     19.91, slow_cold       10.03, hbt_bcs_cold_2v2
-\|Δ\| max              ≤ 1     0.850, fast_cold       0.8498, fast_cold_2v0
-Largest Vce (V)        ≤ 1.5   1.276, fast_hot        1.293, hbt_bcs_hot_2v2
-Least lower Vce (V)    ≥ 0.8   0.840, slow_cold       0.840, slow_cold
-Lower Vce, EN low (V)  ≤ 1.5   1.274, fast_hot        1.290, hbt_bcs_hot_2v2
-=====================  ======  =====================  =============================
+================  ========  ========  ========  =========  =========  =======  ========
+Crossing          S21 at    S11 max   S22 max   Lower      Upper      K min    \|Δ\|
+                  60 GHz    (dB)      (dB)      edge       edge                max
+                  (dB)                          (GHz)      (GHz)
+================  ========  ========  ========  =========  =========  =======  ========
+Limit             —         ≤ −10     ≤ −10     ≤ 57       ≥ 64       ≥ 1      ≤ 1
+slow_cold         8.54      −15.65    −10.74    51.27      65.94      374.3    0.8051
+fast_hot_2v0      8.41      −12.93    −10.60    54.74      71.10      655.4    0.8202
+fast_cold_2v0     11.88     −10.87    −10.51    55.17      71.14      471.1    0.8209
+hbt_wcs_cold_2v0  6.32      −14.61    −13.80    52.79      69.05      648.3    0.8138
+hbt_wcs_cold_2v2  6.53      −14.39    −13.60    52.90      69.17      648.3    0.8136
+hbt_wcs_hot_2v0   2.71      −17.40    −13.96    52.10      68.74      950.1    0.8101
+hbt_wcs_hot_2v2   2.95      −17.15    −13.73    52.23      68.88      952.6    0.8100
+hbt_bcs_cold_2v0  14.90     −11.44    −10.31    53.77      67.81      251.0    0.8150
+hbt_bcs_cold_2v2  15.12     −11.27    −10.31    53.85      67.90      251.5    0.8145
+hbt_bcs_hot_2v0   11.28     −13.68    −11.14    53.31      67.88      358.0    0.8137
+hbt_bcs_hot_2v2   11.51     −13.49    −11.06    53.41      68.00      359.4    0.8134
+================  ========  ========  ========  =========  =========  =======  ========
 
-The crossings set the worst case of S21, S11, S22, K and both Vce maxima.
-S21 loses 1.6 dB against slow_hot when slow HBTs meet fast passives at 85 °C
-and 2.0 V, which leaves 0.55 dB of margin, and S11 and S22 keep about 0.25 dB
-when fast HBTs meet slow passives at −20 °C. The supply current stays between
-12.62 and 13.30 mA.
+No limit is missed at any crossing. The worst value of each judged figure in
+high gain is compared below with the worst of the five sign-off corners,
+taken from the run of ``signoff run signoff/lna.toml`` of 2026-12-22.
+
+CROSSINGS_COMPARISON
+
+The crossings set the worst case of S21, S11, S22 and K in high gain. S21
+falls to 14.33 dB when slow HBTs meet fast passives at 85 °C and 2.0 V,
+0.33 dB of margin, against 16.00 dB at slow_hot. S11 keeps 0.21 dB at the
+fast process at 2.0 V and -20 °C, and S22 0.29 dB when fast HBTs meet slow
+passives at -20 °C.
+The supply current stays between 13.18 and 13.81 mA. In low gain S11, S22,
+both band edges and K hold at every crossing, with the least margin in S22
+(-10.31 dB at hbt_bcs_cold_2v0 and hbt_bcs_cold_2v2), and K stays above 250.
 
 Not run
 -------

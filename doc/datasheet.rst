@@ -4,35 +4,46 @@ amber-vband datasheet
 amber-vband is a 60 GHz low-noise amplifier IP for the receive path of a 57 to
 64 GHz WLAN radio in IHP SG13G2. Its drawn core, ``lna_core``, contains the
 ground-signal-ground RF pad, a shunt-coil ESD path behind a cap_cmim DC block,
-two npn13G2 cascodes with a simultaneous noise and power match, and their 4:1
-mirror bias with an enable. The six coils (Lesd, Lb, Le, Lc1, Lm and Lc2) are
-lumped 2-pi models with a Q of 12 and are placed outside the core, which joins
-them at pins on its top edge. With 100 uA drawn out of IREF and EN high, the
-amplifier gives 16.2 to 25.3 dB of gain and a noise figure of 2.8 to 5.7 dB at
-60 GHz over the sign-off corners.
+two npn13G2 cascodes with a simultaneous noise and power match, their 4:1
+mirror bias with an enable, and a switched gain step of about 11 to 12 dB by
+current steering in stage 1. The six coils (Lesd, Lb, Le, Lc1, Lm and Lc2)
+are lumped 2-pi models with a Q of 12 and are placed outside the core, which
+joins them at pins on its top edge. With 100 uA drawn out of IREF and EN
+high, the amplifier gives GAIN_HIGH_RANGE of gain and a noise figure of
+NF_HIGH_RANGE at 60 GHz in high gain, and GAIN_LOW_RANGE of gain with a noise
+figure of NF_LOW_RANGE in low gain, over the sign-off corners.
 
 Block diagram
 -------------
 
 ::
 
-                            VCC ─ 20 Ω ─ vs1 ─ cs1      VCC ─ 20 Ω ─ vs2 ─ cs2
-                                          │                           │
-                                     Lc1 ∥ rsh1                  Lc2 ∥ rsh2
-                                          │                           │
-    RFIN pad ─┬─ Cin ── Lb ──●── Q1 ─ Q2 ─●── Cm ── Lm ──●── Q3 ─ Q4 ─●── Cout ── RFOUT
-              │              │    │    │ rd1             │        │ rd2
-            Lesd           2.5k   Le   divider         2.5k       divider
-              │            rhigh  │    onto qd1        rhigh      onto qd2
-             GND             │   GND                     │
-            lna_bias (IREF, EN): PMOS mirror 12x and 13.5x ── Q5 and Q6 (Nx 2) ── VB1, VB2
+                          VCC ─ 20 Ω ─ vs1 ─ cs1       VCC ─ 20 Ω ─ vs2 ─ cs2
+                                        │                            │
+                                   Lc1 ∥ rsh1                   Lc2 ∥ rsh2
+                                        │                            │
+ RFIN pad ─┬─ Cin ── Lb ──●── Q1 ─ c1 ─┬─ Q2a ─┬─ c2 ── Cm ── Lm ──●── Q3 ─ Q4 ─●── Cout ── RFOUT
+           │              │    │       ├─ Q2b ─┘                  │        │ rd2
+         Lesd           2.5k   Le      └─ Qs ── vdump ─ cdump     2.5k      divider
+           │            rhigh  │         (VCC through rdump)      rhigh     onto qd2
+          GND             │   GND                                  │
+         lna_bias (IREF, EN): PMOS mirror 12x and 13.5x ── Q5 and Q6 (Nx 2) ── VB1, VB2
+         lna_gain (GAIN): one complementary pair ── drivers from a rail of its own ── bases of Q2b and Qs
 
-Q1 and Q2 run at the cascode's minimum-noise current density, and Le and Lb
-set the input match. Stage 2 (Q3 and Q4) has no emitter degeneration, and Lc2
-with Cout matches the output to 50 ohm. The reference current drawn out of
-IREF is mirrored by a PMOS row into Q5 and Q6, which bias Q1 and Q3 at four
-times their current. EN gates the PMOS mirror. Each cascode base is held by an
-rppd divider onto a diode, which stays on when EN is low.
+Q1 and its upper devices run at the cascode's minimum-noise current density,
+and Le and Lb set the input match. Q1's upper device is split into Q2a
+(Nx = 2, base on the fixed cascode-base level) and Q2b (Nx = 6), and Qs
+(Nx = 6) shares Q1's collector node c1 with them. In high gain Q2a and Q2b
+pass Q1's current to the load Lc1. In low gain Q2b's base is parked and Qs's
+base is raised, so Qs dumps six of the eight parts of the current into vdump,
+a node of its own decoupled beside Qs and fed from VCC through 6.5 ohm. c1,
+Q1's collector-emitter voltage, the input match and the supply current stay
+as they are, and the step is the emitter ratio. Stage 2 (Q3 and Q4) has no
+emitter degeneration, and Lc2 with Cout matches the output to 50 ohm. The
+reference current drawn out of IREF is mirrored by a PMOS row into Q5 and Q6,
+which bias Q1 and Q3 at four times their current. EN gates the PMOS mirror.
+Each fixed cascode base is held by an rppd divider onto a diode, which stays
+on when EN is low.
 
 Ports
 -----
@@ -56,7 +67,7 @@ Ports
    * - VCC
      - Supply
      - Amplifier and bias supply
-     - 2.0 to 2.2 V, 12.9 to 13.6 mA with EN high, 0.31 to 0.47 mA with EN low
+     - 2.0 to 2.2 V, 13.2 to 14.0 mA with EN high, 0.63 to 0.96 mA with EN low, in either gain mode
    * - GND
      - Ground
      - Pad grounds and core ground, one net
@@ -67,13 +78,24 @@ Ports
      - 100 uA drawn out of the pin, which sits at 0.44 to 0.83 V with EN high
    * - EN
      - Static input
-     - Enables the bias when high
-     - High is VCC, low is 0 V, input current below 0.01 pA when high
+     - Enables the bias when high; an rhigh pull-down disables it when open
+     - High at least 1.710 V, low at most 1.240 V over the corners
+   * - GAIN
+     - Static input
+     - High gain when high, low gain when low; an rhigh pull-up selects high
+       gain when open
+     - High at least 1.021 V, low at most 0.925 V over the corners
 
 The reference current flows from VCC through the PMOS diode and out of IREF,
 so it is part of the supply current in both EN states. The external sink must
-hold 100 uA with its terminal as low as 0.44 V (slow_hot). EN was run only at
-VCC and at 0 V, and levels in between are not characterised. With EN low the
+hold 100 uA with its terminal as low as 0.44 V (slow_hot). The thresholds of
+EN and GAIN come from DC sweeps of each pin from 0 V to VCC through 1 kohm on
+the extracted core at the five corners (Switching thresholds of GAIN and EN);
+between the two thresholds a pin's state is not defined. EN's least high
+input lies up to 0.49 V below VCC, so a driver of EN must pull close to VCC.
+The pull resistors are rhigh of about 160 kohm at 27 °C, so EN held at VCC
+draws 7.4 to 17.1 uA from its driver over the corners (port levels below).
+GAIN's current was not run. With EN low the
 reference, the cascode-base dividers and the trickle resistors from VCC to VB1
 and VB2 still draw current. The cascode bases then stay up and no
 collector-emitter voltage approaches VCC.
@@ -85,35 +107,43 @@ collector-emitter voltage approaches VCC.
      - IREF, EN high (V)
      - Supply, EN high (mA)
      - Supply, EN low (mA)
+     - EN input, EN high (uA)
    * - tt
      - 0.634
-     - 13.19
-     - 0.373
+     - 13.50
+     - 0.770
+     - 10.7
    * - slow_cold
      - 0.483
-     - 12.92
-     - 0.310
+     - 13.18
+     - 0.632
+     - 7.4
    * - slow_hot
      - 0.437
-     - 12.87
-     - 0.339
+     - 13.17
+     - 0.684
+     - 9.4
    * - fast_cold
      - 0.827
-     - 13.54
-     - 0.424
+     - 13.87
+     - 0.885
+     - 13.5
    * - fast_hot
-     - 0.786
-     - 13.64
-     - 0.471
+     - 0.785
+     - 14.03
+     - 0.959
+     - 17.1
 
-The levels come from ``make datasheet-curves``, which runs
+The levels come from the run of 2026-12-22 of ``make datasheet-curves``
+(``benches/datasheet/curves.py``, 2 min 24 s), which runs
 ``benches/datasheet/ports.sp`` on the extracted core with the coil models at
 each corner. The testbench is a transient, because an operating point that
 fails to converge can pass silently as a transient one. EN is held low for
 20 ns, high until 200 ns and low again until 350 ns. Each level is the average
 over the last 20 ns of its phase, and the run fails unless it agrees with the
-20 ns before to within 1 mV, 1 uA or 10 pA. The EN input current is MOS gate
-leakage only and stays below 0.01 pA at every corner.
+20 ns before to within 1 mV, 1 uA or 10 pA. The EN input current is that of
+the pull-down. The levels are taken in high gain, GAIN's open state; the
+supply current does not depend on the mode (row ``low_gain_idd_typ``).
 
 Operating conditions
 --------------------
@@ -140,7 +170,9 @@ Operating conditions
        core, section Routes in series with the coils)
 
 The testbenches feed VCC through 0.5 nH and 0.2 ohm, sink IREF with an ideal
-100 uA source shunted by 5 Mohm and 0.2 pF, and drive EN through 1 kohm.
+100 uA source shunted by 5 Mohm and 0.2 pF, and drive EN and GAIN through
+1 kohm. GAIN is at VCC (high gain) unless a figure is marked low gain, where
+it is at 0 V.
 
 Every figure in this datasheet is given at the five sign-off corners below.
 Mismatch is off.
@@ -189,12 +221,12 @@ SIGNOFF PASS. The model rows judge the Verilog-A model fitted at each corner
      - 3.92 dB
      - 5.67 dB, slow_hot
      - extracted layout
-   * - Lower -3 dB edge
+   * - Lower −3 dB edge
      - at most 57 GHz
      - 52.5 GHz
      - 55.3 GHz, fast_cold
      - extracted layout
-   * - Upper -3 dB edge
+   * - Upper −3 dB edge
      - at least 64 GHz
      - 66.9 GHz
      - 64.3 GHz, slow_hot
@@ -264,11 +296,12 @@ The rows marked own are the project's. The noise figure misses the 5 dB
 stretch at slow_hot. The supply current is read 140 to 150 ns after the enable
 edge, once the HBTs have warmed.
 
-The table below repeats the main figures at each corner, from ``make
-datasheet-curves`` (``benches/datasheet/curves.py``), which runs the
-sign-off's ``sparam`` and ``noise`` testbenches and the port testbench on the
-same extracted netlist and takes the figures with the same Python
-measurement. They agree with the sign-off run.
+The table below repeats the main figures at each corner in both modes, from
+the run of 2026-12-22 of ``make datasheet-curves``
+(``benches/datasheet/curves.py``), which runs the sign-off's ``sparam`` and
+``noise`` testbenches in high and in low gain and the port testbench on the
+same extracted netlist and takes the figures with the same Python measurement.
+The step is S21 in high gain less S21 in low gain at 60 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -282,77 +315,149 @@ measurement. They agree with the sign-off run.
      - fast_cold
      - fast_hot
      - Source
-   * - S21 at 60 GHz (dB)
+   * - S21 at 60 GHz, high gain (dB)
      - at least 14
-     - 21.61
-     - 20.43
-     - 16.15
-     - 25.29
-     - 21.48
+     - 21.19
+     - 20.17
+     - 16.00
+     - 24.39
+     - 20.82
      - extracted layout
-   * - S11, 57 to 64 GHz (dB)
+   * - S21 at 60 GHz, low gain (dB)
+     - none
+     - 9.13
+     - 8.53
+     - 4.76
+     - 12.09
+     - 8.64
+     - extracted layout
+   * - Step at 60 GHz (dB)
+     - 10 to 14 (own row)
+     - 12.06
+     - 11.64
+     - 11.24
+     - 12.30
+     - 12.17
+     - extracted layout
+   * - S11, 57 to 64 GHz, high gain (dB)
      - at most −10
-     - −11.89
-     - −10.69
-     - −10.52
-     - −11.56
-     - −12.90
+     - −13.56
+     - −15.30
+     - −17.36
+     - −10.06
+     - −12.04
      - extracted layout
-   * - S22, 57 to 64 GHz (dB)
+   * - S11, 57 to 64 GHz, low gain (dB)
+     - at most −10
+     - −14.20
+     - −15.65
+     - −18.60
+     - −10.72
+     - −12.76
+     - extracted layout
+   * - S22, 57 to 64 GHz, high gain (dB)
      - at most −10 (own row)
-     - −13.17
-     - −11.00
-     - −11.66
-     - −10.31
-     - −10.40
+     - −13.20
+     - −11.13
+     - −11.83
+     - −10.37
+     - −10.47
      - extracted layout
-   * - Noise figure at 60 GHz (dB)
+   * - S22, 57 to 64 GHz, low gain (dB)
+     - at most −10 (own row)
+     - −13.13
+     - −10.74
+     - −11.44
+     - −10.42
+     - −10.47
+     - extracted layout
+   * - Noise figure at 60 GHz, high gain (dB)
      - at most 6 (stretch 5)
-     - 3.92
-     - 3.94
-     - 5.67
-     - 2.77
-     - 4.04
+     - 4.18
+     - 4.21
+     - 5.98
+     - 2.97
+     - 4.31
      - extracted layout
-   * - Lower −3 dB edge (GHz)
+   * - Noise figure at 60 GHz, low gain (dB)
+     - stretch, at most 15
+     - 12.83
+     - 12.82
+     - 14.83
+     - 11.41
+     - 13.05
+     - extracted layout
+   * - Lower −3 dB edge, high gain (GHz)
      - at most 57
-     - 52.54
-     - 50.54
-     - 49.74
-     - 55.28
-     - 54.68
+     - 53.05
+     - 51.14
+     - 50.28
+     - 55.69
+     - 55.08
      - extracted layout
-   * - Upper −3 dB edge (GHz)
+   * - Lower −3 dB edge, low gain (GHz)
+     - at most 57
+     - 52.97
+     - 51.27
+     - 50.53
+     - 55.25
+     - 54.84
+     - extracted layout
+   * - Upper −3 dB edge, high gain (GHz)
      - at least 64
-     - 66.89
-     - 64.35
-     - 64.29
-     - 69.85
-     - 69.87
+     - 66.74
+     - 64.16
+     - 64.02
+     - 69.82
+     - 69.76
      - extracted layout
-   * - Least K, 1 to 150 GHz
+   * - Upper −3 dB edge, low gain (GHz)
+     - at least 64
+     - 68.38
+     - 65.94
+     - 65.74
+     - 71.24
+     - 71.22
+     - extracted layout
+   * - Least K, 1 to 150 GHz, high gain
      - above 1
-     - 25.0
-     - 19.9
-     - 34.7
-     - 20.9
-     - 33.6
+     - 36.8
+     - 28.9
+     - 49.6
+     - 31.8
+     - 50.7
      - extracted layout
-   * - Largest abs(delta), 1 to 150 GHz
+   * - Least K, 1 to 150 GHz, low gain
+     - above 1
+     - 483.1
+     - 374.4
+     - 558.8
+     - 472.3
+     - 658.6
+     - extracted layout
+   * - Largest abs(delta), 1 to 150 GHz, high gain
      - below 1
-     - 0.840
-     - 0.829
-     - 0.825
-     - 0.850
-     - 0.849
+     - 0.812
+     - 0.804
+     - 0.800
+     - 0.819
+     - 0.819
+     - extracted layout
+   * - Largest abs(delta), 1 to 150 GHz, low gain
+     - below 1
+     - 0.813
+     - 0.805
+     - 0.801
+     - 0.820
+     - 0.820
      - extracted layout
    * - Supply current, EN high (mA)
      - at most 15 at tt
-     - 13.19
-     - 12.92
-     - 12.87
-     - 13.54
-     - 13.64
+     - 13.50
+     - 13.18
+     - 13.17
+     - 13.87
+     - 14.03
      - extracted layout
 
 S-parameters and noise figure
@@ -368,29 +473,38 @@ alone for S21 and the noise figure and across the band for S11 and S22.
 
    S21, S11 and S22 from 40 to 80 GHz
 
-The gain peaks at 56.8 GHz at slow_hot and at 62.5 GHz at fast_cold. The slow
-corners therefore lose gain at the top of the band and the fast corners at the
-bottom.
+Low gain is drawn dashed. The gain peaks at 57.0 GHz at slow_hot and at
+62.5 GHz at fast_cold in high gain, and 0.5 to 1 GHz higher in low gain. The
+slow corners therefore lose gain at the top of the band and the fast corners
+at the bottom. S11 moves by at most 1.3 dB between modes. The step is 11.2
+to 12.3 dB, against 12.0 dB by emitter area, least at slow_hot; the cause of
+the slow corners' smaller step was not run down.
 
 .. figure:: datasheet_nf.png
    :width: 550
 
    Noise figure from 54 to 66 GHz, referred to 290 K
 
-At slow_hot the noise figure rises above 6 dB from 63.1 GHz, where no row of
-the specification applies.
+At slow_hot the high-gain noise figure rises above 6 dB from 60.5 GHz, where
+no row of the specification applies; at 60 GHz it is 5.98 dB. In low gain
+the noise figure is 11.4 to 14.8 dB at 60 GHz, because only two of Q1's eight
+parts of current reach the load and stage 2's noise counts 12 dB more.
 
 Model
 -----
 
-``model/lna.va`` is a Verilog-A model of the enabled LNA with its coils,
+``model/lna.va`` is a Verilog-A model of the enabled LNA in high gain with
+its coils,
 compiled by ``make model`` with OpenVAF. Its input and output are small RLC
 networks, its gain a transconductance through a band-pass resonator with tanh
 compression, and its noise an input-referred voltage and current. The
 ``model`` bench of ``signoff run signoff/lna.toml`` fits one card a corner
 from transistor runs of the extracted core with the coils and then simulates
-the model alone (Behavioural model). The figures below come from ``signoff
-sim signoff/lna.toml model``, run by ``make linearity``.
+the model alone (Behavioural model). The model is fitted in high gain only,
+with GAIN at VCC; it has no GAIN input, and a model of low gain, a second card
+per corner fitted from the low-gain runs, stands in ``signoff/pending``. The
+figures below come from ``signoff sim signoff/lna.toml model -j 3`` of
+2026-12-22, which ``make linearity`` runs before ``benches/model/linearity.py``.
 
 .. list-table::
    :header-rows: 1
@@ -402,43 +516,43 @@ sim signoff/lna.toml model``, run by ``make linearity``.
      - NF 60 GHz, model / core (dB)
      - Input P1dB, model / core (dBm)
    * - tt
-     - 21.58
-     - -0.028
-     - -12.14 / -11.89
-     - 3.92 / 3.92
-     - -22.09 / -22.18
+     - 21.17
+     - -0.024
+     - -14.06 / -13.56
+     - 4.18 / 4.18
+     - -21.73 / -21.82
    * - slow_cold
-     - 20.44
-     - +0.009
-     - -10.54 / -10.69
-     - 3.94 / 3.94
-     - -22.01 / -21.82
+     - 20.19
+     - +0.019
+     - -16.03 / -15.30
+     - 4.21 / 4.21
+     - -21.73 / -21.56
    * - slow_hot
-     - 16.17
-     - +0.012
-     - -10.16 / -10.52
-     - 5.67 / 5.67
-     - -18.83 / -18.66
+     - 16.02
+     - +0.022
+     - -18.13 / -17.36
+     - 5.98 / 5.98
+     - -18.65 / -18.50
    * - fast_cold
-     - 25.26
-     - -0.039
-     - -11.59 / -11.56
-     - 2.77 / 2.77
-     - -23.29 / -23.59
-   * - fast_hot
-     - 21.45
+     - 24.36
      - -0.035
-     - -12.88 / -12.90
-     - 4.04 / 4.04
-     - -19.96 / -20.14
+     - -10.36 / -10.06
+     - 2.97 / 2.97
+     - -22.38 / -22.67
+   * - fast_hot
+     - 20.78
+     - -0.034
+     - -12.32 / -12.04
+     - 4.31 / 4.31
+     - -19.28 / -19.47
 
 The specification holds the model's S21 at 60 GHz within 1 dB of the
 transistors' at each corner (row ``model_s21``), and the project holds it to
 at least 14 dB (row ``model_s21_60g``). The S11, noise figure and compression
 columns bind nothing. The noise figure agrees at 60 GHz because the noise
 current is fitted to it. Away from 60 GHz the model's noise figure is flat,
-while the core's is 0.05 to 0.2 dB lower at 57 GHz and 0.1 to 0.45 dB higher
-at 64 GHz. The model's worst S11 in the band is within 0.4 dB of the core's.
+while the core's rises across the band (the noise figure plot above). The
+model's worst S11 in the band is within 0.8 dB of the core's.
 
 .. figure:: datasheet_model.png
    :width: 650
@@ -449,8 +563,9 @@ at 64 GHz. The model's worst S11 in the band is within 0.4 dB of the core's.
 Linearity
 ---------
 
-Every figure in this section comes from the model fitted at each corner, as
-``make linearity`` runs it (Linearity). The two-tone intercepts use tones at
+Every figure in this section comes from the model fitted at each corner in
+high gain, from the same run of ``make linearity`` (Linearity). Low gain's
+compression is given on the transistors under Largest input. The two-tone intercepts use tones at
 60.0 and 60.1 GHz of -40 dBm each.
 
 .. list-table::
@@ -463,33 +578,33 @@ Every figure in this section comes from the model fitted at each corner, as
      - OIP3 (dBm)
      - Source
    * - tt
-     - -22.1
-     - -1.5
-     - -13.2
+     - -21.7
+     - -1.6
+     - -12.8
      - 8.3
      - model
    * - slow_cold
-     - -22.0
+     - -21.7
      - -2.6
-     - -13.1
+     - -12.8
      - 7.3
      - model
    * - slow_hot
-     - -18.8
-     - -3.7
-     - -9.9
+     - -18.6
+     - -3.6
+     - -9.7
      - 6.2
      - model
    * - fast_cold
-     - -23.3
+     - -22.4
      - 1.0
-     - -14.4
+     - -13.5
      - 10.8
      - model
    * - fast_hot
-     - -20.0
+     - -19.3
      - 0.5
-     - -11.0
+     - -10.4
      - 10.4
      - model
 

@@ -122,9 +122,12 @@ open pin reads anything other than the state above.
 Run
 ---
 
-The figures come from ``make ports``, which runs
-``benches/datasheet/thresholds.py schematic`` on the schematic netlist
-``build/netlist/lna_core.spice`` at the five sign-off corners and writes
-``build/ports/thresholds.csv``. The drawn core does not yet hold the gain
-switch, so this run is on the schematic. ``make ports
-PORTS_NETLIST=extracted`` runs the same testbench on the extracted core.
+The thresholds and open-pin states come from the run of 2026-12-22 of
+``benches/datasheet/thresholds.py extracted``, the script that ``make ports``
+runs, on the extracted core ``build/extracted/lna_core.spice`` at the five sign-off corners
+(33 s, two runs side by side) and writes ``build/ports/thresholds.csv``. They
+agree to the millivolt with an earlier run on the schematic netlist, from
+which the ranges of the two states in the first table were read; the run on
+the extracted core prints the thresholds, not the state values.
+``make ports PORTS_NETLIST=schematic`` runs the same testbench on the
+netlist of the schematic leaves.

@@ -80,10 +80,91 @@ first at fast_hot when the vdump loop grows.
 Results
 -------
 
-The figures below come from ``make route-sweep`` on the extracted core of
-the circuit before the gain step (one Q2 of eight emitters, no GAIN pin),
-with its two loops, at fast_cold and tt. They are replaced by a run on the
-drawn core with the gain step, which does not exist yet.
+The figures below come from the run of 2026-12-22 of ``python3
+benches/route/route.py --workers 2``, the script that ``make route-sweep``
+runs, on the extracted core of the drawn circuit with the gain step and the
+coils that ``make tune-coils`` set that day (27 min, two runs side by side).
+The loops it read from the drawing are cd1 14.2 pH, cd2 14.7 pH, casb_hg
+18.2 pH, casb_lg 19.8 pH and vdump 35.0 pH.
+
+=========  =====  =====  ========  ========  ===========  ========
+Corner     Gain   Scale  K min     at (GHz)  \|Δ\| max    at (GHz)
+=========  =====  =====  ========  ========  ===========  ========
+fast_cold  high   0      31.806    65.50     0.819        150.00
+fast_cold  high   1      23.395    65.50     0.840        150.00
+fast_cold  high   1.5    18.335    65.75     0.815        147.75
+fast_cold  low    0      472.333   68.25     0.820        150.00
+fast_cold  low    1      320.769   150.00    0.844        150.00
+fast_cold  low    1.5    91.671    138.50    0.813        146.50
+fast_hot   high   0      50.658    65.50     0.819        150.00
+fast_hot   high   1      38.550    65.50     0.832        150.00
+fast_hot   high   1.5    31.181    65.75     0.801        145.00
+fast_hot   low    0      658.620   68.25     0.820        150.00
+fast_hot   low    1      537.649   67.75     0.835        150.00
+fast_hot   low    1.5    206.600   138.00    0.801        143.75
+=========  =====  =====  ========  ========  ===========  ========
+
+K stays at least 18.3 in high gain and 91.7 in low gain with 1.5 times every
+loop, against the 1.5 that is asked for. In low gain, where Qs's common-base
+stage sees the vdump loop, K falls from 472 to 92 at fast_cold and its least
+value moves to 138.5 GHz as the loops grow. The enable-edge swings are given
+in mV, and the step after 1.1 ns was 0.2 ps in every run.
+
+=========  =====  =====  ======  ======  ========  ==========  =========
+Corner     Gain   Scale  Node    Early   Early HF  Late        Late HF
+=========  =====  =====  ======  ======  ========  ==========  =========
+fast_cold  high   0      c1      1.453   0.3397    0.3968      0.0008931
+fast_cold  high   0      c3      2.345   0.8291    0.4892      0.001017
+fast_cold  high   0      rfout   0.1373  0.1349    0.001015    1.254e-06
+fast_cold  high   1      c1      1.452   0.3396    0.3968      0.0008931
+fast_cold  high   1      c3      2.345   0.8291    0.4892      0.001017
+fast_cold  high   1      rfout   0.1373  0.1348    0.001015    1.254e-06
+fast_cold  high   1.5    c1      1.452   0.3395    0.3968      0.0008931
+fast_cold  high   1.5    c3      2.345   0.829     0.4892      0.001017
+fast_cold  high   1.5    rfout   0.1373  0.1348    0.001015    1.254e-06
+fast_cold  low    0      c1      1.451   0.3393    0.3729      0.0008884
+fast_cold  low    0      c3      2.347   0.8305    0.4741      0.0009979
+fast_cold  low    0      rfout   0.1376  0.1351    0.0009937   1.256e-06
+fast_cold  low    1      c1      1.451   0.3392    0.3729      0.0008884
+fast_cold  low    1      c3      2.347   0.8305    0.4741      0.0009979
+fast_cold  low    1      rfout   0.1376  0.1351    0.0009937   1.256e-06
+fast_cold  low    1.5    c1      1.451   0.3392    0.3729      0.0008884
+fast_cold  low    1.5    c3      2.347   0.8305    0.4741      0.0009979
+fast_cold  low    1.5    rfout   0.1375  0.1351    0.0009937   1.256e-06
+fast_hot   high   0      c1      1.291   0.3274    1.394       0.00152
+fast_hot   high   0      c3      2.038   0.7152    1.737       0.001691
+fast_hot   high   0      rfout   0.1255  0.123     0.001428    3.767e-07
+fast_hot   high   1      c1      1.291   0.3273    1.394       0.00152
+fast_hot   high   1      c3      2.037   0.7152    1.737       0.001691
+fast_hot   high   1      rfout   0.1254  0.123     0.001428    3.767e-07
+fast_hot   high   1.5    c1      1.291   0.3273    1.394       0.00152
+fast_hot   high   1.5    c3      2.037   0.7152    1.737       0.001691
+fast_hot   high   1.5    rfout   0.1254  0.123     0.001428    3.767e-07
+fast_hot   low    0      c1      1.29    0.3266    1.363       0.001527
+fast_hot   low    0      c3      2.04    0.7164    1.72        0.001687
+fast_hot   low    0      rfout   0.1257  0.1233    0.001421    3.988e-07
+fast_hot   low    1      c1      1.29    0.3264    1.363       0.001527
+fast_hot   low    1      c3      2.04    0.7164    1.72        0.001687
+fast_hot   low    1      rfout   0.1257  0.1232    0.001421    3.989e-07
+fast_hot   low    1.5    c1      1.29    0.3264    1.363       0.001527
+fast_hot   low    1.5    c3      2.04    0.7163    1.72        0.001687
+fast_hot   low    1.5    rfout   0.1257  0.1232    0.001421    3.989e-07
+=========  =====  =====  ======  ======  ========  ==========  =========
+
+The ringing decays in every run. The impedance probe finds no crossing of
+Im(Z) with Re(Z) < 0 at c1 or c3 at either corner, in either mode, at any
+scale.
+
+vdump's drawn loop of 35.0 pH is over the 20 pH that the plan holds each
+loop to (Order of stage 1's row), and stands in ``signoff/pending`` with the
+K of this run.
+
+Before the gain step
+~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``make route-sweep`` on the extracted core of the
+circuit before the gain step (one Q2 of eight emitters, no GAIN pin), with its
+two loops, at fast_cold and tt, and are kept for the comparison.
 
 =========  =====  ======  ========  ===========  ========
 Corner     Scale  K min   at (GHz)  \|Δ\| max    at (GHz)

@@ -31,6 +31,10 @@ BENCHES = {
 }
 TIMEOUTS = {"sparam": 300, "noise": 300, "ports": 900}
 RAW = {"sparam": "sparam.raw", "noise": "noise.raw"}
+# the S-parameters and the noise figure are run in both gain modes, the port
+# levels in high gain, where GAIN rests when open
+MODES = {"sparam": ("high", "low"), "noise": ("high", "low"), "ports": ("high",)}
+STYLES = {"high": "-", "low": "--"}
 
 PLOT_RANGE = (40e9, 80e9)
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:red",
@@ -46,7 +50,7 @@ PORTS = {
 }
 LEVELS = ("en_high_v", "en_low_v", "iref_en_low_v")
 
-COLUMNS = ("corner", "hbt", "res", "mos", "vcc_v", "temp_c", "s21_60g_db", "s11_max_db",
+COLUMNS = ("corner", "mode", "hbt", "res", "mos", "vcc_v", "temp_c", "s21_60g_db", "s11_max_db",
            "s22_max_db", "f3db_low_ghz", "f3db_high_ghz", "k_min", "delta_max", "nf_60g_db",
            "iref_v", "iref_en_low_v", "idd_en_high_ma", "idd_en_low_ma", "ien_high_na", "en_high_v",
            "en_low_v")
@@ -68,9 +72,14 @@ def limits():
     return found
 
 
-def run(corner, bench, text):
-    label = f"{corner} {bench}"
-    path = BUILD / corner / bench
+# each run's folder, build/datasheet/<corner>/<bench>_<mode>
+def folder(corner, bench, mode):
+    return BUILD / corner / f"{bench}_{mode}"
+
+
+def run(corner, bench, mode, text):
+    label = f"{corner} {bench} {mode}"
+    path = folder(corner, bench, mode)
     output = simulate(label, path, text, TIMEOUTS[bench])
     if bench in RAW and not (path / RAW[bench]).is_file():
         raise BenchError(f"{label}: {(path / RAW[bench]).relative_to(ROOT)} was not written")
@@ -84,19 +93,19 @@ def finite(label, figures):
     return figures
 
 
-def sparam_figures(corner):
-    label = f"{corner} sparam"
+def sparam_figures(corner, mode):
+    label = f"{corner} sparam {mode}"
     try:
-        network = sparam.read_network(BUILD / corner / "sparam" / RAW["sparam"])
+        network = sparam.read_network(folder(corner, "sparam", mode) / RAW["sparam"])
         figures = sparam.figures(network)
     except (ValueError, KeyError, OSError) as error:
         raise BenchError(f"{label}: {error}")
     return network, finite(label, figures)
 
 
-def noise_figures(corner):
-    label = f"{corner} noise"
-    path = BUILD / corner / "noise" / RAW["noise"]
+def noise_figures(corner, mode):
+    label = f"{corner} noise {mode}"
+    path = folder(corner, "noise", mode) / RAW["noise"]
     temp = CORNERS[corner]["temp"]
     try:
         frequency, inoise = noise.read_noise(path)
@@ -140,14 +149,16 @@ def plot_sparam(networks, limit, path):
               ("|S11| (dB)", (0, 0), "sparam.s11_max_db"),
               ("|S22| (dB)", (1, 1), "sparam.s22_max_db"))
     for axis, (title, (row, column), figure_name) in zip(axes, panels):
-        for corner, network in networks.items():
+        for (corner, mode), network in networks.items():
             keep = (network.f >= PLOT_RANGE[0]) & (network.f <= PLOT_RANGE[1])
             axis.plot(network.f[keep] / 1e9, sparam.db(network.s[keep, row, column]),
-                      color=COLOURS[corner], linewidth=1.2, label=corner)
+                      color=COLOURS[corner], linewidth=1.2, linestyle=STYLES[mode],
+                      label=corner if mode == "high" else None)
         mark(axis, figure_name, limit[figure_name])
         axis.axvspan(sparam.MATCH_BAND[0] / 1e9, sparam.MATCH_BAND[1] / 1e9, color="0.9")
         axis.set_ylabel(title)
         axis.grid(True, linewidth=0.3)
+    axes[0].plot([], [], color="0.3", linestyle=STYLES["low"], label="low gain")
     axes[0].legend(fontsize=7, ncol=3)
     axes[-1].set_xlabel("frequency (GHz)")
     axes[-1].set_xlim(PLOT_RANGE[0] / 1e9, PLOT_RANGE[1] / 1e9)
@@ -156,8 +167,10 @@ def plot_sparam(networks, limit, path):
 
 def plot_nf(curves, limit, path):
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    for corner, (frequency, curve) in curves.items():
-        axis.plot(frequency / 1e9, curve, color=COLOURS[corner], linewidth=1.2, label=corner)
+    for (corner, mode), (frequency, curve) in curves.items():
+        axis.plot(frequency / 1e9, curve, color=COLOURS[corner], linewidth=1.2,
+                  linestyle=STYLES[mode], label=corner if mode == "high" else None)
+    axis.plot([], [], color="0.3", linestyle=STYLES["low"], label="low gain")
     mark(axis, "noise.nf_60g_db", limit["noise.nf_60g_db"])
     axis.axvspan(sparam.MATCH_BAND[0] / 1e9, sparam.MATCH_BAND[1] / 1e9, color="0.9")
     axis.set_xlabel("frequency (GHz)")
@@ -178,8 +191,10 @@ def save(figure, path):
 def main():
     spiceinit()
     limit = limits()
-    decks = {(corner, bench): deck(source, values, netlist=EXTRACTED, extracted=True)
-             for corner, values in CORNERS.items() for bench, source in BENCHES.items()}
+    decks = {(corner, bench, mode): deck(source, values, netlist=EXTRACTED, extracted=True,
+                                         mode=mode)
+             for corner, values in CORNERS.items() for bench, source in BENCHES.items()
+             for mode in MODES[bench]}
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
 
@@ -189,14 +204,16 @@ def main():
 
     # figures
     networks, curves, records = {}, {}, []
-    for corner, values in CORNERS.items():
-        networks[corner], sparams = sparam_figures(corner)
-        curves[corner], noises = noise_figures(corner)
-        ports = port_figures(corner, outputs[(corner, "ports")])
-        record = {"corner": corner, "hbt": values["hbt"], "res": values["res"],
-                  "mos": values["mos"], "vcc_v": values["vdd"], "temp_c": values["temp"],
-                  **sparams, **noises, **ports}
-        records.append({column: record[column] for column in COLUMNS})
+    for mode in MODES["sparam"]:
+        for corner, values in CORNERS.items():
+            networks[(corner, mode)], sparams = sparam_figures(corner, mode)
+            curves[(corner, mode)], noises = noise_figures(corner, mode)
+            ports = (port_figures(corner, outputs[(corner, "ports", mode)])
+                     if mode in MODES["ports"] else {})
+            record = {"corner": corner, "mode": mode, "hbt": values["hbt"], "res": values["res"],
+                      "mos": values["mos"], "vcc_v": values["vdd"], "temp_c": values["temp"],
+                      **sparams, **noises, **ports}
+            records.append({column: record[column] for column in COLUMNS if column in record})
 
     # plots
     plot_sparam(networks, limit, DOC / "datasheet_sparam.png")
@@ -205,18 +222,21 @@ def main():
     # table
     path = BUILD / "figures.csv"
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS, restval="")
         writer.writeheader()
         for record in records:
             writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
                              for key, value in record.items()})
 
     print("extracted core with the coil models at the sign-off corners")
-    shown = [column for column in COLUMNS if column not in ("hbt", "res", "mos")]
-    lines = [["figure", *CORNERS]]
-    for column in shown[1:]:
-        lines.append([column, *(f"{record[column]:.4g}" for record in records)])
-    print(table(lines))
+    for mode in MODES["sparam"]:
+        chosen = [record for record in records if record["mode"] == mode]
+        shown = [column for column in COLUMNS[2:] if column not in ("hbt", "res", "mos")
+                 and column in chosen[0]]
+        lines = [[f"figure, {mode} gain", *CORNERS]]
+        for column in shown:
+            lines.append([column, *(f"{record[column]:.4g}" for record in chosen)])
+        print(table(lines))
     print(f"wrote {path.relative_to(ROOT)}")
     for name in ("datasheet_sparam.png", "datasheet_nf.png"):
         size = (DOC / name).stat().st_size
