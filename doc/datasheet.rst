@@ -9,9 +9,9 @@ mirror bias with an enable, and a switched gain step of about 11 to 12 dB by
 current steering in stage 1. The six coils (Lesd, Lb, Le, Lc1, Lm and Lc2)
 are lumped 2-pi models with a Q of 12 and are placed outside the core, which
 joins them at pins on its top edge. With 100 uA drawn out of IREF and EN
-high, the amplifier gives GAIN_HIGH_RANGE of gain and a noise figure of
-NF_HIGH_RANGE at 60 GHz in high gain, and GAIN_LOW_RANGE of gain with a noise
-figure of NF_LOW_RANGE in low gain, over the sign-off corners.
+high, the amplifier gives 16.0 to 24.4 dB of gain and a noise figure of
+3.0 to 6.0 dB at 60 GHz in high gain, and 4.8 to 12.1 dB of gain with a noise
+figure of 11.4 to 14.8 dB in low gain, over the sign-off corners.
 
 Block diagram
 -------------
@@ -193,8 +193,8 @@ Results
 Every row of the specification and the project's own rows are judged by
 ``signoff run signoff/lna.toml``, which simulates the netlist extracted from
 the drawn core (capacitance only) with the coil models beside it at the five
-corners. The figures below are from its run of 2026-12-22, which ended
-SIGNOFF PASS. The model rows judge the Verilog-A model fitted at each corner
+corners. The figures below are from its run of 2026-12-22 (``-j 5``, 16 min
+51 s), which ended SIGNOFF PASS. The model rows judge the Verilog-A model fitted at each corner
 (Model). No figure of this datasheet comes from the schematic.
 
 .. list-table::
@@ -208,73 +208,128 @@ SIGNOFF PASS. The model rows judge the Verilog-A model fitted at each corner
      - Source
    * - S21 at 60 GHz
      - at least 14 dB
-     - 21.6 dB
-     - 16.2 dB, slow_hot
+     - 21.2 dB
+     - 16.0 dB, slow_hot
+     - extracted layout
+   * - Gain step, S21 high less low at 60 GHz (own row)
+     - 10 to 14 dB
+     - 12.06 dB
+     - 11.24 dB, slow_hot
      - extracted layout
    * - S11, 57 to 64 GHz
-     - at most -10 dB
-     - -11.9 dB
-     - -10.5 dB, slow_hot
+     - at most −10 dB
+     - −13.56 dB
+     - −10.06 dB, fast_cold
+     - extracted layout
+   * - S11, 57 to 64 GHz, low gain
+     - at most −10 dB
+     - −14.20 dB
+     - −10.72 dB, fast_cold
      - extracted layout
    * - Noise figure at 60 GHz
      - at most 6 dB (stretch 5)
-     - 3.92 dB
-     - 5.67 dB, slow_hot
+     - 4.18 dB
+     - 5.98 dB, slow_hot
+     - extracted layout
+   * - Noise figure at 60 GHz, low gain (stretch)
+     - at most 15 dB
+     - 12.83 dB
+     - 14.83 dB, slow_hot
      - extracted layout
    * - Lower −3 dB edge
      - at most 57 GHz
-     - 52.5 GHz
-     - 55.3 GHz, fast_cold
+     - 53.05 GHz
+     - 55.69 GHz, fast_cold
+     - extracted layout
+   * - Lower −3 dB edge, low gain
+     - at most 57 GHz
+     - 52.97 GHz
+     - 55.25 GHz, fast_cold
      - extracted layout
    * - Upper −3 dB edge
      - at least 64 GHz
-     - 66.9 GHz
-     - 64.3 GHz, slow_hot
+     - 66.74 GHz
+     - 64.02 GHz, slow_hot
+     - extracted layout
+   * - Upper −3 dB edge, low gain
+     - at least 64 GHz
+     - 68.38 GHz
+     - 65.74 GHz, slow_hot
      - extracted layout
    * - Least K, 1 to 150 GHz
      - above 1
-     - 25.0
-     - 19.9, slow_cold
+     - 36.8
+     - 28.9, slow_cold
+     - extracted layout
+   * - Least K, 1 to 150 GHz, low gain
+     - above 1
+     - 483.1
+     - 374.3, slow_cold
      - extracted layout
    * - Largest abs(delta), 1 to 150 GHz
      - below 1
-     - 0.840
-     - 0.850, fast_cold
+     - 0.812
+     - 0.819, fast_hot
      - extracted layout
-   * - Largest npn13G2 Vce, EN low, both edges, EN high
+   * - Largest abs(delta), 1 to 150 GHz, low gain
+     - below 1
+     - 0.813
+     - 0.820, fast_cold
+     - extracted layout
+   * - Largest npn13G2 Vce, EN low, both EN edges, EN high, GAIN toggled
      - at most 1.5 V
-     - 1.14 V
-     - 1.28 V, fast_hot
+     - 1.19 V
+     - 1.32 V, fast_hot
      - extracted layout
-   * - Least lower-HBT Vce, enabled
+   * - Least lower-HBT Vce, enabled, GAIN toggled
      - at least 0.8 V
-     - 0.963 V
-     - 0.840 V, slow_cold
+     - 0.959 V
+     - 0.835 V, slow_cold
      - extracted layout
    * - Supply current, enabled, at tt
      - at most 15 mA
-     - 13.19 mA
-     - 
+     - 13.50 mA
+     -
      - extracted layout
-   * - Transient gain, -40 dBm at 60 GHz
+   * - Supply current, enabled, at tt, low gain
+     - at most 15 mA
+     - 13.51 mA
+     -
+     - extracted layout
+   * - Transient gain, −40 dBm at 60 GHz
      - at least 14 dB
-     - 21.4 dB
-     - 15.6 dB, slow_hot
+     - 20.9 dB
+     - 15.4 dB, slow_hot
      - extracted layout
    * - S21 at 60 GHz, 20 mismatch samples at tt
      - at least 14 dB
-     - 20.7 dB least
-     - 
+     - 20.4 dB least
+     -
+     - extracted layout
+   * - Gain lost at −15 dBm against −40 dBm, low gain (own row)
+     - at most 1 dB
+     - 0.49 dB
+     - 0.52 dB, slow_cold
+     - extracted layout
+   * - Largest npn13G2 Vce over the −15 dBm record, low gain (own row)
+     - at most 1.5 V
+     - 1.18 V
+     - 1.31 V, fast_cold
      - extracted layout
    * - Model S21 at 60 GHz minus the transistors'
      - within 1 dB
-     - 0.03 dB
+     - 0.02 dB
      - 0.04 dB, fast_cold
      - model and extracted layout
    * - S22, 57 to 64 GHz (own row)
-     - at most -10 dB
-     - -13.2 dB
-     - -10.3 dB, fast_cold
+     - at most −10 dB
+     - −13.20 dB
+     - −10.37 dB, fast_cold
+     - extracted layout
+   * - S22, 57 to 64 GHz, low gain (own row)
+     - at most −10 dB
+     - −13.13 dB
+     - −10.42 dB, fast_cold
      - extracted layout
    * - Q1 and Q3 Vce, EN low and settled (own row)
      - at most 1.5 V
@@ -283,17 +338,20 @@ SIGNOFF PASS. The model rows judge the Verilog-A model fitted at each corner
      - extracted layout
    * - Ringing after the enable edge, last 2 ns (own row)
      - at most 1 mV
-     - 1.0 uV
-     - 2.1 uV, slow_hot
+     - 0.0011 mV
+     - 0.0019 mV, slow_hot
      - extracted layout
    * - Model S21 at 60 GHz (own row)
      - at least 14 dB
-     - 21.6 dB
-     - 16.2 dB, slow_hot
+     - 21.2 dB
+     - 16.0 dB, slow_hot
      - model
 
-The rows marked own are the project's. The noise figure misses the 5 dB
-stretch at slow_hot. The supply current is read 140 to 150 ns after the enable
+The rows marked own are the project's. Rows marked low gain run with GAIN at
+0 V, the others with GAIN at VCC, except the two Vce rows of the ``bias``
+testbench, which toggle GAIN while enabled and while disabled and are taken
+over the whole record after EN has risen. The noise figure misses the 5 dB
+stretch at slow_hot (5.98 dB). The supply current is read 140 to 150 ns after the enable
 edge, once the HBTs have warmed.
 
 The table below repeats the main figures at each corner in both modes, from
@@ -660,14 +718,16 @@ bottom edge (Layout of the core).
 Sign-off
 --------
 
-``signoff run signoff/lna.toml --release`` and ``signoff run
-signoff/lna_core.toml --release`` were run on 2026-12-22, on the design
-as committed with this datasheet. Their last lines were::
+``signoff run signoff/lna.toml -j 5`` and ``signoff run
+signoff/lna_core.toml -j 3`` were run on 2026-12-22, on the design as
+committed with this datasheet. Their last lines were::
 
     SIGNOFF PASS lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS lna_core: 6 passed; not applicable: lef, rebuilt, goals
 
-The stretch row of the noise figure is missed at slow_hot (5.67 dB against
-5 dB) and gates nothing. ``signoff/pending`` still holds the project's own
-item on the mirror ratios at the fast corners (Mirror ratios at the fast
-corners), which the sign-off command does not judge.
+The stretch row of the noise figure is missed at slow_hot (5.98 dB against
+5 dB) and gates nothing. ``signoff/pending`` holds the project's own open
+items, which the sign-off command does not judge: the mirror ratios at the
+fast corners (Mirror ratios at the fast corners), the low-gain model, the
+coil tolerance (Coil tolerance) and vdump's decoupling loop (Route inductance
+at the decoupling caps).

@@ -63,41 +63,56 @@ figure below comes from its extracted netlist with the coil models beside it.
 
 ## Results
 
-The figures come from `signoff run signoff/lna.toml`, which simulates the
-netlist extracted from the drawn core (capacitance only) with the coil models
-of `design/lna_coils.spice`, so every figure is from the extracted layout,
-except the two model rows, which come from the model (run of 2026-12-22).
-Corners are tt (2.1 V, 27 C), slow_cold and slow_hot (ss, wcs, 2.0 V, -20 and
-85 C) and fast_cold and fast_hot (ff, bcs, 2.2 V, -20 and 85 C).
+The figures come from `signoff run signoff/lna.toml` of 2026-12-22, which
+ended SIGNOFF PASS. It simulates the netlist extracted from the drawn core
+(capacitance only) with the coil models of `design/lna_coils.spice`, so every
+figure is from the extracted layout except the model rows, which come from
+the Verilog-A model. Low gain is the same decks with GAIN at 0 V
+(`at = {gain_high = 0}`); S21 in low gain has no row and comes from the run
+of `make datasheet-curves` of the same day on the same netlist. Corners are tt
+(2.1 V, 27 C), slow_cold and slow_hot (ss, wcs, 2.0 V, -20 and 85 C) and
+fast_cold and fast_hot (ff, bcs, 2.2 V, -20 and 85 C).
 
-| figure | limit | tt | worst, corner |
-|---|---|---|---|
-| S21 at 60 GHz | at least 14 dB | 21.6 dB | 16.2 dB, slow_hot |
-| S11, 57 to 64 GHz | at most -10 dB | -11.9 dB | -10.5 dB, slow_hot |
-| noise figure at 60 GHz | at most 6 dB (stretch 5) | 3.92 dB | 5.67 dB, slow_hot |
-| lower -3 dB edge | at most 57 GHz | 52.5 GHz | 55.3 GHz, fast_cold |
-| upper -3 dB edge | at least 64 GHz | 66.9 GHz | 64.3 GHz, slow_hot |
-| least K, 1 to 150 GHz | above 1 | 25.0 | 19.9, slow_cold |
-| largest abs(delta), 1 to 150 GHz | below 1 | 0.840 | 0.850, fast_cold |
-| largest npn13G2 Vce, EN low, edges, high | at most 1.5 V | 1.14 V | 1.28 V, fast_hot |
-| least lower-HBT Vce, enabled | at least 0.8 V | 0.963 V | 0.840 V, slow_cold |
-| supply current at tt | at most 15 mA | 13.2 mA | |
-| transient gain, -40 dBm at 60 GHz | at least 14 dB | 21.4 dB | 15.6 dB, slow_hot |
-| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 20.7 dB least | |
-| S22, 57 to 64 GHz (own row) | at most -10 dB | -13.2 dB | -10.3 dB, fast_cold |
-| Q1 and Q3 Vce, EN low and settled (own row) | at most 1.5 V | 1.14 V | 1.27 V, fast_hot |
-| ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 1.0 uV | 2.1 uV, slow_hot |
-| model S21 at 60 GHz minus the transistors' | within 1 dB | 0.03 dB | 0.04 dB, fast_cold |
-| model S21 at 60 GHz (own row) | at least 14 dB | 21.6 dB | 16.2 dB, slow_hot |
+| figure | limit | high gain, tt | high gain, worst | low gain, tt | low gain, worst | source |
+|---|---|---|---|---|---|---|
+| S21 at 60 GHz | at least 14 dB in high gain | 21.2 dB | 16.0 dB, slow_hot | 9.1 dB | 4.8 dB, slow_hot | extracted layout; low gain from `make datasheet-curves` |
+| gain step, S21 high minus low at 60 GHz (own row) | 10 to 14 dB | 12.06 dB | 11.24 dB, slow_hot | | | extracted layout |
+| S11, 57 to 64 GHz | at most −10 dB | −13.6 dB | −10.1 dB, fast_cold | −14.2 dB | −10.7 dB, fast_cold | extracted layout |
+| S22, 57 to 64 GHz (own row) | at most −10 dB | −13.2 dB | −10.4 dB, fast_cold | −13.1 dB | −10.4 dB, fast_cold | extracted layout |
+| noise figure at 60 GHz | high gain at most 6 dB (stretch 5); low gain stretch 15 dB | 4.18 dB | 5.98 dB, slow_hot | 12.83 dB | 14.83 dB, slow_hot | extracted layout |
+| lower −3 dB edge | at most 57 GHz | 53.0 GHz | 55.7 GHz, fast_cold | 53.0 GHz | 55.2 GHz, fast_cold | extracted layout |
+| upper −3 dB edge | at least 64 GHz | 66.74 GHz | 64.02 GHz, slow_hot | 68.38 GHz | 65.74 GHz, slow_hot | extracted layout |
+| least K, 1 to 150 GHz | above 1 | 36.8 | 28.9, slow_cold | 483.1 | 374.3, slow_cold | extracted layout |
+| largest abs(delta), 1 to 150 GHz | below 1 | 0.812 | 0.819, fast_hot | 0.813 | 0.820, fast_cold | extracted layout |
+| supply current at tt | at most 15 mA | 13.50 mA | | 13.51 mA | | extracted layout |
+| largest npn13G2 Vce: EN low, EN edges, enabled, GAIN toggled (both modes) | at most 1.5 V | 1.19 V | 1.32 V, fast_hot | | | extracted layout |
+| least lower-HBT Vce, enabled, GAIN toggled (both modes) | at least 0.8 V | 0.959 V | 0.835 V, slow_cold | | | extracted layout |
+| transient gain, −40 dBm at 60 GHz | at least 14 dB | 20.9 dB | 15.4 dB, slow_hot | | | extracted layout |
+| Q1 and Q3 Vce, EN low and settled (own row) | at most 1.5 V | 1.14 V | 1.27 V, fast_hot | | | extracted layout |
+| ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 0.0011 mV | 0.0019 mV, slow_hot | | | extracted layout |
+| model S21 at 60 GHz minus the transistors' | within 1 dB | 0.02 dB | 0.04 dB, fast_cold | | | model and extracted layout |
+| model S21 at 60 GHz (own row) | at least 14 dB | 21.2 dB | 16.0 dB, slow_hot | | | model |
+| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 20.4 dB least | | | | extracted layout |
+| gain lost at −15 dBm against −40 dBm, 60 GHz (own row) | at most 1 dB | | | 0.49 dB | 0.52 dB, slow_cold | extracted layout |
+| largest npn13G2 Vce over the −15 dBm record (own row) | at most 1.5 V | | | 1.18 V | 1.31 V, fast_cold | extracted layout |
 
 The rows marked own are the project's. The model rows judge the Verilog-A
 model of doc/model.rst, fitted from the extracted core at each corner by the
-`model` bench. The noise figure misses the 5 dB stretch row at slow_hot.
-`signoff run signoff/lna_core.toml` passes DRC with zero errors, LVS and the
-extraction of the core, whose area is 87,300 um² (binding nothing). The mirror
-ratios at the fast corners stand in `signoff/pending` (doc/failures/mirror_ratio.rst).
-The datasheet, doc/datasheet.rst, gives the ports, the conditions, the curves
-at the five corners and the model's linearity.
+`model` bench in high gain only; a low-gain model is not built yet. The noise
+figure misses the 5 dB stretch row at slow_hot (5.98 dB) and holds the 6 dB
+row there by 0.02 dB, and the upper band edge at slow_hot holds by 0.02 GHz:
+the two trade against each other through the coils (Layout of the core,
+Routes in series with the coils). `signoff run signoff/lna_core.toml` passes
+DRC with zero errors, LVS and the extraction of the core, whose area is
+87,300 um² (binding nothing).
+
+Open items stand in `signoff/pending`: the mirror ratios at the fast corners
+(Mirror ratios at the fast corners), the low-gain model, the coil tolerance,
+which the coil search could not hold at 0.97 and 1.03 times every coil (Coil
+tolerance), and vdump's decoupling loop, drawn at 35 pH against a 20 pH
+budget (Route inductance at the decoupling caps). The datasheet,
+doc/datasheet.rst, gives the ports, the conditions, the curves at the five
+corners in both modes and the model's linearity.
 
 ## Use
 
