@@ -58,3 +58,25 @@ The switch is make-before-break. The rising base is up within about 2 ns,
 while the falling one leaves over several nanoseconds, so Q2a never carries
 Q1's current alone and c1 does not dip. The failure that set these sizes is
 described in the note Gain switch edges.
+
+Figures
+-------
+
+From ``signoff run signoff/lna.toml`` of 2026-12-22 on the extracted core
+with the coils, which ended SIGNOFF PASS:
+
+====================================================  ======  =========  ========  =========  ========
+Figure                                                tt      slow_cold  slow_hot  fast_cold  fast_hot
+====================================================  ======  =========  ========  =========  ========
+Step at 60 GHz (dB), row 10 to 14                     12.06   11.64      11.24     12.30      12.17
+Gain lost at −15 dBm, low gain (dB), row ≤ 1          0.49    0.52       0.36      0.51       0.30
+Largest Vce at −15 dBm, low gain (V), row ≤ 1.5       1.177   1.174      1.093     1.307      1.167
+====================================================  ======  =========  ========  =========  ========
+
+The supply current at tt is 13.50 mA in high gain and 13.51 mA in low gain.
+The ``bias`` testbench toggles GAIN while enabled and while disabled, and
+over its whole record after EN has risen, GAIN edges included, the largest
+npn13G2 Vce is 1.32 V (fast_hot) and the least lower-HBT Vce 0.835 V
+(slow_cold). The low-gain match, band, K and noise figure are in the
+datasheet, and the compression and Vce of both modes over a wide input range
+in Collector-emitter voltage under drive.

@@ -4,7 +4,7 @@ Cascode-base loop on the extracted core
 The first extracted core was stable without route inductance, but ``make
 route-sweep`` with the drawn cascode-base loops (19.7 pH at cd1 and 17.6 pH at
 cd2) gave a least K of -5.9 at 150 GHz at fast_cold, and -24 with 1.5 times the
-loops. The output port goes active there: |S22| reaches 1.02. The decoupling
+loops. The output port goes active there: \|S22\| reaches 1.02. The decoupling
 caps were 26 x 26 um (about 1 pF) behind 13 ohm of rppd, so above the loop's
 series resonance near 36 GHz each cascode base saw an inductance that the
 damping resistor hardly loaded.

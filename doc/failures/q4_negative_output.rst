@@ -2,7 +2,7 @@ Negative output resistance of Q4 at the fast corner
 ===================================================
 
 After the match was redone at tt, the ``sparam`` bench at fast_cold gave
-|S22| of +0.6 dB at 62 GHz and a least K of -1.4 inside the band. Q4 is a
+\|S22\| of +0.6 dB at 62 GHz and a least K of -1.4 inside the band. Q4 is a
 common-base device whose emitter sees the collector capacitance of Q3, and
 with the excess phase of its current gain this gives a negative real part at
 its collector. Grounding Q4's base through an ideal 100 pF left S22 above
