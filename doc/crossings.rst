@@ -149,15 +149,27 @@ No limit is missed at any crossing. The worst value of each judged figure in
 high gain is compared below with the worst of the five sign-off corners,
 taken from the run of ``signoff run signoff/lna.toml`` of 2026-12-22.
 
-CROSSINGS_COMPARISON
+=====================  ======  =====================  =============================
+Figure                 Limit   Sign-off corners       Crossings
+=====================  ======  =====================  =============================
+S21 at 60 GHz (dB)     ≥ 14    16.00, slow_hot        14.33, hbt_wcs_hot_2v0
+S11 max (dB)           ≤ −10   −10.06, fast_cold      −10.21, fast_cold_2v0
+S22 max (dB)           ≤ −10   −10.37, fast_cold      −10.29, hbt_bcs_cold_2v2
+Lower edge (GHz)       ≤ 57    55.69, fast_cold       55.59, fast_cold_2v0
+Upper edge (GHz)       ≥ 64    64.02, slow_hot        64.16, slow_cold
+K min                  ≥ 1     28.88, slow_cold       15.32, hbt_bcs_cold_2v2
+\|Δ\| max              ≤ 1     0.8187, fast_hot       0.8191, fast_cold_2v0
+Largest Vce (V)        ≤ 1.5   1.324, fast_hot        1.335, hbt_bcs_hot_2v2
+Least lower Vce (V)    ≥ 0.8   0.835, slow_cold       0.835, slow_cold
+Lower Vce, EN low (V)  ≤ 1.5   1.273, fast_hot        1.290, hbt_bcs_hot_2v2
+=====================  ======  =====================  =============================
 
-The crossings set the worst case of S21, S11, S22 and K in high gain. S21
-falls to 14.33 dB when slow HBTs meet fast passives at 85 °C and 2.0 V,
-0.33 dB of margin, against 16.00 dB at slow_hot. S11 keeps 0.21 dB at the
-fast process at 2.0 V and -20 °C, and S22 0.29 dB when fast HBTs meet slow
-passives at -20 °C.
-The supply current stays between 13.18 and 13.81 mA. In low gain S11, S22,
-both band edges and K hold at every crossing, with the least margin in S22
+The crossings set the worst case of S21, S22, K, \|Δ\| and both Vce maxima
+in high gain; S11, the band edges and the least lower Vce are worst at the sign-off
+corners. S21 falls to 14.33 dB when slow HBTs meet fast passives at 85 °C
+and 2.0 V, 0.33 dB of margin, against 16.00 dB at slow_hot. S22 keeps
+0.29 dB when fast HBTs meet slow passives at −20 °C. The supply current
+stays between 13.18 and 13.81 mA. In low gain S11, S22, both band edges and K hold at every crossing, with the least margin in S22
 (-10.31 dB at hbt_bcs_cold_2v0 and hbt_bcs_cold_2v2), and K stays above 250.
 
 Not run

@@ -676,33 +676,33 @@ Largest input
 -------------
 
 The specification's Vce row is judged without a signal. Under a 60 GHz input
-the output swing adds to Q4's collector-emitter voltage. ``make vce-drive``
-raises the available input power on the extracted core with the coils at the
-two corners with 2.2 V until some npn13G2's peak Vce passes 1.5 V (Collector-
-emitter voltage under drive). These figures are from the transistors.
+the stages swing and the peak Vce rises. ``make vce-drive`` raises the
+available input power on the extracted core with the coils in both gain
+modes at the five corners until some npn13G2's peak Vce passes 1.5 V, and
+finds each mode's input 1 dB point on the same runs (Collector-emitter
+voltage under drive). These figures are from the transistors, run of
+2026-12-22.
 
-.. list-table::
-   :header-rows: 1
+==========  =====  ========  =======  ========  =======  ========  =======  ========
+Corner      Gain   Largest   Worst    Peak Vce  Output   Gain      1 dB     Gain at
+                   input     device   (V)       (dBm)    there     point    −40 dBm
+                   (dBm)                                 (dB)      (dBm)    (dB)
+==========  =====  ========  =======  ========  =======  ========  =======  ========
+tt          high   −8.0      Q2a      1.4983    5.19     13.19     −21.79   21.17
+tt          low    0.0       Q4       1.4938    3.88     3.88      −11.80   9.11
+slow_cold   high   −1.0      Qs       1.4852    4.54     5.54      −21.58   20.08
+slow_cold   low    4.5       Q1       1.4812    3.62     −0.88     −12.20   8.47
+slow_hot    high   0.5       Qs       1.4867    3.48     2.98      −18.50   15.90
+slow_hot    low    5.5       Q1       1.4995    1.68     −3.82     −10.57   4.68
+fast_cold   high   −21.5     Q4       1.4949    1.73     23.23     −22.39   24.42
+fast_cold   low    −9.0      Q4       1.4852    1.50     10.51     −11.83   12.13
+fast_hot    high   −15.5     Q4       1.4905    3.31     18.81     −19.24   20.84
+fast_hot    low    −3.0      Q4       1.4979    3.26     6.26      −9.07    8.67
+==========  =====  ========  =======  ========  =======  ========  =======  ========
 
-   * - Corner
-     - Largest input keeping every Vce at or below 1.5 V (dBm)
-     - Limiting device, its peak Vce (V)
-     - Output power there (dBm)
-     - Source
-   * - fast_hot
-     - -16.0
-     - Q4, 1.494
-     - 3.4
-     - extracted layout
-   * - fast_cold
-     - -22.5
-     - Q4, 1.491
-     - 1.7
-     - extracted layout
-
-The grid steps are 0.5 dB near the limit, and the peaks may read up to about
-4 mV low at the step size used, so the fast_hot figure holds by 2 mV. At
-fast_cold the limit lies 0.8 dB above the input 1 dB compression point.
+The low-gain input 1 dB point lies 7.9 (slow_hot) to 10.6 dB (fast_cold)
+above high gain's. At fast_cold in high gain the Vce limit lies only 0.9 dB
+above the 1 dB point.
 
 Layout
 ------

@@ -195,8 +195,9 @@ figures are in the page or report it names.
      - ``make layout`` prints the loops of casb_hg, casb_lg and vdump;
        ``make route-sweep`` runs both modes at fast_cold and fast_hot with 1.5
        times every drawn loop, K at least 1.5 (Route inductance at the
-       decoupling caps). vdump's drawn loop is over 20 pH and stands in
-       ``signoff/pending`` (Order of stage 1's row).
+       decoupling caps): K is at least 18.3 in high gain and 91.7 in low
+       gain in its run of 2026-12-22. vdump's drawn loop, 35.0 pH, is over
+       20 pH and stands in ``signoff/pending`` (Order of stage 1's row).
    * - R15
      - Each GAIN edge left both switched bases low for about 2 ns, so Q2a
        alone carried Q1's current, and the rising base drew its charge from
@@ -217,8 +218,9 @@ figures are in the page or report it names.
      - The budget is at least 7 dB above high gain's, found on the
        transistors with a grid of 1 dB or finer.
      - ``make vce-drive`` in both modes at the five corners
-       (Collector-emitter voltage under drive); the low-gain compression row
-       at -15 dBm in ``signoff run``.
+       (Collector-emitter voltage under drive): in its run of 2026-12-22 the
+       low-gain 1 dB point lies 7.9 (slow_hot) to 10.6 dB above high gain's.
+       The low-gain compression row at -15 dBm in ``signoff run``.
    * - R17
      - The plan put the low-gain noise figure at about 10 dB; ``.noise`` on
        the modified core gave 10.7 to 14.3 dB.

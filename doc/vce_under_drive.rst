@@ -10,36 +10,69 @@ which every npn13G2 of the extracted core stays at or below 1.5 V. The same
 runs give the input 1 dB compression point of each mode.
 
 In low gain, Qs carries six eighths of Q1's current into vdump, so stage 2
-sees about 12 dB less signal and Q1's own swing sets the compression. The low-gain 1 dB point must lie at least 7 dB above the
-high-gain one at every corner.
+sees about 12 dB less signal and Q1's own swing sets the compression. The
+low-gain 1 dB point must lie at least 7 dB above the high-gain one at every
+corner.
 
 Results
 -------
 
-The table below comes from ``make vce-drive`` on the extracted core of the
-circuit before the gain step (one Q2 of eight emitters, no GAIN pin), in high
-gain at the two 2.2 V corners, on a 2 dB grid with 0.5 dB steps at the Vce
-limit. It is replaced by a run of both modes at the five corners on the drawn
-core with the gain step, which does not exist yet.
+The table below comes from the run of 2026-12-22 of ``python3
+benches/drive/run.py --workers 3``, the script that ``make vce-drive`` runs,
+on the extracted core of the drawn circuit with the gain step and the coils
+that ``make tune-coils`` set that day, in both modes at the five corners
+(270 runs, 104 min, three side by side). It ended with every corner and mode
+found and the 7 dB held at every corner.
 
-================  ==========  ============  ============  ==========  ========
-Corner            Largest     Worst         Peak Vce      Output      Gain
-                  input       device        (V)           (dBm)       (dB)
-                  (dBm)
-================  ==========  ============  ============  ==========  ========
-fast_hot          −16.0       Q4            1.4943        3.39        19.39
-fast_cold         −22.5       Q4            1.4913        1.65        24.15
-================  ==========  ============  ============  ==========  ========
+==========  =====  ========  =======  ========  =======  ========  =======  ========
+Corner      Gain   Largest   Worst    Peak Vce  Output   Gain      1 dB     Gain at
+                   input     device   (V)       (dBm)    there     point    −40 dBm
+                   (dBm)                                 (dB)      (dBm)    (dB)
+==========  =====  ========  =======  ========  =======  ========  =======  ========
+tt          high   −8.0      Q2a      1.4983    5.19     13.19     −21.79   21.17
+tt          low    0.0       Q4       1.4938    3.88     3.88      −11.80   9.11
+slow_cold   high   −1.0      Qs       1.4852    4.54     5.54      −21.58   20.08
+slow_cold   low    4.5       Q1       1.4812    3.62     −0.88     −12.20   8.47
+slow_hot    high   0.5       Qs       1.4867    3.48     2.98      −18.50   15.90
+slow_hot    low    5.5       Q1       1.4995    1.68     −3.82     −10.57   4.68
+fast_cold   high   −21.5     Q4       1.4949    1.73     23.23     −22.39   24.42
+fast_cold   low    −9.0      Q4       1.4852    1.50     10.51     −11.83   12.13
+fast_hot    high   −15.5     Q4       1.4905    3.31     18.81     −19.24   20.84
+fast_hot    low    −3.0      Q4       1.4979    3.26     6.26      −9.07    8.67
+==========  =====  ========  =======  ========  =======  ========  =======  ========
 
 The input is the power available from the 50 Ω source, the output the power
-of the 60 GHz fundamental in the 50 Ω load, and the gain their ratio. One
-step of 0.5 dB above each largest input, Q4 reached 1.5079 V at fast_hot
-(−15.5 dBm) and 1.5107 V at fast_cold (−22.0 dBm). Q4, the common-base HBT
-of stage 2, limited at both corners, because its collector carries the swing
-of the Lc2 tank while its emitter, held by its base, swings much less. The
-gain had dropped by 1 dB at −19.9 dBm input at fast_hot and at −23.3 dBm at
-fast_cold, interpolated between the 2 dB grid powers, so the gain was
-already 1.2 to 2.1 dB compressed when Q4 reached its limit.
+of the 60 GHz fundamental in the 50 Ω load, and the gain their ratio. The
+next grid power, 0.5 dB above each largest input, takes the worst device over
+1.5 V (1.5007 to 1.5350 V).
+
+=========  ===========  ===========  ===========  =======
+Corner     1 dB point,  1 dB point,  Low above    Verdict
+           high (dBm)   low (dBm)    high (dB)    (≥ 7)
+=========  ===========  ===========  ===========  =======
+tt         −21.79       −11.80       9.99         pass
+slow_cold  −21.58       −12.20       9.39         pass
+slow_hot   −18.50       −10.57       7.93         pass
+fast_cold  −22.39       −11.83       10.56        pass
+fast_hot   −19.24       −9.07        10.17        pass
+=========  ===========  ===========  ===========  =======
+
+The low-gain 1 dB point lies 7.9 to 10.6 dB above high gain's, not the 12 dB
+of the step, because in low gain Q1's own swing sets the compression; it
+comes closest at slow_hot, as the review's runs found (Design review, R16).
+
+Q4, stage 2's common-base HBT, limits at the 2.2 V corners in both modes,
+because its collector carries the swing of the Lc2 tank. At the 2.0 V
+corners the stages compress before Q4 reaches 1.5 V, and the limit moves to
+stage 1: in high gain to Qs, which is off but sees c1's swing against vdump
+near VCC, and in low gain to Q1, at +4.5 and +5.5 dBm. At tt Q2a limits in
+high gain at −8.0 dBm. In every case the limit lies above the 1 dB point of
+its mode: by 0.9 dB at fast_cold in high gain, 2.8 dB at fast_cold in low
+gain, 3.7 dB at fast_hot in high gain and 6 dB or more elsewhere.
+
+On the core before the gain step, the same record at the two 2.2 V corners in
+high gain gave −16.0 dBm at fast_hot and −22.5 dBm at fast_cold, both limited
+by Q4.
 
 Testbench
 ---------
