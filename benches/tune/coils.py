@@ -165,10 +165,11 @@ def tolerance_margins(results, reference_s21):
     return found
 
 
-# the binding rows at the coils' own values come first: with the tolerance,
-# a nominal margin under the floor costs ten times the shortfall on top, so
-# the search never trades the margin of a row of the specification for a
-# scaled run that it cannot hold anyway
+# the binding rows at the coils' own values come first: a nominal margin
+# under the floor (0 in the first search, a share of its margin in the second)
+# costs ten times the shortfall on top, so the search with the tolerance never
+# trades the margin of a row of the specification for a scaled run that it
+# cannot hold anyway
 def cost(results, s22_weight, reference_s21=None, floor=0.0):
     nominal = margins(results)
     found = nominal + tolerance_margins(results, reference_s21)
