@@ -134,8 +134,8 @@ collector-emitter voltage approaches VCC.
      - 0.959
      - 17.1
 
-The levels come from the run of 2026-12-22 of ``make datasheet-curves``
-(``benches/datasheet/curves.py``, 2 min 24 s), which runs
+The levels come from the run of 2026-12-22 of ``benches/datasheet/curves.py``
+(2 min 24 s), the script that ``make datasheet-curves`` runs, which runs
 ``benches/datasheet/ports.sp`` on the extracted core with the coil models at
 each corner. The testbench is a transient, because an operating point that
 fails to converge can pass silently as a transient one. EN is held low for
@@ -355,8 +355,8 @@ stretch at slow_hot (5.98 dB). The supply current is read 140 to 150 ns after th
 edge, once the HBTs have warmed.
 
 The table below repeats the main figures at each corner in both modes, from
-the run of 2026-12-22 of ``make datasheet-curves``
-(``benches/datasheet/curves.py``), which runs the sign-off's ``sparam`` and
+the run of 2026-12-22 of ``benches/datasheet/curves.py``, the script that
+``make datasheet-curves`` runs, which runs the sign-off's ``sparam`` and
 ``noise`` testbenches in high and in low gain and the port testbench on the
 same extracted netlist and takes the figures with the same Python measurement.
 The step is S21 in high gain less S21 in low gain at 60 GHz.

@@ -69,13 +69,14 @@ ended SIGNOFF PASS. It simulates the netlist extracted from the drawn core
 figure is from the extracted layout except the model rows, which come from
 the Verilog-A model. Low gain is the same decks with GAIN at 0 V
 (`at = {gain_high = 0}`); S21 in low gain has no row and comes from the run
-of `make datasheet-curves` of the same day on the same netlist. Corners are tt
+of `benches/datasheet/curves.py` (what `make datasheet-curves` runs) of the
+same day on the same netlist. Corners are tt
 (2.1 V, 27 C), slow_cold and slow_hot (ss, wcs, 2.0 V, -20 and 85 C) and
 fast_cold and fast_hot (ff, bcs, 2.2 V, -20 and 85 C).
 
 | figure | limit | high gain, tt | high gain, worst | low gain, tt | low gain, worst | source |
 |---|---|---|---|---|---|---|
-| S21 at 60 GHz | at least 14 dB in high gain | 21.2 dB | 16.0 dB, slow_hot | 9.1 dB | 4.8 dB, slow_hot | extracted layout; low gain from `make datasheet-curves` |
+| S21 at 60 GHz | at least 14 dB in high gain | 21.2 dB | 16.0 dB, slow_hot | 9.1 dB | 4.8 dB, slow_hot | extracted layout; low gain from `benches/datasheet/curves.py` |
 | gain step, S21 high minus low at 60 GHz (own row) | 10 to 14 dB | 12.06 dB | 11.24 dB, slow_hot | | | extracted layout |
 | S11, 57 to 64 GHz | at most −10 dB | −13.6 dB | −10.1 dB, fast_cold | −14.2 dB | −10.7 dB, fast_cold | extracted layout |
 | S22, 57 to 64 GHz (own row) | at most −10 dB | −13.2 dB | −10.4 dB, fast_cold | −13.1 dB | −10.4 dB, fast_cold | extracted layout |
@@ -137,8 +138,8 @@ that CI does not make.
 | `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V (doc/bias.rst) |
 | `make model` | compiles the Verilog-A model `model/lna.va` with OpenVAF into `build/model/lna.osdi` |
 | `make linearity` | fits the model at the five corners and records gain against input power, P1dB and IIP3 from it (doc/linearity.rst, doc/model.rst) |
-| `make datasheet-curves` | S-parameter and noise curves and port levels of the extracted core at the five corners (doc/datasheet.rst) |
-| `make ports` | switching thresholds and open-pin states of GAIN and EN at the five corners (doc/ports.rst) |
+| `make datasheet-curves` | S-parameter and noise curves of the extracted core in both gain modes and its port levels, at the five corners (doc/datasheet.rst) |
+| `make ports` | switching thresholds and open-pin states of GAIN and EN on the extracted core at the five corners (doc/ports.rst) |
 
 ## Tools
 
