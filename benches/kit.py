@@ -129,6 +129,8 @@ def options(description, corners, modes=tuple(GAINS), default=None):
                         help=f"comma-separated subset of {','.join(corners)}")
     parser.add_argument("--modes", type=names(modes), default=list(modes),
                         help=f"comma-separated subset of {','.join(modes)}")
+    parser.add_argument("--no-routes", action="store_true",
+                        help="leave the drawn routes out of the extracted core")
     parser.add_argument("--workers", type=count, default=WORKERS,
                         help=f"ngspice runs side by side, {WORKERS} unless given")
     return parser
@@ -152,7 +154,10 @@ def names(allowed):
     return chosen
 
 
-# an extracted core from before the gain step has no gain port and is refused
+# an extracted core from before the gain step has no gain port and is refused.
+# The extracted core gets every logged route of the drawing in series at its
+# place (ROUTED); --no-routes leaves them out, which no record may quote as
+# the drawn core's.
 def netlist(arguments):
     path, extracted = (SCHEMATIC, False) if arguments.schematic else (EXTRACTED, True)
     if not path.is_file():
@@ -161,7 +166,34 @@ def netlist(arguments):
     ports = subcircuits(path.read_text(), str(path.relative_to(ROOT))).get("lna_core", {})
     if "gain" not in ports.get("ports", []):
         raise BenchError(f"{path.relative_to(ROOT)} has no .subckt lna_core with a gain port")
+    if extracted and not getattr(arguments, "no_routes", False):
+        ROUTED.parent.mkdir(parents=True, exist_ok=True)
+        ROUTED.write_text(with_routes(path.read_text(), name=str(path.relative_to(ROOT))))
+        path = ROUTED
     return path, extracted
+
+
+# the extracted core with the drawn routes at scale times their length
+ROUTED = ROOT / "build" / "routed" / "lna_core.spice"
+
+
+def drawn_routes():
+    from vband import routes
+
+    try:
+        return routes.read(ROUTES)
+    except routes.RouteError as error:
+        raise BenchError(str(error))
+
+
+def with_routes(text, found=None, scale=1.0, name="netlist"):
+    from vband import routes
+
+    found = drawn_routes() if found is None else found
+    try:
+        return routes.insert(text, found, scale, name)
+    except routes.RouteError as error:
+        raise BenchError(str(error))
 
 
 # the extracted core is flat, so a deck run by hand probes xcore.xs1_c1 where

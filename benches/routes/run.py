@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from kit import GAINS, BenchError, gain, ngspice, parts, spiceinit  # noqa: E402
+from vband import noise, routes, sparam  # noqa: E402
+
+LOG = ROOT / "build" / "layout" / "lna_core.log"
+TIMEOUT = 600
+R_SOURCE = 50.0
+
+# figures of low gain carry this prefix
+PREFIX = {"high": "", "low": "low_"}
+
+
+def environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def existing(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{what} {path} not found")
+    return path
+
+
+# a sign-off deck on the routed core in one gain mode, in a folder of its own
+def simulate(run, bench, mode, header, netlist):
+    folder = run / f"{bench}_{mode}"
+    folder.mkdir()
+    shutil.copy(spiceinit(), folder / ".spiceinit")
+    title, body = parts(ROOT / "benches" / f"{bench}.sp")
+    body = gain(body, mode, f"{bench}.sp")
+    (folder / "deck.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    ngspice(f"{bench}, {mode} gain", folder, "deck.sp", TIMEOUT)
+    return folder
+
+
+def main():
+    run = Path(environment("SIGNOFF_DIR"))
+    header = existing(environment("SIGNOFF_HEADER"), "corner header")
+    netlist = existing(environment("SIGNOFF_NETLIST"), "cell netlist")
+    temp = float(environment("SIGNOFF_TEMP"))
+
+    found = routes.read(LOG)
+    placed = routes.simulated(found)
+    routed = run / "lna_core_routed.spice"
+    routed.write_text(routes.insert(netlist.read_text(), found, name=str(netlist)))
+    for route in placed:
+        print(f"route {route.name} {route.inductance * 1e12:.2f} pH at "
+              f"{' '.join(route.place[1:])}", file=sys.stderr)
+
+    out = {"routes_placed": float(len(placed)),
+           "routes_ph": sum(route.inductance for route in placed) * 1e12}
+    for mode in GAINS:
+        folder = simulate(run, "sparam", mode, header, routed)
+        figures = sparam.figures(sparam.read_network(folder / "sparam.raw"))
+        folder = simulate(run, "noise", mode, header, routed)
+        figures["nf_60g_db"] = noise.nf_at_db(folder / "noise.raw", temp, R_SOURCE)
+        out.update({PREFIX[mode] + key: value for key, value in figures.items()})
+    out["step_db"] = out["s21_60g_db"] - out["low_s21_60g_db"]
+
+    for key, value in out.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{key} is not finite")
+    sys.stdout.write("".join(f"{key} = {value!r}\n" for key, value in out.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:  # any failure fails the bench
+        print(f"routes bench: error: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
