@@ -92,7 +92,7 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=rd1
 w=20u
-l=1.5u
+l=0.5u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -200,7 +200,7 @@ N 400 -630 400 -650 {lab=casbd_hg}
 N 400 -570 400 -550 {lab=gnd}
 C {sg13g2_pr/rppd.sym} 500 -600 0 0 {name=rdh
 w=20u
-l=1.5u
+l=0.5u
 model=rppd
 body=gnd
 spiceprefix=X

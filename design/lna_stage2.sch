@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1500 -350 1 0 {name=l24 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1500 -250 3 0 {name=l25 sig_type=std_logic lab=c4}
 C {sg13g2_pr/rppd.sym} 1900 -300 0 0 {name=rsh2
 w=1u
-l=0.82u
+l=0.5u
 model=rppd
 body=gnd
 spiceprefix=X

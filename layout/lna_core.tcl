@@ -401,8 +401,8 @@ proc draw_cascode1 {} {
     set cdh {w 14 l 14}
     set cdl {w 14 l 14}
     set cdump {w 16 l 16}
-    set rd1 {w 20 l 1.5}
-    set rdh {w 20 l 1.5}
+    set rd1 {w 20 l 0.5}
+    set rdh {w 20 l 0.5}
     set rdl {w 20 l 1.5}
     set rdump {w 20 l 0.5}
     set rsh1 {w 1 l 0.54}
@@ -677,7 +677,7 @@ proc draw_stage2 {} {
     paint_box m6 240.0 258.7 242.0 266.0
     via_stack 228.0 255.5 230.0 257.2 1 3
     paint_box m3 228.0 234.0 230.0 257.2
-    device rsh2 rppd 216.0 297.6 90 w 1 l 0.82 {*}$res
+    device rsh2 rppd 216.0 297.6 90 w 1 l 0.5 {*}$res
     paint_box m1 214.3 [expr {$y0 + 1.02}] 215.59 298.08
     paint_box m1 216.61 297.12 220.8 298.08
     via_stack 218.9 296.5 220.8 299.0 1 6

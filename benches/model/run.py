@@ -12,9 +12,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 from kit import BenchError, ngspice, parts, spiceinit  # noqa: E402
-from vband import band, function, model, noise, rawfile, sparam  # noqa: E402
+from vband import band, function, model, noise, rawfile, routes, sparam  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+LOG = ROOT / "build" / "layout" / "lna_core.log"
 OSDI = ROOT / "build" / "model" / "lna.osdi"
 SOURCE = ROOT / "model" / "lna.va"
 TIMEOUT = 900
@@ -76,7 +77,7 @@ def figures(ntwk, nf_db, pin, gain, prefix):
 def main():
     run = Path(environment("SIGNOFF_DIR"))
     header = existing(environment("SIGNOFF_HEADER"), "corner header")
-    netlist = existing(environment("SIGNOFF_NETLIST"), "cell netlist")
+    extracted = existing(environment("SIGNOFF_NETLIST"), "cell netlist")
     temp = float(environment("SIGNOFF_TEMP"))
     existing(OSDI, "compiled model (make model)")
     if OSDI.stat().st_mtime < existing(SOURCE, "model source").stat().st_mtime:
@@ -84,7 +85,9 @@ def main():
     shutil.copy(spiceinit(), run / ".spiceinit")
     shutil.copy(OSDI, run / "lna.osdi")
 
-    # transistors
+    # transistors, the core with its logged routes
+    netlist = run / "lna_core_routed.spice"
+    netlist.write_text(routes.insert(extracted.read_text(), routes.read(LOG), name=str(extracted)))
     deck = run / "core_sparam.sp"
     deck.write_text(prepared(ROOT / "benches" / "sparam.sp", header, netlist, control=SPARAM_CONTROL))
     ngspice("core s-parameters", run, deck.name, TIMEOUT)

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kit import COILS, ROUTES, BenchError, CORNERS, coil_run, crossing, netlist  # noqa: E402
-from kit import options, routes, run_all, spiceinit, table  # noqa: E402
+from kit import drawn_routes, options, run_all, spiceinit, table  # noqa: E402
 from vband import coil  # noqa: E402
 from vband.tolerance import HELD, deciding, held_margins  # noqa: E402
 
@@ -28,12 +28,10 @@ NOISE_CORNER = "slow_hot"
 LOW_GAIN = " low"
 LOW_GAIN_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 
-# each coil's nodes and the drawn routes in series with it
+# each coil's nodes; the drawn routes in series with it are those that the
+# layout logs "in coil NAME"
 NODES = {"xlesd": ("rfin", "gnd"), "xlb": ("rf1", "b1"), "xle": ("e1", "gnd"),
          "xlc1": ("c2", "vs1"), "xlm": ("m", "b3"), "xlc2": ("c4", "vs2")}
-ROUTED = {"xlesd": ("rfin",), "xlb": ("rf1", "b1"), "xle": ("e1", "le_gnd"),
-          "xlc1": ("c2", "vs1"), "xlm": ("c2_to_cm", "m_to_cm_top", "b3_to_q3_base"),
-          "xlc2": ("c4_to_pin", "vs2")}
 GROUPS = (("esd shunt, also tunes out the pad and cin's bottom plate", ("xlesd",)),
           ("input match", ("xlb", "xle")),
           ("stage 1 load and interstage", ("xlc1", "xlm")),
@@ -76,13 +74,17 @@ def arguments():
 
 
 def floors():
-    found = routes()
+    found = drawn_routes()
     least = {}
-    for name, drawn in ROUTED.items():
-        missing = [route for route in drawn if route not in found]
-        if missing:
-            raise BenchError(f"{ROUTES.relative_to(ROOT)} has no route {missing[0]}")
-        least[name] = sum(found[route] for route in drawn) * 1e-12 + SPARE
+    for name in NODES:
+        drawn = [route for route in found if route.place == ("coil", name)]
+        if not drawn:
+            raise BenchError(f"{ROUTES.relative_to(ROOT)} has no route in coil {name}")
+        least[name] = sum(route.inductance for route in drawn) + SPARE
+    strays = sorted({route.place[1] for route in found if route.place[0] == "coil"} - set(NODES))
+    if strays:
+        raise BenchError(f"{ROUTES.relative_to(ROOT)} names routes in coils that are not "
+                         f"tuned: {', '.join(strays)}")
     return least
 
 
