@@ -106,4 +106,4 @@ def test_a_core_without_the_gain_pin_is_refused(tmp_path, monkeypatch):
     with pytest.raises(BenchError, match="no .subckt lna_core with a gain port"):
         kit.netlist(argparse.Namespace(schematic=False))
     old.write_text(FLAT.replace("in out vcc gnd", "in out gain vcc gnd", 1))
-    assert kit.netlist(argparse.Namespace(schematic=False)) == (old, True)
+    assert kit.netlist(argparse.Namespace(schematic=False, no_routes=True)) == (old, True)
