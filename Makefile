@@ -16,6 +16,7 @@ include mk/drive.mk
 include mk/layout.mk
 include mk/extract.mk
 include mk/tune.mk
+include mk/noise_budget.mk
 include mk/model.mk
 include mk/datasheet.mk
 include mk/ports.mk
