@@ -132,6 +132,7 @@ that CI does not make.
 | `make route-sweep` | K, ringing and probe impedance with 0, 1 and 1.5 times every measured decoupling loop on the extracted core, in both gain modes at fast_cold and fast_hot (Route inductance at the decoupling caps) |
 | `make noise-resistors` | shows that rhigh and rppd make thermal noise in `.noise` (doc/noise.rst) |
 | `make tune-coils` | the search that sets the coils on the extracted core in high gain at the corners and the worst crossings, then holds the match and the band with every coil at 0.97 and 1.03 times its value (Layout of the core, Routes in series with the coils) |
+| `make noise-budget` | output noise at 60 GHz by source group as a share of the total, on the extracted core with the logged routes, in both gain modes at the five corners (Noise budget of the drawn core) |
 | `make coil-tolerance` | the binding rows and S22 at the five corners with every coil at 0.97, 1.00 and 1.03 times its value (Coil tolerance) |
 | `make crossings` | sparam and bias on the extracted core at the supply, temperature and process crossings that the corners do not hold, and the low-gain match, K and delta there (Corner crossings) |
 | `make vce-drive` | the largest 60 GHz input that keeps every npn13G2 at or under 1.5 V and the input 1 dB point, in both gain modes at the five corners (Collector-emitter voltage under drive) |
