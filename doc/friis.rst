@@ -8,11 +8,11 @@ and every element of the signal path belongs to exactly one block.
 =======  ======  ======  ==========================================================
 Block    Port 1  Port 2  Contains
 =======  ======  ======  ==========================================================
-input    rfin    b1      ``lna_rfin`` (GSG pad, Cin, wiring), Lesd, Lb
-stage1   b1      c2      ``lna_stage1`` (Q1, Q2, base feed, cascode bias, wiring),
-                         Le, Lc1
-stage2   c2      rfout   ``lna_stage2`` (Cm, Q3, Q4, base feed, cascode bias, Cout,
-                         wiring), Lm, Lc2, 30 fF load capacitance
+input    rfin    b1      ``lna_rfin`` (GSG pad, Cin), Lesd, Lb
+stage1   b1      c2      ``lna_stage1`` (Q1, Q2a, Q2b, Qs, base feed, cascode
+                         bias and damping, rsh1), Le, Lc1
+stage2   c2      rfout   ``lna_stage2`` (Cm, Q3, Q4, base feed, cascode bias and
+                         damping, rsh2, Cout), Lm, Lc2, 30 fF load capacitance
 =======  ======  ======  ==========================================================
 
 Each block is simulated alone with an ``.sp`` analysis between 50 Ω ports,
@@ -29,22 +29,23 @@ it.
 Results
 -------
 
-The figures come from the schematic netlists, without layout parasitics, in
-the run described under Runs. They hold for the coil values listed there and
-must be made again with ``make friis`` after a change of the design. They were
-made before the core was drawn, with the wire-load estimates then in the
-leaves. The leaves no longer carry wire loads and the coils were tuned again
-on the extracted core, and the page has not been made again since.
+The figures come from the schematic netlists of the leaves, without layout
+parasitics or routes, in high gain, in the run described under Runs. They hold
+for the coil values listed there, which were set on the extracted core, and
+must be made again with ``make friis`` after a change of the design. The
+output noise of the drawn core, with its routes, is split by source in Noise
+budget of the drawn core, and its noise figure lies within 0.1 dB of the
+chain's below at both corners.
 
 =========  =======  =======  =======  =============  =============
 Corner     Block    GA (dB)  NF (dB)  Cum. GA (dB)   Cum. NF (dB)
 =========  =======  =======  =======  =============  =============
-tt         input    −0.773   0.798    −0.773         0.798
-tt         stage1   10.542   2.653    9.768          3.440
-tt         stage2   15.897   3.750    25.665         3.715
-slow_hot   input    −0.771   0.934    −0.771         0.934
-slow_hot   stage1   8.351    3.964    7.580          4.801
-slow_hot   stage2   13.668   4.540    21.249         5.241
+tt         input    −0.613   0.633    −0.613         0.633
+tt         stage1   8.610    3.092    7.997          3.715
+tt         stage2   12.176   3.942    20.174         4.127
+slow_hot   input    −0.612   0.745    −0.612         0.745
+slow_hot   stage1   6.263    4.697    5.651          5.355
+slow_hot   stage2   10.177   4.870    15.827         6.015
 =========  =======  =======  =======  =============  =============
 
 The whole chain is also run by itself with the same analysis, from port 1 at
@@ -55,11 +56,11 @@ cascade within 0.05 dB, or the run fails.
 Corner     Cascade NF      Chain NF      Difference       Cascade GA      Chain GA
            (dB)            (dB)          (dB)             (dB)            (dB)
 =========  ==============  ============  ===============  ==============  ============
-tt         3.715           3.716         −0.0004          25.665          25.643
-slow_hot   5.241           5.241         −0.0001          21.249          21.247
+tt         4.127           4.127         +0.0000          20.174          20.176
+slow_hot   6.015           6.017         −0.0020          15.827          15.823
 =========  ==============  ============  ===============  ==============  ============
 
-The gains agree within 0.03 dB. Each stage returns its load coil to its own
+The gains agree within 0.005 dB. Each stage returns its load coil to its own
 decoupled node (vs1, vs2), so the chain has no path from the stage-2 output
 back into c2 that the cut would break.
 
@@ -70,7 +71,9 @@ The decks are ``benches/blocks/input.sp``, ``stage1.sp``, ``stage2.sp`` and
 ``chain.sp``. Stage 1 and stage 2 are each biased from their own copy of
 ``lna_bias`` with the supply network of ``benches/sparam.sp``. The block ports
 are DC-blocked with ideal 1 F capacitors, and in the stage-2 deck ideal 1 H
-chokes hold c2 near VCC and rfout at 0 V as in the chain. Every deck sets
+chokes hold c2 near VCC and rfout at 0 V as in the chain. The stage-1 deck
+holds ``lna_gain`` with GAIN at VCC and the chain deck sets ``gain_high`` to 1,
+so every figure is high gain's. Every deck sets
 ``.options sparse``, because the KLU solver returns wrong noise parameters from
 the ``.sp`` analysis.
 
@@ -90,20 +93,21 @@ three at a time, each with a 300 s time-out. Every run has its own folder under
 ``build/friis/``, named after the corner and the deck (``tt_input`` to
 ``slow_hot_chain``), and the block figures are written to
 ``build/friis/blocks.csv``. The script reads the coil values from the
-``coil_2pi`` instances of ``design/lna_top.spice`` at run time. It exits
+``coil_2pi`` instances of ``design/lna_coils.spice`` at run time. It exits
 non-zero when a run fails or times out, a vector is missing or not finite,
-the coils of ``lna_top.spice`` differ in name or nodes from those the decks
+the coils of ``lna_coils.spice`` differ in name or nodes from those the decks
 place, or the two noise figures of a corner differ by more than 0.05 dB.
 
-The tables on this page were copied from the output of a run with these coils.
+The tables on this page were copied from the output of ``make friis`` at
+commit ``1b79ea9a3b`` on 2026-12-22, which took 2 s, with these coils.
 
 =======  ==========  ===========
 Coil     L (pH)      rs (Ω)
 =======  ==========  ===========
-Lesd     287         6.2212
-Lb       198         5.47
-Le       31.4        0.98467
-Lc1      94          2.8931
-Lm       34.1        1.069
-Lc2      138         4.1186
+Lesd     289.2       6.2124
+Lb       154.267     4.5296
+Le       36.2199     1.1351
+Lc1      104.493     3.1976
+Lm       22.1574     0.69549
+Lc2      106.947     3.2678
 =======  ==========  ===========
