@@ -220,9 +220,8 @@ def _tie(element: Element) -> bool:
             and element.value >= FLOATING_TIE)
 
 
+# the rules that place every noise source of one netlist in its group
 class Core:
-    """The rules that place every noise source of one netlist in its group."""
-
     def __init__(self, text: str, top: str = "lna_core"):
         self.ports, self.found = elements(text, top)
         joins = _joins(self.found)
