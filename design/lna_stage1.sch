@@ -10,7 +10,7 @@ T {2.5k feed, a quarter of q5's 10k so base drops match} 610 50 0 0 0.25 0.25 {}
 T {rppd divider 2.6k over 10.4k, rho 0.8 at 0.1 ma} 110 -250 0 0 0.25 0.25 {}
 T {diode tracks the cascode's vbe} 140 -80 0 0 0.25 0.25 {}
 T {16 um cascode-base decoupling, small enough to keep its loop short} 610 -310 0 0 0.25 0.25 {}
-T {about 23 ohm, holds k above 1.5 with 1.5x the drawn loop} 610 -130 0 0 0.25 0.25 {}
+T {about 10 ohm, little noise into c1, k held by the short loop} 610 -130 0 0 0.25 0.25 {}
 T {about 200 ohm across lc1, widens the band over the corners} 1440 -310 0 0 0.25 0.25 {}
 T {20 ohm, keeps the other stage off lc1's return} 1740 -310 0 0 0.25 0.25 {}
 T {local decoupling of lc1's return} 2040 -310 0 0 0.25 0.25 {}

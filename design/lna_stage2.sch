@@ -13,7 +13,7 @@ T {diode tracks the cascode's vbe} 140 -80 0 0 0.25 0.25 {}
 T {16 um cascode-base decoupling, small enough to keep its loop short} 610 -310 0 0 0.25 0.25 {}
 T {about 23 ohm, holds k above 1.5 with 1.5x the drawn loop} 610 -130 0 0 0.25 0.25 {}
 T {output dc block} 1610 -310 0 0 0.25 0.25 {}
-T {about 270 ohm across lc2, loads q4 and sets the output match with cout} 1940 -310 0 0 0.25 0.25 {}
+T {about 200 ohm across lc2, output q low enough for s22 over the corners} 1940 -310 0 0 0.25 0.25 {}
 T {20 ohm, keeps the other stage off lc2's return} 2240 -310 0 0 0.25 0.25 {}
 T {local decoupling of lc2's return} 2540 -310 0 0 0.25 0.25 {}
 N 1020 -170 1020 -270 {lab=c3}

@@ -5,7 +5,9 @@ Each finding below is a failing case worked through the plan before any
 circuit was designed, with only the specification and the plan as input. A
 second reading of the plan added two cases (S1, S2), and a review of the
 layout, model and datasheet plan added R9 to R13, and a review of the gain
-step, tried on a copy of the extracted core, added R14 to R18. The table keeps each
+step, tried on a copy of the extracted core, added R14 to R18, and a review of
+the margin plan, tried on copies of the sign-off's own run folders, added R19
+to R26. The table keeps each
 finding with the fix that went into the circuit and the test or run that
 covers it. A run named here is a make target or a ``signoff`` bench, and its
 figures are in the page or report it names.
@@ -239,3 +241,87 @@ figures are in the page or report it names.
      - ``make ports`` sweeps GAIN and EN from 0 V to VCC at every corner and
        gives each pin's thresholds and floating state for the datasheet's
        ports table (Switching thresholds of GAIN and EN).
+   * - R19
+     - The sign-off simulates a capacitance-only extraction. With the five
+       decoupling loops that the layout measured in series with their caps,
+       S11 at fast_cold was -9.40 dB, the upper edge 63.69 GHz at slow_hot and
+       S22 -9.85 dB at slow_cold (-9.51 dB in low gain). The c1 and c2
+       branches were logged and not simulated.
+     - serious
+     - Every route that carries 60 GHz current and is not in series with a
+       coil is logged by ``make layout`` with its place in the extracted
+       netlist and put there in series as an inductance (Layout of the core,
+       Logged routes). The damping of Q2a's and Q2b's bases fell from 23 to
+       10 Ω and rsh2 from 280 to 200 Ω, and the coils were set again with the
+       routes in (Routes of the core in the simulation).
+     - The command bench ``routes`` in ``signoff run signoff/lna.toml``,
+       rows routes_* at every corner in both gain modes (ROUTES_RUN).
+       ``make tune-coils``, ``make coil-tolerance``, ``make route-sweep``,
+       ``make crossings``, ``make vce-drive``, ``make noise-budget`` and
+       ``make datasheet-curves`` simulate the same netlist. The sign-off's
+       own sparam and noise rows still judge the core without its routes,
+       which ``signoff/pending`` lists under a tool row.
+   * - R20
+     - cs1's return to stage 1's ground ran through the bus and a Metal2
+       column, about 75 to 95 um in series with Lc1, and nothing logged it.
+       10 pH there moved the upper edge at slow_hot from 64.02 to 61.57 GHz.
+     - serious
+     - cs1 and cs2 sit on their stages' grounds, each stage has a ground
+       plane under its caps, and both returns are logged and simulated like
+       the loops (Layout of the core).
+     - The route log and the rows routes_*; the planted layout slip
+       ``tests/faults/cs1_on_distant_bus.patch`` (cs1 back on the distant
+       bus) is caught by routes_band_high in ``signoff run``.
+   * - R21
+     - NF at slow_hot was 5.98 dB against 6 dB. The upper devices and their
+       base network gave 23 % of the output noise, as much as Q1.
+     - serious
+     - Q2a's and Q2b's damping resistors went from 23 to 10 Ω with the
+       routes in. Lightening c1 further (the steering at the least area,
+       rsh1) belongs to the margin work that follows.
+     - ``make noise-budget`` at the five corners in both modes (Noise budget
+       of the drawn core); the row routes_nf_60g. The rest is open with the
+       margin work.
+   * - R22
+     - Every coil at 1.03 or 0.97 times moved the band edges by about 0.9 GHz,
+       so a nominal band of 57 to 64 GHz cannot hold the tolerance.
+     - serious
+     - Open with the margin work: the budget is 56.0 and 65.0 GHz with the
+       routes in.
+     - ``make coil-tolerance`` with the routes in (Coil tolerance);
+       ``coil_tolerance`` in ``signoff/pending``.
+   * - R23
+     - S22 failed at 0.97 times at the fast corners while the slow corners
+       lost at 1.03 times, so moving Lc2 mends one end and spoils the other.
+     - serious
+     - rsh2 went from 280 to 200 Ω, which lowers the output network's Q. A
+       two-element match belongs to the margin work.
+     - The rows routes_s22_band and routes_low_gain_s22_band; ``make
+       coil-tolerance``.
+   * - R24
+     - With the steering at half area, c1 falls by about 32 mV in low gain at
+       slow_cold and Q1's Vce to about 0.794 V.
+     - serious
+     - Not yet met, because the steering keeps its area. The margin work
+       raises stage 1's divider with the change.
+     - Covered by the margin work that follows: ``bias`` over both modes
+       (vce_lower_min) and ``make vce-drive``.
+   * - R25
+     - A coil Lx from Q1's collector to c1 outside the core would put 63 to
+       107 pH of routes in series with the upper devices.
+     - serious
+     - Not yet met, because no Lx is drawn. If the margin work uses one, it
+       is a drawn line to a c1 star point, logged and simulated like the
+       branches of c1.
+     - Covered by the margin work that follows: routes_gain_step and the
+       route log.
+   * - R26
+     - The K evidence for removing the damping covered two loops only, and
+       Q1's collector capacitance would resonate with a 60 pH line near 140
+       to 165 GHz.
+     - moderate
+     - The damping of Q2a's and Q2b's bases is lowered, not removed, and K
+       is held by short loops. ``make route-sweep`` scales every logged
+       route and probes Q1's collector and c2 to 300 GHz.
+     - ``make route-sweep`` with 1.5 times every logged route in both modes
+       at fast_cold and fast_hot (Route inductance at the decoupling caps).
