@@ -137,8 +137,8 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2000 -300 0 0 {name=cs1
 model=cap_cmim
-w=30u
-l=30u
+w=15u
+l=60u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -350 1 0 {name=l42 sig_type=std_logic lab=vcc}

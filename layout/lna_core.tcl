@@ -79,10 +79,12 @@ proc metal_z {metal} {
     return [lindex {0 0 0.96 1.99 3.02 4.05 5.39 10.19} $metal]
 }
 
-# routes are counted at 1 pH/um, via stacks included
-proc report_route {name lateral vias} {
-    puts [format "route %s %.2f um (%.2f lateral, %.2f in vias)" \
-        $name [expr {$lateral + $vias}] $lateral $vias]
+# routes are counted at 1 pH/um, via stacks included. place says where the
+# route sits in the extracted netlist: at cap NODE RETURN, at DEVICE PIN,
+# in coil NAME, part of ROUTE or dc
+proc report_route {name lateral vias place} {
+    puts [format "route %s %.2f um (%.2f lateral, %.2f in vias) %s" \
+        $name [expr {$lateral + $vias}] $lateral $vias $place]
 }
 
 # substrate tap: p+ diffusion, contacts and metal1
@@ -225,7 +227,7 @@ proc divider {index dx rt rl column_right} {
 # region a: pads, cin, stage 1 with q5's group, strap g1
 
 proc draw_stage1 {} {
-    global row_x row_y stage2_shift le_stack
+    global row_x row_y stage2_shift le_stack le_plate
     set y0 $row_y
     set x5 $row_x(q5)
     set x1 $row_x(q1)
@@ -280,8 +282,8 @@ proc draw_stage1 {} {
     paint_box metal6 76 194 86 200.5
     via_stack 76 197.5 84 200.5 6 7
     paint_box metal7 74 197.5 84 300
-    report_route rfin [expr {(67 - 60) + (290 - 187.5)}] 0
-    report_route rf1 [expr {290 - 195.31}] [expr {[metal_z 7] - [metal_z 6]}]
+    report_route rfin [expr {(67 - 60) + (290 - 187.5)}] 0 {in coil xlesd}
+    report_route rf1 [expr {290 - 195.31}] [expr {[metal_z 7] - [metal_z 6]}] {in coil xlb}
 
     # q5 and q1 base up under their pins
     place q5 npn13g2_nx2 $x5 $y0 v
@@ -290,7 +292,7 @@ proc draw_stage1 {} {
     # e1: the emitter strip lies under its pin, so the route is the stack alone
     via_stack [expr {$x1 - 0.825}] [expr {$y0 - 0.77}] [expr {$e1_left + 9.9}] [expr {$y0 + 0.785}] 2 6
     via_stack [expr {$x1 - 0.925}] [expr {$y0 - 0.94}] [expr {$e1_left + 10.0}] [expr {$y0 + 0.96}] 6 7
-    report_route e1 0 [expr {[metal_z 7] - [metal_z 2]}]
+    report_route e1 0 [expr {[metal_z 7] - [metal_z 2]}] {in coil xle}
 
     # b1: q1's base widened inside its ring, out at the left on metal3 above
     # the e1 stack to the pin's stack
@@ -302,7 +304,7 @@ proc draw_stage1 {} {
     paint_box metal3 $b1_stack $b1_bottom [expr {$x1 + 1.575}] $b1_top
     via_stack $b1_stack [expr {$y0 + 0.5}] [expr {$b1_stack + 1.9}] $b1_top 3 7
     set rise [expr {($b1_bottom + $b1_top) / 2.0 - ($y0 + 1.14)}]
-    report_route b1 [expr {($x1 - 0.975) - ($b1_stack + 0.95) + $rise}] [metal_z 7]
+    report_route b1 [expr {($x1 - 0.975) - ($b1_stack + 0.95) + $rise}] [metal_z 7] {in coil xlb}
 
     # rb1 from b1 to vb1, in one row with rb5's units
     device rb1 rhigh [expr {$x1 + 3.375}] 296.9 0 {*}$rb1 {*}$res
@@ -318,8 +320,9 @@ proc draw_stage1 {} {
 
     # le's gnd pin straight down onto cd1's bottom plate and the bar
     via_stack $le_left 290.0 $le_right 291.9 5 7
-    paint_box metal5 $le_left 287.0 $le_right 291.9
-    report_route le_gnd [expr {(290.0 + 291.9) / 2.0 - (287.0 + 287.8) / 2.0}] [expr {[metal_z 7] - [metal_z 2]}]
+    set le_plate [list $le_left 287.0 $le_right 291.9]
+    paint_box metal5 {*}$le_plate
+    report_route le_gnd [expr {(290.0 + 291.9) / 2.0 - (287.0 + 287.8) / 2.0}] [expr {[metal_z 7] - [metal_z 2]}] {in coil xle}
 
     # rb5: four units of rb1's size above q5, b5 at the first
     paint_box metal1 [expr {$x5 - 0.975}] [expr {$y0 + 1.02}] [expr {$x5 + 2.825}] [expr {$y0 + 2.4}]
@@ -380,8 +383,15 @@ proc to_le_stack {plate_left plate_right} {
     return [expr {max(0.0, $left - $plate_right, $plate_left - $right)}]
 }
 
+# gap on a metal plane between two rectangles, x1 y1 x2 y2 each
+proc plane_gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {max(0.0, $bx1 - $ax2, $ax1 - $bx2) + max(0.0, $by1 - $ay2, $ay1 - $by2)}]
+}
+
 proc draw_cascode1 {} {
-    global row_x row_y stage2_shift casbd le_stack
+    global row_x row_y stage2_shift casbd le_stack cdh_plate le_plate
     set y0 $row_y
     set x5 $row_x(q5)
     set x1 $row_x(q1)
@@ -419,9 +429,9 @@ proc draw_cascode1 {} {
     cascode_link_left $x1 [expr {$xs + 10.175}] $y0
     cascode_link $x1 $x2b $y0
     set rise [expr {($y0 + 0.05) - ($y0 - 1.24)}]
-    report_route c1_qs [expr {($x1 - 0.925) - ($xs + 10.175) + $rise}] $z2
-    report_route c1_q2a [expr {($x2a - 0.925) - ($x1 + 13.875) + $rise}] $z2
-    report_route c1_q2b [expr {($x2b - 0.925) - ($x1 + 13.875) + $rise}] $z2
+    report_route c1_qs [expr {($x1 - 0.925) - ($xs + 10.175) + $rise}] $z2 {at xs1_xqs e}
+    report_route c1_q2a [expr {($x2a - 0.925) - ($x1 + 13.875) + $rise}] $z2 {at xs1_xq2a e}
+    report_route c1_q2b [expr {($x2b - 0.925) - ($x1 + 13.875) + $rise}] $z2 {at xs1_xq2b e}
 
     # c2: both collectors joined on metal3, the stack and the pin over the
     # left end of q2b's collector, which carries three quarters of the current
@@ -432,8 +442,9 @@ proc draw_cascode1 {} {
     paint_box m3 [expr {$x2a + 0.5}] [expr {$y0 + 0.96}] [expr {$x2b + 1.2}] [expr {$y0 + 2.86}]
     via_stack $c2_left [expr {$y0 + 0.96}] $c2_right [expr {$y0 + 2.86}] 3 7
     pin c2 $c2_left 290 $c2_right 300
-    report_route c2 0 $z7
-    report_route c2_q2a [expr {$c2_left - ($x2a + 2.775)}] $z7
+    report_route c2 0 [expr {$z7 - [metal_z 3]}] {in coil xlc1}
+    report_route c2_q2a [expr {$c2_left - ($x2a + 2.775)}] [metal_z 3] {at xs1_xq2a c}
+    report_route c2_q2b 0 [metal_z 3] {at xs1_xq2b c}
 
     # cm over the right end of q2b's collector, the m pin over its top plate
     set cm_x [expr {$x2b + 10.05}]
@@ -442,8 +453,8 @@ proc draw_cascode1 {} {
     via_stack [expr {$cm_x - 3.28}] [expr {$y0 + 1.02}] [expr {$x2b + 10.175}] [expr {$y0 + 1.46}] 1 5
     via_stack [expr {$cm_x - 2.4}] [expr {$cm_y - 2.4}] [expr {$cm_x + 2.4}] [expr {$cm_y + 2.4}] 6 7
     pin m [expr {$cm_x - 5.0}] 290 [expr {$cm_x + 5.0}] 300
-    report_route c2_to_cm 0 $z5
-    report_route m_to_cm_top 0 [expr {$z7 - $z6}]
+    report_route c2_to_cm 0 $z5 {in coil xlm}
+    report_route m_to_cm_top 0 [expr {$z7 - $z6}] {in coil xlm}
 
     # rsh1 above q2a from its collector, over to vs1 on metal4
     device rsh1 rppd [expr {$x2a + 2.225}] 297.6 90 {*}$rsh1 {*}$res
@@ -510,6 +521,7 @@ proc draw_cascode1 {} {
     set cdh_x [expr {$cap_edge + 7.0}]
     device cdh cap_cmim $cdh_x [expr {$y0 - 9.38}] 0 {*}$cdh guard 0
     set hg_along [to_le_stack [expr {$cdh_x - 7.6}] [expr {$cdh_x + 7.6}]]
+    set cdh_plate [list [expr {$cdh_x - 7.6}] [expr {$y0 - 16.98}] [expr {$cdh_x + 7.6}] [expr {$y0 - 1.78}]]
     ground_bar [expr {$x2b - 2.57}] [expr {161.0 + $stage2_shift}]
     ground_bridge [expr {[lindex $le_stack 1] - 0.1}] [expr {$cdh_x - 7.5}]
     paint_box m4 $column_left 219.5 $column_right [expr {$y0 - 17.5}]
@@ -518,43 +530,57 @@ proc draw_cascode1 {} {
     # each loop from the base, or qs's collector, through the cap to its
     # bottom plate, and on metal5 back to le's gnd stack
     set ground [expr {$z5 - $z2}]
-    foreach {name base along} [list cd1_loop $cd1_base $cd1_along casb_hg_loop $hg_base $hg_along \
-            casb_lg_loop $lg_base $lg_along] {
-        report_route ${name}_base $base $z6
-        report_route ${name}_ground $along $ground
-        report_route $name [expr {$base + $along}] [expr {$z6 + $ground}]
+    foreach {name base along cap} [list cd1_loop $cd1_base $cd1_along xs1_casd1 \
+            casb_hg_loop $hg_base $hg_along casbd_hg casb_lg_loop $lg_base $lg_along casbd_lg] {
+        report_route ${name}_base $base $z6 "part of $name"
+        report_route ${name}_ground $along $ground "part of $name"
+        report_route $name [expr {$base + $along}] [expr {$z6 + $ground}] "at cap $cap gnd"
     }
-    report_route vdump_loop_collector $collector $z6
-    report_route vdump_loop_ground $vdump_along $ground
-    report_route vdump_loop [expr {$collector + $vdump_along}] [expr {$z6 + $ground}]
+    report_route vdump_loop_collector $collector $z6 {part of vdump_loop}
+    report_route vdump_loop_ground $vdump_along $ground {part of vdump_loop}
+    report_route vdump_loop [expr {$collector + $vdump_along}] [expr {$z6 + $ground}] {at cap xs1_vdump gnd}
 }
 
-# vs1: cs1 under the stage 2 cascode, its top plate up to the pin on
-# topmetal2 and its bottom plate down onto the bus; rs1 from the rail.
-# Drawn with stage 2.
+# vs1: cs1 upright between cdh and cd2, its bottom plate joined to cdh's and
+# so to le's gnd stack, its top plate fed from the pin at the corner nearest
+# that stack; rs1 from the rail
 
 proc draw_vs1 {} {
+    global stage2_shift cdh_plate le_plate
     set res {bar 0 guard 0 vias 0}
 
     # sizes, one device a line
+    # cs1 is tall and narrow to fit the gap between cdh and cd2
     # rs1 is wide and short because it carries the whole of stage 1's current
-    set cs1 {w 30 l 30}
+    set cs1 {w 15 l 60}
     set rs1 {w 20 l 1.27}
 
-    pin vs1 187.7 290 197.7 300
-    via_stack 189.0 296.6 192.0 299.6 4 7
-    device cs1 cap_cmim 187.0 257.95 0 {*}$cs1 guard 0
-    paint_box metal7 187.7 268.4 197.7 290
-    via_stack 188.0 268.6 197.4 272.5 6 7
-    set vs1_drop [expr {290 - (268.6 + 272.5) / 2.0}]
-    paint_box metal5 178.0 227.0 186.0 243.0
-    via_stack 178.0 227.0 186.0 231.0 1 5
-    device rs1 rppd 160.5 243.65 0 {*}$rs1 {*}$res
-    via_stack 168.5 244.45 170.4 246.45 1 6
-    paint_box metal6 168.5 244.45 173.0 246.45
-    via_stack 151.0 241.05 153.0 242.85 1 3
-    paint_box metal3 151.0 234.0 153.0 242.85
-    report_route vs1 $vs1_drop [expr {[metal_z 7] - [metal_z 6]}]
+    lassign $cdh_plate cdh_left cdh_bottom cdh_right cdh_top
+    set left [expr {$cdh_right + 0.835}]
+    set top 286.4
+    device cs1 cap_cmim [expr {$left + 7.5}] [expr {$top - 30.0}] 0 {*}$cs1 guard 0
+    set plate [list [expr {$left - 0.6}] [expr {$top - 60.6}] [expr {$left + 15.6}] [expr {$top + 0.6}]]
+    paint_box m5 [expr {$cdh_right - 0.1}] [expr {$cdh_bottom + 1.0}] [expr {$left - 0.5}] [expr {$top + 0.6}]
+
+    # vs1 from the pin down and left on topmetal2
+    set pin_left [expr {187.7 + $stage2_shift}]
+    pin vs1 $pin_left 290 [expr {$pin_left + 10.0}] 300
+    via_stack [expr {$pin_left + 1.3}] 296.6 [expr {$pin_left + 4.3}] 299.6 4 7
+    paint_box m7 $pin_left 281.0 [expr {$pin_left + 6.0}] 290
+    paint_box m7 [expr {$left + 0.2}] 281.0 [expr {$pin_left + 6.0}] 287.0
+    via_stack [expr {$left + 0.2}] 281.0 [expr {$left + 6.2}] [expr {$top - 0.2}] 6 7
+    set drop [expr {290 - (281.0 + 287.0) / 2.0}]
+    set along [expr {($pin_left + 3.0) - ($left + 3.2)}]
+    report_route vs1 [expr {$drop + $along}] [expr {[metal_z 7] - [metal_z 6]}] {in coil xlc1}
+    report_route cs1_return [plane_gap $plate $le_plate] [expr {[metal_z 5] - [metal_z 2]}] {at cap vs1 gnd}
+
+    # rs1 under cs1's foot, both heads stacked at its left end
+    set x [expr {160.5 + $stage2_shift}]
+    device rs1 rppd $x 243.65 0 {*}$rs1 {*}$res
+    via_stack [expr {$x - 9.5}] 244.45 [expr {$x - 7.5}] 246.45 1 6
+    paint_box m6 [expr {$x - 9.5}] 244.45 [expr {$left + 1.0}] 246.45
+    via_stack [expr {$x - 9.5}] 241.05 [expr {$x - 7.5}] 242.85 1 3
+    paint_box m3 [expr {$x - 9.5}] 234.0 [expr {$x - 7.5}] 242.85
 }
 
 # region b: stage 2 with q6's group
@@ -601,7 +627,7 @@ proc draw_stage2 {} {
     via_stack [expr {$x3 - 0.975}] [expr {$y0 + 1.03}] [expr {$x3 + 1.0}] [expr {$y0 + 1.45}] 1 3
     via_stack [expr {$x3 - 0.975}] [expr {$y0 + 0.19}] [expr {$x3 + 1.0}] [expr {$y0 + 2.09}] 3 7
     pin b3 [expr {$x3 - 2.775}] 290 [expr {$x3 + 7.225}] 300
-    report_route b3_to_q3_base [expr {($y0 + 1.24) - ($y0 + 1.14)}] $z7
+    report_route b3_to_q3_base [expr {($y0 + 1.24) - ($y0 + 1.14)}] $z7 {in coil xlm}
 
     # rb2 from vb2
     device rb2 rhigh [expr {$x3 + 11.0}] 297.1 0 w 1 l 1.6 {*}$res
@@ -610,12 +636,14 @@ proc draw_stage2 {} {
 
     # c3
     cascode_link $x3 $x4 $y0
+    set rise [expr {($y0 + 0.05) - ($y0 - 1.24)}]
+    report_route c3 [expr {($x4 - 0.925) - ($x3 + 13.875) + $rise}] $z2 {at xs2_xq4 e}
 
     # c4: a narrow stack on the left end of q4's collector, its plate under the pin
     via_stack [expr {$x4 - 0.925}] [expr {$y0 + 1.02}] [expr {$x4 + 3.3}] [expr {$y0 + 1.46}] 1 3
     via_stack [expr {$x4 - 0.925}] [expr {$y0 + 0.29}] [expr {$x4 + 3.3}] [expr {$y0 + 2.19}] 3 7
     pin c4 [expr {$x4 - 0.925}] 290 [expr {$x4 + 9.075}] 300
-    report_route c4_to_pin 0 $z7
+    report_route c4_to_pin 0 $z7 {in coil xlc2}
 
     # cout over the strip's right end with its bottom plate straight on it,
     # the rfout pin over its top plate
@@ -624,8 +652,9 @@ proc draw_stage2 {} {
     via_stack [expr {$x4 + 9.1}] [expr {$y0 + 1.02}] [expr {$x4 + 13.875}] [expr {$y0 + 1.46}] 1 5
     via_stack [expr {$x4 + 11.075}] 290.5 [expr {$cout_x + 3.1}] 296.4 6 7
     pin rfout [expr {$x4 + 11.075}] 290 [expr {$x4 + 21.075}] 300
-    report_route c4_to_cout 0 $z5
-    report_route cout_to_rfout 0 [expr {$z7 - $z6}]
+    report_route c4_to_cout 0 $z5 {part of c4_to_rfout}
+    report_route cout_to_rfout 0 [expr {$z7 - $z6}] {part of c4_to_rfout}
+    report_route c4_to_rfout 0 [expr {$z5 + $z7 - $z6}] {at cap rfout c4}
 
     # cas2: rd2 and its feed, cd2 over q3 with its bottom plate on q3's
     # emitter beside the b3 stack and on the bar under it
@@ -637,9 +666,9 @@ proc draw_stage2 {} {
 
     set top [expr {(($x4 - 0.975) - $xa) + ($xa - $xb) + ($xb - $cap_right)}]
     set bottom [expr {($y0 - 0.77) - $cd2_top}]
-    report_route cd2_loop_top $top $z6
-    report_route cd2_loop_bottom $bottom [expr {$z5 - $z2}]
-    report_route cd2_loop [expr {$top + $bottom}] [expr {$z6 + $z5 - $z2}]
+    report_route cd2_loop_top $top $z6 {part of cd2_loop}
+    report_route cd2_loop_bottom $bottom [expr {$z5 - $z2}] {part of cd2_loop}
+    report_route cd2_loop [expr {$top + $bottom}] [expr {$z6 + $z5 - $z2}] {at cap xs2_casd2 gnd}
 
     # divider rt2 and rl2 onto qd2
     divider 2 54.35 {w 0.5 l 4.84} {w 0.5 l 20.2} $column_right
@@ -665,16 +694,32 @@ proc draw_stage2 {} {
     paint_box m1 [expr {$x6 - 0.975}] [expr {$y0 + 1.02}] 173.155 295.0
     paint_box m1 172.195 294.9 173.155 296.205
 
-    # vs2: cs2 under its pin, its bottom plate onto the ground column, rs2 below
-    # it from the rail, rsh2 above q4 from c4
-    device cs2 cap_cmim 237.0 280.0 0 w 30 l 30 guard 0
-    via_stack 224.0 290.2 233.4 294.6 6 7
-    pin vs2 223.7 290 233.7 300
+    # vs2: cs2 under q4 and cout, its bottom plate over rd2's column onto
+    # cd2's and the ground column, fed from the pin at the corner nearest
+    # q3; rs2 below it from the rail, rsh2 above q4 from c4
+    set cs2_left 197.4
+    set cs2_top 285.0
+    device cs2 cap_cmim [expr {$cs2_left + 15.0}] [expr {$cs2_top - 15.0}] 0 w 30 l 30 guard 0
+    set plate [list [expr {$cs2_left - 0.6}] [expr {$cs2_top - 30.6}] [expr {$cs2_left + 30.6}] [expr {$cs2_top + 0.6}]]
+    paint_box m5 [expr {$cs2_left - 1.4}] [expr {$cs2_top - 0.5}] [expr {$cs2_left - 0.4}] 290.4
+    paint_box m5 193.4 289.6 [expr {$cs2_left - 0.4}] 290.4
     via_stack 217.525 262.0 220.0 266.0 1 5
     paint_box m5 217.525 262.0 222.0 266.0
+
+    via_stack 224.0 290.2 233.4 294.6 6 7
+    pin vs2 223.7 290 233.7 300
+    paint_box m7 223.7 282.0 229.7 290
+    paint_box m7 [expr {$cs2_left + 0.2}] 282.0 229.7 287.5
+    via_stack [expr {$cs2_left + 0.2}] 282.0 [expr {$cs2_left + 6.2}] [expr {$cs2_top - 0.2}] 6 7
+    set drop [expr {290 - (282.0 + 287.5) / 2.0}]
+    set along [expr {226.7 - ($cs2_left + 3.2)}]
+    report_route vs2 [expr {$drop + $along}] [expr {$z7 - $z6}] {in coil xlc2}
+    set emitter [list [expr {$x3 - 0.925}] [expr {$y0 - 0.77}] [expr {$x3 + 13.875}] [expr {$y0 + 0.785}]]
+    report_route cs2_return [plane_gap $plate $emitter] [expr {$z5 - $z2}] {at cap vs2 gnd}
+
     device rs2 rppd 237.0 258.0 0 w 20 l 1.27 {*}$res
     via_stack 240.0 258.7 242.0 264.1 1 6
-    paint_box m6 240.0 258.7 242.0 266.0
+    paint_box m6 [expr {$cs2_left + 29.0}] 262.0 242.0 264.1
     via_stack 228.0 255.5 230.0 257.2 1 3
     paint_box m3 228.0 234.0 230.0 257.2
     device rsh2 rppd 216.0 297.6 90 w 1 l 0.82 {*}$res
@@ -682,7 +727,6 @@ proc draw_stage2 {} {
     paint_box m1 216.61 297.12 220.8 298.08
     via_stack 218.9 296.5 220.8 299.0 1 6
     paint_box m6 218.9 290.0 224.0 299.0
-    report_route vs2 0 [expr {$z7 - $z6}]
 }
 
 # hand-offs from the bias to both stages, not moved with stage 2
@@ -1045,7 +1089,7 @@ proc draw_bias {} {
     pin en [expr {$xen - 5.0}] 0.0 [expr {$xen + 5.0}] 10.0
 
     dict for {name length} $route {
-        report_route $name $length 0
+        report_route $name $length 0 dc
     }
 }
 
@@ -1203,7 +1247,7 @@ proc draw_gain {} {
     paint_box m3 258.0 5.0 260.0 203.9
     via_stack 254.0 1.0 264.0 9.0 3 7
     pin gain 254.0 0.0 264.0 10.0
-    report_route gain_pin [expr {(203.2 - 5.0) + (259.0 - 163.5)}] 0
+    report_route gain_pin [expr {(203.2 - 5.0) + (259.0 - 163.5)}] 0 dc
     bias_place rpu $rpu 252.0 12.6
     paint_box m2 197.0 11.0 252.8 13.0
     paint_box m2 252.0 72.6 260.0 74.0
@@ -1214,8 +1258,8 @@ proc draw_gain {} {
 if {[catch {
     draw_stage1
     draw_cascode1
-    set xshift $stage2_shift
     draw_vs1
+    set xshift $stage2_shift
     draw_stage2
     set xshift 0.0
     draw_handoffs
