@@ -371,6 +371,16 @@ proc ground_bar {x1 x2} {
     via_stack $x1 287.0 $x2 287.8 1 5
 }
 
+# ground plane: metals from..to over the rectangle, its vias kept 0.6 um
+# inside, where their cuts cannot fall out of step with those of a stack
+# that it meets
+proc ground_plane {x1 y1 x2 y2 from to} {
+    for {set metal $from} {$metal <= $to} {incr metal} {
+        paint_box metal$metal $x1 $y1 $x2 $y2
+    }
+    via_stack [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}] $from $to
+}
+
 # metal5 over a feed column's top, from one bottom plate to the next
 proc ground_bridge {x1 x2} {
     paint_box m5 $x1 289.45 $x2 290.2
@@ -466,6 +476,7 @@ proc draw_cascode1 {} {
     # casb_lg: rdl in the gap right of qs, cdl over q1; its feed column
     # carries casbd_lg down to the gain switch
     lassign [damping rdl $rdl [expr {$xs + 10.225}] $y0 right right] xa xb cap_edge column_left column_right lg_base
+    set plane_left [expr {$column_right + 0.61}]
     set cdl_x [expr {$cap_edge + 7.0}]
     device cdl cap_cmim $cdl_x [expr {$y0 - 9.38}] 0 {*}$cdl guard 0
     set lg_along [to_le_stack [expr {$cdl_x - 7.6}] [expr {$cdl_x + 7.6}]]
@@ -508,6 +519,7 @@ proc draw_cascode1 {} {
     device cd1 cap_cmim $cd1_x [expr {$y0 - 11.5}] 0 {*}$cd1 guard 0
     set cd1_along [to_le_stack [expr {$cd1_x - 8.6}] [expr {$cd1_x + 8.6}]]
     ground_bar $q1_bar [expr {$xa - 0.93}]
+    set plane_right [expr {$xa - 0.7}]
     divider 1 0 $rt1 $rl1 $column_right
 
     # cdl's and cd1's bottom plates end 0.04 um apart, which metal5 spacing
@@ -526,6 +538,15 @@ proc draw_cascode1 {} {
     ground_bridge [expr {[lindex $le_stack 1] - 0.1}] [expr {$cdh_x - 7.5}]
     paint_box m4 $column_left 219.5 $column_right [expr {$y0 - 17.5}]
     set casbd(hg) [list $column_left $column_right]
+
+    # stage 1's ground plane: metal1 to metal4 under the plates of cdl, cd1
+    # and cdh between the damping resistors, and metal3 and metal4 over re5
+    # under cdump, each tied to its plates and the bar. The plane keeps
+    # 0.6 um from every other net, the rule for metal wider than 5 um.
+    set bottom [expr {$y0 - 16.88}]
+    ground_plane $plane_left $bottom $plane_right 287.0 1 5
+    ground_plane [expr {$xa + 0.73}] $bottom [expr {$cdh_x + 7.6}] 287.0 1 5
+    ground_plane [expr {$cdump_x - 8.5}] [expr {$cdump_top - 16.5}] [expr {$cdump_x + 8.5}] 287.0 3 5
 
     # each loop from the base, or qs's collector, through the cap to its
     # bottom plate, and on metal5 back to le's gnd stack
@@ -561,6 +582,11 @@ proc draw_vs1 {} {
     device cs1 cap_cmim [expr {$left + 7.5}] [expr {$top - 30.0}] 0 {*}$cs1 guard 0
     set plate [list [expr {$left - 0.6}] [expr {$top - 60.6}] [expr {$left + 15.6}] [expr {$top + 0.6}]]
     paint_box m5 [expr {$cdh_right - 0.1}] [expr {$cdh_bottom + 1.0}] [expr {$left - 0.5}] [expr {$top + 0.6}]
+
+    # the plane under cs1 on metal1 and metal2, and up to the plate where
+    # vb2's riser leaves room
+    ground_plane [expr {$left - 1.0}] 247.0 [expr {$left + 5.5}] 287.0 1 2
+    ground_plane [expr {$left + 5.5}] 247.0 [expr {$left + 13.6}] 287.0 1 5
 
     # vs1 from the pin down and left on topmetal2
     set pin_left [expr {187.7 + $stage2_shift}]
@@ -664,6 +690,13 @@ proc draw_stage2 {} {
     via_stack [expr {$x3 + 1.275}] [expr {$y0 - 0.77}] [expr {$x3 + 13.875}] [expr {$y0 + 0.785}] 2 5
     via_stack [expr {$x3 - 0.7}] 287.0 [expr {$x3 + 15.5}] 287.8 2 5
 
+    # stage 2's ground plane under cd2, tied to its plate and the bar, and
+    # on metal2 to metal4 under rd2's foot over to the plane under cs2
+    ground_plane [expr {$cap_right - 16.5}] 268.5 [expr {$column_left - 0.65}] 287.0 1 5
+    foreach metal {2 3 4} {
+        paint_box metal$metal [expr {$column_left - 1.25}] 268.5 [expr {$xa + 1.3}] 273.8
+    }
+
     set top [expr {(($x4 - 0.975) - $xa) + ($xa - $xb) + ($xb - $cap_right)}]
     set bottom [expr {($y0 - 0.77) - $cd2_top}]
     report_route cd2_loop_top $top $z6 {part of cd2_loop}
@@ -703,6 +736,8 @@ proc draw_stage2 {} {
     set plate [list [expr {$cs2_left - 0.6}] [expr {$cs2_top - 30.6}] [expr {$cs2_left + 30.6}] [expr {$cs2_top + 0.6}]]
     paint_box m5 [expr {$cs2_left - 1.4}] [expr {$cs2_top - 0.5}] [expr {$cs2_left - 0.4}] 290.4
     paint_box m5 193.4 289.6 [expr {$cs2_left - 0.4}] 290.4
+    ground_plane [expr {$xa + 0.72}] [expr {$cs2_top - 30.0}] 217.525 [expr {$cs2_top + 0.5}] 1 5
+    ground_plane 220.0 [expr {$cs2_top - 30.0}] 226.4 [expr {$cs2_top + 0.5}] 1 5
     via_stack 217.525 262.0 220.0 266.0 1 5
     paint_box m5 217.525 262.0 222.0 266.0
 
