@@ -1153,7 +1153,7 @@ proc tie {x y y1 y2} {
 }
 
 proc draw_gain {} {
-    global casbd
+    global casbd le_plate
     set res {bar 0 guard 0 vias 0}
 
     # sizes, one device a line; mpl and mph are four fingers each
@@ -1236,18 +1236,36 @@ proc draw_gain {} {
     paint_box m1 $xt [expr {$y0 - 0.5}] [expr {$xt + 0.8}] 226.0
     paint_box hvpsc [expr {$xt + 0.32}] [expr {$y0 - 0.25}] [expr {$xt + 0.48}] [expr {$y0 + 2.25}]
 
-    # rail: rtg from the well tap's vcc, crail down onto strap g2, rlg on to park
+    # rail: rtg from the well tap's vcc, rlg on to park
     device rtg rppd 133.0 195.0 0 {*}$rtg {*}$res
     device rlg rppd 150.0 188.0 0 {*}$rlg {*}$res
-    device crail cap_cmim 120.0 149.0 0 {*}$crail guard 0
     paint_box m1 132.1 197.6 133.9 215.6
     paint_box m1 132.1 191.9 136.6 192.5
-    via_stack 134.6 190.6 136.6 193.0 1 6
-    paint_box m6 133.0 162.0 136.6 193.0
+    via_stack 134.6 190.6 136.6 193.0 1 2
     paint_box m2 134.6 193.0 135.6 212.0
     paint_box m2 134.6 198.1 151.0 198.7
     via_stack 149.1 198.1 150.9 198.7 1 2
-    via_stack 105.0 133.4 135.0 134.0 2 5
+
+    # crail under cd1 and cdl, its bottom plate joined to theirs, because
+    # the drivers' current returns through cdh and cdl to stage 1's ground;
+    # its top plate from the drivers' end of the rail on topmetal1
+    set left 150.0
+    set bottom 236.0
+    device crail cap_cmim [expr {$left + 15.0}] [expr {$bottom + 15.0}] 0 {*}$crail guard 0
+    set plate [list [expr {$left - 0.6}] [expr {$bottom - 0.6}] [expr {$left + 30.6}] [expr {$bottom + 30.6}]]
+    paint_box m5 [expr {$left - 0.4}] [expr {$bottom + 30.0}] [expr {$left + 30.2}] 272.2
+    paint_box m5 [expr {$left - 0.4}] [expr {$bottom + 30.0}] 163.2 275.4
+    via_stack 134.6 211.4 136.6 213.4 2 6
+    paint_box m6 134.6 213.4 136.6 [expr {$bottom + 2.0}]
+    paint_box m6 134.6 [expr {$bottom + 0.2}] [expr {$left + 0.6}] [expr {$bottom + 2.0}]
+    set rail [expr {[lindex $drivers 0] - 135.6}]
+    set strap [expr {(($bottom + 1.1) - 212.4) + (($left + 0.2) - 135.6)}]
+    set z2 [metal_z 2]
+    set ground [expr {[metal_z 5] - $z2}]
+    report_route crail_loop_rail [expr {$rail + $strap}] [expr {[metal_z 6] - $z2}] {part of crail_loop}
+    report_route crail_loop_ground [plane_gap $plate $le_plate] $ground {part of crail_loop}
+    report_route crail_loop [expr {$rail + $strap + [plane_gap $plate $le_plate]}] \
+        [expr {[metal_z 6] - $z2 + $ground}] {at cap xgain_rail gnd}
 
     # park: the strip between mql and mqh down to rlg's foot and qdg,
     # diode-connected with its emitter and tap on strap g2
