@@ -767,11 +767,13 @@ proc draw_stage2 {} {
 # hand-offs from the bias to both stages, not moved with stage 2
 
 proc draw_handoffs {} {
-    global stage2_shift
+    global stage2_shift vcc_rail
 
     # vcc: trunk from the bias's hand-off box up to the rail under both stages
-    paint_box m3 156.0 136.0 162.0 237.0
-    paint_box m3 120.9 234.0 [expr {230.0 + $stage2_shift}] 237.0
+    set vcc_rail {234.0 237.0}
+    lassign $vcc_rail bottom top
+    paint_box m3 156.0 136.0 162.0 $top
+    paint_box m3 120.9 $bottom [expr {230.0 + $stage2_shift}] $top
 
     # vb2: up on metal4 from its hand-off box and across to the riser beside q6
     via_stack 194.0 136.0 200.0 142.0 3 4
@@ -828,6 +830,7 @@ proc bias_switch {kind xs y0 w l} {
 }
 
 proc draw_bias {} {
+    global vcc_rail
     upvar #0 bias_route route
     set route {}
 
@@ -1068,9 +1071,11 @@ proc draw_bias {} {
     paint_box via2 247.5 [expr {$ypg + 0.1}] 250.5 [expr {$ypg + 0.4}]
 
     # supply spine from the vcc pin over cdec
-    bias_place cdec $cdec 123.4 15.4
+    set cdec_bottom 15.4
+    bias_place cdec $cdec 123.4 $cdec_bottom
     bias_wire vcc_spine m7 10.0 159.0 5.0 159.0 117.0
-    paint_box via6 154.0 20.0 164.0 74.0
+    set spine_top 74.0
+    paint_box via6 154.0 20.0 164.0 $spine_top
     via_stack 154.0 8.0 164.0 14.0 2 7
     via_stack 154.0 83.0 164.0 93.0 2 7
     via_stack 154.0 112.0 164.0 122.0 3 7
@@ -1103,20 +1108,23 @@ proc draw_bias {} {
 
     # ground strap G2, bottom strip, right column and plate ties
     via_stack 68.0 126.0 291.0 134.0 1 2
-    via_stack 60.0 1.0 291.0 7.0 1 2
+    set strip {1.0 7.0}
+    via_stack 60.0 [lindex $strip 0] 291.0 [lindex $strip 1] 1 2
     via_stack 285.0 1.0 291.0 126.0 1 2
     paint_box psd 70.0 3.6 282.0 4.4
     paint_box psc 70.3 3.92 281.7 4.08
     paint_box m5 90.0 1.0 102.0 30.0
     via_stack 90.0 1.0 102.0 7.0 2 5
-    paint_box m5 126.0 1.0 150.0 16.0
-    via_stack 126.0 1.0 150.0 7.0 2 5
+    set tab 126.0
+    paint_box m5 $tab 1.0 150.0 16.0
+    via_stack $tab 1.0 150.0 7.0 2 5
     paint_box m5 168.0 1.0 182.0 16.0
     via_stack 168.0 1.0 182.0 7.0 2 5
 
     # pins
-    via_stack 92.0 1.0 102.0 9.0 1 7
-    pin gnd 92.0 0.0 102.0 10.0
+    set gnd_right 102.0
+    via_stack 92.0 1.0 $gnd_right 9.0 1 7
+    pin gnd 92.0 0.0 $gnd_right 10.0
     pin vcc 154.0 0.0 164.0 10.0
     via_stack 219.0 1.0 229.0 9.0 3 7
     pin iref 219.0 0.0 229.0 10.0
@@ -1126,6 +1134,17 @@ proc draw_bias {} {
     dict for {name length} $route {
         report_route $name $length 0 dc
     }
+
+    # cdec's loop: from the stages' supply rail down the trunk and the spine
+    # to its top plate, and from its bottom plate along the bottom strip to
+    # the gnd pin
+    set supply [expr {([lindex $vcc_rail 0] + [lindex $vcc_rail 1]) / 2.0 - $spine_top}]
+    set supply_vias [expr {2 * [metal_z 7] - [metal_z 3] - [metal_z 6]}]
+    set ground [expr {($cdec_bottom - ([lindex $strip 0] + [lindex $strip 1]) / 2.0) + ($tab - $gnd_right)}]
+    set ground_vias [expr {[metal_z 5] + [metal_z 7] - 2 * [metal_z 2]}]
+    report_route cdec_loop_supply $supply $supply_vias {part of cdec_loop}
+    report_route cdec_loop_ground $ground $ground_vias {part of cdec_loop}
+    report_route cdec_loop [expr {$supply + $ground}] [expr {$supply_vias + $ground_vias}] {at cap vcc gnd}
 }
 
 # region d: the gain switch, in the free middle of the core between strap g2
