@@ -584,8 +584,10 @@ proc draw_vs1 {} {
     paint_box m5 [expr {$cdh_right - 0.1}] [expr {$cdh_bottom + 1.0}] [expr {$left - 0.5}] [expr {$top + 0.6}]
 
     # the plane under cs1 on metal1 and metal2, and up to the plate where
-    # vb2's riser leaves room
-    ground_plane [expr {$left - 1.0}] 247.0 [expr {$left + 5.5}] 287.0 1 2
+    # vb2's riser leaves room. Its metal1 stops short of rd1's far head as
+    # drawn with w and l swapped, which reaches x 199.7.
+    paint_box m2 [expr {$left - 1.0}] 247.0 [expr {$left + 1.7}] 287.0
+    ground_plane [expr {$left + 1.7}] 247.0 [expr {$left + 5.5}] 287.0 1 2
     ground_plane [expr {$left + 5.5}] 247.0 [expr {$left + 13.6}] 287.0 1 5
 
     # vs1 from the pin down and left on topmetal2
