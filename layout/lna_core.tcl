@@ -1133,8 +1133,14 @@ proc draw_bias {} {
     via_stack [expr {$xen - 5.0}] 1.0 [expr {$xen + 5.0}] 9.0 3 7
     pin en [expr {$xen - 5.0}] 0.0 [expr {$xen + 5.0}] 10.0
 
+    # the spine and vcc_stage2 carry cdec's loop, logged whole below; the
+    # rest of the bias wires carry no signal
     dict for {name length} $route {
-        report_route $name $length 0 dc
+        if {$name in {vcc_spine vcc_stage2}} {
+            report_route $name $length 0 {part of cdec_loop}
+        } else {
+            report_route $name $length 0 dc
+        }
     }
 
     # cdec's loop: from the stages' supply rail down the trunk and the spine
