@@ -48,11 +48,12 @@ Floorplan
        in a gap beside its upper HBT: cdl under Q1 (rdl, right of Qs), cd1
        under Le's ground pin between Q1 and Q2a (rd1, right of Q2a), cdh under
        Q2b (rdh, left of Q2b) and cd2 over Q3 (rd2, left of Q4). cdump under
-       Qs with rdump below it. The dividers onto qd1 and qd2, cs1 and cs2,
-       rs1 and rs2.
+       Qs with rdump below it. cs1 upright between cdh and cd2, cs2 under Q4
+       and cout, crail under cdl and cd1. The dividers onto qd1 and qd2, rs1
+       and rs2. A ground plane under each stage's caps (Grounds).
    * - Middle
      - The gain switch: one NWell with mpl and mph, mql and mqh, mpa and mpb,
-       then mna and mnb with their substrate tap, rtg, rlg, qdg and crail.
+       then mna and mnb with their substrate tap, rtg, rlg and qdg.
        casbd_lg and casbd_hg run down on Metal4 from the feed columns of rdl
        and rdh, clear of the RF strips. casbd_lg turns left at y = 222 um,
        above casbd_hg, to reach the gain switch's bus.
@@ -63,14 +64,12 @@ Floorplan
 
 The pins on the top edge are, from left to right: gnd, rfin, rf1, b1, e1,
 gnd, c2, m, b3, vs1, c4, rfout and vs2. The two pins of every coil are at
-least 10 um apart, and gnd pins sit beside those of Lesd and Le. Ground is one
-net: Metal1 and Metal2 buses and straps, with a substrate tap beside every HBT
-and the ground pads tied in through TopMetal2 tabs.
+least 10 um apart, and gnd pins sit beside those of Lesd and Le.
 
 The c1 strip on Metal2 leaves Q1's collector at both ends, to the left into
-the emitters of Qs and to the right through those of Q2a into Q2b's. Stage 2
-and the parts of stage 1 under it (cs1, rs1 and the vs1 pin) are drawn
-37.6 um right of where the floorplan with one upper HBT had them. Q2b stands
+the emitters of Qs and to the right through those of Q2a into Q2b's. Stage 2,
+rs1 and the vs1 pin are drawn 37.6 um right of where the floorplan with one
+upper HBT had them. Q2b stands
 at the right end of stage 1, and cm and the m pin sit on the right end of its
 collector, 10 um right of its first emitter, to leave room for Le's gnd pin
 left of the c2 pin. The m and b3 pins are 20.7 um apart centre to centre and
@@ -94,6 +93,47 @@ mirrored about the axis. The breaks (``||``) end a diffusion island where a
 group would otherwise end on a drain next to another device. LVS merges the
 halves of mp1 and mp2 with their twins and drops the dummies, whose gate,
 source and drain are on vcc.
+
+Grounds
+-------
+
+Ground is one net, but each stage returns its signal currents to a ground of
+its own under its row. Stage 1's emitter ground is Le's gnd stack, which
+drops from the pin between Q1 and Q2a onto Metal5 and the tap bar. Stage 2's
+is Q3's emitter strip, which Metal2 joins to the tap bar under Q3 and cd2's
+stack joins to cd2's bottom plate. Stage 2 has no gnd pin of its own: the top
+edge over Q3's emitters holds the b3 and vs1 pins, and the only free slot, the
+10.7 um between m and b3, stands over Q6.
+
+Under each row the caps' bottom plates on Metal5 lie on a plane of Metal1 to
+Metal4, tied to them through via arrays and to the tap bar along its top
+edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Stage
+     - Plates and plane
+   * - Stage 1
+     - The plates of cdump, cdl, cd1 and cdh join on Metal5 over the damping
+       resistors' feed columns, and cs1's and crail's plates join them from
+       the side and from below. Metal1 to Metal4 lie under cdl, cd1 and cdh
+       between the feed columns, Metal3 and Metal4 under cdump over re5's
+       wiring, and Metal1 to Metal4 under cs1 (Metal1 and Metal2 only beside
+       vb2's riser).
+   * - Stage 2
+     - cd2's plate, and cs2's plate, joined to it on Metal5 over rd2's feed
+       column. Metal1 to Metal4 lie under both, joined on Metal2 to Metal4
+       under rd2's foot.
+
+The planes keep 0.6 um from every other net, as the kit requires beside metal
+wider than 5 um, and none is wider than 30 um, past which the metal would need
+slits. Their via arrays stay 0.6 um inside the plane's edge, so that their
+cuts never meet those of the bar or a column out of step. The buses and
+straps (the bus at y = 226 to 232 um, g1, G2, the bottom strip and the right
+column) still join both stages to the pads, the bias and the gain switch, but
+no signal return is counted through them.
 
 Routes in series with the coils
 -------------------------------
@@ -135,11 +175,11 @@ needs, so the coil to be built is that value less its routes.
      - 36.2
      - 14.2
    * - Lc1
-     - c2 10.2 (14.6 from Q2a), vs1 24.3
-     - 34.4
+     - c2 8.2, vs1 37.3
+     - 45.5
      - 103.6
      - 104.5
-     - 70.1
+     - 59.0
    * - Lm
      - c2 to cm 4.1, m to cm 4.8, b3 to Q3 10.3
      - 19.1
@@ -147,11 +187,11 @@ needs, so the coil to be built is that value less its routes.
      - 22.2
      - 3.1
    * - Lc2
-     - c4 10.2, vs2 4.8
-     - 15.0
+     - c4 10.2, vs2 36.2
+     - 46.3
      - 106.8
      - 106.9
-     - 91.9
+     - 60.6
 
 The tuned totals come from ``make tune-coils`` (``benches/tune/coils.py``), a
 Nelder-Mead search over the six coils on the extracted core in high gain. It
@@ -196,6 +236,11 @@ step.
 Lm's total is 22.2 pH against 19.1 pH of routes, so the coil to build there is
 little more than the link between the m and b3 pins.
 
+The tuned totals belong to the drawing before cs1 and cs2 moved onto their
+stages' grounds, which lengthened vs1 from 24.3 to 37.3 um and vs2 from 4.8 to
+36.2 um. ``make tune-coils`` has not been run on the present drawing, so the
+coils to build for Lc1 and Lc2 are those totals less the present routes.
+
 On the core before the gain step, with ``--no-s22``, which drops the S22
 term, the same search started from the
 set it had found left a least margin of 0.41 with S22 between -6.2 and -10.2 dB over the
@@ -209,9 +254,9 @@ cout lies straight on Q4's collector with the rfout pin over its top plate
 (4.1 um and 4.8 um of via stack), and cm lies the same way on the right end of
 Q2b's collector under the m pin. The c2 stack and pin sit on the left end of
 Q2b's collector, which carries six of the eight emitters' current in high
-gain. Q2a's collector joins it over 4.4 um of Metal3, so in low gain, where
-Q2a carries the whole signal, its route is 14.6 um. The route column counts
-Q2b's. That Metal3 strip, its via stack and Qs's collector stack to Metal6
+gain. Both collectors join on Metal3, Q2b's straight under the stack (c2_q2b,
+2.0 um) and Q2a's over 4.4 um of Metal3 (c2_q2a, 6.4 um), and c2's route is
+the stack from Metal3 to the pin (8.2 um). That Metal3 strip, its via stack and Qs's collector stack to Metal6
 stand 0.96 um and more above the row's lower edge, clear of c1's Metal2 strip,
 because c1's capacitance to c2 and vdump cost the upper band edge at slow_hot
 (Loading of stage 1's middle node c1).
@@ -220,17 +265,12 @@ The b1 pin stands 2 um left of e1, so b1's route is 15.2 um and Lb's two
 pins are 52.6 um apart at their edges.
 
 c1 runs on Metal2 and is not in series with a coil, but it lies between Q1
-and each upper emitter and Magic does not extract its inductance either.
-``make layout`` prints each branch from the end of Q1's collector to the near
-end of the emitter strip, the rise from the collector to the strip included:
-
-=======  ===========
-Branch   Length (um)
-=======  ===========
-c1_qs    9.6
-c1_q2a   9.9
-c1_q2b   24.1
-=======  ===========
+and each upper emitter and Magic does not extract its inductance either. Each
+branch is counted from the end of Q1's collector to the near end of the
+emitter strip, the rise from the collector to the strip included (c1_qs
+9.6 um, c1_q2a 9.9 um, c1_q2b 24.1 um). c1_q2b runs through Q2a's emitter
+strip on its way, so its first 9.9 um carry both branches. Stage 2's c3 link
+from Q3's collector to Q4's emitter is drawn the same way (9.6 um).
 
 Cascode-base loops
 ------------------
@@ -250,7 +290,9 @@ between the damping resistors' feed columns, each piece a substrate tap with
 its stack up to Metal5, and the caps' bottom plates join the pieces on Metal5
 over the columns' tops. The ground side of a stage-1 loop is the stack from
 the bottom plate down to the bar (3.1 um) and the run on Metal5 from the
-plate's edge to the edge of Le's gnd stack.
+plate's edge to the edge of Le's gnd stack. A cap counts as a point. Where the feed
+and the ground leave on opposite sides, the current also crosses the plates
+without being counted, about 14 um in cdl and 30 um in crail.
 
 cd1 lies straight under Le's gnd stack, with cdl under Q1 on its left and cdh
 under Q2b on its right. For that, rdl stands right of Qs and rd1 right of Q2a,
@@ -308,6 +350,173 @@ right of theirs and cd2 left of its own, and the base side is the same either
 way. ``make route-sweep`` applies the cd1 and cd2 loops of the table, and 1.5
 times them (Route inductance at the decoupling caps).
 
+Supply and rail caps
+--------------------
+
+The supply and rail caps are counted as the cascode-base loops are, from
+where their top plate is fed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cap
+     - Fed from
+     - Feed side (um)
+     - Ground side (um)
+     - Logged (pH)
+   * - cs1 (vs1)
+     - vs1 pin
+     - 37.3, in Lc1
+     - 22.5
+     - 22.5
+   * - cs2 (vs2)
+     - vs2 pin
+     - 36.2, in Lc2
+     - 13.2
+     - 13.2
+   * - crail (the gain switch's rail)
+     - the drivers' end of the rail
+     - 46.1
+     - 23.5
+     - 69.6
+   * - cdec (vcc)
+     - the stages' supply rail
+     - 174.5
+     - 47.7
+     - 222.2
+
+cs1 is 15 x 60 um and stands upright in the gap between cdh and cd2. Its
+bottom plate joins cdh's on Metal5 and reaches Le's gnd stack through cdh's
+plate and the bridge over the feed columns, 19.4 um on Metal5 and the 3.1 um
+stack. No 30 x 30 um cap fits that close, because the cascode-base caps fill
+the band under the row. The vs1 pin stays between b3 and c4, since Lc1 and Lm
+would otherwise cross, and a TopMetal2 strip brings vs1 down and left to
+cs1's upper left corner, where the plate leaves for the stack. That strip is
+in series with Lc1 and is taken off its value.
+
+cs2 stands under Q4 and cout. Its plate reaches cd2's on Metal5 over rd2's
+feed column, 10.1 um from its upper left corner to Q3's emitter strip, and a
+TopMetal2 strip from the vs2 pin feeds the same corner.
+
+crail decouples the gain switch's upper rail, which carries the drivers'
+share of the casbd_hg and casbd_lg currents. That current returns through cdh
+and cdl to stage 1's ground, so crail stands under cdl and cd1 with its plate
+joined to theirs from below (20.4 um on Metal5 to Le's gnd stack). A
+TopMetal1 strap runs up from the drivers' end of the rail to its lower left
+corner, 41.7 um, because the gain switch lies 24 um below the cap.
+
+cdec (60 x 60 um) stays at the supply entry beside the vcc and gnd pins on
+the bottom edge. The stages' feeds (rs1, rs2, rdump and the dividers) reach
+VCC on the supply rail at y = 234 to 237 um, so cdec's loop is counted from
+that rail down the vcc trunk and the spine to cdec's top plate, and from its
+bottom plate along the bottom strip to the gnd pin beside it. The spine and
+vcc_stage2 are logged as parts of that loop. At 222 um it is the longest
+logged loop, and cdec was not moved.
+
+Route log
+---------
+
+``make layout`` prints every measured route to ``build/layout/lna_core.log``
+as one line:
+
+::
+
+   route NAME LENGTH um (A lateral, B in vias) PLACE
+
+LENGTH is A plus B, counted from the coordinates that the script paints. A is
+the run in the plane of the metal and B the via stacks at their height in
+the kit's cross-section (``metal_z``). At 1 pH/um, both sides of a loop
+together, LENGTH in um is the route's inductance in pH. PLACE says where the
+route lies in the extracted netlist (``build/extracted/lna_core.spice``, flat
+names):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Place
+     - Meaning
+   * - ``at cap NODE RETURN``
+     - In series with the one cap_cmim between NODE and RETURN.
+   * - ``at DEVICE PIN``
+     - In series with pin c, b or e of the npn13G2 instance DEVICE.
+   * - ``in coil NAME``
+     - In series with a coil outside the core and already taken off its
+       value.
+   * - ``part of NAME``
+     - A piece of the logged route NAME.
+   * - ``dc``
+     - Carries no 60 GHz current.
+
+No two routes share a place. Where two pieces lie at one place, their sum is
+logged there and the pieces as ``part of`` it. The routes as drawn:
+
+============================  ===========  =====  ==========================
+Route                         Length (um)  pH     Place
+============================  ===========  =====  ==========================
+rfin                          109.50       109.5  in coil xlesd
+rf1                           99.49        99.5   in coil xlb
+e1                            9.23         9.2    in coil xle
+b1                            15.19        15.2   in coil xlb
+le_gnd                        12.78        12.8   in coil xle
+c1_qs                         9.60         9.6    at xs1_xqs e
+c1_q2a                        9.94         9.9    at xs1_xq2a e
+c1_q2b                        24.11        24.1   at xs1_xq2b e
+c2                            8.20         8.2    in coil xlc1
+c2_q2a                        6.38         6.4    at xs1_xq2a c
+c2_q2b                        1.99         2.0    at xs1_xq2b c
+c2_to_cm                      4.05         4.1    in coil xlm
+m_to_cm_top                   4.80         4.8    in coil xlm
+cd1_loop_base                 11.13        11.1   part of cd1_loop
+cd1_loop_ground               3.09         3.1    part of cd1_loop
+cd1_loop                      14.22        14.2   at cap xs1_casd1 gnd
+casb_hg_loop_base             11.13        11.1   part of casb_hg_loop
+casb_hg_loop_ground           7.09         7.1    part of casb_hg_loop
+casb_hg_loop                  18.22        18.2   at cap casbd_hg gnd
+casb_lg_loop_base             11.13        11.1   part of casb_lg_loop
+casb_lg_loop_ground           8.63         8.6    part of casb_lg_loop
+casb_lg_loop                  19.76        19.8   at cap casbd_lg gnd
+vdump_loop_collector          9.01         9.0    part of vdump_loop
+vdump_loop_ground             25.96        26.0   part of vdump_loop
+vdump_loop                    34.98        35.0   at cap xs1_vdump gnd
+vs1                           37.30        37.3   in coil xlc1
+cs1_return                    22.53        22.5   at cap vs1 gnd
+b3_to_q3_base                 10.29        10.3   in coil xlm
+c3                            9.60         9.6    at xs2_xq4 e
+c4_to_pin                     10.19        10.2   in coil xlc2
+c4_to_cout                    4.05         4.1    part of c4_to_rfout
+cout_to_rfout                 4.80         4.8    part of c4_to_rfout
+c4_to_rfout                   8.85         8.9    at cap rfout c4
+cd2_loop_top                  11.13        11.1   part of cd2_loop
+cd2_loop_bottom               3.57         3.6    part of cd2_loop
+cd2_loop                      14.70        14.7   at cap xs2_casd2 gnd
+vs2                           36.15        36.2   in coil xlc2
+cs2_return                    13.17        13.2   at cap vs2 gnd
+crail_loop_rail               46.13        46.1   part of crail_loop
+crail_loop_ground             23.49        23.5   part of crail_loop
+crail_loop                    69.62        69.6   at cap xgain_rail gnd
+gain_pin                      293.70       293.7  dc
+en_pin                        77.00        77.0   dc
+iref_mn0                      69.15        69.2   dc
+iref_pin                      76.60        76.6   dc
+vb2_stage2                    67.00        67.0   dc
+rk2_vcc                       38.50        38.5   dc
+cpg_pg                        17.12        17.1   dc
+vcc_spine                     112.00       112.0  part of cdec_loop
+vcc_stage2                    24.00        24.0   part of cdec_loop
+vcc_row                       60.00        60.0   dc
+vb1_stage1                    158.50       158.5  dc
+rk1_vb1                       32.00        32.0   dc
+vcc_rk1                       47.00        47.0   dc
+cdec_loop_supply              174.50       174.5  part of cdec_loop
+cdec_loop_ground              47.72        47.7   part of cdec_loop
+cdec_loop                     222.22       222.2  at cap vcc gnd
+============================  ===========  =====  ==========================
+
+The bias wires (``dc``) are counted along their centre lines without their
+via stacks. The spine runs from the vcc pin, and only its upper 43 um lie on
+cdec's loop.
+
 Checks
 ------
 
@@ -316,6 +525,14 @@ DRC deck with zero errors, LVS by Magic and netgen against
 ``build/netlist/lna_core.spice``, the extraction (capacitance only) that
 ``signoff/lna.toml`` simulates, the row core_vce_max on the core alone, and
 the planted layout fault. The fault draws re5's ground bar on Metal1 instead
-of Metal2, which shorts Q5's emitter resistors, and LVS catches it. Density
+of Metal2, which shorts Q5's emitter resistors, and LVS catches it.
+
+``tests/faults/cs1_on_distant_bus.patch`` is a planted layout slip for the
+benches that insert the logged routes. It ties cs1's bottom plate to ground
+only through a stack down to the bus at its foot, as before cs1 stood beside
+cdh, and logs the return that the script measures for that drawing, along
+the bus, up stage 2's Metal2 column and along the bars and plates to Le's gnd
+stack: cs1_return 90.9 um against 22.5 um. The patched core passes DRC and
+LVS. No ``[[fault]]`` entry runs it. Density
 and antenna rules are not run by that configuration. The rule faults met while
 drawing are listed in Rule faults met while drawing the core.

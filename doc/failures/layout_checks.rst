@@ -45,6 +45,22 @@ step ``layout/mark_layers.py``.
    * - M1.b
      - A 0.15 um notch between the en via stack and its connector.
      - The connector has the stack's width.
+   * - M1.f, M2.f, M3.f, M4.f
+     - The first ground planes under the caps stood 0.25 to 0.47 um from the
+       damping resistors' feed columns and near heads, where 0.6 um applies beside
+       metal wider than 5 um.
+     - Every plane keeps 0.6 um from other nets.
+   * - V1.b, V2.b, V3.b, V4.b, V1.b1
+     - A plane's via array met the tap bar's along the bar's edge, and Magic
+       set the two arrays' cuts out of step there.
+     - ``ground_plane`` keeps its vias 0.6 um inside the plane's edge, and
+       the bridge under rd2's foot carries metal without vias.
+   * - (LVS) casd1 on ground with rd1 swapped
+     - The plane under cs1 reached x = 197.6 um on Metal1, where rd1 drawn with
+       w and l swapped ends its far head, in the planted swapped-resistor
+       fault.
+     - The plane's Metal1 starts at x = 200.3 um, Metal2 alone reaching over
+       to cdh's plane.
    * - (LVS) rhigh and rppd not devices
      - Magic's GDS leaves EXTBlock off both resistor types and nSD off
        rhigh, and resistors flattened into the cell could not be found by the
