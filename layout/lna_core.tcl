@@ -602,7 +602,7 @@ proc draw_vs1 {} {
     report_route vs1 [expr {$drop + $along}] [expr {[metal_z 7] - [metal_z 6]}] {in coil xlc1}
     report_route cs1_return [plane_gap $plate $le_plate] [expr {[metal_z 5] - [metal_z 2]}] {at cap vs1 gnd}
 
-    # rs1 under cs1's foot, both heads stacked at its left end
+    # rs1 from the rail, partly under cs1, both heads stacked at its left end
     set x [expr {160.5 + $stage2_shift}]
     device rs1 rppd $x 243.65 0 {*}$rs1 {*}$res
     via_stack [expr {$x - 9.5}] 244.45 [expr {$x - 7.5}] 246.45 1 6
