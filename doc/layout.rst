@@ -121,7 +121,7 @@ edge:
        the side and from below. Metal1 to Metal4 lie under cdl, cd1 and cdh
        between the feed columns, Metal3 and Metal4 under cdump over re5's
        wiring, and Metal1 to Metal4 under cs1 (Metal1 and Metal2 only beside
-       vb2's riser).
+       vb2's riser, Metal2 alone along its left edge).
    * - Stage 2
      - cd2's plate, and cs2's plate, joined to it on Metal5 over rd2's feed
        column. Metal1 to Metal4 lie under both, joined on Metal2 to Metal4
@@ -401,9 +401,10 @@ TopMetal2 strip from the vs2 pin feeds the same corner.
 crail decouples the gain switch's upper rail, which carries the drivers'
 share of the casbd_hg and casbd_lg currents. That current returns through cdh
 and cdl to stage 1's ground, so crail stands under cdl and cd1 with its plate
-joined to theirs from below (20.4 um on Metal5 to Le's gnd stack). A
-TopMetal1 strap runs up from the drivers' end of the rail to its lower left
-corner, 41.7 um, because the gain switch lies 24 um below the cap.
+joined to theirs from below (20.4 um on Metal5 to Le's gnd stack). The
+rail side, from the first driver along the rail and up a TopMetal1 strap to
+the cap's lower left corner, is 41.7 um, because the gain switch lies about
+24 um below the cap.
 
 cdec (60 x 60 um) stays at the supply entry beside the vcc and gnd pins on
 the bottom edge. The stages' feeds (rs1, rs2, rdump and the dividers) reach
