@@ -11,7 +11,7 @@ T {rppd divider 2.6k over 10.4k, rho 0.8 at 0.1 ma} 110 -250 0 0 0.25 0.25 {}
 T {diode tracks the cascode's vbe} 140 -80 0 0 0.25 0.25 {}
 T {16 um cascode-base decoupling, small enough to keep its loop short} 610 -310 0 0 0.25 0.25 {}
 T {about 10 ohm, little noise into c1, k held by the short loop} 610 -130 0 0 0.25 0.25 {}
-T {about 200 ohm across lc1, widens the band over the corners} 1440 -310 0 0 0.25 0.25 {}
+T {about 130 ohm across lc1, widens the band over the corners} 1440 -310 0 0 0.25 0.25 {}
 T {20 ohm, keeps the other stage off lc1's return} 1740 -310 0 0 0.25 0.25 {}
 T {local decoupling of lc1's return} 2040 -310 0 0 0.25 0.25 {}
 N 1020 -170 1020 -270 {lab=c1}
@@ -118,8 +118,8 @@ C {devices/lab_pin.sym} 500 -250 3 0 {name=l17 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 500 -170 1 0 {name=l18 sig_type=std_logic lab=casd1}
 C {devices/lab_pin.sym} 500 -70 3 0 {name=l19 sig_type=std_logic lab=cas1}
 C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=rsh1
-w=1u
-l=0.54u
+w=1.5u
+l=0.5u
 model=rppd
 body=gnd
 spiceprefix=X

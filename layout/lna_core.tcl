@@ -425,7 +425,7 @@ proc draw_cascode1 {} {
     set rdh {w 20 l 0.5}
     set rdl {w 20 l 1.5}
     set rdump {w 20 l 0.5}
-    set rsh1 {w 1 l 0.54}
+    set rsh1 {w 1.5 l 0.5}
     set rt1 {w 0.5 l 4.84}
     set rl1 {w 0.5 l 20.2}
 
