@@ -14,11 +14,13 @@ resistance negative, so the K and Δ figures of the sign-off would never see
 an instability that this loop causes.
 
 The drawing keeps each loop short and measures it (Layout of the core,
-Cascode-base loops). ``make route-sweep`` adds the measured loops to the
-extracted core and looks for oscillation in three independent ways, in high
-and in low gain. K must stay at least 1.5 with 1.5 times every measured loop
-at fast_cold and fast_hot in both modes. Where it does not, the damping at
-the node is raised, not the loop's limit.
+Cascode-base loops), and it logs every other route that carries RF current
+with its place in the circuit. ``make route-sweep`` puts every logged route
+that has a place in the netlist in series in the extracted core, scales them
+together and looks for oscillation in three independent ways, in high and in
+low gain. K must stay at least 1.5 with 1.5 times every route at fast_cold and
+fast_hot in both modes. Where it does not, the damping at the node is raised,
+or the route is shortened or its cap enlarged, but the limit is kept.
 
 ========  ===========  ============  ======  =====================================
 Cap       Node         Loop          Return  Decouples
@@ -30,28 +32,53 @@ cdl       casbd_lg     casb_lg_loop  gnd     Qs's base, on in low gain
 cdump     xs1_vdump    vdump_loop    gnd     Qs's collector, on in low gain
 ========  ===========  ============  ======  =====================================
 
-The nodes are those of the extracted core. The script stops when a loop is
-missing from the layout's log or a cap is missing from the netlist or found
-twice there.
+The nodes are those of the extracted core. Beside these loops the log places
+the branches from c1 to the emitters of Q2a, Q2b and Qs, Q2a's collector
+branch to c2 and the link from c4 to cout, and the sweep takes whatever the
+log holds, so a route that the drawing adds is swept without a change to the
+script. The place is the last clause of each ``route`` line:
+
+======================  ===================================================  =====
+Place                   Route                                                Swept
+======================  ===================================================  =====
+``at cap NODE RETURN``  in series with the cap_cmim from NODE to RETURN, on  yes
+                        NODE's side
+``at DEVICE PIN``       in series with pin c, b or e of the npn13G2 DEVICE   yes
+``in coil NAME``        part of coil NAME's value (Layout of the core,       no
+                        Routes in series with the coils)
+``part of NAME``        a piece of route NAME, which holds its length        no
+``dc``                  carries DC only                                      no
+======================  ===================================================  =====
+
+The script stops when a line of the log cannot be read, no route has a place
+in the netlist, two routes share a place, or a place is found nowhere or more
+than once in the netlist.
 
 Method
 ------
 
-The run script reads the loops from the ``route`` lines that ``make layout``
-prints (in um at 1 pH/um) and copies the extracted netlist
-``build/extracted/lna_core.spice`` into every run folder with an inductor in
-series with each cap on the decoupled side, on a new node per cap
-(xs1_casd1_cd1 for cd1). Every other line of the netlist is kept as
-extracted. The inductance is 0, 1 and 1.5 times the measured loop, all loops
-scaled together. The coils are those of ``design/lna_coils.spice``, beside
-the core at the deck's top level. Every deck is run in high gain as it stands
-and in low gain with ``.param gain_high=0`` after its own line, as the
-sign-off's low-gain rows run it.
+The run script reads the ``route`` lines that ``make layout`` writes into
+``build/layout/lna_core.log`` (in um, at 1 pH/um) and copies the extracted
+netlist ``build/extracted/lna_core.spice`` into every run folder with an
+inductor in series at the place of each route, on a new node named after the
+route (xs1_casd1_cd1_loop for cd1_loop, xs1_c1_c1_q2b for the branch from c1
+to Q2b's emitter). Every other line of the netlist is kept as extracted. The
+inductance is 0, 1 and 1.5 times the logged length, all routes scaled
+together, so the run at 1 times simulates the netlist of the records
+(``build/routed/lna_core.spice``) and the run at 0 times the extracted core
+alone. The coils are those of ``design/lna_coils.spice``, beside the core at
+the deck's top level. Every deck is run in high gain as it stands and in low
+gain with ``.param gain_high=0`` after its own line, as the sign-off's
+low-gain rows run it.
 
-Stability factors
+Stability factors and match
    The sign-off testbench ``benches/sparam.sp`` itself, an ``.sp`` analysis
    from 1 to 150 GHz in 597 points, run on the variant core. The least Rollett
-   K and the largest \|Δ\| over the sweep are taken with ``vband.sparam``.
+   K and the largest \|Δ\| over the sweep, S21 at 60 GHz, the worst S11 and
+   S22 from 57 to 64 GHz and both −3 dB edges of S21 are taken with
+   ``vband.sparam``, as the sign-off takes them. The match and band figures
+   are printed for every run and not judged here. The rows at 1.5 times show
+   how far a row moves if the routes are longer than drawn.
 
 Enable edge
    A transient with EN low, then rising at 1 ns in 100 ps through 1 kΩ, as in
@@ -68,8 +95,10 @@ Enable edge
 Impedance probe
    An AC analysis from 1 to 300 GHz in 1197 points with EN high and the
    terminations of the enable-edge run. A 1 A AC current is injected at c1,
-   then at c3, so the node voltage is the impedance of the node to ground. The
-   frequencies where Im(Z) crosses zero with Re(Z) < 0 are listed. Such a
+   then at c2 and then at c3, so the node voltage is the impedance of the node
+   to ground. c1 stays Q1's own collector, because the routes there are placed
+   at the upper emitters, and c2 is the stage-1 load node at the core's pin.
+   The frequencies where Im(Z) crosses zero with Re(Z) < 0 are listed. Such a
    crossing hints at an internal oscillation but does not prove one, so it is
    reported and not judged.
 
@@ -84,7 +113,8 @@ The figures below come from the run of 2026-12-22 of ``python3
 benches/route/route.py --workers 2``, the script that ``make route-sweep``
 runs, on the extracted core of the drawn circuit with the gain step and the
 coils that ``make tune-coils`` set that day (27 min, two runs side by side).
-The loops it read from the drawing are cd1 14.2 pH, cd2 14.7 pH, casb_hg
+That version of the script placed the five decoupling loops only, and the
+loops it read from the drawing are cd1 14.2 pH, cd2 14.7 pH, casb_hg
 18.2 pH, casb_lg 19.8 pH and vdump 35.0 pH.
 
 =========  =====  =====  ========  ========  ===========  ========
@@ -199,8 +229,8 @@ The ringing decays at every scale. The impedance probe at fast_cold finds no
 crossing of Im(Z) with Re(Z) < 0 at c1 or c3 for any scale.
 
 cd1's loop is counted to the tap bar under Q1. Counted on to Le's gnd pin
-it is about 26.5 um, and ``make route-sweep`` with ``--loop=cd1=26.5`` gave
-K = 12.35 at 1 times and 7.62 at 1.5 times the loops at fast_cold (15.87 and
+it is about 26.5 um, and ``make route-sweep`` with cd1's loop at that length
+gave K = 12.35 at 1 times and 7.62 at 1.5 times the loops at fast_cold (15.87 and
 10.87 at tt), with the ringing decaying and no probe crossing in every run.
 
 On the first extracted core, with 26 x 26 um caps behind 13 Ω and loops of
@@ -215,43 +245,43 @@ Runs
 ``make route-sweep`` makes the layout, extracts it with ``signoff extract``
 and runs ``python3 benches/route/route.py``. The script executes 36 ngspice
 runs (two corners, two modes, three scales and three decks), at most three at
-a time and each on one thread, with a time-out of 900 s for the transient and
-300 s for the others. The decks are ``benches/sparam.sp`` and
-``benches/route/enable.sp`` and ``impedance.sp``, prepared as the sign-off
-prepares its own. Every run has its own folder under ``build/route/``, named
-after the corner, the mode, the scale and the deck
+a time unless ``--workers`` is given and each on one thread, with a time-out
+of 900 s for the transient and 300 s for the others. The decks are
+``benches/sparam.sp`` and ``benches/route/enable.sp`` and ``impedance.sp``,
+prepared as the sign-off prepares its own. Every run has its own folder under
+``build/route/``, named after the corner, the mode, the scale and the deck
 (``fast_cold_low_x1p5_enable``), which holds the variant core, the deck and
 the ngspice log. Every deck sets ``.options sparse``, and a run whose log does
 not report the sparse solver fails.
 
-The script prints the tables and writes ``build/route/results.csv`` with the
-mode of each run. It exits non-zero when a run fails or times out, a raw file
-or vector is missing, a figure is not finite, K is under 1.5 with 1.5 times
-the loops or under 1 anywhere, \|Δ\| is 1 or more, or the ringing does not
+The script prints the routes that it placed, the S-parameter, enable-edge
+and probe tables, and its run time, and it writes
+``build/route/results.csv`` with the mode of each run and the inductance of
+every route. It exits non-zero when a run fails or times out, a raw file or
+vector is missing, a figure is not finite, K is under 1.5 with 1.5 times the
+routes or under 1 anywhere, \|Δ\| is 1 or more, or the ringing does not
 decay.
 
 =====================  ==========================================================
 Option                 Use
 =====================  ==========================================================
-``--loop NAME=UM``     a loop length in um in place of the drawn one (cd1, cd2,
-                       casb_hg, casb_lg, vdump), repeated for several
+``--route NAME=UM``    a length in um in place of the logged one, NAME a logged
+                       route with an ``at`` place, repeated for several
 ``--corners LIST``     comma-separated sign-off corners, fast_cold,fast_hot unless
                        given
 ``--modes LIST``       high, low or both (the default)
-``--schematic``        ``build/netlist/lna_core.spice`` in place of the extracted
-                       core, with the caps found under their leaf names; every
-                       loop must then be given with ``--loop`` unless the layout's
-                       log holds it
+``--workers N``        ngspice runs side by side, 3 unless given
 =====================  ==========================================================
 
-A run on the schematic is a trial of the script, never the record.
+The places name the flat nodes and devices of the extracted core, so the
+script refuses ``--schematic`` and ``--no-routes``.
 
 Not covered
 -----------
 
 The following were not run:
 
-* inductance at the other decoupling caps (cs1, cs2, cb1, cb2, cdec, cpg and
-  the gain leaf's crail) and in series with the coupling caps cin, cm and cout
+* inductance of a route that the layout's log does not place in the netlist,
+  other than the coil routes, which are in the coil values
 * mutual inductance between routes, and between the routes and the coils
-* corners other than fast_cold and fast_hot
+* corners other than fast_cold and fast_hot, unless ``--corners`` is given

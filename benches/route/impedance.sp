@@ -1,4 +1,4 @@
-amber-vband route-inductance impedance probe at the cascode middle nodes
+amber-vband route-inductance impedance probe at c1, c2 and c3
 .include design/coil_2pi.spice
 .include design/lna_coils.spice
 
@@ -26,6 +26,7 @@ cmix rfout 0 30f
 
 * 1 A probes, one driven at a time, so the node voltage is the impedance
 iprobe1 0 xcore.xs1.c1 dc 0 ac 1
+iprobe2 0 c2 dc 0 ac 0
 iprobe3 0 xcore.xs2.c3 dc 0 ac 0
 
 .options sparse
@@ -35,6 +36,10 @@ set num_threads=1
 ac lin 1197 1e9 300e9
 write probe_c1.raw v(xcore.xs1.c1)
 alter @iprobe1[acmag]=0
+alter @iprobe2[acmag]=1
+ac lin 1197 1e9 300e9
+write probe_c2.raw v(c2)
+alter @iprobe2[acmag]=0
 alter @iprobe3[acmag]=1
 ac lin 1197 1e9 300e9
 write probe_c3.raw v(xcore.xs2.c3)
