@@ -252,7 +252,8 @@ prepared as the sign-off prepares its own. Every run has its own folder under
 ``build/route/``, named after the corner, the mode, the scale and the deck
 (``fast_cold_low_x1p5_enable``), which holds the variant core, the deck and
 the ngspice log. Every deck sets ``.options sparse``, and a run whose log does
-not report the sparse solver fails.
+not report the sparse solver fails. With ten routes placed and four runs side
+by side the sweep takes about 16 min, most of it in the twelve transients.
 
 The script prints the routes that it placed, the S-parameter, enable-edge
 and probe tables, and its run time, and it writes
