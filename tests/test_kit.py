@@ -106,4 +106,22 @@ def test_a_core_without_the_gain_pin_is_refused(tmp_path, monkeypatch):
     with pytest.raises(BenchError, match="no .subckt lna_core with a gain port"):
         kit.netlist(argparse.Namespace(schematic=False))
     old.write_text(FLAT.replace("in out vcc gnd", "in out gain vcc gnd", 1))
-    assert kit.netlist(argparse.Namespace(schematic=False)) == (old, True)
+    assert kit.netlist(argparse.Namespace(schematic=False, no_routes=True)) == (old, True)
+
+
+# the log and the routed copy are kept in tmp_path, so the test needs no layout
+def test_the_extracted_core_gets_its_logged_routes(tmp_path, monkeypatch):
+    core = tmp_path / "lna_core.spice"
+    core.write_text(FLAT.replace("in out vcc gnd", "in out gain vcc gnd", 1))
+    log = tmp_path / "lna_core.log"
+    log.write_text("route casb_loop 20.0 um (12.0 lateral, 8.0 in vias) at cap xs1_casb gnd\n"
+                   "route gain_pin 90.0 um (90.0 lateral, 0.00 in vias) dc\n")
+    monkeypatch.setattr(kit, "EXTRACTED", core)
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    monkeypatch.setattr(kit, "ROUTES", log)
+    monkeypatch.setattr(kit, "ROUTED", tmp_path / "routed" / "lna_core.spice")
+    path, extracted = kit.netlist(argparse.Namespace(schematic=False, no_routes=False))
+    assert (path, extracted) == (kit.ROUTED, True)
+    lines = path.read_text().splitlines()
+    at = lines.index("lroute_casb_loop xs1_casb xs1_casb_casb_loop 2e-11")
+    assert lines[at + 1] == "X3 xs1_casb_casb_loop gnd cap_cmim l=16u w=16u"

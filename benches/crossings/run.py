@@ -9,13 +9,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import (BenchError, crossing, deck, netlist, options, printed, rows,  # noqa: E402
-                 run_all, simulate, spiceinit, table)
+from kit import (EXTRACTED, ROUTED, BenchError, crossing, deck, netlist, options,  # noqa: E402
+                 printed, rows, run_all, simulate, spiceinit, table)
 from vband import sparam  # noqa: E402
 
 BUILD = ROOT / "build" / "crossings"
 CONFIG = ROOT / "signoff" / "lna.toml"
-WORKERS = 3
 TIMEOUTS = {"sparam": 300, "bias": 600}
 
 SPARAM = ("s21_60g_db", "s11_max_db", "s22_max_db", "f3db_low_ghz", "f3db_high_ghz", "k_min",
@@ -30,6 +29,15 @@ FIGURES = {
 # low-gain figures that the high-gain row judges where no low-gain row exists,
 # because their budget is the same in both modes
 SHARED = ("s11_max_db", "s22_max_db", "k_min", "delta_max")
+
+
+# the netlist as a record names it
+def described(path):
+    if path == ROUTED:
+        return f"extracted core with its logged routes in series ({path.relative_to(ROOT)})"
+    if path == EXTRACTED:
+        return f"extracted core without its routes ({path.relative_to(ROOT)})"
+    return f"schematic netlist ({path.relative_to(ROOT)})"
 
 
 # process at one end, then HBTs against the passives with the MOS typical
@@ -139,7 +147,7 @@ def main():
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
 
-    results, failures = run_all(decks, run, WORKERS)
+    results, failures = run_all(decks, run, chosen.workers)
 
     # verdicts
     missed = []
@@ -175,8 +183,8 @@ def main():
                     "verdict": verdict})
 
     # tables
-    print(f"crossings of the sign-off corners, {netlist_path.relative_to(ROOT)} with the coils, "
-          f"no mismatch")
+    print(f"crossings of the sign-off corners on the {described(netlist_path)} with the "
+          f"coils, no mismatch")
     for bench, mode in runs:
         names = FIGURES[(bench, mode)]
         limit_cells = []

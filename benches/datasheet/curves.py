@@ -14,14 +14,13 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import (CORNERS, EXTRACTED, BenchError, deck, printed, rows, run_all,  # noqa: E402
-                 simulate, spiceinit, table)
+from kit import (CORNERS, EXTRACTED, ROUTED, BenchError, deck, netlist, options,  # noqa: E402
+                 printed, rows, run_all, simulate, spiceinit, table)
 from vband import noise, sparam  # noqa: E402
 
 BUILD = ROOT / "build" / "datasheet"
 DOC = ROOT / "doc"
 LIMITS = ROOT / "signoff" / "lna.toml"
-WORKERS = 2
 R_SOURCE = 50.0
 
 BENCHES = {
@@ -70,6 +69,15 @@ def limits():
     if missing:
         raise BenchError(f"no limit for {', '.join(missing)} in {LIMITS.relative_to(ROOT)}")
     return found
+
+
+# the netlist as a record names it
+def described(path):
+    if path == ROUTED:
+        return f"extracted core with its logged routes in series ({path.relative_to(ROOT)})"
+    if path == EXTRACTED:
+        return f"extracted core without its routes ({path.relative_to(ROOT)})"
+    return f"schematic netlist ({path.relative_to(ROOT)})"
 
 
 # each run's folder, build/datasheet/<corner>/<bench>_<mode>
@@ -142,7 +150,7 @@ def mark(axis, figure_name, value):
                     color="black", linewidth=1.2)
 
 
-def plot_sparam(networks, limit, path):
+def plot_sparam(networks, limit, path, source):
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(5.5, 5.8), dpi=100,
                                 gridspec_kw={"height_ratios": (1.4, 1, 1)})
     panels = (("|S21| (dB)", (1, 0), "sparam.s21_60g_db"),
@@ -153,7 +161,7 @@ def plot_sparam(networks, limit, path):
             keep = (network.f >= PLOT_RANGE[0]) & (network.f <= PLOT_RANGE[1])
             axis.plot(network.f[keep] / 1e9, sparam.db(network.s[keep, row, column]),
                       color=COLOURS[corner], linewidth=1.2, linestyle=STYLES[mode],
-                      label=corner if mode == "high" else None)
+                      label=corner if mode == first(networks) else None)
         mark(axis, figure_name, limit[figure_name])
         axis.axvspan(sparam.MATCH_BAND[0] / 1e9, sparam.MATCH_BAND[1] / 1e9, color="0.9")
         axis.set_ylabel(title)
@@ -162,14 +170,14 @@ def plot_sparam(networks, limit, path):
     axes[0].legend(fontsize=7, ncol=3)
     axes[-1].set_xlabel("frequency (GHz)")
     axes[-1].set_xlim(PLOT_RANGE[0] / 1e9, PLOT_RANGE[1] / 1e9)
-    save(figure, path)
+    save(figure, path, source)
 
 
-def plot_nf(curves, limit, path):
+def plot_nf(curves, limit, path, source):
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
     for (corner, mode), (frequency, curve) in curves.items():
         axis.plot(frequency / 1e9, curve, color=COLOURS[corner], linewidth=1.2,
-                  linestyle=STYLES[mode], label=corner if mode == "high" else None)
+                  linestyle=STYLES[mode], label=corner if mode == first(curves) else None)
     axis.plot([], [], color="0.3", linestyle=STYLES["low"], label="low gain")
     mark(axis, "noise.nf_60g_db", limit["noise.nf_60g_db"])
     axis.axvspan(sparam.MATCH_BAND[0] / 1e9, sparam.MATCH_BAND[1] / 1e9, color="0.9")
@@ -177,70 +185,86 @@ def plot_nf(curves, limit, path):
     axis.set_ylabel("noise figure (dB)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, ncol=3)
-    save(figure, path)
+    save(figure, path, source)
 
 
-def save(figure, path):
+def first(curves):
+    return next(iter(curves))[1]
+
+
+def save(figure, path, source):
     figure.tight_layout()
-    figure.savefig(path, metadata={"Description": "made by make datasheet-curves "
-                                                  "(benches/datasheet/curves.py)"},
-                   pil_kwargs={"optimize": True})
+    made = f"made by make datasheet-curves (benches/datasheet/curves.py) on the {source}"
+    figure.savefig(path, metadata={"Description": made}, pil_kwargs={"optimize": True})
     plt.close(figure)
 
 
 def main():
+    chosen = options("S-parameter and noise curves and port levels of the extracted core with "
+                     "its routes, in both gain modes at the sign-off corners",
+                     tuple(CORNERS)).parse_args()
     spiceinit()
     limit = limits()
-    decks = {(corner, bench, mode): deck(source, values, netlist=EXTRACTED, extracted=True,
+    path, extracted = netlist(chosen)
+    source = described(path)
+    corners = {corner: CORNERS[corner] for corner in chosen.corners}
+    modes = {bench: [mode for mode in MODES[bench] if mode in chosen.modes] for bench in BENCHES}
+    decks = {(corner, bench, mode): deck(bench_path, values, netlist=path, extracted=extracted,
                                          mode=mode)
-             for corner, values in CORNERS.items() for bench, source in BENCHES.items()
-             for mode in MODES[bench]}
+             for corner, values in corners.items() for bench, bench_path in BENCHES.items()
+             for mode in modes[bench]}
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
 
-    outputs, failures = run_all(decks, run, WORKERS)
+    outputs, failures = run_all(decks, run, chosen.workers)
     if failures:
         raise BenchError("runs that failed:\n" + "\n".join(f"  {line}" for line in failures))
 
     # figures
     networks, curves, records = {}, {}, []
-    for mode in MODES["sparam"]:
-        for corner, values in CORNERS.items():
+    for mode in modes["sparam"]:
+        for corner, values in corners.items():
             networks[(corner, mode)], sparams = sparam_figures(corner, mode)
             curves[(corner, mode)], noises = noise_figures(corner, mode)
             ports = (port_figures(corner, outputs[(corner, "ports", mode)])
-                     if mode in MODES["ports"] else {})
+                     if mode in modes["ports"] else {})
             record = {"corner": corner, "mode": mode, "hbt": values["hbt"], "res": values["res"],
                       "mos": values["mos"], "vcc_v": values["vdd"], "temp_c": values["temp"],
                       **sparams, **noises, **ports}
             records.append({column: record[column] for column in COLUMNS if column in record})
 
-    # plots
-    plot_sparam(networks, limit, DOC / "datasheet_sparam.png")
-    plot_nf(curves, limit, DOC / "datasheet_nf.png")
+    # plots, into the datasheet for a whole record of the routed core only
+    whole = (path == ROUTED and list(corners) == list(CORNERS)
+             and modes["sparam"] == list(MODES["sparam"]))
+    pictures = DOC if whole else BUILD
+    plot_sparam(networks, limit, pictures / "datasheet_sparam.png", source)
+    plot_nf(curves, limit, pictures / "datasheet_nf.png", source)
 
     # table
-    path = BUILD / "figures.csv"
-    with open(path, "w", newline="") as handle:
+    table_path = BUILD / "figures.csv"
+    with open(table_path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, restval="")
         writer.writeheader()
         for record in records:
             writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
                              for key, value in record.items()})
 
-    print("extracted core with the coil models at the sign-off corners")
-    for mode in MODES["sparam"]:
-        chosen = [record for record in records if record["mode"] == mode]
+    print(f"{source} with the coil models at the sign-off corners")
+    for mode in modes["sparam"]:
+        own = [record for record in records if record["mode"] == mode]
         shown = [column for column in COLUMNS[2:] if column not in ("hbt", "res", "mos")
-                 and column in chosen[0]]
-        lines = [[f"figure, {mode} gain", *CORNERS]]
+                 and column in own[0]]
+        lines = [[f"figure, {mode} gain", *corners]]
         for column in shown:
-            lines.append([column, *(f"{record[column]:.4g}" for record in chosen)])
+            lines.append([column, *(f"{record[column]:.4g}" for record in own)])
         print(table(lines))
-    print(f"wrote {path.relative_to(ROOT)}")
+    print(f"wrote {table_path.relative_to(ROOT)}")
     for name in ("datasheet_sparam.png", "datasheet_nf.png"):
-        size = (DOC / name).stat().st_size
-        print(f"wrote doc/{name} ({size / 1000:.0f} kB)")
+        picture = pictures / name
+        print(f"wrote {picture.relative_to(ROOT)} ({picture.stat().st_size / 1000:.0f} kB)")
+    if not whole:
+        print("the datasheet's pictures take only a whole record of the routed core in both "
+              "modes, so these went into the build folder")
 
 
 if __name__ == "__main__":

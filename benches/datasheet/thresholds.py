@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import csv
 import re
 import shutil
@@ -9,15 +10,15 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import (CORNERS, EXTRACTED, SCHEMATIC, BenchError, deck, flat, run_all,  # noqa: E402
-                 simulate, spiceinit, table)
+from kit import (CORNERS, EXTRACTED, ROUTED, BenchError, deck, flat, netlist,  # noqa: E402
+                 run_all, simulate, spiceinit, table)
 from vband import rawfile  # noqa: E402
 from vband.thresholds import (MARGIN, ThresholdError, position, reading,  # noqa: E402
                               thresholds, worst)
 
 BENCH = ROOT / "benches" / "datasheet" / "thresholds.sp"
 BUILD = ROOT / "build" / "ports"
-NETLISTS = {"schematic": SCHEMATIC, "extracted": EXTRACTED}
+NETLISTS = ("schematic", "extracted")
 WORKERS = 2
 TIMEOUT = 300
 
@@ -43,6 +44,15 @@ write {name}_open.raw
 # ngspice falls back to a transient for an operating point that fails, and
 # says so only in its log
 FALLBACK = re.compile(r"Transient op", re.IGNORECASE)
+
+
+# the netlist as a record names it
+def described(path):
+    if path == ROUTED:
+        return f"extracted core with its logged routes in series ({path.relative_to(ROOT)})"
+    if path == EXTRACTED:
+        return f"extracted core without its routes ({path.relative_to(ROOT)})"
+    return f"schematic netlist ({path.relative_to(ROOT)})"
 
 
 def probe(name, extracted):
@@ -134,14 +144,14 @@ def corner_result(corner, extracted):
 def main(argv):
     if len(argv) != 1 or argv[0] not in NETLISTS:
         raise BenchError(f"usage: thresholds.py {'|'.join(NETLISTS)}")
-    netlist = NETLISTS[argv[0]]
-    extracted = argv[0] == "extracted"
     spiceinit()
+    path, extracted = netlist(argparse.Namespace(schematic=argv[0] == "schematic",
+                                                 no_routes=False))
     jobs = {}
     for corner in CORNERS:
-        jobs[(corner, "sweeps")] = prepared(corner, netlist, extracted)
+        jobs[(corner, "sweeps")] = prepared(corner, path, extracted)
         for pin in OPEN:
-            jobs[(corner, f"{pin}_open")] = prepared(corner, netlist, extracted, opened=pin)
+            jobs[(corner, f"{pin}_open")] = prepared(corner, path, extracted, opened=pin)
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
 
@@ -150,22 +160,22 @@ def main(argv):
         raise BenchError("runs that failed:\n" + "\n".join(f"  {line}" for line in failures))
     records = [corner_result(corner, extracted) for corner in CORNERS]
 
-    path = BUILD / "thresholds.csv"
-    with open(path, "w", newline="") as handle:
+    table_path = BUILD / "thresholds.csv"
+    with open(table_path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
         for record in records:
             writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
                              for key, value in record.items()})
 
-    print(f"GAIN and EN swept from 0 V to VCC through 1 kohm, {argv[0]} "
-          f"{netlist.relative_to(ROOT)}, margin {MARGIN:g} of the swing")
+    print(f"GAIN and EN swept from 0 V to VCC through 1 kohm on the {described(path)}, "
+          f"margin {MARGIN:g} of the swing")
     lines = [list(COLUMNS)]
     for record in records:
         lines.append([f"{record[column]:.3f}" if isinstance(record[column], float)
                       else record[column] for column in COLUMNS])
     print(table(lines))
-    print(f"wrote {path.relative_to(ROOT)}")
+    print(f"wrote {table_path.relative_to(ROOT)}")
 
     wrong = [f"{record['corner']}: GAIN open reads {record['gain_open_reads']}"
              for record in records if record["gain_open_reads"] != "high"]

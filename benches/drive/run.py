@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import (CORNERS, BenchError, deck, netlist, options, rows, run_all,  # noqa: E402
-                 simulate, spiceinit, table, transistors)
+from kit import (CORNERS, EXTRACTED, ROUTED, BenchError, deck, netlist, options,  # noqa: E402
+                 rows, run_all, simulate, spiceinit, table, transistors)
 from vband import drive, model, rawfile  # noqa: E402
 from vband.function import (F_TONE, FunctionError, available_dbm, source_peak,  # noqa: E402
                             tone_gain_db, tone_phasor)
@@ -51,6 +51,15 @@ DEVICES = ("xs1_xq1", "xs1_xq2a", "xs1_xq2b", "xs1_xqs", "xs1_xqd1", "xs2_xq3", 
 DRIFT_LIMIT = 5e-3
 
 
+# the netlist as a record names it
+def described(path):
+    if path == ROUTED:
+        return f"extracted core with its logged routes in series ({path.relative_to(ROOT)})"
+    if path == EXTRACTED:
+        return f"extracted core without its routes ({path.relative_to(ROOT)})"
+    return f"schematic netlist ({path.relative_to(ROOT)})"
+
+
 def limit():
     for row in rows(CONFIG):
         if row.get("name") == ROW:
@@ -66,7 +75,9 @@ def coarse(mode):
 
 
 # a net of the core as the deck sees it: a port becomes the net wired to it
-# at the xcore instance, an inner net is probed as xcore.net
+# at the xcore instance, an inner net is probed as xcore.net. The pins are
+# read from the netlist that is simulated, so a route logged at a pin leaves
+# Vce on the device's own node behind it (xs1_c1_c1_q2b for Q2b's emitter).
 def probes(text, ports, found):
     instance = re.search(r"^xcore\s+(.*?)\s+lna_core\s*$", text, flags=re.M | re.I)
     if not instance:
@@ -243,7 +254,9 @@ def main():
     BUILD.mkdir(parents=True)
 
     names = sorted(pairs)
-    print(f"npn13G2 of {netlist_path.relative_to(ROOT)}: {', '.join(names)}")
+    print(f"npn13G2 of the {described(netlist_path)}, Vce between these nets:")
+    print(table([["device", "collector", "emitter"],
+                 *([name, pairs[name][0], pairs[name][1] or "0"] for name in names)]))
     records = batch([(corner, mode, pin) for mode in chosen.modes for pin in reversed(coarse(mode))
                      for corner in chosen.corners], jobs, chosen.workers)
     while True:

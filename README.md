@@ -129,7 +129,7 @@ that CI does not make.
 |---|---|
 | `make technique` | current density and emitter count against NFmin and Zopt (doc/technique.rst) |
 | `make friis` | gain and noise budget from block runs of the schematic leaves at tt and slow_hot (doc/friis.rst) |
-| `make route-sweep` | K, ringing and probe impedance with 0, 1 and 1.5 times every measured decoupling loop on the extracted core, in both gain modes at fast_cold and fast_hot (Route inductance at the decoupling caps) |
+| `make route-sweep` | K, match, band edges, ringing and probe impedance with 0, 1 and 1.5 times every route that the layout logs with a place in the netlist, in series in the extracted core, in both gain modes at fast_cold and fast_hot (Route inductance at the decoupling caps) |
 | `make noise-resistors` | shows that rhigh and rppd make thermal noise in `.noise` (doc/noise.rst) |
 | `make tune-coils` | the search that sets the coils on the extracted core in high gain at the corners and the worst crossings, then holds the match and the band with every coil at 0.97 and 1.03 times its value (Layout of the core, Routes in series with the coils) |
 | `make coil-tolerance` | the binding rows and S22 at the five corners with every coil at 0.97, 1.00 and 1.03 times its value (Coil tolerance) |
@@ -138,8 +138,8 @@ that CI does not make.
 | `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V (doc/bias.rst) |
 | `make model` | compiles the Verilog-A model `model/lna.va` with OpenVAF into `build/model/lna.osdi` |
 | `make linearity` | fits the model at the five corners and records gain against input power, P1dB and IIP3 from it (doc/linearity.rst, doc/model.rst) |
-| `make datasheet-curves` | S-parameter and noise curves of the extracted core in both gain modes and its port levels, at the five corners (doc/datasheet.rst) |
-| `make ports` | switching thresholds and open-pin states of GAIN and EN on the extracted core at the five corners (doc/ports.rst) |
+| `make datasheet-curves` | S-parameter and noise curves of the extracted core with its routes in both gain modes and its port levels, at the five corners (doc/datasheet.rst) |
+| `make ports` | switching thresholds and open-pin states of GAIN and EN on the extracted core with its routes at the five corners (doc/ports.rst) |
 
 ## Tools
 
