@@ -177,6 +177,15 @@ def netlist(arguments):
 ROUTED = ROOT / "build" / "routed" / "lna_core.spice"
 
 
+# the netlist as a record names it
+def described(path):
+    if path == ROUTED:
+        return f"extracted core with its logged routes in series ({path.relative_to(ROOT)})"
+    if path == EXTRACTED:
+        return f"extracted core without its routes ({path.relative_to(ROOT)})"
+    return f"schematic netlist ({path.relative_to(ROOT)})"
+
+
 def drawn_routes():
     from vband import routes
 
@@ -312,66 +321,12 @@ def transistors(text, top="lna_core", model="npn13g2", name="netlist"):
     return cells[top]["ports"], found
 
 
-# each decoupling cap gets its loop inductance in series on the decoupled side,
-# on a new node named after the loop; every other line is kept as it is.
-# caps maps a loop to its (decoupled node, return node).
-def decoupled(text, caps, inductance, name="netlist"):
-    lines = []
-    found = set()
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        lowered = [word.lower() for word in words]
-        if not words or not lowered[0].startswith("x") or "cap_cmim" not in lowered:
-            lines.append(line)
-            continue
-        pins = lowered[1:lowered.index("cap_cmim")]
-        for loop, (node, return_node) in caps.items():
-            if sorted(pins) != sorted((node, return_node)):
-                continue
-            if loop in found:
-                raise BenchError(f"{name}, line {number}: a second cap from {node} to "
-                                 f"{return_node}")
-            inner = f"{node}_{loop}"
-            if re.search(rf"(?<![\w.]){re.escape(inner)}(?![\w.])", text, flags=re.I):
-                raise BenchError(f"{name}: the node {inner} exists already")
-            pieces = re.split(r"(\s+)", line)
-            start = 2 if pieces[0] == "" else 0
-            pieces[start + 2 * (1 + pins.index(node))] = inner
-            lines.append(f"lroute_{loop} {node} {inner} {inductance[loop]:.6g}")
-            line = "".join(pieces)
-            found.add(loop)
-        lines.append(line)
-    missing = [loop for loop in caps if loop not in found]
-    if missing:
-        raise BenchError(f"{name}: no decoupling cap for {', '.join(missing)} "
-                         f"({', '.join(caps[loop][0] for loop in missing)})")
-    return "\n".join(lines) + "\n"
-
-
 # the testbenches probe devices under their flat names (@q.xcore.xs1_xq1.qnpn13g2),
 # which a run on the schematic reaches as @q.xcore.xs1.xq1.qnpn13g2
 def nested(text, top="xcore"):
     return re.sub(rf"(@[a-z]\.{top}\.)((?:x[a-z0-9]+_)+x[a-z0-9]+)(?=\.)",
                   lambda match: match.group(1) + match.group(2).replace("_x", ".x"), text,
                   flags=re.M | re.I)
-
-
-# the layout run prints "route NAME LENGTH um (...)" for every route it measures
-def routes():
-    if not ROUTES.is_file():
-        raise BenchError(f"{ROUTES.relative_to(ROOT)} not found, run make layout")
-    found = {}
-    for line in ROUTES.read_text().splitlines():
-        if not line.startswith("route "):
-            continue
-        match = re.match(r"route (\S+) (\S+) um\b", line)
-        if not match:
-            raise BenchError(f"{ROUTES.relative_to(ROOT)}: cannot read {line!r}")
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{ROUTES.relative_to(ROOT)}: cannot read {line!r}")
-    return found
 
 
 def folder(path):

@@ -71,24 +71,6 @@ def test_transistors_refuse_a_missing_top_or_device():
         kit.transistors(HIERARCHY.replace("xs1 in gnd out", "xs1 in out"))
 
 
-def test_decoupled_puts_each_loop_on_its_own_cap():
-    caps = {"casb": ("xs1_casb", "gnd"), "vdump": ("xs1_vdump", "gnd")}
-    text = kit.decoupled(FLAT, caps, {"casb": 20e-12, "vdump": 30e-12})
-    lines = text.splitlines()
-    at = lines.index("lroute_casb xs1_casb xs1_casb_casb 2e-11")
-    assert lines[at + 1] == "X3 xs1_casb_casb gnd cap_cmim l=16u w=16u"
-    at = lines.index("lroute_vdump xs1_vdump xs1_vdump_vdump 3e-11")
-    assert lines[at + 1] == "X4 xs1_vdump_vdump gnd cap_cmim l=16u w=16u"
-
-
-def test_decoupled_refuses_a_missing_or_second_cap():
-    with pytest.raises(BenchError, match="no decoupling cap for hg"):
-        kit.decoupled(FLAT, {"hg": ("casbd_hg", "gnd")}, {"hg": 1e-12})
-    twice = FLAT.replace("X4 xs1_vdump", "X4 xs1_casb")
-    with pytest.raises(BenchError, match="second cap"):
-        kit.decoupled(twice, {"casb": ("xs1_casb", "gnd")}, {"casb": 1e-12})
-
-
 def test_names_keep_the_listed_order_and_refuse_others():
     chosen = kit.names(("tt", "slow_hot", "fast_cold"))
     assert chosen("fast_cold,tt") == ["tt", "fast_cold"]
@@ -107,3 +89,21 @@ def test_a_core_without_the_gain_pin_is_refused(tmp_path, monkeypatch):
         kit.netlist(argparse.Namespace(schematic=False))
     old.write_text(FLAT.replace("in out vcc gnd", "in out gain vcc gnd", 1))
     assert kit.netlist(argparse.Namespace(schematic=False, no_routes=True)) == (old, True)
+
+
+# the log and the routed copy are kept in tmp_path, so the test needs no layout
+def test_the_extracted_core_gets_its_logged_routes(tmp_path, monkeypatch):
+    core = tmp_path / "lna_core.spice"
+    core.write_text(FLAT.replace("in out vcc gnd", "in out gain vcc gnd", 1))
+    log = tmp_path / "lna_core.log"
+    log.write_text("route casb_loop 20.0 um (12.0 lateral, 8.0 in vias) at cap xs1_casb gnd\n"
+                   "route gain_pin 90.0 um (90.0 lateral, 0.00 in vias) dc\n")
+    monkeypatch.setattr(kit, "EXTRACTED", core)
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    monkeypatch.setattr(kit, "ROUTES", log)
+    monkeypatch.setattr(kit, "ROUTED", tmp_path / "routed" / "lna_core.spice")
+    path, extracted = kit.netlist(argparse.Namespace(schematic=False, no_routes=False))
+    assert (path, extracted) == (kit.ROUTED, True)
+    lines = path.read_text().splitlines()
+    at = lines.index("lroute_casb_loop xs1_casb xs1_casb_casb_loop 2e-11")
+    assert lines[at + 1] == "X3 xs1_casb_casb_loop gnd cap_cmim l=16u w=16u"

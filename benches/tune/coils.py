@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import COILS, ROUTES, BenchError, CORNERS, coil_run, crossing, netlist  # noqa: E402
-from kit import drawn_routes, options, run_all, spiceinit, table  # noqa: E402
+from kit import COILS, ROUTED, ROUTES, BenchError, CORNERS, coil_run, crossing  # noqa: E402
+from kit import described, drawn_routes, netlist, options, run_all, spiceinit, table  # noqa: E402
 from vband import coil  # noqa: E402
 from vband.tolerance import HELD, deciding, held_margins  # noqa: E402
 
@@ -56,8 +56,8 @@ NOMINAL_KEEP = 0.5
 
 
 def arguments():
-    parser = options("the coil search on the extracted core in high gain", tuple(CORNERS),
-                     modes=("high",))
+    parser = options("the coil search on the extracted core with its routes in high gain",
+                     tuple(CORNERS), modes=("high",))
     parser.add_argument("--no-s22", action="store_true",
                         help="drop the term that holds S22 near its target")
     parser.add_argument("--no-tolerance", action="store_true",
@@ -90,7 +90,7 @@ def floors():
 
 def coils_text(values, netlist_path):
     lines = [f"* the coils beside the drawn core, written by {GENERATOR}",
-             f"* on {netlist_path.relative_to(ROOT)}. rs sets the whole model's Q to 12 at "
+             f"* on the {described(netlist_path)}. rs sets the whole model's Q to 12 at "
              f"60 GHz",
              "* (python3 -m vband.coil gives rs for a value). Each l is the whole series",
              "* inductance, the drawn routes to the core's pins included (Layout of the core,",
@@ -263,8 +263,9 @@ def main():
     reference = search(start, least, nominal_jobs(corners), setting, chosen.evaluations,
                        s22_weight)
     reference_s21 = reference["results"][(NOISE_CORNER, 1.0)]["s21_60g_db"]
-    print(f"without the tolerance: {reference['count']} coil sets on "
-          f"{netlist_path.relative_to(ROOT)}, least margin {min(margins(reference['results'])):.3f}")
+    print(f"without the tolerance: {reference['count']} coil sets on the "
+          f"{described(netlist_path)}, least margin "
+          f"{min(margins(reference['results'])):.3f}")
     print_values(reference["values"], start, least)
     chosen_set = reference
 
@@ -324,7 +325,7 @@ def main():
         raise BenchError("a binding row misses, no coils written:\n  "
                          + "\n  ".join(failed))
 
-    target = COILS if extracted else BUILD / "lna_coils.spice"
+    target = COILS if netlist_path == ROUTED else BUILD / "lna_coils.spice"
     target.write_text(coils_text(chosen_set["values"], netlist_path))
     print(f"wrote {target.relative_to(ROOT)}")
 

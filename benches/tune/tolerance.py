@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import COILS, CORNERS, BenchError, coil_run, netlist, options, rows  # noqa: E402
+from kit import COILS, CORNERS, ROUTED, BenchError, coil_run, described, netlist  # noqa: E402
+from kit import options, rows  # noqa: E402
 from kit import run_all, spiceinit, table  # noqa: E402
 from vband import coil  # noqa: E402
 from vband.tolerance import margin  # noqa: E402
@@ -102,7 +103,7 @@ def record(results, judged, corners, source, netlist_path):
                           f"{factor:.2f}", *cells(results, judged[name], corners, factor, " *")])
     when = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     intro = textwrap.fill(f"The record below comes from ``make coil-tolerance`` at commit "
-                          f"``{source}`` on {when}, on ``{netlist_path.relative_to(ROOT)}`` in "
+                          f"``{source}`` on {when}, on the {described(netlist_path)} in "
                           f"high gain. A figure marked with an asterisk misses its limit.", 78,
                           break_on_hyphens=False)
     return f"{intro}\n\n{simple(lines)}\n"
@@ -141,8 +142,8 @@ def main():
         results.setdefault((corner, factor), {}).update(figures)
 
     # table and results file
-    print(f"every coil of {COILS.relative_to(ROOT)} scaled with its rs, "
-          f"{netlist_path.relative_to(ROOT)}, high gain")
+    print(f"every coil of {COILS.relative_to(ROOT)} scaled with its rs, on the "
+          f"{described(netlist_path)}, high gain")
     lines = [["row", "limit", "coils", *chosen.corners]]
     for name in RECORDED:
         for factor in FACTORS:
@@ -162,15 +163,15 @@ def main():
                                  bound(row), verdict])
     print(f"wrote {path.relative_to(ROOT)}")
 
-    # the page takes only a whole record of the extracted core
+    # the page takes only a whole record of the extracted core with its routes
     text = record(results, judged, chosen.corners, commit(), netlist_path)
-    if extracted and chosen.corners == list(CORNERS):
+    if netlist_path == ROUTED and chosen.corners == list(CORNERS):
         place(PAGE, text)
         print(f"wrote the record into {PAGE.relative_to(ROOT)}")
     else:
         (BUILD / "record.rst").write_text(text)
         print(f"wrote {(BUILD / 'record.rst').relative_to(ROOT)}, not the page, because the run "
-              f"took {'the schematic' if not extracted else 'some corners only'}")
+              f"took {'some corners only' if netlist_path == ROUTED else 'another netlist'}")
 
     missed = [f"{name} at {corner}, coils x{factor:.2f}: {results[(corner, factor)][row['figure']]:.4g}"
               f" ({bound(row)})" for (corner, factor) in sorted(results)
