@@ -9,6 +9,7 @@ route cd1_loop_base 11.13 um (5.74 lateral, 5.39 in vias) part of cd1_loop
 route cd1_loop 14.22 um (5.74 lateral, 8.48 in vias) at cap xs1_casd1 gnd
 route c1_q2b 24.11 um (23.15 lateral, 0.96 in vias) at xs1_xq2b e
 route c2_q2a 14.58 um (4.39 lateral, 10.19 in vias) at xs1_xq2a c
+route rsh1_strip 59.70 um (49.51 lateral, 10.19 in vias) at res vs1 c2
 route gain_pin 293.70 um (293.70 lateral, 0.00 in vias) dc
 """
 
@@ -16,6 +17,8 @@ NETLIST = """\
 .subckt lna_core c2 gnd
 X34 xs1_casd1 gnd cap_cmim l=16u w=16u
 X9 vs2 gnd cap_cmim l=30u w=30u
+X50 vs1 c2 gnd rppd l=0.5u w=1.5u
+X51 vs1 c2 cap_cmim l=2u w=2u
 Xs1_Xq2a c2 xs1_cas1 xs1_c1 gnd npn13g2 nx=2
 Xs1_Xq2b c2 xs1_casb_hg
 + xs1_c1 gnd npn13g2 nx=6
@@ -35,8 +38,9 @@ def test_parse_places_and_lengths():
     assert found["c1_q2b"].place == ("pin", "xs1_xq2b", "e")
     assert found["gain_pin"].place == ("dc",)
     assert found["c1_q2b"].inductance == pytest.approx(24.11e-12)
+    assert found["rsh1_strip"].place == ("res", "vs1", "c2")
     assert [route.name for route in routes.simulated(list(found.values()))] == \
-        ["cd1_loop", "c1_q2b", "c2_q2a"]
+        ["cd1_loop", "c1_q2b", "c2_q2a", "rsh1_strip"]
 
 
 @pytest.mark.parametrize("line", [
@@ -84,7 +88,11 @@ def test_insert_puts_each_route_in_series_at_its_place():
     assert ["Xs1_Xq2a", "c2_c2_q2a", "xs1_cas1", "xs1_c1", "gnd", "npn13g2", "nx=2"] in words
     # the other cap and the coil route are left alone
     assert ["X9", "vs2", "gnd", "cap_cmim", "l=30u", "w=30u"] in words
-    assert sum(line[0].startswith("lroute_") for line in words if line) == 3
+    # the resistor's body pin stays, and the cap between the same nets is left alone
+    assert ["lroute_rsh1_strip", "vs1", "vs1_rsh1_strip", "5.97e-11"] in words
+    assert ["X50", "vs1_rsh1_strip", "c2", "gnd", "rppd", "l=0.5u", "w=1.5u"] in words
+    assert ["X51", "vs1", "c2", "cap_cmim", "l=2u", "w=2u"] in words
+    assert sum(line[0].startswith("lroute_") for line in words if line) == 4
 
 
 def test_insert_scales_every_route():
