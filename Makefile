@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
-BENCHES := sparam noise routes bias function enable model
+BENCHES := sparam noise routes routes_tone bias function enable model
 
 .PHONY: all typical test pytest signoff noise-resistors bias-spread clean
 

@@ -472,6 +472,8 @@ proc draw_cascode1 {} {
     paint_box metal1 [expr {$x2a - 0.875}] 297.12 [expr {$x2a + 1.755}] 298.08
     via_stack [expr {$x2a - 0.875}] 296.6 [expr {$x2a + 0.725}] 298.6 1 4
     paint_box metal4 [expr {$x2a - 0.875}] 298.0 [expr {192.0 + $stage2_shift}] 299.6
+    set strip [expr {(192.0 + $stage2_shift) - ($x2a - 0.875) + ($x2a + 1.755) - ($x2a - 0.875)}]
+    report_route rsh1_strip $strip [metal_z 7] {at res vs1 c2}
 
     # casb_lg: rdl in the gap right of qs, cdl over q1; its feed column
     # carries casbd_lg down to the gain switch
@@ -764,6 +766,8 @@ proc draw_stage2 {} {
     paint_box m1 216.61 297.12 220.8 298.08
     via_stack 218.9 296.5 220.8 299.0 1 6
     paint_box m6 218.9 290.0 224.0 299.0
+    set strip [expr {(298.08 - ($y0 + 1.02)) + (220.8 - 216.61) + (224.0 - 218.9)}]
+    report_route rsh2_strip $strip [metal_z 7] {at res vs2 c4}
 }
 
 # hand-offs from the bias to both stages, not moved with stage 2

@@ -9,6 +9,7 @@ from pathlib import Path
 PH_PER_UM = 1.0
 
 PINS = {"c": 0, "b": 1, "e": 2}
+TWO_PINS = {"cap": ("cap_cmim",), "res": ("rppd", "rhigh", "rsil")}
 
 
 class RouteError(Exception):
@@ -27,7 +28,7 @@ class Route:
 
     @property
     def simulated(self) -> bool:
-        return self.place[0] in ("cap", "pin")
+        return self.place[0] in ("cap", "res", "pin")
 
 
 _LINE = re.compile(r"^route (\S+) (\S+) um \(([^)]*)\)\s*(.*)$")
@@ -35,8 +36,8 @@ _LINE = re.compile(r"^route (\S+) (\S+) um \(([^)]*)\)\s*(.*)$")
 
 def _place(clause: str) -> tuple[str, ...]:
     words = clause.lower().split()
-    if len(words) == 4 and words[:2] == ["at", "cap"]:
-        return ("cap", words[2], words[3])
+    if len(words) == 4 and words[0] == "at" and words[1] in ("cap", "res"):
+        return (words[1], words[2], words[3])
     if len(words) == 3 and words[0] == "at" and words[2] in PINS:
         return ("pin", words[1], words[2])
     if len(words) == 3 and words[:2] == ["in", "coil"]:
@@ -49,8 +50,8 @@ def _place(clause: str) -> tuple[str, ...]:
 
 
 # every "route NAME LENGTH um (...) PLACE" line of the layout's log, each
-# with one place: at cap NODE RETURN, at DEVICE c|b|e, in coil NAME,
-# part of NAME or dc
+# with one place: at cap NODE RETURN, at res NODE RETURN, at DEVICE c|b|e,
+# in coil NAME, part of NAME or dc
 def parse(text: str, name: str = "route log") -> list[Route]:
     found: dict[str, Route] = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -110,10 +111,12 @@ def _matches(words: list[str], place: tuple[str, ...]) -> int | None:
     if not lowered or not lowered[0].startswith("x"):
         return None
     plain = [word for word in lowered[1:] if "=" not in word]
-    if place[0] == "cap":
-        if "cap_cmim" not in plain:
+    if place[0] in TWO_PINS:
+        models = [word for word in plain if word in TWO_PINS[place[0]]]
+        if len(models) != 1:
             return None
-        pins = plain[:plain.index("cap_cmim")]
+        # a resistor's third pin is its body
+        pins = plain[:plain.index(models[0])][:2]
         if len(pins) == 2 and sorted(pins) == sorted(place[1:]):
             return 1 + pins.index(place[1])
         return None
@@ -132,7 +135,7 @@ def insert(text: str, routes: list[Route], scale: float = 1.0,
         raise RouteError("no route has a place in the netlist")
     taken: dict[tuple[str, ...], str] = {}
     for route in wanted:
-        key = route.place if route.place[0] == "pin" else ("cap", *sorted(route.place[1:]))
+        key = route.place if route.place[0] == "pin" else (route.place[0], *sorted(route.place[1:]))
         if key in taken:
             raise RouteError(f"{route.name} and {taken[key]} share the place "
                              f"{' '.join(route.place)}")

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kit import GAINS, BenchError, gain, ngspice, parts, spiceinit  # noqa: E402
-from vband import noise, routes, sparam  # noqa: E402
+from vband import function, noise, routes, sparam  # noqa: E402
 
 LOG = ROOT / "build" / "layout" / "lna_core.log"
 TIMEOUT = 600
@@ -46,7 +46,26 @@ def simulate(run, bench, mode, header, netlist):
     return folder
 
 
-def main():
+def small_signal(run, header, routed, temp):
+    out = {}
+    for mode in GAINS:
+        folder = simulate(run, "sparam", mode, header, routed)
+        figures = sparam.figures(sparam.read_network(folder / "sparam.raw"))
+        folder = simulate(run, "noise", mode, header, routed)
+        figures["nf_60g_db"] = noise.nf_at_db(folder / "noise.raw", temp, R_SOURCE)
+        out.update({PREFIX[mode] + key: value for key, value in figures.items()})
+    return out
+
+
+# the small-signal decks in both modes, or the function deck's 60 GHz tone,
+# which is long and runs as a bench of its own
+PARTS = ("small", "tone")
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in PARTS:
+        raise BenchError(f"expected one argument, {' or '.join(PARTS)}")
+    part = argv[0]
     run = Path(environment("SIGNOFF_DIR"))
     header = existing(environment("SIGNOFF_HEADER"), "corner header")
     netlist = existing(environment("SIGNOFF_NETLIST"), "cell netlist")
@@ -62,13 +81,12 @@ def main():
 
     out = {"routes_placed": float(len(placed)),
            "routes_ph": sum(route.inductance for route in placed) * 1e12}
-    for mode in GAINS:
-        folder = simulate(run, "sparam", mode, header, routed)
-        figures = sparam.figures(sparam.read_network(folder / "sparam.raw"))
-        folder = simulate(run, "noise", mode, header, routed)
-        figures["nf_60g_db"] = noise.nf_at_db(folder / "noise.raw", temp, R_SOURCE)
-        out.update({PREFIX[mode] + key: value for key, value in figures.items()})
-    out["step_db"] = out["s21_60g_db"] - out["low_s21_60g_db"]
+    if part == "tone":
+        folder = simulate(run, "function", "high", header, routed)
+        out["gain_db"] = function.gain_from_raw(folder / "function.raw")
+    else:
+        out.update(small_signal(run, header, routed, temp))
+        out["step_db"] = out["s21_60g_db"] - out["low_s21_60g_db"]
 
     for key, value in out.items():
         if not math.isfinite(value):
@@ -79,7 +97,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except Exception as error:  # any failure fails the bench
         print(f"routes bench: error: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

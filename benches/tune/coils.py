@@ -2,6 +2,7 @@
 import math
 import shutil
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -89,13 +90,13 @@ def floors():
 
 
 def coils_text(values, netlist_path):
-    lines = [f"* the coils beside the drawn core, written by {GENERATOR}",
-             f"* on the {described(netlist_path)}. rs sets the whole model's Q to 12 at "
-             f"60 GHz",
-             "* (python3 -m vband.coil gives rs for a value). Each l is the whole series",
-             "* inductance, the drawn routes to the core's pins included (Layout of the core,",
-             "* Routes in series with the coils).",
-             ".subckt lna_coils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 gnd"]
+    head = (f"the coils beside the drawn core, written by {GENERATOR} on the "
+            f"{described(netlist_path)}. rs sets the whole model's Q to 12 at 60 GHz "
+            f"(python3 -m vband.coil gives rs for a value). Each l is the whole series "
+            f"inductance, the drawn routes to the core's pins included (Layout of the core, "
+            f"Routes in series with the coils).")
+    lines = [f"* {line}" for line in textwrap.wrap(head, 78, break_on_hyphens=False)]
+    lines.append(".subckt lna_coils rfin rf1 b1 e1 c2 m b3 c4 vs1 vs2 gnd")
     for comment, names in GROUPS:
         lines += ["", f"* {comment}"]
         for name in names:
