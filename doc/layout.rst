@@ -159,42 +159,43 @@ needs, so the coil to be built is that value less its routes.
    * - Lesd
      - rfin 109.5
      - 109.5
-     - 294.5
-     - 289.2
-     - 179.7
+     - 276.0
+     - 234.6
+     - 125.1
    * - Lb
      - rf1 99.5, b1 15.2
      - 114.7
-     - 155.3
-     - 154.3
-     - 39.6
+     - 170.7
+     - 169.5
+     - 54.8
    * - Le
      - e1 9.2, Le's ground 12.8
      - 22.0
-     - 33.2
-     - 36.2
-     - 14.2
+     - 31.8
+     - 36.0
+     - 14.0
    * - Lc1
      - c2 8.2, vs1 37.3
      - 45.5
-     - 103.6
-     - 104.5
-     - 59.0
+     - 78.7
+     - 82.8
+     - 37.3
    * - Lm
      - c2 to cm 4.1, m to cm 4.8, b3 to Q3 10.3
      - 19.1
-     - 22.1
+     - 23.5
      - 22.2
      - 3.1
    * - Lc2
      - c4 10.2, vs2 36.2
      - 46.3
-     - 106.8
-     - 106.9
-     - 60.6
+     - 93.8
+     - 94.5
+     - 48.2
 
 The tuned totals come from ``make tune-coils`` (``benches/tune/coils.py``), a
-Nelder-Mead search over the six coils on the extracted core in high gain. It
+Nelder-Mead search over the six coils on the extracted core with its logged
+routes (Route log) in high gain. It
 maximises the least margin of the binding rows at the five sign-off corners
 and at the two crossings that bound S21 and S11 (hbt_wcs_hot_2v0 and
 hbt_bcs_cold_2v2), with the noise figure taken at slow_hot, while it holds
@@ -221,25 +222,26 @@ and the netlist. ``--no-tolerance`` stops after the first search,
 writes ``build/tune/lna_coils.spice`` instead, for a trial of the script.
 
 The totals in the table come from the run of ``make tune-coils`` of
-2026-12-22 on the drawn core with the gain step (``benches/tune/coils.py
---workers 7``, 8 min 54 s). Started from the column before tuning, the set
-that the first search of the run before it had found, the first search tried 161 coil sets and left a least margin of 0.037. The second
-search tried 141 sets and wrote the table's totals, with a least margin at
-the nominal values of 0.022: the upper band edge at slow_hot is 64.02 GHz and
-the noise figure there 5.976 dB, and these two trade against each other
-through Lc1 and Lb. It did not hold the tolerance (Coil tolerance, Search
-with the tolerance). The sizes of cout (7.12 um), rsh1 (1 x 0.54 um) and rsh2
-(1 x 0.82 um) came from the same kind of search with them free, edited in the
-extracted netlist's text, before they were drawn, on the core before the gain
-step.
+2026-12-23 at commit ``43b076a`` on the extracted core with its logged routes
+(``benches/tune/coils.py --workers 5``, about 20 min). Started from the
+column before tuning, the set that a run on the drawing before the rsh
+strips were logged had found, the first search tried 144 coil sets and left
+a least margin of 0.632. The second search tried 147 sets and wrote the
+table's totals, with a least margin at the nominal values of 0.446: the noise
+figure at slow_hot is 5.78 dB, the upper band edge there 64.65 GHz and the
+lower edge at fast_cold 56.15 GHz. It did not hold the tolerance, but missed
+it by 0.06 dB or GHz at most (Coil tolerance, Search with the tolerance).
+The routes in series with cs1 and cs2 (cs1_return and cs2_return) are not
+coil routes: they lie at the caps, in the netlist that the search simulates,
+and the coils are smaller by about their values (Routes of the core in the
+simulation). The size of cout (7.12 um) came from the same kind of search
+with it free, edited in the extracted netlist's text, on the core before the
+gain step. rsh1 (1.5 x 0.5 um, about 130 Ω) and rsh2 (1 x 0.5 um, about
+200 Ω) were set by runs of the routed core at the five corners in both modes
+(Routes of the core in the simulation).
 
 Lm's total is 22.2 pH against 19.1 pH of routes, so the coil to build there is
 little more than the link between the m and b3 pins.
-
-The tuned totals belong to the drawing before cs1 and cs2 moved onto their
-stages' grounds, which lengthened vs1 from 24.3 to 37.3 um and vs2 from 4.8 to
-36.2 um. ``make tune-coils`` has not been run on the present drawing, so the
-coils to build for Lc1 and Lc2 are those totals less the present routes.
 
 On the core before the gain step, with ``--no-s22``, which drops the S22
 term, the same search started from the
@@ -312,13 +314,13 @@ the gnd stack's TopMetal1. The loops as printed by ``make layout``
      - Ground side (um)
      - Total (pH)
    * - cd1 (Q2a)
-     - 11.1
+     - 9.1
      - 3.1
-     - 14.2
+     - 12.2
    * - casb_hg (Q2b)
-     - 11.1
+     - 9.1
      - 7.1
-     - 18.2
+     - 16.2
    * - casb_lg (Qs)
      - 11.1
      - 8.6
@@ -347,8 +349,11 @@ low gain falls below 1 with about 120 pH in this loop (same section).
 
 cd1 lies left of its feed column, under Le's gnd pin, while cdl and cdh lie
 right of theirs and cd2 left of its own, and the base side is the same either
-way. ``make route-sweep`` applies the cd1 and cd2 loops of the table, and 1.5
-times them (Route inductance at the decoupling caps).
+way. The base sides of cd1 and casb_hg are 2 um shorter than the others'
+because rd1 and rdh are 0.5 um long (about 10 Ω) where rdl and rd2 are 1.5 um
+(about 23 Ω). Every loop is in the netlist that the rows judge, and ``make
+route-sweep`` applies 1.5 times every logged route (Route inductance at the
+decoupling caps).
 
 Supply and rail caps
 --------------------
@@ -439,6 +444,8 @@ names):
      - Meaning
    * - ``at cap NODE RETURN``
      - In series with the one cap_cmim between NODE and RETURN.
+   * - ``at res NODE RETURN``
+     - In series with the one resistor between NODE and RETURN.
    * - ``at DEVICE PIN``
      - In series with pin c, b or e of the npn13G2 instance DEVICE.
    * - ``in coil NAME``
@@ -450,7 +457,8 @@ names):
      - Carries no 60 GHz current.
 
 No two routes share a place. Where two pieces lie at one place, their sum is
-logged there and the pieces as ``part of`` it. The routes as drawn:
+logged there and the pieces as ``part of`` it. The routes as ``make layout``
+printed them at commit ``f9822c2``:
 
 ============================  ===========  =====  ==========================
 Route                         Length (um)  pH     Place
@@ -466,14 +474,15 @@ c1_q2b                        24.11        24.1   at xs1_xq2b e
 c2                            8.20         8.2    in coil xlc1
 c2_q2a                        6.38         6.4    at xs1_xq2a c
 c2_q2b                        1.99         2.0    at xs1_xq2b c
-c2_to_cm                      4.05         4.1    in coil xlm
+c2_to_cm                      4.05         4.0    in coil xlm
 m_to_cm_top                   4.80         4.8    in coil xlm
-cd1_loop_base                 11.13        11.1   part of cd1_loop
+rsh1_strip                    69.89        69.9   at res vs1 c2
+cd1_loop_base                 9.13         9.1    part of cd1_loop
 cd1_loop_ground               3.09         3.1    part of cd1_loop
-cd1_loop                      14.22        14.2   at cap xs1_casd1 gnd
-casb_hg_loop_base             11.13        11.1   part of casb_hg_loop
+cd1_loop                      12.22        12.2   at cap xs1_casd1 gnd
+casb_hg_loop_base             9.13         9.1    part of casb_hg_loop
 casb_hg_loop_ground           7.09         7.1    part of casb_hg_loop
-casb_hg_loop                  18.22        18.2   at cap casbd_hg gnd
+casb_hg_loop                  16.22        16.2   at cap casbd_hg gnd
 casb_lg_loop_base             11.13        11.1   part of casb_lg_loop
 casb_lg_loop_ground           8.63         8.6    part of casb_lg_loop
 casb_lg_loop                  19.76        19.8   at cap casbd_lg gnd
@@ -485,14 +494,15 @@ cs1_return                    22.53        22.5   at cap vs1 gnd
 b3_to_q3_base                 10.29        10.3   in coil xlm
 c3                            9.60         9.6    at xs2_xq4 e
 c4_to_pin                     10.19        10.2   in coil xlc2
-c4_to_cout                    4.05         4.1    part of c4_to_rfout
+c4_to_cout                    4.05         4.0    part of c4_to_rfout
 cout_to_rfout                 4.80         4.8    part of c4_to_rfout
-c4_to_rfout                   8.85         8.9    at cap rfout c4
+c4_to_rfout                   8.85         8.8    at cap rfout c4
 cd2_loop_top                  11.13        11.1   part of cd2_loop
 cd2_loop_bottom               3.57         3.6    part of cd2_loop
 cd2_loop                      14.70        14.7   at cap xs2_casd2 gnd
-vs2                           36.15        36.2   in coil xlc2
+vs2                           36.15        36.1   in coil xlc2
 cs2_return                    13.17        13.2   at cap vs2 gnd
+rsh2_strip                    24.54        24.5   at res vs2 c4
 crail_loop_rail               46.13        46.1   part of crail_loop
 crail_loop_ground             23.49        23.5   part of crail_loop
 crail_loop                    69.62        69.6   at cap xgain_rail gnd

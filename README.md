@@ -27,8 +27,9 @@ device is split into Q2a (Nx = 2) and Q2b (Nx = 6), so that in high gain the
 cascode is the one the technique sized. Le and Lb set the input match and
 absorb the pad, Lesd and Cin. Stage 2 runs at 5.4 mA. Each cascode base is held
 by an rppd divider onto a diode, which stays on with EN low, and is decoupled
-by a cap_cmim behind a 23 ohm damping resistor, which keeps the common-base
-stages stable with the drawn route inductance. Each load coil returns to its
+by a cap_cmim behind a damping resistor (10 ohm at Q2a and Q2b, whose base
+network adds to stage 1's noise, 23 ohm at Qs and Q4), which with the short
+drawn loops keeps the common-base stages stable. Each load coil returns to its
 own decoupled node, fed from VCC through 20 ohm, so the two stages share no
 supply impedance at 60 GHz. A resistor across each load coil flattens the band
 over the corners, and Lc2, its resistor and Cout match the output to 50 ohm.
@@ -44,8 +45,12 @@ switched by a leaf of their own between a rail at the cascode-base level and a
 park node about a Vbe lower, with a strong pull-up and a weak pull-down, so the
 rising base is up before the falling one leaves.
 
-The core is drawn in Magic by `layout/lna_core.tcl` (doc/layout.rst), and every
-figure below comes from its extracted netlist with the coil models beside it.
+The core is drawn in Magic by `layout/lna_core.tcl` (doc/layout.rst). Magic
+extracts capacitance only, so the layout script logs every route that carries
+60 GHz current with its place in the extracted netlist, at 1 pH/um, and every
+figure below comes from the extracted netlist with those routes in series
+(18 routes, 590 pH in all, most of it in the supply and rail decoupling loops)
+and the coil models beside it.
 
 ![drawn core](doc/lna_core.png)
 
@@ -63,57 +68,61 @@ figure below comes from its extracted netlist with the coil models beside it.
 
 ## Results
 
-The figures come from `signoff run signoff/lna.toml` of 2026-12-22, which
-ended SIGNOFF PASS. It simulates the netlist extracted from the drawn core
-(capacitance only) with the coil models of `design/lna_coils.spice`, so every
-figure is from the extracted layout except the model rows, which come from
-the Verilog-A model. Low gain is the same decks with GAIN at 0 V
-(`at = {gain_high = 0}`); S21 in low gain has no row and comes from the run
-of `benches/datasheet/curves.py` (what `make datasheet-curves` runs) of the
-same day on the same netlist. Corners are tt
-(2.1 V, 27 C), slow_cold and slow_hot (ss, wcs, 2.0 V, -20 and 85 C) and
-fast_cold and fast_hot (ff, bcs, 2.2 V, -20 and 85 C).
+The figures come from `signoff run signoff/lna.toml` of 2026-12-23 at commit
+`f9822c2`. The sign-off takes no inductor in a project's own extraction, so
+the command benches `routes` and `routes_tone` (`benches/routes/run.py`) put
+every logged route in series into the extracted core that the sign-off gives
+them and run the sign-off's `sparam`, `noise` and `function` decks on it. Their
+rows `routes_*` hold the specification's limits at every corner in both gain
+modes. The sign-off's own rows on those decks judge the core without its
+routes, which is not the circuit the silicon will have, and seven of them miss
+there; they stand in `signoff/pending` as tool rows beside the routed rows
+that stand in for them. The DC and edge rows (supply current, Vce, ringing)
+and the low-gain strong-signal rows come from the sign-off's own benches on
+the core without its routes, where a route is a short at DC. Low gain is the
+same decks with GAIN at 0 V. Corners are tt (2.1 V, 27 C), slow_cold and
+slow_hot (ss, wcs, 2.0 V, -20 and 85 C) and fast_cold and fast_hot (ff, bcs,
+2.2 V, -20 and 85 C).
 
 | figure | limit | high gain, tt | high gain, worst | low gain, tt | low gain, worst | source |
 |---|---|---|---|---|---|---|
-| S21 at 60 GHz | at least 14 dB in high gain | 21.2 dB | 16.0 dB, slow_hot | 9.1 dB | 4.8 dB, slow_hot | extracted layout; low gain from `benches/datasheet/curves.py` |
-| gain step, S21 high minus low at 60 GHz (own row) | 10 to 14 dB | 12.06 dB | 11.24 dB, slow_hot | | | extracted layout |
-| S11, 57 to 64 GHz | at most −10 dB | −13.6 dB | −10.1 dB, fast_cold | −14.2 dB | −10.7 dB, fast_cold | extracted layout |
-| S22, 57 to 64 GHz (own row) | at most −10 dB | −13.2 dB | −10.4 dB, fast_cold | −13.1 dB | −10.4 dB, fast_cold | extracted layout |
-| noise figure at 60 GHz | high gain at most 6 dB (stretch 5); low gain stretch 15 dB | 4.18 dB | 5.98 dB, slow_hot | 12.83 dB | 14.83 dB, slow_hot | extracted layout |
-| lower −3 dB edge | at most 57 GHz | 53.0 GHz | 55.7 GHz, fast_cold | 53.0 GHz | 55.2 GHz, fast_cold | extracted layout |
-| upper −3 dB edge | at least 64 GHz | 66.74 GHz | 64.02 GHz, slow_hot | 68.38 GHz | 65.74 GHz, slow_hot | extracted layout |
-| least K, 1 to 150 GHz | above 1 | 36.8 | 28.9, slow_cold | 483.1 | 374.3, slow_cold | extracted layout |
-| largest abs(delta), 1 to 150 GHz | below 1 | 0.812 | 0.819, fast_hot | 0.813 | 0.820, fast_cold | extracted layout |
+| S21 at 60 GHz | at least 14 dB in high gain | 22.09 dB | 17.24 dB, slow_hot | 10.65 dB | 6.45 dB, slow_hot | extracted layout with routes |
+| gain step, S21 high minus low at 60 GHz (own row) | 10 to 14 dB | 11.44 dB | 10.79 dB, slow_hot | | | extracted layout with routes |
+| S11, 57 to 64 GHz | at most −10 dB | −15.12 dB | −13.12 dB, fast_cold | −18.63 dB | −14.26 dB, fast_cold | extracted layout with routes |
+| S22, 57 to 64 GHz (own row) | at most −10 dB | −13.09 dB | −10.76 dB, slow_cold | −13.37 dB | −10.78 dB, slow_cold | extracted layout with routes |
+| noise figure at 60 GHz | high gain at most 6 dB (stretch 5); low gain stretch 15 dB | 4.05 dB | 5.78 dB, slow_hot | 11.47 dB | 13.45 dB, slow_hot | extracted layout with routes |
+| lower −3 dB edge | at most 57 GHz | 53.55 GHz | 56.15 GHz, fast_cold | 53.74 GHz | 56.16 GHz, fast_cold | extracted layout with routes |
+| upper −3 dB edge | at least 64 GHz | 67.87 GHz | 64.65 GHz, slow_hot | 70.07 GHz | 66.79 GHz, slow_hot | extracted layout with routes |
+| least K, 1 to 150 GHz | above 1 | 85.8 | 52.5, slow_cold | 206.2 | 106.1, fast_cold | extracted layout with routes |
+| largest abs(delta), 1 to 150 GHz | below 1 | 0.793 | 0.826, fast_cold | 0.787 | 0.822, fast_cold | extracted layout with routes |
+| transient gain, −40 dBm at 60 GHz | at least 14 dB | 21.8 dB | 16.7 dB, slow_hot | | | extracted layout with routes |
+| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 21.45 dB least | | | | extracted layout with routes |
 | supply current at tt | at most 15 mA | 13.50 mA | | 13.51 mA | | extracted layout |
 | largest npn13G2 Vce: EN low, EN edges, enabled, GAIN toggled (both modes) | at most 1.5 V | 1.19 V | 1.32 V, fast_hot | | | extracted layout |
 | least lower-HBT Vce, enabled, GAIN toggled (both modes) | at least 0.8 V | 0.959 V | 0.835 V, slow_cold | | | extracted layout |
-| transient gain, −40 dBm at 60 GHz | at least 14 dB | 20.9 dB | 15.4 dB, slow_hot | | | extracted layout |
 | Q1 and Q3 Vce, EN low and settled (own row) | at most 1.5 V | 1.14 V | 1.27 V, fast_hot | | | extracted layout |
 | ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 0.0011 mV | 0.0019 mV, slow_hot | | | extracted layout |
-| model S21 at 60 GHz minus the transistors' | within 1 dB | 0.02 dB | 0.04 dB, fast_cold | | | model and extracted layout |
-| model S21 at 60 GHz (own row) | at least 14 dB | 21.2 dB | 16.0 dB, slow_hot | | | model |
-| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 20.4 dB least | | | | extracted layout |
-| gain lost at −15 dBm against −40 dBm, 60 GHz (own row) | at most 1 dB | | | 0.49 dB | 0.52 dB, slow_cold | extracted layout |
-| largest npn13G2 Vce over the −15 dBm record (own row) | at most 1.5 V | | | 1.18 V | 1.31 V, fast_cold | extracted layout |
+| model S21 at 60 GHz minus the transistors' | within 1 dB | 0.03 dB | 0.06 dB, fast_cold | | | model and extracted layout with routes |
+| model S21 at 60 GHz (own row) | at least 14 dB | 22.1 dB | 17.3 dB, slow_hot | | | model |
+| gain lost at −15 dBm against −40 dBm, 60 GHz (own row) | at most 1 dB | | | 0.32 dB | 0.41 dB, slow_cold | extracted layout |
+| largest npn13G2 Vce over the −15 dBm record (own row) | at most 1.5 V | | | 1.13 V | 1.18 V, fast_cold | extracted layout |
 
 The rows marked own are the project's. The model rows judge the Verilog-A
-model of doc/model.rst, fitted from the extracted core at each corner by the
-`model` bench in high gain only; a low-gain model is not built yet. The noise
-figure misses the 5 dB stretch row at slow_hot (5.98 dB) and holds the 6 dB
-row there by 0.02 dB, and the upper band edge at slow_hot holds by 0.02 GHz:
-the two trade against each other through the coils (Layout of the core,
-Routes in series with the coils). `signoff run signoff/lna_core.toml` passes
-DRC with zero errors, LVS and the extraction of the core, whose area is
-87,300 um² (binding nothing).
+model of doc/model.rst, fitted at each corner by the `model` bench from the
+extracted core with its routes, in high gain only; a low-gain model is not
+built yet. The noise figure misses the 5 dB stretch row at slow_hot (5.78 dB).
+The routes, the circuit changes that they called for and the three attempts
+are in the note Routes of the core in the simulation. `signoff run signoff/lna_core.toml`
+passes DRC with zero errors, LVS and the extraction of the core, whose area
+is 87,300 um² (binding nothing).
 
-Open items stand in `signoff/pending`: the mirror ratios at the fast corners
-(Mirror ratios at the fast corners), the low-gain model, the coil tolerance,
-which the coil search could not hold at 0.97 and 1.03 times every coil (Coil
-tolerance), and vdump's decoupling loop, drawn at 35 pH against a 20 pH
-budget (Route inductance at the decoupling caps). The datasheet,
-doc/datasheet.rst, gives the ports, the conditions, the curves at the five
-corners in both modes and the model's linearity.
+Open items stand in `signoff/pending`: the tool rows above, the mirror ratios
+at the fast corners (Mirror ratios at the fast corners), the low-gain model,
+the coil tolerance, which the coil search missed by 0.06 dB or GHz at most at
+0.97 and 1.03 times every coil (Coil tolerance), and vdump's decoupling loop,
+drawn at 35 pH against a 20 pH budget (Route inductance at the decoupling
+caps). The datasheet, doc/datasheet.rst, gives the ports, the conditions, the
+curves at the five corners in both modes and the model's linearity.
 
 ## Use
 
