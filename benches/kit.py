@@ -329,6 +329,21 @@ def nested(text, top="xcore"):
                   flags=re.M | re.I)
 
 
+# a command bench's setting from signoff, and a file it names
+def environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def existing(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{what} {path} not found")
+    return path
+
+
 def folder(path):
     if path.exists():
         shutil.rmtree(path)

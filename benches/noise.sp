@@ -2,6 +2,10 @@ amber-vband noise bench
 .include design/coil_2pi.spice
 .include design/lna_coils.spice
 
+* 1 tohm from every node moves no figure, and lets the operating point of the
+* core with its routes converge where ngspice's stepping alone can fail
+.options rshunt=1e12
+
 vsup vs 0 {vdd}
 lsup vs vsr 0.5n
 rsup vsr vcc 0.2

@@ -255,7 +255,9 @@ figures are in the page or report it names.
        10 Ω and rsh2 from 280 to 200 Ω, and the coils were set again with the
        routes in (Routes of the core in the simulation).
      - The command bench ``routes`` in ``signoff run signoff/lna.toml``,
-       rows routes_* at every corner in both gain modes (ROUTES_RUN).
+       rows routes_* at every corner in both gain modes: in the run of
+       2026-12-23 with 18 placed routes, S11 is at worst -13.12 dB, S22
+       -10.76 dB, the band 56.15 to 64.65 GHz and NF 5.78 dB.
        ``make tune-coils``, ``make coil-tolerance``, ``make route-sweep``,
        ``make crossings``, ``make vce-drive``, ``make noise-budget`` and
        ``make datasheet-curves`` simulate the same netlist. The sign-off's
@@ -271,7 +273,9 @@ figures are in the page or report it names.
        the loops (Layout of the core).
      - The route log and the rows routes_*; the planted layout slip
        ``tests/faults/cs1_on_distant_bus.patch`` (cs1 back on the distant
-       bus) is caught by routes_band_high in ``signoff run``.
+       bus, a 90.9 pH return) is caught by routes_band_high in ``signoff
+       run`` (62.17 GHz at slow_hot in the run of 2026-12-23 before the rsh
+       strips were logged).
    * - R21
      - NF at slow_hot was 5.98 dB against 6 dB. The upper devices and their
        base network gave 23 % of the output noise, as much as Q1.

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
-from kit import BenchError, ngspice, parts, spiceinit  # noqa: E402
+from kit import BenchError, environment, existing, ngspice, parts, spiceinit  # noqa: E402
 from vband import band, function, model, noise, rawfile, routes, sparam  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -26,20 +25,6 @@ write core_sparam.raw S_1_1 S_2_1 S_1_2 S_2_2 Rn
 .endc
 .end
 """
-
-
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def existing(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{what} {path} not found")
-    return path
 
 
 # a deck of the project with the corner and cells that signoff gives

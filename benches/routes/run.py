@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -9,7 +8,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kit import GAINS, BenchError, gain, ngspice, parts, spiceinit  # noqa: E402
+from kit import GAINS, BenchError, environment, existing, gain, ngspice, parts  # noqa: E402
+from kit import spiceinit  # noqa: E402
 from vband import function, noise, routes, sparam  # noqa: E402
 
 LOG = ROOT / "build" / "layout" / "lna_core.log"
@@ -18,20 +18,6 @@ R_SOURCE = 50.0
 
 # figures of low gain carry this prefix
 PREFIX = {"high": "", "low": "low_"}
-
-
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def existing(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{what} {path} not found")
-    return path
 
 
 # a sign-off deck on the routed core in one gain mode, in a folder of its own
