@@ -9,9 +9,9 @@ mirror bias with an enable, and a switched gain step of about 11 to 12 dB by
 current steering in stage 1. The six coils (Lesd, Lb, Le, Lc1, Lm and Lc2)
 are lumped 2-pi models with a Q of 12 and are placed outside the core, which
 joins them at pins on its top edge. With 100 uA drawn out of IREF and EN
-high, the amplifier gives 16.0 to 24.4 dB of gain and a noise figure of
-3.0 to 6.0 dB at 60 GHz in high gain, and 4.8 to 12.1 dB of gain with a noise
-figure of 11.4 to 14.8 dB in low gain, over the sign-off corners.
+high, the amplifier gives 17.2 to 24.9 dB of gain and a noise figure of
+2.9 to 5.8 dB at 60 GHz in high gain, and 6.4 to 13.4 dB of gain with a noise
+figure of 10.0 to 13.4 dB in low gain, over the sign-off corners.
 
 Block diagram
 -------------
@@ -193,9 +193,27 @@ Results
 Every row of the specification and the project's own rows are judged by
 ``signoff run signoff/lna.toml``, which simulates the netlist extracted from
 the drawn core (capacitance only) with the coil models beside it at the five
-corners. The figures below are from its run of 2026-12-22 (``-j 5``, 16 min
-51 s), which ended SIGNOFF PASS. The model rows judge the Verilog-A model fitted at each corner
-(Model). No figure of this datasheet comes from the schematic.
+corners. The figures below are from its run of 2026-12-23 at commit
+``f9822c2``, which ended SIGNOFF OPEN (Sign-off). No figure of this datasheet
+comes from the schematic.
+
+The sign-off takes a project's own extraction only with kit devices, resistors
+and capacitors, so its own benches judge the core without the inductance of
+its routes. The coils are set for the core with its routes, so the core
+without them is not the circuit that the silicon will have. The layout logs
+every route with its place in the extracted netlist (Layout of the core,
+section Route log), and the command benches ``routes`` and ``routes_tone`` put
+every logged route in series there and run the sign-off's ``sparam``,
+``noise`` and ``function`` decks on the result. Their rows (``routes_*``) hold
+the specification's limits at every corner in both gain modes, and
+``routes_s21_60g_mismatch`` holds S21 over 20 mismatch samples. The figures on
+S21, S11, S22, the noise figure, the band edges, K, delta, the step and the
+transient gain come from these rows (extracted layout with routes). The supply
+current, the Vce rows, the ringing and the low-gain strong-signal rows come
+from the sign-off's own benches on the core without its routes (extracted
+layout), where a route is a short at DC. The model rows judge the Verilog-A
+model fitted at each corner by the ``model`` bench from the core with its
+routes (Model).
 
 .. list-table::
    :header-rows: 1
@@ -208,74 +226,94 @@ corners. The figures below are from its run of 2026-12-22 (``-j 5``, 16 min
      - Source
    * - S21 at 60 GHz
      - at least 14 dB
-     - 21.2 dB
-     - 16.0 dB, slow_hot
-     - extracted layout
+     - 22.1 dB
+     - 17.2 dB, slow_hot
+     - extracted layout with routes
    * - Gain step, S21 high less low at 60 GHz (own row)
      - 10 to 14 dB
-     - 12.06 dB
-     - 11.24 dB, slow_hot
-     - extracted layout
+     - 11.44 dB
+     - 10.79 dB, slow_hot
+     - extracted layout with routes
    * - S11, 57 to 64 GHz
      - at most −10 dB
-     - −13.56 dB
-     - −10.06 dB, fast_cold
-     - extracted layout
+     - −15.12 dB
+     - −13.12 dB, fast_cold
+     - extracted layout with routes
    * - S11, 57 to 64 GHz, low gain
      - at most −10 dB
-     - −14.20 dB
-     - −10.72 dB, fast_cold
-     - extracted layout
+     - −18.63 dB
+     - −14.26 dB, fast_cold
+     - extracted layout with routes
    * - Noise figure at 60 GHz
      - at most 6 dB (stretch 5)
-     - 4.18 dB
-     - 5.98 dB, slow_hot
-     - extracted layout
+     - 4.05 dB
+     - 5.78 dB, slow_hot
+     - extracted layout with routes
    * - Noise figure at 60 GHz, low gain (stretch)
      - at most 15 dB
-     - 12.83 dB
-     - 14.83 dB, slow_hot
-     - extracted layout
+     - 11.47 dB
+     - 13.45 dB, slow_hot
+     - extracted layout with routes
    * - Lower −3 dB edge
      - at most 57 GHz
-     - 53.05 GHz
-     - 55.69 GHz, fast_cold
-     - extracted layout
+     - 53.55 GHz
+     - 56.15 GHz, fast_cold
+     - extracted layout with routes
    * - Lower −3 dB edge, low gain
      - at most 57 GHz
-     - 52.97 GHz
-     - 55.25 GHz, fast_cold
-     - extracted layout
+     - 53.74 GHz
+     - 56.16 GHz, fast_cold
+     - extracted layout with routes
    * - Upper −3 dB edge
      - at least 64 GHz
-     - 66.74 GHz
-     - 64.02 GHz, slow_hot
-     - extracted layout
+     - 67.87 GHz
+     - 64.65 GHz, slow_hot
+     - extracted layout with routes
    * - Upper −3 dB edge, low gain
      - at least 64 GHz
-     - 68.38 GHz
-     - 65.74 GHz, slow_hot
-     - extracted layout
+     - 70.07 GHz
+     - 66.79 GHz, slow_hot
+     - extracted layout with routes
    * - Least K, 1 to 150 GHz
      - above 1
-     - 36.8
-     - 28.9, slow_cold
-     - extracted layout
+     - 85.8
+     - 52.5, slow_cold
+     - extracted layout with routes
    * - Least K, 1 to 150 GHz, low gain
      - above 1
-     - 483.1
-     - 374.3, slow_cold
-     - extracted layout
+     - 206.2
+     - 106.1, fast_cold
+     - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz
      - below 1
-     - 0.812
-     - 0.819, fast_hot
-     - extracted layout
+     - 0.793
+     - 0.826, fast_cold
+     - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz, low gain
      - below 1
-     - 0.813
-     - 0.820, fast_cold
-     - extracted layout
+     - 0.787
+     - 0.822, fast_cold
+     - extracted layout with routes
+   * - Transient gain, −40 dBm at 60 GHz
+     - at least 14 dB
+     - 21.8 dB
+     - 16.7 dB, slow_hot
+     - extracted layout with routes
+   * - S21 at 60 GHz, 20 mismatch samples at tt
+     - at least 14 dB
+     - 21.4 dB least
+     -
+     - extracted layout with routes
+   * - S22, 57 to 64 GHz (own row)
+     - at most −10 dB
+     - −13.09 dB
+     - −10.76 dB, slow_cold
+     - extracted layout with routes
+   * - S22, 57 to 64 GHz, low gain (own row)
+     - at most −10 dB
+     - −13.37 dB
+     - −10.78 dB, slow_cold
+     - extracted layout with routes
    * - Largest npn13G2 Vce, EN low, both EN edges, EN high, GAIN toggled
      - at most 1.5 V
      - 1.19 V
@@ -296,40 +334,15 @@ corners. The figures below are from its run of 2026-12-22 (``-j 5``, 16 min
      - 13.51 mA
      -
      - extracted layout
-   * - Transient gain, −40 dBm at 60 GHz
-     - at least 14 dB
-     - 20.9 dB
-     - 15.4 dB, slow_hot
-     - extracted layout
-   * - S21 at 60 GHz, 20 mismatch samples at tt
-     - at least 14 dB
-     - 20.4 dB least
-     -
-     - extracted layout
    * - Gain lost at −15 dBm against −40 dBm, low gain (own row)
      - at most 1 dB
-     - 0.49 dB
-     - 0.52 dB, slow_cold
+     - 0.32 dB
+     - 0.41 dB, slow_cold
      - extracted layout
    * - Largest npn13G2 Vce over the −15 dBm record, low gain (own row)
      - at most 1.5 V
-     - 1.18 V
-     - 1.31 V, fast_cold
-     - extracted layout
-   * - Model S21 at 60 GHz minus the transistors'
-     - within 1 dB
-     - 0.02 dB
-     - 0.04 dB, fast_cold
-     - model and extracted layout
-   * - S22, 57 to 64 GHz (own row)
-     - at most −10 dB
-     - −13.20 dB
-     - −10.37 dB, fast_cold
-     - extracted layout
-   * - S22, 57 to 64 GHz, low gain (own row)
-     - at most −10 dB
-     - −13.13 dB
-     - −10.42 dB, fast_cold
+     - 1.13 V
+     - 1.18 V, fast_cold
      - extracted layout
    * - Q1 and Q3 Vce, EN low and settled (own row)
      - at most 1.5 V
@@ -341,25 +354,29 @@ corners. The figures below are from its run of 2026-12-22 (``-j 5``, 16 min
      - 0.0011 mV
      - 0.0019 mV, slow_hot
      - extracted layout
+   * - Model S21 at 60 GHz minus the transistors'
+     - within 1 dB
+     - 0.03 dB
+     - 0.06 dB, fast_cold
+     - model and extracted layout with routes
    * - Model S21 at 60 GHz (own row)
      - at least 14 dB
-     - 21.2 dB
-     - 16.0 dB, slow_hot
+     - 22.1 dB
+     - 17.3 dB, slow_hot
      - model
 
 The rows marked own are the project's. Rows marked low gain run with GAIN at
 0 V, the others with GAIN at VCC, except the two Vce rows of the ``bias``
 testbench, which toggle GAIN while enabled and while disabled and are taken
 over the whole record after EN has risen. The noise figure misses the 5 dB
-stretch at slow_hot (5.98 dB). The supply current is read 140 to 150 ns after the enable
-edge, once the HBTs have warmed.
+stretch at slow_hot (5.78 dB). The supply current is read 140 to 150 ns after
+the enable edge, once the HBTs have warmed.
 
 The table below repeats the main figures at each corner in both modes, from
-the run of 2026-12-22 of ``benches/datasheet/curves.py``, the script that
-``make datasheet-curves`` runs, which runs the sign-off's ``sparam`` and
-``noise`` testbenches in high and in low gain and the port testbench on the
-same extracted netlist and takes the figures with the same Python measurement.
-The step is S21 in high gain less S21 in low gain at 60 GHz.
+the rows of the ``routes`` bench in the same run. S21 in low gain has no row
+and is the figure that the bench prints. The step is S21 in high gain less
+S21 in low gain at 60 GHz. The supply current at each corner is given under
+Ports.
 
 .. list-table::
    :header-rows: 1
@@ -375,156 +392,159 @@ The step is S21 in high gain less S21 in low gain at 60 GHz.
      - Source
    * - S21 at 60 GHz, high gain (dB)
      - at least 14
-     - 21.19
-     - 20.17
-     - 16.00
-     - 24.39
-     - 20.82
-     - extracted layout
+     - 22.09
+     - 21.44
+     - 17.24
+     - 24.91
+     - 21.35
+     - extracted layout with routes
    * - S21 at 60 GHz, low gain (dB)
      - none
-     - 9.13
-     - 8.53
-     - 4.76
-     - 12.09
-     - 8.64
-     - extracted layout
+     - 10.65
+     - 10.33
+     - 6.45
+     - 13.43
+     - 9.83
+     - extracted layout with routes
    * - Step at 60 GHz (dB)
      - 10 to 14 (own row)
-     - 12.06
-     - 11.64
-     - 11.24
-     - 12.30
-     - 12.17
-     - extracted layout
+     - 11.44
+     - 11.12
+     - 10.79
+     - 11.48
+     - 11.52
+     - extracted layout with routes
    * - S11, 57 to 64 GHz, high gain (dB)
      - at most −10
-     - −13.56
-     - −15.30
-     - −17.36
-     - −10.06
-     - −12.04
-     - extracted layout
+     - −15.12
+     - −14.31
+     - −14.54
+     - −13.12
+     - −15.18
+     - extracted layout with routes
    * - S11, 57 to 64 GHz, low gain (dB)
      - at most −10
-     - −14.20
-     - −15.65
-     - −18.60
-     - −10.72
-     - −12.76
-     - extracted layout
+     - −18.63
+     - −18.72
+     - −18.58
+     - −14.26
+     - −17.28
+     - extracted layout with routes
    * - S22, 57 to 64 GHz, high gain (dB)
      - at most −10 (own row)
-     - −13.20
-     - −11.13
-     - −11.83
-     - −10.37
-     - −10.47
-     - extracted layout
+     - −13.09
+     - −10.76
+     - −11.39
+     - −11.35
+     - −11.27
+     - extracted layout with routes
    * - S22, 57 to 64 GHz, low gain (dB)
      - at most −10 (own row)
-     - −13.13
-     - −10.74
-     - −11.44
-     - −10.42
-     - −10.47
-     - extracted layout
+     - −13.37
+     - −10.78
+     - −11.31
+     - −11.49
+     - −11.34
+     - extracted layout with routes
    * - Noise figure at 60 GHz, high gain (dB)
      - at most 6 (stretch 5)
+     - 4.05
+     - 4.07
+     - 5.78
+     - 2.87
      - 4.18
-     - 4.21
-     - 5.98
-     - 2.97
-     - 4.31
-     - extracted layout
+     - extracted layout with routes
    * - Noise figure at 60 GHz, low gain (dB)
      - stretch, at most 15
-     - 12.83
-     - 12.82
-     - 14.83
-     - 11.41
-     - 13.05
-     - extracted layout
+     - 11.47
+     - 11.36
+     - 13.45
+     - 10.01
+     - 11.84
+     - extracted layout with routes
    * - Lower −3 dB edge, high gain (GHz)
      - at most 57
-     - 53.05
-     - 51.14
-     - 50.28
-     - 55.69
-     - 55.08
-     - extracted layout
+     - 53.55
+     - 51.65
+     - 50.81
+     - 56.15
+     - 55.62
+     - extracted layout with routes
    * - Lower −3 dB edge, low gain (GHz)
      - at most 57
-     - 52.97
-     - 51.27
-     - 50.53
-     - 55.25
-     - 54.84
-     - extracted layout
+     - 53.74
+     - 51.91
+     - 51.18
+     - 56.16
+     - 55.79
+     - extracted layout with routes
    * - Upper −3 dB edge, high gain (GHz)
      - at least 64
-     - 66.74
-     - 64.16
-     - 64.02
-     - 69.82
-     - 69.76
-     - extracted layout
+     - 67.87
+     - 64.90
+     - 64.65
+     - 71.64
+     - 71.39
+     - extracted layout with routes
    * - Upper −3 dB edge, low gain (GHz)
      - at least 64
-     - 68.38
-     - 65.94
-     - 65.74
-     - 71.24
-     - 71.22
-     - extracted layout
+     - 70.07
+     - 67.06
+     - 66.79
+     - 73.91
+     - 73.62
+     - extracted layout with routes
    * - Least K, 1 to 150 GHz, high gain
      - above 1
-     - 36.8
-     - 28.9
-     - 49.6
-     - 31.8
-     - 50.7
-     - extracted layout
+     - 85.8
+     - 52.5
+     - 82.0
+     - 72.0
+     - 120.2
+     - extracted layout with routes
    * - Least K, 1 to 150 GHz, low gain
      - above 1
-     - 483.1
-     - 374.4
-     - 558.8
-     - 472.3
-     - 658.6
-     - extracted layout
+     - 206.2
+     - 253.2
+     - 407.3
+     - 106.1
+     - 174.6
+     - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz, high gain
      - below 1
-     - 0.812
-     - 0.804
-     - 0.800
-     - 0.819
-     - 0.819
-     - extracted layout
+     - 0.793
+     - 0.785
+     - 0.785
+     - 0.826
+     - 0.817
+     - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz, low gain
      - below 1
-     - 0.813
-     - 0.805
-     - 0.801
-     - 0.820
-     - 0.820
-     - extracted layout
-   * - Supply current, EN high (mA)
-     - at most 15 at tt
-     - 13.50
-     - 13.18
-     - 13.17
-     - 13.87
-     - 14.03
-     - extracted layout
+     - 0.787
+     - 0.785
+     - 0.785
+     - 0.822
+     - 0.812
+     - extracted layout with routes
+   * - Transient gain, −40 dBm at 60 GHz, high gain (dB)
+     - at least 14
+     - 21.83
+     - 21.25
+     - 16.65
+     - 24.83
+     - 20.91
+     - extracted layout with routes
 
 S-parameters and noise figure
 -----------------------------
 
-The curves are drawn by ``make datasheet-curves`` from the same runs as the
-figures at each corner, on the extracted core with the coil models at the five corners. The
-band from 57 to 64 GHz is shaded, and the limits are drawn in black, at 60 GHz
-alone for S21 and the noise figure and across the band for S11 and S22.
+The curves were drawn by ``make datasheet-curves`` in its run of 2026-12-22,
+on the extracted core with the coil models at the five corners, before the
+core's routes were put in series and the coils set again for them. The
+figures in this section are from that run and differ from those under
+Results. The band from 57 to 64 GHz is shaded, and the limits are drawn in
+black, at 60 GHz alone for S21 and the noise figure and across the band for
+S11 and S22.
 
 .. figure:: datasheet_sparam.png
    :width: 550
@@ -718,16 +738,55 @@ bottom edge (Layout of the core).
 Sign-off
 --------
 
-``signoff run signoff/lna.toml -j 5`` and ``signoff run
-signoff/lna_core.toml -j 3`` were run on 2026-12-22, on the design as
-committed with this datasheet. Their last lines were::
+``signoff run signoff/lna.toml`` was run on 2026-12-23 at commit ``f9822c2``
+and ended SIGNOFF OPEN. Every row that it failed stands in
+``signoff/pending``. Seven of the sign-off's own rows miss on the core without
+its routes and stand there as tool rows, each beside the row on the core with
+its routes that replaces it:
 
-    SIGNOFF PASS lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+.. list-table::
+   :header-rows: 1
+
+   * - Tool row
+     - Worst without routes
+     - Row with routes
+   * - ``lna:spec:s21_60g``
+     - 12.00 dB, slow_hot
+     - ``routes_s21_60g``
+   * - ``lna:spec:nf_60g``
+     - 6.64 dB, slow_hot
+     - ``routes_nf_60g``
+   * - ``lna:spec:band_low``
+     - 59.65 GHz, fast_cold
+     - ``routes_band_low``
+   * - ``lna:spec:function``
+     - 11.48 dB, slow_hot
+     - ``routes_function``
+   * - ``lna:spec:s22_band``
+     - −6.72 dB, fast_cold
+     - ``routes_s22_band``
+   * - ``lna:spec:low_gain_s22_band``
+     - −6.73 dB, fast_cold
+     - ``routes_low_gain_s22_band``
+   * - ``lna:spec:low_gain_band_low``
+     - 59.40 GHz, fast_cold
+     - ``routes_low_gain_band_low``
+
+A further tool item, ``routes_in_extraction``, records that the sign-off
+refused the extracted core with its routes in series when it was tried on
+2026-12-22.
+
+The stretch rows of the noise figure gate nothing. In high gain the stretch
+is missed at slow_hot on both netlists, and in low gain only on the core
+without its routes (15.67 dB against 15 dB).
+
+The other open items of ``signoff/pending`` are the project's own, which the
+sign-off command does not judge: the mirror ratios at the fast corners (Mirror
+ratios at the fast corners), the low-gain model, the coil tolerance (Coil
+tolerance) and vdump's decoupling loop (Route inductance at the decoupling
+caps).
+
+``signoff run signoff/lna_core.toml -j 3`` was run on 2026-12-22, and its
+last line was::
+
     SIGNOFF PASS lna_core: 6 passed; not applicable: lef, rebuilt, goals
-
-The stretch row of the noise figure is missed at slow_hot (5.98 dB against
-5 dB) and gates nothing. ``signoff/pending`` holds the project's own open
-items, which the sign-off command does not judge: the mirror ratios at the
-fast corners (Mirror ratios at the fast corners), the low-gain model, the
-coil tolerance (Coil tolerance) and vdump's decoupling loop (Route inductance
-at the decoupling caps).
