@@ -3,15 +3,17 @@ Route inductance at the decoupling caps
 
 The bases of the cascode HBTs Q2a and Q4 are fed from the rppd dividers at
 casd1 and casd2. Each divider node is decoupled to ground by a 16 x 16 um
-cap_cmim (cd1, cd2) and reaches its base through an rppd damping resistor of
-20 x 1.5 um, about 23 Ω (rd1, rd2). The switched bases of Q2b and Qs are
-decoupled the same way at casbd_hg and casbd_lg (cdh and rdh, cdl and rdl),
-and the collector of Qs dumps into vdump, which cdump decouples. The loop from
-the base or collector through its cap and the ground back to the lower HBT
-has inductance that Magic does not extract. Above the loop's series resonance
-the base sees an inductance, which makes the common-base stage's output
-resistance negative, so the K and Δ figures of the sign-off would never see
-an instability that this loop causes.
+cap_cmim (cd1, cd2) and reaches its base through an rppd damping resistor. The
+switched bases of Q2b and Qs are decoupled the same way at casbd_hg and
+casbd_lg (cdh and rdh, cdl and rdl), and the collector of Qs dumps into vdump,
+which cdump decouples. rd1 and rdh, at the bases of Q2a and Q2b, are rppd 20 x
+0.5 um, about 10 Ω, the shortest that the layout takes, because the damping at
+the upper devices' bases adds noise and loss at c1. rd2 and rdl are rppd 20 x
+1.5 um, about 23 Ω. The loop from the base or collector through its cap and
+the ground back to the lower HBT has inductance that Magic does not extract.
+Above the loop's series resonance the base sees an inductance, which makes the
+common-base stage's output resistance negative, so the K and Δ figures of the
+sign-off would never see an instability that this loop causes.
 
 The drawing keeps each loop short and measures it (Layout of the core,
 Cascode-base loops), and it logs every other route that carries RF current
@@ -33,15 +35,20 @@ cdump     xs1_vdump    vdump_loop    gnd     Qs's collector, on in low gain
 ========  ===========  ============  ======  =====================================
 
 The nodes are those of the extracted core. Beside these loops the log places
-the branches from c1 to the emitters of Q2a, Q2b and Qs, Q2a's collector
-branch to c2 and the link from c4 to cout, and the sweep takes whatever the
-log holds, so a route that the drawing adds is swept without a change to the
-script. The place is the last clause of each ``route`` line:
+the branches from c1 to the emitters of Q2a, Q2b and Qs, the collector
+branches of Q2a and Q2b to c2, the branch from c3 to Q4's emitter, the link
+from c4 to rfout, the returns of cs1 and cs2, the strips in series with rsh1
+and rsh2, and the loops of crail and of the supply decoupling cdec. The sweep
+takes whatever the log holds, so a route that the drawing adds is swept
+without a change to the script. The place is the last clause of each
+``route`` line:
 
 ======================  ===================================================  =====
 Place                   Route                                                Swept
 ======================  ===================================================  =====
 ``at cap NODE RETURN``  in series with the cap_cmim from NODE to RETURN, on  yes
+                        NODE's side
+``at res NODE RETURN``  in series with the resistor from NODE to RETURN, on  yes
                         NODE's side
 ``at DEVICE PIN``       in series with pin c, b or e of the npn13G2 DEVICE   yes
 ``in coil NAME``        part of coil NAME's value (Layout of the core,       no
@@ -109,13 +116,136 @@ first at fast_hot when the vdump loop grows.
 Results
 -------
 
-The figures below come from the run of 2026-12-22 of ``python3
-benches/route/route.py --workers 2``, the script that ``make route-sweep``
-runs, on the extracted core of the drawn circuit with the gain step and the
-coils that ``make tune-coils`` set that day (27 min, two runs side by side).
-That version of the script placed the five decoupling loops only, and the
-loops it read from the drawing are cd1 14.2 pH, cd2 14.7 pH, casb_hg
-18.2 pH, casb_lg 19.8 pH and vdump 35.0 pH.
+The figures below come from the run of 2026-12-23 of ``python3
+benches/route/route.py --workers 3``, the script that ``make route-sweep``
+runs, at commit ``f9822c2f75`` (25.0 min, three runs side by side). The core
+is the extracted core of the drawn circuit with rd1 and rdh at 10 Ω, rsh1 at
+130 Ω and rsh2 at 200 Ω, and the coils are those of
+``design/lna_coils.spice`` that ``make tune-coils`` set on the core with its
+logged routes. The log placed 18 routes, 590.3 pH in all at 1 times:
+
+==============  ===================  ===========  ============
+Route           Place                Length (um)  At 1 x (pH)
+==============  ===================  ===========  ============
+c1_qs           xs1_xqs e            9.60         9.6
+c1_q2a          xs1_xq2a e           9.94         9.9
+c1_q2b          xs1_xq2b e           24.11        24.1
+c2_q2a          xs1_xq2a c           6.38         6.4
+c2_q2b          xs1_xq2b c           1.99         2.0
+rsh1_strip      res vs1 c2           69.89        69.9
+cd1_loop        cap xs1_casd1 gnd    12.22        12.2
+casb_hg_loop    cap casbd_hg gnd     16.22        16.2
+casb_lg_loop    cap casbd_lg gnd     19.76        19.8
+vdump_loop      cap xs1_vdump gnd    34.98        35.0
+cs1_return      cap vs1 gnd          22.53        22.5
+c3              xs2_xq4 e            9.60         9.6
+c4_to_rfout     cap rfout c4         8.85         8.8
+cd2_loop        cap xs2_casd2 gnd    14.70        14.7
+cs2_return      cap vs2 gnd          13.17        13.2
+rsh2_strip      res vs2 c4           24.54        24.5
+crail_loop      cap xgain_rail gnd   69.62        69.6
+cdec_loop       cap vcc gnd          222.22       222.2
+==============  ===================  ===========  ============
+
+S21 is taken at 60 GHz, S11 and S22 are the worst from 57 to 64 GHz, and K
+and \|Δ\| are taken from 1 to 150 GHz.
+
+=========  ====  =====  =====  ======  ======  =====  =====  ========  ========  =========  ========
+Corner     Gain  Scale  S21    S11     S22     Lower  Upper  K min     at (GHz)  \|Δ\| max  at (GHz)
+                        (dB)   (dB)    (dB)    edge   edge
+                                               (GHz)  (GHz)
+=========  ====  =====  =====  ======  ======  =====  =====  ========  ========  =========  ========
+fast_cold  high  0      17.42  −14.25  −6.72   59.65  78.78  79.401    76.00     0.822      150.00
+fast_cold  high  1      24.91  −13.12  −11.35  56.15  71.64  71.966    147.75    0.826      150.00
+fast_cold  high  1.5    25.63  −12.88  −15.25  53.20  70.86  13.803    66.25     0.785      1.00
+fast_cold  low   0      6.06   −14.96  −6.73   59.40  79.60  784.147   78.50     0.823      150.00
+fast_cold  low   1      13.43  −14.26  −11.49  56.16  73.91  106.128   100.00    0.822      150.00
+fast_cold  low   1.5    15.31  −14.14  −15.59  53.60  73.01  26.544    81.75     0.785      1.00
+fast_hot   high  0      13.98  −17.42  −6.76   58.85  78.44  127.073   75.75     0.820      150.00
+fast_hot   high  1      21.35  −15.18  −11.27  55.62  71.39  120.197   70.25     0.817      150.00
+fast_hot   high  1.5    22.25  −14.46  −15.03  52.74  70.06  22.488    65.25     0.785      1.00
+fast_hot   low   0      2.67   −18.63  −6.76   58.71  79.27  1116.407  78.50     0.821      150.00
+fast_hot   low   1      9.83   −17.28  −11.34  55.79  73.62  174.553   79.00     0.812      150.00
+fast_hot   low   1.5    11.85  −16.81  −15.26  53.32  72.01  47.777    78.75     0.785      1.00
+=========  ====  =====  =====  ======  ======  =====  =====  ========  ========  =========  ========
+
+With rd1 and rdh at 10 Ω, K stays at least 13.8 in high gain and 26.5 in
+low gain with 1.5 times every route, against the 1.5 that is asked for, and
+the ringing decays and the probe finds no crossing in every run. The short
+cascode-base loops (12.2 to 19.8 pH as drawn) hold the common-base stages
+stable with the lower damping. K falls most between 1 and 1.5 times the
+routes. At fast_cold in high gain it goes from 72.0, least at 147.75 GHz, to
+13.8 at 66.25 GHz, just above the gain peak, which moves from 63.75 to
+62.5 GHz. In low gain it goes from 106.1 to 26.5, least at 81.75 GHz.
+
+The rows at 0 times are the extracted core alone with coils that were set
+for the core with its routes, so S22 is −6.7 dB and the band lies at 59 to
+79 GHz there. With 1.5 times every route the band moves down to 52.7 to
+70.1 GHz in high gain and still holds 57 to 64 GHz at both corners, S11
+stays at or under −12.88 dB and S22 at or under −15.03 dB. The enable-edge
+swings are given in mV, and the step after 1.1 ns was 0.2 ps in every run.
+
+=========  ====  =====  =====  =======  ========  ========  =========
+Corner     Gain  Scale  Node   Early    Early HF  Late      Late HF
+=========  ====  =====  =====  =======  ========  ========  =========
+fast_cold  high  0      c1     1.453    0.339     0.3957    0.000893
+fast_cold  high  0      c3     2.333    0.8395    0.4881    0.001017
+fast_cold  high  0      rfout  0.1385   0.136     0.001008  1.246e-06
+fast_cold  high  1      c1     1.439    0.3016    0.3956    0.0008928
+fast_cold  high  1      c3     2.342    0.6814    0.488     0.001016
+fast_cold  high  1      rfout  0.093    0.09454   0.001008  1.246e-06
+fast_cold  high  1.5    c1     1.416    0.285     0.3955    0.0008927
+fast_cold  high  1.5    c3     2.394    0.6237    0.488     0.001016
+fast_cold  high  1.5    rfout  0.09603  0.09209   0.001008  1.245e-06
+fast_cold  low   0      c1     1.451    0.3388    0.3731    0.0008889
+fast_cold  low   0      c3     2.336    0.841     0.4732    0.0009975
+fast_cold  low   0      rfout  0.1388   0.1363    0.000987  1.248e-06
+fast_cold  low   1      c1     1.438    0.2993    0.3731    0.0008889
+fast_cold  low   1      c3     2.344    0.6827    0.473     0.0009973
+fast_cold  low   1      rfout  0.09316  0.09471   0.000987  1.248e-06
+fast_cold  low   1.5    c1     1.414    0.2818    0.373     0.0008888
+fast_cold  low   1.5    c3     2.397    0.6249    0.473     0.0009972
+fast_cold  low   1.5    rfout  0.09622  0.09227   0.000987  1.248e-06
+fast_hot   high  0      c1     1.291    0.3268    1.392     0.00152
+fast_hot   high  0      c3     2.021    0.7243    1.736     0.001691
+fast_hot   high  0      rfout  0.1265   0.1241    0.001419  3.747e-07
+fast_hot   high  1      c1     1.277    0.2918    1.392     0.00152
+fast_hot   high  1      c3     2.033    0.5908    1.736     0.001691
+fast_hot   high  1      rfout  0.08678  0.08536   0.001419  3.747e-07
+fast_hot   high  1.5    c1     1.254    0.2751    1.392     0.00152
+fast_hot   high  1.5    c3     2.075    0.5388    1.736     0.001691
+fast_hot   high  1.5    rfout  0.08884  0.08476   0.001419  3.746e-07
+fast_hot   low   0      c1     1.29     0.3261    1.364     0.001528
+fast_hot   low   0      c3     2.023    0.7256    1.719     0.001687
+fast_hot   low   0      rfout  0.1268   0.1243    0.001411  3.963e-07
+fast_hot   low   1      c1     1.276    0.289     1.364     0.001528
+fast_hot   low   1      c3     2.035    0.5919    1.719     0.001687
+fast_hot   low   1      rfout  0.08695  0.08551   0.001411  3.963e-07
+fast_hot   low   1.5    c1     1.253    0.2714    1.364     0.001528
+fast_hot   low   1.5    c3     2.077    0.5398    1.719     0.001687
+fast_hot   low   1.5    rfout  0.08898  0.08489   0.001411  3.966e-07
+=========  ====  =====  =====  =======  ========  ========  =========
+
+The high-frequency swing of c3 after the edge falls from 0.84 mV at 0 times
+to 0.62 mV at 1.5 times at fast_cold, and the late swing of every node is
+under 0.002 mV. The impedance probe finds no crossing of Im(Z) with
+Re(Z) < 0 at c1, c2 or c3 up to 300 GHz at either corner, in either mode, at
+any scale.
+
+vdump's drawn loop of 35.0 pH is over the 20 pH that the plan holds each
+loop to (Order of stage 1's row) and stands in ``signoff/pending``. In low
+gain, where Qs's common-base stage sees that loop, K with 1.5 times every
+route is 26.5 at fast_cold and 47.8 at fast_hot.
+
+With 23 Ω damping and the loops alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run of 2026-12-22 of ``python3 benches/route/route.py --workers 2`` took
+the core with rd1 and rdh at 23 Ω and the coils set that day, and its
+version of the script placed the five decoupling loops alone (cd1 14.2 pH,
+cd2 14.7 pH, casb_hg 18.2 pH, casb_lg 19.8 pH and vdump 35.0 pH). Its K is
+kept for the comparison. The ringing decayed and the probe found no crossing
+in every run.
 
 =========  =====  =====  ========  ========  ===========  ========
 Corner     Gain   Scale  K min     at (GHz)  \|Δ\| max    at (GHz)
@@ -134,60 +264,8 @@ fast_hot   low    1      537.649   67.75     0.835        150.00
 fast_hot   low    1.5    206.600   138.00    0.801        143.75
 =========  =====  =====  ========  ========  ===========  ========
 
-K stays at least 18.3 in high gain and 91.7 in low gain with 1.5 times every
-loop, against the 1.5 that is asked for. In low gain, where Qs's common-base
-stage sees the vdump loop, K falls from 472 to 92 at fast_cold and its least
-value moves to 138.5 GHz as the loops grow. The enable-edge swings are given
-in mV, and the step after 1.1 ns was 0.2 ps in every run.
-
-=========  =====  =====  ======  ======  ========  ==========  =========
-Corner     Gain   Scale  Node    Early   Early HF  Late        Late HF
-=========  =====  =====  ======  ======  ========  ==========  =========
-fast_cold  high   0      c1      1.453   0.3397    0.3968      0.0008931
-fast_cold  high   0      c3      2.345   0.8291    0.4892      0.001017
-fast_cold  high   0      rfout   0.1373  0.1349    0.001015    1.254e-06
-fast_cold  high   1      c1      1.452   0.3396    0.3968      0.0008931
-fast_cold  high   1      c3      2.345   0.8291    0.4892      0.001017
-fast_cold  high   1      rfout   0.1373  0.1348    0.001015    1.254e-06
-fast_cold  high   1.5    c1      1.452   0.3395    0.3968      0.0008931
-fast_cold  high   1.5    c3      2.345   0.829     0.4892      0.001017
-fast_cold  high   1.5    rfout   0.1373  0.1348    0.001015    1.254e-06
-fast_cold  low    0      c1      1.451   0.3393    0.3729      0.0008884
-fast_cold  low    0      c3      2.347   0.8305    0.4741      0.0009979
-fast_cold  low    0      rfout   0.1376  0.1351    0.0009937   1.256e-06
-fast_cold  low    1      c1      1.451   0.3392    0.3729      0.0008884
-fast_cold  low    1      c3      2.347   0.8305    0.4741      0.0009979
-fast_cold  low    1      rfout   0.1376  0.1351    0.0009937   1.256e-06
-fast_cold  low    1.5    c1      1.451   0.3392    0.3729      0.0008884
-fast_cold  low    1.5    c3      2.347   0.8305    0.4741      0.0009979
-fast_cold  low    1.5    rfout   0.1375  0.1351    0.0009937   1.256e-06
-fast_hot   high   0      c1      1.291   0.3274    1.394       0.00152
-fast_hot   high   0      c3      2.038   0.7152    1.737       0.001691
-fast_hot   high   0      rfout   0.1255  0.123     0.001428    3.767e-07
-fast_hot   high   1      c1      1.291   0.3273    1.394       0.00152
-fast_hot   high   1      c3      2.037   0.7152    1.737       0.001691
-fast_hot   high   1      rfout   0.1254  0.123     0.001428    3.767e-07
-fast_hot   high   1.5    c1      1.291   0.3273    1.394       0.00152
-fast_hot   high   1.5    c3      2.037   0.7152    1.737       0.001691
-fast_hot   high   1.5    rfout   0.1254  0.123     0.001428    3.767e-07
-fast_hot   low    0      c1      1.29    0.3266    1.363       0.001527
-fast_hot   low    0      c3      2.04    0.7164    1.72        0.001687
-fast_hot   low    0      rfout   0.1257  0.1233    0.001421    3.988e-07
-fast_hot   low    1      c1      1.29    0.3264    1.363       0.001527
-fast_hot   low    1      c3      2.04    0.7164    1.72        0.001687
-fast_hot   low    1      rfout   0.1257  0.1232    0.001421    3.989e-07
-fast_hot   low    1.5    c1      1.29    0.3264    1.363       0.001527
-fast_hot   low    1.5    c3      2.04    0.7163    1.72        0.001687
-fast_hot   low    1.5    rfout   0.1257  0.1232    0.001421    3.989e-07
-=========  =====  =====  ======  ======  ========  ==========  =========
-
-The ringing decays in every run. The impedance probe finds no crossing of
-Im(Z) with Re(Z) < 0 at c1 or c3 at either corner, in either mode, at any
-scale.
-
-vdump's drawn loop of 35.0 pH is over the 20 pH that the plan holds each
-loop to (Order of stage 1's row), and stands in ``signoff/pending`` with the
-K of this run.
+The two runs differ in the damping, the routes placed and the coils, so the
+drop of the least K from 18.3 to 13.8 is not the damping's alone.
 
 Before the gain step
 ~~~~~~~~~~~~~~~~~~~~
@@ -252,8 +330,8 @@ prepared as the sign-off prepares its own. Every run has its own folder under
 ``build/route/``, named after the corner, the mode, the scale and the deck
 (``fast_cold_low_x1p5_enable``), which holds the variant core, the deck and
 the ngspice log. Every deck sets ``.options sparse``, and a run whose log does
-not report the sparse solver fails. With ten routes placed and four runs side
-by side the sweep takes about 16 min, most of it in the twelve transients.
+not report the sparse solver fails. With 18 routes placed and three runs side
+by side the sweep takes about 25 min, most of it in the twelve transients.
 
 The script prints the routes that it placed, the S-parameter, enable-edge
 and probe tables, and its run time, and it writes
