@@ -43,7 +43,7 @@ Search with the tolerance
 -------------------------
 
 The coil search of ``make tune-coils`` did not find a set that holds the four
-rows at both ends of the tolerance. Three attempts are recorded:
+rows at both ends of the tolerance. Four attempts are recorded:
 
 1. A run of the search, on the core as drawn then, whose second search had no
    floor under the nominal margins. Its first search left a least margin of
@@ -65,48 +65,61 @@ rows at both ends of the tolerance. Three attempts are recorded:
    (-8.96 dB) and fast_hot (-9.05 dB), S11 at 0.97 times at fast_cold
    (-9.72 dB), and the upper edge at 1.03 times at slow_hot (63.12 GHz) and
    slow_cold (63.26 GHz), for 0.04 dB of S21 at slow_hot.
+4. The run of 2026-12-23 on the extracted core with its logged routes in
+   series, after rd1 and rdh went to 10 Ω, rsh1 to 130 Ω and rsh2 to 200 Ω,
+   which wrote the present set. Its first search tried 144 sets and left a
+   least margin of 0.632, and its second tried 147 sets and kept a least
+   nominal margin of 0.446. Both stopped before the 170 sets that each may
+   try. It got as far as S22 at 0.97 times at fast_hot (-9.94 dB), S22 at
+   1.03 times at hbt_bcs_cold_2v2 (-9.95 dB) and slow_cold (-9.96 dB), and
+   the upper edge at 1.03 times at slow_hot (63.95 GHz), for 0.42 dB of S21
+   at slow_hot.
 
-The limit is not the 1 dB of S21: the upper edge at slow_hot and the noise
-figure there bind against each other at the nominal values already, so the
-band cannot be widened by the coils alone. The tolerance stands in
-``signoff/pending`` with these figures.
+The limit is not the 1 dB of S21 in any of these runs. In the third, the
+upper edge at slow_hot and the noise figure there bound against each other
+at the nominal values already (64.02 GHz and 5.98 dB), so the band could not
+be widened by the coils alone. In the fourth, the nominal values leave
+0.65 GHz on the upper edge and 0.22 dB on the noise figure at slow_hot
+(record below), and every miss is within 0.06 dB or 0.05 GHz of its limit.
+The tolerance stands in ``signoff/pending``.
 
 Record
 ------
 
 .. the record below is written by make coil-tolerance (benches/tune/tolerance.py)
 
-The record below comes from ``make coil-tolerance`` at commit ``6efc04bdac``
-on 2026-12-22, on ``build/extracted/lna_core.spice`` in high gain. A figure
-marked with an asterisk misses its limit.
+The record below comes from ``make coil-tolerance`` at commit ``f9822c2f75``
+on 2026-12-23, on the extracted core with its logged routes in series
+(build/routed/lna_core.spice) in high gain. A figure marked with an asterisk
+misses its limit.
 
 ==================  =====  =====  ======  =========  ========  =========  ========
 Figure              Limit  Coils  tt      slow_cold  slow_hot  fast_cold  fast_hot
 ==================  =====  =====  ======  =========  ========  =========  ========
-S21 at 60 GHz (dB)  ≥ 14   0.97   21.08   20.36      16.17     23.94      20.41
-                           1.00   21.19   20.17      16        24.39      20.82
-                           1.03   21.17   19.89      15.75     24.72      21.1
-S11 max (dB)        ≤ -10  0.97   -12.61  -13.84     -15.75    -9.723 *   -11.49
-                           1.00   -13.56  -15.3      -17.36    -10.06     -12.04
-                           1.03   -14.74  -17.15     -19.31    -10.49     -12.69
-S22 max (dB)        ≤ -10  0.97   -11.4   -12.34     -13.23    -8.961 *   -9.051 *
-                           1.00   -13.2   -11.13     -11.83    -10.37     -10.47
-                           1.03   -11.78  -10.15     -10.71    -12.09     -12.21
-Lower edge (GHz)    ≤ 57   0.97   53.94   51.98      51.11     56.65      56.02
-                           1.00   53.05   51.14      50.28     55.69      55.08
-                           1.03   52.19   50.33      49.49     54.78      54.18
-Upper edge (GHz)    ≥ 64   0.97   67.7    65.09      64.96     70.8       70.76
-                           1.00   66.74   64.16      64.02     69.82      69.76
-                           1.03   65.82   63.26 *    63.12 *   68.88      68.81
-K min               ≥ 1    0.97   35.84   28.3       48.92     30.7       49.1
-                           1.00   36.78   28.88      49.61     31.81      50.66
-                           1.03   37.73   29.47      50.32     32.92      52.23
-\|Δ\| max           ≤ 1    0.97   0.8077  0.7996     0.7962    0.8131     0.8141
-                           1.00   0.8122  0.8039     0.7999    0.8185     0.8187
-                           1.03   0.8162  0.8078     0.8033    0.8235     0.8228
-NF at 60 GHz (dB)   ≤ 6    0.97   4.182   4.209      5.967     2.974      4.321
-                           1.00   4.181   4.215      5.976     2.971      4.311
-                           1.03   4.187   4.227      5.996     2.972      4.309
+S21 at 60 GHz (dB)  ≥ 14   0.97   21.96   21.57      17.38     24.57      21.03
+                           1.00   22.09   21.44      17.24     24.91      21.35
+                           1.03   22.13   21.25      17.04     25.18      21.59
+S11 max (dB)        ≤ -10  0.97   -14.33  -13.56     -13.94    -12.69     -14.45
+                           1.00   -15.12  -14.31     -14.54    -13.12     -15.18
+                           1.03   -16.04  -15.12     -14.75    -13.62     -16.01
+S22 max (dB)        ≤ -10  0.97   -12.39  -11.7      -12.44    -10.01     -9.944 *
+                           1.00   -13.09  -10.76     -11.39    -11.35     -11.27
+                           1.03   -11.88  -9.959 *   -10.5     -12.93     -12.83
+Lower edge (GHz)    ≤ 57   0.97   54.26   52.33      51.47     56.91      56.37
+                           1.00   53.55   51.65      50.81     56.15      55.62
+                           1.03   52.86   50.99      50.16     55.42      54.9
+Upper edge (GHz)    ≥ 64   0.97   68.63   65.63      65.37     72.47      72.21
+                           1.00   67.87   64.9       64.65     71.64      71.39
+                           1.03   67.13   64.2       63.95 *   70.85      70.61
+K min               ≥ 1    0.97   88      53.1       82.7      72.4       117.4
+                           1.00   85.8    52.53      81.98     71.97      120.2
+                           1.03   83.99   52.14      81.48     71.67      122.1
+\|Δ\| max           ≤ 1    0.97   0.7895  0.7875     0.7875    0.8218     0.813
+                           1.00   0.7929  0.7848     0.7849    0.8256     0.8165
+                           1.03   0.7961  0.7826     0.7826    0.829      0.8197
+NF at 60 GHz (dB)   ≤ 6    0.97   4.038   4.059      5.759     2.865      4.177
+                           1.00   4.047   4.072      5.777     2.871      4.181
+                           1.03   4.06    4.09       5.801     2.88       4.19
 ==================  =====  =====  ======  =========  ========  =========  ========
 
 .. end of the record
