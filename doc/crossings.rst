@@ -43,9 +43,10 @@ Decks
 The run script builds every deck the way the sign-off prepares its own. The
 title line of the testbench comes first, then the ``.lib`` lines of the
 crossing for cornerHBT, cornerRES, cornerCAP and cornerMOShv, the bond pad
-library, ``.temp`` and ``.param vdd``. The extracted core
-``build/extracted/lna_core.spice`` (from ``signoff extract``) and the design
-files of the testbench are included by absolute path, and the body of the
+library, ``.temp`` and ``.param vdd``. The extracted core with every route
+that the layout logs with a place in series (``build/routed/lna_core.spice``,
+written from the output of ``signoff extract``) and the design files of the
+testbench are included by absolute path, and the body of the
 testbench follows with ``set num_threads=1`` at the head of its ``.control``
 section. The extracted core is flat, so the script writes its inner probes
 as the sign-off does (xcore.xs1_c1 for xcore.xs1.c1). The sign-off also loads
@@ -72,12 +73,13 @@ their own.
 Results
 -------
 
-The figures below come from the run of 2026-12-22 of ``python3
-benches/crossings/run.py``, the script that ``make crossings`` runs, on the
-extracted core of the drawn circuit with the gain step and the coils of
-``design/lna_coils.spice`` as ``make tune-coils`` set them that day (2 min 45
-s, three runs side by side). It ended with every limit met at the eleven
-crossings. Earlier, before the gain step, the first run with the coils tuned
+The figures below come from the run of 2026-12-23 of ``make crossings``
+(``python3 benches/crossings/run.py``) at commit ``f9822c2f75``, on the
+extracted core with its logged routes in series, rd1 and rdh at 10 Ω, rsh1 at
+130 Ω and rsh2 at 200 Ω, and the coils of ``design/lna_coils.spice`` that
+``make tune-coils`` set on that core (4 min 15 s with the extraction, three
+runs side by side). It ended with every limit met at the eleven crossings in
+both modes. Earlier, before the gain step, the first run with the coils tuned
 at the five sign-off corners alone missed S11 (-9.76 dB) and S22 (-9.55 dB)
 at hbt_bcs_cold_2v0 and hbt_bcs_cold_2v2, and the coil search has held both
 crossing types since.
@@ -90,17 +92,17 @@ Crossing          S21 at    S11 max   S22 max   Lower      Upper      K min    \
                   (dB)                          (GHz)      (GHz)
 ================  ========  ========  ========  =========  =========  =======  ========
 Limit             ≥ 14      ≤ −10     ≤ −10     ≤ 57       ≥ 64       ≥ 1      ≤ 1
-slow_cold         20.17     −15.30    −11.13    51.14      64.16      28.88    0.8039
-fast_hot_2v0      20.57     −12.18    −10.61    54.96      69.64      51.03    0.8191
-fast_cold_2v0     24.18     −10.21    −10.47    55.59      69.72      32.09    0.8191
-hbt_wcs_cold_2v0  18.28     −14.27    −14.05    52.70      67.38      54.29    0.8124
-hbt_wcs_cold_2v2  18.53     −14.08    −13.83    52.83      67.50      53.73    0.8122
-hbt_wcs_hot_2v0   14.33     −16.73    −14.19    51.90      67.14      90.47    0.8090
-hbt_wcs_hot_2v2   14.63     −16.57    −13.95    52.05      67.28      89.56    0.8090
-hbt_bcs_cold_2v0  27.37     −10.59    −10.32    54.17      66.25      15.47    0.8138
-hbt_bcs_cold_2v2  27.61     −10.44    −10.29    54.28      66.36      15.32    0.8133
-hbt_bcs_hot_2v0   23.46     −12.67    −11.18    53.49      66.28      25.50    0.8130
-hbt_bcs_hot_2v2   23.74     −12.53    −11.00    53.62      66.41      25.30    0.8127
+slow_cold         21.44     −14.31    −10.76    51.65      64.90      52.53    0.7848
+fast_hot_2v0      21.12     −15.20    −11.39    55.51      71.23      122.9    0.8158
+fast_cold_2v0     24.71     −13.24    −11.44    56.06      71.50      73.48    0.8252
+hbt_wcs_cold_2v0  19.27     −15.30    −14.40    53.25      68.44      103.3    0.7916
+hbt_wcs_cold_2v2  19.50     −15.38    −14.57    53.38      68.59      104.4    0.7923
+hbt_wcs_hot_2v0   15.36     −15.88    −14.85    52.49      68.07      151.4    0.7851
+hbt_wcs_hot_2v2   15.64     −16.10    −14.89    52.64      68.24      152.8    0.7851
+hbt_bcs_cold_2v0  28.12     −13.04    −10.62    54.61      67.54      53.65    0.8064
+hbt_bcs_cold_2v2  28.33     −12.97    −10.66    54.71      67.67      55.59    0.8069
+hbt_bcs_hot_2v0   24.27     −14.61    −11.30    53.97      67.42      71.35    0.7964
+hbt_bcs_hot_2v2   24.51     −14.66    −11.35    54.10      67.57      73.88    0.7972
 ================  ========  ========  ========  =========  =========  =======  ========
 
 High gain, ``bias``:
@@ -111,17 +113,17 @@ Crossing          Largest   Least     Supply    Largest     Ic(Q1)/   Ic(Q3)/
                             Vce (V)             EN low (V)
 ================  ========  ========  ========  ==========  ========  ========
 Limit             ≤ 1.5     ≥ 0.8     tt only   ≤ 1.5
-slow_cold         1.148     0.835     13.18     1.013       3.954     4.004
-fast_hot_2v0      1.162     0.932     13.66     1.117       3.995     4.122
-fast_cold_2v0     1.116     0.871     13.45     1.010       3.917     4.067
-hbt_wcs_cold_2v0  1.144     0.839     13.29     1.001       3.922     4.011
-hbt_wcs_cold_2v2  1.214     0.999     13.58     1.158       3.972     4.064
-hbt_wcs_hot_2v0   1.148     0.884     13.33     1.104       3.966     4.033
-hbt_wcs_hot_2v2   1.311     1.044     13.59     1.261       4.005     4.073
-hbt_bcs_cold_2v0  1.118     0.868     13.35     1.022       3.961     4.056
-hbt_bcs_cold_2v2  1.230     1.023     13.71     1.179       4.046     4.155
-hbt_bcs_hot_2v0   1.173     0.929     13.49     1.133       4.022     4.100
-hbt_bcs_hot_2v2   1.335     1.089     13.81     1.290       4.090     4.176
+slow_cold         1.149     0.835     13.18     1.013       3.956     4.004
+fast_hot_2v0      1.162     0.932     13.66     1.117       3.997     4.122
+fast_cold_2v0     1.116     0.871     13.46     1.010       3.920     4.067
+hbt_wcs_cold_2v0  1.144     0.839     13.30     1.001       3.924     4.011
+hbt_wcs_cold_2v2  1.214     0.999     13.58     1.158       3.974     4.064
+hbt_wcs_hot_2v0   1.148     0.885     13.33     1.104       3.967     4.033
+hbt_wcs_hot_2v2   1.310     1.044     13.59     1.261       4.006     4.073
+hbt_bcs_cold_2v0  1.118     0.868     13.35     1.022       3.964     4.056
+hbt_bcs_cold_2v2  1.230     1.023     13.71     1.179       4.048     4.155
+hbt_bcs_hot_2v0   1.172     0.929     13.50     1.133       4.024     4.100
+hbt_bcs_hot_2v2   1.335     1.089     13.81     1.290       4.092     4.176
 ================  ========  ========  ========  ==========  ========  ========
 
 Low gain, ``sparam``; S21 has no low-gain row and is printed only:
@@ -132,45 +134,55 @@ Crossing          S21 at    S11 max   S22 max   Lower      Upper      K min    \
                   (dB)                          (GHz)      (GHz)
 ================  ========  ========  ========  =========  =========  =======  ========
 Limit             —         ≤ −10     ≤ −10     ≤ 57       ≥ 64       ≥ 1      ≤ 1
-slow_cold         8.54      −15.65    −10.74    51.27      65.94      374.3    0.8051
-fast_hot_2v0      8.41      −12.93    −10.60    54.74      71.10      655.4    0.8202
-fast_cold_2v0     11.88     −10.87    −10.51    55.17      71.14      471.1    0.8209
-hbt_wcs_cold_2v0  6.32      −14.61    −13.80    52.79      69.05      648.3    0.8138
-hbt_wcs_cold_2v2  6.53      −14.39    −13.60    52.90      69.17      648.3    0.8136
-hbt_wcs_hot_2v0   2.71      −17.40    −13.96    52.10      68.74      950.1    0.8101
-hbt_wcs_hot_2v2   2.95      −17.15    −13.73    52.23      68.88      952.6    0.8100
-hbt_bcs_cold_2v0  14.90     −11.44    −10.31    53.77      67.81      251.0    0.8150
-hbt_bcs_cold_2v2  15.12     −11.27    −10.31    53.85      67.90      251.5    0.8145
-hbt_bcs_hot_2v0   11.28     −13.68    −11.14    53.31      67.88      358.0    0.8137
-hbt_bcs_hot_2v2   11.51     −13.49    −11.06    53.41      68.00      359.4    0.8134
+slow_cold         10.33     −18.72    −10.78    51.91      67.06      253.2    0.7848
+fast_hot_2v0      9.61      −17.45    −11.45    55.69      73.43      182.5    0.8108
+fast_cold_2v0     13.22     −14.48    −11.57    56.08      73.74      111.6    0.8215
+hbt_wcs_cold_2v0  7.83      −18.90    −14.64    53.66      70.84      263.4    0.7871
+hbt_wcs_cold_2v2  8.03      −18.83    −14.73    53.77      71.01      253.5    0.7877
+hbt_wcs_hot_2v0   4.14      −20.01    −14.99    52.98      70.44      428.2    0.7851
+hbt_wcs_hot_2v2   4.37      −20.27    −14.77    53.12      70.63      410.9    0.7851
+hbt_bcs_cold_2v0  16.54     −15.14    −11.14    54.42      69.51      107.6    0.7991
+hbt_bcs_cold_2v2  16.75     −14.94    −11.21    54.50      69.66      103.4    0.7997
+hbt_bcs_hot_2v0   12.78     −17.94    −11.57    53.98      69.40      175.4    0.7891
+hbt_bcs_hot_2v2   13.00     −17.84    −11.65    54.08      69.57      168.2    0.7899
 ================  ========  ========  ========  =========  =========  =======  ========
 
 No limit is missed at any crossing. The worst value of each judged figure in
-high gain is compared below with the worst of the five sign-off corners,
-taken from the run of ``signoff run signoff/lna.toml`` of 2026-12-22.
+high gain is compared below with the worst of the five sign-off corners. The
+S-parameter figures of the corners come from ``make coil-tolerance`` of
+2026-12-23 with the coils at their own values, on the same netlist and
+commit. The bias figures of the corners come from ``signoff run
+signoff/lna.toml`` of 2026-12-22, before rd1, rdh, rsh1 and rsh2 changed.
+slow_cold, a sign-off corner, is within 1 mV and 0.01 mA of that run here.
 
 =====================  ======  =====================  =============================
 Figure                 Limit   Sign-off corners       Crossings
 =====================  ======  =====================  =============================
-S21 at 60 GHz (dB)     ≥ 14    16.00, slow_hot        14.33, hbt_wcs_hot_2v0
-S11 max (dB)           ≤ −10   −10.06, fast_cold      −10.21, fast_cold_2v0
-S22 max (dB)           ≤ −10   −10.37, fast_cold      −10.29, hbt_bcs_cold_2v2
-Lower edge (GHz)       ≤ 57    55.69, fast_cold       55.59, fast_cold_2v0
-Upper edge (GHz)       ≥ 64    64.02, slow_hot        64.16, slow_cold
-K min                  ≥ 1     28.88, slow_cold       15.32, hbt_bcs_cold_2v2
-\|Δ\| max              ≤ 1     0.8187, fast_hot       0.8191, fast_cold_2v0
+S21 at 60 GHz (dB)     ≥ 14    17.24, slow_hot        15.36, hbt_wcs_hot_2v0
+S11 max (dB)           ≤ −10   −13.12, fast_cold      −12.97, hbt_bcs_cold_2v2
+S22 max (dB)           ≤ −10   −10.76, slow_cold      −10.62, hbt_bcs_cold_2v0
+Lower edge (GHz)       ≤ 57    56.15, fast_cold       56.06, fast_cold_2v0
+Upper edge (GHz)       ≥ 64    64.65, slow_hot        64.90, slow_cold
+K min                  ≥ 1     52.53, slow_cold       52.53, slow_cold
+\|Δ\| max              ≤ 1     0.8256, fast_cold      0.8252, fast_cold_2v0
 Largest Vce (V)        ≤ 1.5   1.324, fast_hot        1.335, hbt_bcs_hot_2v2
 Least lower Vce (V)    ≥ 0.8   0.835, slow_cold       0.835, slow_cold
 Lower Vce, EN low (V)  ≤ 1.5   1.273, fast_hot        1.290, hbt_bcs_hot_2v2
 =====================  ======  =====================  =============================
 
-The crossings set the worst case of S21, S22, K, \|Δ\| and both Vce maxima
-in high gain; S11, the band edges and the least lower Vce are worst at the sign-off
-corners. S21 falls to 14.33 dB when slow HBTs meet fast passives at 85 °C
-and 2.0 V, 0.33 dB of margin, against 16.00 dB at slow_hot. S22 keeps
-0.29 dB when fast HBTs meet slow passives at −20 °C. The supply current
-stays between 13.18 and 13.81 mA. In low gain S11, S22, both band edges and K hold at every crossing, with the least margin in S22
-(-10.31 dB at hbt_bcs_cold_2v0 and hbt_bcs_cold_2v2), and K stays above 250.
+The crossings set the worst case of S21, S11, S22 and both Vce maxima in
+high gain. The band edges and \|Δ\| are worst at the sign-off corners, and
+K and the least lower Vce at slow_cold, which is both. S21 falls to
+15.36 dB when slow HBTs meet fast passives at 85 °C and 2.0 V, 1.36 dB of
+margin, against 17.24 dB at slow_hot. S22 keeps 0.62 dB when fast HBTs meet
+slow passives at −20 °C and 2.0 V. The supply current stays between 13.18
+and 13.81 mA.
+
+In low gain every judged figure holds at every crossing. The least margins
+are S22 at slow_cold (−10.78 dB), S11 at fast_cold_2v0 (−14.48 dB), the
+lower edge at fast_cold_2v0 (56.08 GHz) and the upper edge at slow_cold
+(67.06 GHz). K stays at or above 103.4 (hbt_bcs_cold_2v2) and \|Δ\| at or
+under 0.8215 (fast_cold_2v0).
 
 Not run
 -------
