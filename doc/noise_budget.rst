@@ -66,10 +66,10 @@ Record
 
 .. the record below is written by make noise-budget (benches/noise_budget/run.py)
 
-The record below comes from ``make noise-budget`` at commit ``ee48fc6d5e`` on
-2026-12-22, on ``build/routed/lna_core.spice``, the extracted core with every
+The record below comes from ``make noise-budget`` at commit ``4387e54403`` on
+2026-12-23, on ``build/routed/lna_core.spice``, the extracted core with every
 route that the layout logs with a place in series. The 10 budget runs and as
-many runs of the noise testbench took 4 s. Shares are in percent of the output
+many runs of the noise testbench took 3 s. Shares are in percent of the output
 noise power at 60 GHz, and the noise figures are referred to 290 K.
 
 High gain:
@@ -77,31 +77,31 @@ High gain:
 ====================  ====  =========  ========  =========  ========
 Group (%)             tt    slow_cold  slow_hot  fast_cold  fast_hot
 ====================  ====  =========  ========  =========  ========
-source                39.4  34.8       29.7      47.5       42.7
-Q1                    22.6  23.8       22.7      20.4       20.9
-Q2a                   5.0   6.3        7.1       3.4        3.8
-Q2b                   9.1   11.3       13.1      5.7        7.3
+source                40.2  36.0       30.7      48.2       43.3
+Q1                    21.8  23.3       22.8      19.2       19.9
+Q2a                   4.7   6.0        6.6       3.3        3.7
+Q2b                   9.3   11.7       13.4      5.9        7.4
 Qs                    0.3   0.5        0.6       0.2        0.2
-Q3                    4.2   4.1        5.8       3.5        4.7
-Q4                    0.7   1.0        1.9       0.3        0.5
+Q3                    5.0   4.8        6.4       4.2        5.7
+Q4                    0.7   1.0        1.8       0.3        0.5
 mirror and diodes     0.0   0.0        0.0       0.0        0.0
-Lesd                  1.3   1.1        1.0       1.6        1.4
-Lb                    5.3   4.6        4.0       6.4        5.8
-Le                    0.7   0.6        0.5       1.0        0.9
-Lc1                   1.5   1.5        1.8       1.3        1.6
+Lesd                  1.7   1.5        1.3       2.1        1.8
+Lb                    5.6   4.9        4.2       6.7        6.1
+Le                    0.6   0.5        0.4       0.8        0.7
+Lc1                   1.2   1.2        1.4       1.0        1.2
 Lm                    0.1   0.1        0.1       0.1        0.1
 Lc2                   0.1   0.1        0.2       0.0        0.1
-rsh1                  3.6   3.2        4.0       3.3        4.0
-rsh2                  0.1   0.1        0.3       0.1        0.2
-damping               4.7   5.7        6.1       3.5        3.7
-base feeds            1.2   0.8        0.9       1.5        1.8
+rsh1                  3.2   3.0        3.7       2.8        3.6
+rsh2                  0.2   0.1        0.3       0.1        0.2
+damping               2.6   3.3        3.6       2.0        2.1
+base feeds            1.5   1.0        1.1       2.0        2.3
 dividers              0.0   0.0        0.0       0.0        0.0
-other resistors       0.1   0.1        0.1       0.1        0.1
+other resistors       1.0   1.0        1.2       0.9        1.1
 MIM caps              0.1   0.1        0.1       0.1        0.1
 MOSFETs               0.0   0.0        0.0       0.0        0.0
 testbench             0.0   0.0        0.0       0.0        0.0
-NF (dB), this run     4.14  4.20       5.93      2.94       4.24
-NF (dB), noise bench  4.14  4.20       5.93      2.94       4.24
+NF (dB), this run     4.05  4.07       5.78      2.87       4.18
+NF (dB), noise bench  4.05  4.07       5.78      2.87       4.18
 ====================  ====  =========  ========  =========  ========
 
 Low gain:
@@ -109,31 +109,31 @@ Low gain:
 ====================  =====  =========  ========  =========  ========
 Group (%)             tt     slow_cold  slow_hot  fast_cold  fast_hot
 ====================  =====  =========  ========  =========  ========
-source                5.9    5.1        4.4       7.1        6.5
-Q1                    3.4    3.5        3.3       3.0        3.2
-Q2a                   38.4   41.6       38.0      37.7       35.1
-Q2b                   0.4    0.5        0.7       0.2        0.3
-Qs                    9.6    9.4        7.7       10.9       9.4
-Q3                    11.2   10.8       14.2      8.9        12.6
-Q4                    1.6    2.1        3.8       0.7        1.3
+source                7.4    6.4        5.5       8.8        8.0
+Q1                    4.0    4.2        4.1       3.5        3.6
+Q2a                   38.8   42.2       38.3      38.2       35.1
+Q2b                   0.4    0.6        0.8       0.2        0.3
+Qs                    10.1   10.0       8.3       11.3       9.7
+Q3                    12.3   11.4       14.9      10.2       14.3
+Q4                    1.6    2.1        3.7       0.7        1.3
 mirror and diodes     0.0    0.0        0.0       0.0        0.0
-Lesd                  0.2    0.2        0.1       0.2        0.2
-Lb                    0.8    0.7        0.6       1.0        0.9
+Lesd                  0.3    0.3        0.2       0.4        0.3
+Lb                    1.0    0.9        0.8       1.2        1.1
 Le                    0.1    0.1        0.1       0.2        0.1
-Lc1                   3.1    2.8        3.4       2.6        3.3
-Lm                    0.3    0.2        0.3       0.2        0.3
-Lc2                   0.2    0.2        0.4       0.1        0.3
-rsh1                  7.1    6.1        7.5       6.5        8.3
-rsh2                  0.4    0.3        0.7       0.2        0.5
-damping               16.7   15.9       14.4      19.7       16.7
-base feeds            0.3    0.2        0.3       0.4        0.5
+Lc1                   2.4    2.2        2.7       2.1        2.6
+Lm                    0.3    0.2        0.3       0.3        0.3
+Lc2                   0.2    0.2        0.3       0.1        0.2
+rsh1                  6.7    5.8        7.0       6.1        7.7
+rsh2                  0.4    0.3        0.7       0.3        0.5
+damping               11.3   10.7       9.5       13.8       11.4
+base feeds            0.4    0.3        0.4       0.5        0.7
 dividers              0.0    0.0        0.0       0.0        0.0
-other resistors       0.2    0.1        0.2       0.2        0.3
-MIM caps              0.1    0.1        0.1       0.1        0.1
-MOSFETs               0.0    0.0        0.0       0.0        0.0
+other resistors       2.1    1.9        2.3       1.9        2.3
+MIM caps              0.1    0.1        0.1       0.1        0.2
+MOSFETs               0.1    0.1        0.1       0.1        0.1
 testbench             0.0    0.0        0.0       0.0        0.0
-NF (dB), this run     12.43  12.38      14.46     10.96      12.72
-NF (dB), noise bench  12.43  12.38      14.46     10.96      12.72
+NF (dB), this run     11.47  11.36      13.45     10.01      11.84
+NF (dB), noise bench  11.47  11.36      13.45     10.01      11.84
 ====================  =====  =========  ========  =========  ========
 
 The three largest groups of every run (%):
@@ -141,18 +141,18 @@ The three largest groups of every run (%):
 =========  ==============================  ===============================
 Corner     high gain                       low gain
 =========  ==============================  ===============================
-tt         source 39.4, Q1 22.6, Q2b 9.1   Q2a 38.4, damping 16.7, Q3 11.2
-slow_cold  source 34.8, Q1 23.8, Q2b 11.3  Q2a 41.6, damping 15.9, Q3 10.8
-slow_hot   source 29.7, Q1 22.7, Q2b 13.1  Q2a 38.0, damping 14.4, Q3 14.2
-fast_cold  source 47.5, Q1 20.4, Lb 6.4    Q2a 37.7, damping 19.7, Qs 10.9
-fast_hot   source 42.7, Q1 20.9, Q2b 7.3   Q2a 35.1, damping 16.7, Q3 12.6
+tt         source 40.2, Q1 21.8, Q2b 9.3   Q2a 38.8, Q3 12.3, damping 11.3
+slow_cold  source 36.0, Q1 23.3, Q2b 11.7  Q2a 42.2, Q3 11.4, damping 10.7
+slow_hot   source 30.7, Q1 22.8, Q2b 13.4  Q2a 38.3, Q3 14.9, damping 9.5
+fast_cold  source 48.2, Q1 19.2, Lb 6.7    Q2a 38.2, damping 13.8, Qs 11.3
+fast_hot   source 43.3, Q1 19.9, Q2b 7.4   Q2a 35.1, Q3 14.3, damping 11.4
 =========  ==============================  ===============================
 
 The members of each group in this netlist:
 
-=================  ============================================================
+=================  ===========================================================
 Group              Members
-=================  ============================================================
+=================  ===========================================================
 source             rsrc
 Q1                 Q1 (xs1_xq1)
 Q2a                Q2a (xs1_xq2a)
@@ -168,20 +168,20 @@ Le                 xle (r1, r2, rsa, rsb, rsm)
 Lc1                xlc1 (r1, r2, rsa, rsb, rsm)
 Lm                 xlm (r1, r2, rsa, rsb, rsm)
 Lc2                xlc2 (r1, r2, rsa, rsb, rsm)
-rsh1               rsh1 (x51)
-rsh2               rsh2 (x67)
-damping            rd1 (x4), rd2 (x47), rdh (x114), rdl (x6)
-base feeds         rb1 (x25), rb2 (x44), rb5 (x10, x24, x66, x94), rb6 (x27,
-                   x28, x84, x108)
-dividers           rl1 (x101), rl2 (x17), rlg (x46), rt1 (x115), rt2 (x40), rtg
-                   (x102)
-other resistors    floating-net ties (32 instances), rdump (x89), re5 (x26,
-                   x48, x52), rk1 (x88), rk2 (x117), rpd (x38), rpu (x2), rs1
-                   (x61), rs2 (x80)
+rsh1               rsh1 (x116)
+rsh2               rsh2 (x115)
+damping            rd1 (x4), rd2 (x46), rdh (x92), rdl (x6)
+base feeds         rb1 (x24), rb2 (x43), rb5 (x9, x23, x64, x91), rb6 (x26,
+                   x27, x80, x106)
+dividers           rl1 (x99), rl2 (x16), rlg (x45), rt1 (x113), rt2 (x39), rtg
+                   (x100)
+other resistors    floating-net ties (32 instances), rdump (x85), re5 (x25,
+                   x47, x50), rk1 (x84), rk2 (x117), rpd (x37), rpu (x2), rs1
+                   (x59), rs2 (x77)
 MIM caps           cap_cmim (15 instances)
-MOSFETs            sg13_hv_nmos (x8, x64, x87), sg13_hv_pmos (68 instances)
+MOSFETs            sg13_hv_nmos (x8, x62, x83), sg13_hv_pmos (68 instances)
 testbench          ren, rgain, riref, rsup
-=================  ============================================================
+=================  ===========================================================
 
 .. end of the record
 
@@ -189,24 +189,27 @@ Where the noise comes from
 --------------------------
 
 In high gain the source is the largest share at every corner, and Q1 comes
-next at 20 to 24 %. The source's share is least at slow_hot (about 30 %),
+next at 19 to 23 %. The source's share is least at slow_hot (about 31 %),
 where the devices are noisiest and the gain of stage 1 is lowest, and
 largest at fast_cold. Q2b, the cascode that carries six eighths of the
 signal in high gain, follows at 6 to 13 %, and Q2a, Q3 and Lb, the largest
-coil, give 3 to 7 % each. rsh1 gives 3 to 4 % and the damping group 3.5 to
-6 %, mostly rdh, Q2b's base damping. Q4, the base feeds, Lesd, Le, Lc1 and
-everything in stage 2 behind Q3 are each under 2 %.
+coil, give 3 to 7 % each. rsh1 gives 3 to 4 % and the damping group 2 to
+3.6 %, mostly rdh, Q2b's base damping, now that rd1 and rdh are 10 Ω. Lesd
+and the base feeds give up to 2.3 %, and the other resistors about 1 %,
+mostly rs1, the 20 Ω feed of vs1. Q4, Le, Lc1 and everything in stage 2
+behind Q3 are each under 2 %.
 
 In low gain the signal is divided at c1 before it reaches the load, and the
 noise that enters behind the step dominates. Q2a, which carries the signal
-in that mode, takes 35 to 42 %, and its base damping rd1 and Qs's base
-damping rdl make up most of the damping group's 14 to 20 %. Q3, Qs and rsh1
-follow, and the source falls to 4 to 7 %. The shares of every member of a
-group, rd1 and rdh among them, are in the results file of the run.
+in that mode, takes 35 to 42 %. Q3 and the damping group follow at 10 to
+15 % and 9.5 to 14 %, the damping mostly from rd1 and rdl, Qs's base damping
+at 23 Ω. Qs and rsh1 follow, and the source falls to 5.5 to 9 %. The shares of
+every member of a group, rd1 and rdh among them, are in the results file of
+the run.
 
 The mirror and diodes, the dividers, the MOSFETs and the testbench's own
-resistors stay under 0.05 % in both modes, because each of them reaches the
-signal path only through a decoupled node or a base feed of rhigh.
+resistors stay at or under 0.1 % in both modes, because each of them reaches
+the signal path only through a decoupled node or a base feed of rhigh.
 
 Runs
 ----
