@@ -31,21 +31,29 @@ Results
 
 The figures come from the schematic netlists of the leaves, without layout
 parasitics or routes, in high gain, in the run described under Runs. They hold
-for the coil values listed there, which were set on the extracted core, and
-must be made again with ``make friis`` after a change of the design. The
-output noise of the drawn core, with its routes, is split by source in Noise
-budget of the drawn core, and its noise figure lies within 0.1 dB of the
-chain's below at both corners.
+for the coil values listed there, and must be made again with ``make friis``
+after a change of the design. The coils were set by ``make tune-coils`` on
+the extracted core with every route that the layout logs with a place in
+series, the returns of cs1 and cs2 and the strips in series with rsh1 and
+rsh2 among them. The schematic has none of these routes, so the chain is
+detuned against the drawn core, as the extracted core is without them (its
+band moves up to 59 to 79 GHz at the fast corners, Route inductance at the
+decoupling caps), and the chain's gain and noise figure at 60 GHz are not
+those of the drawn core. The chain below gives 13.90 dB and 4.99 dB at
+tt and 10.30 dB and 7.14 dB at slow_hot, where the drawn core with its
+routes gives 4.05 dB and 5.78 dB of noise figure (Noise budget of the drawn
+core). The page therefore shows how the noise adds up stage by stage, not
+the figures of the drawn core.
 
 =========  =======  =======  =======  =============  =============
 Corner     Block    GA (dB)  NF (dB)  Cum. GA (dB)   Cum. NF (dB)
 =========  =======  =======  =======  =============  =============
-tt         input    −0.613   0.633    −0.613         0.633
-tt         stage1   8.610    3.092    7.997          3.715
-tt         stage2   12.176   3.942    20.174         4.127
-slow_hot   input    −0.612   0.745    −0.612         0.745
-slow_hot   stage1   6.263    4.697    5.651          5.355
-slow_hot   stage2   10.177   4.870    15.827         6.015
+tt         input    −0.735   0.758    −0.735         0.758
+tt         stage1   6.824    3.250    6.089          3.995
+tt         stage2   7.807    5.607    13.896         4.994
+slow_hot   input    −0.734   0.890    −0.734         0.890
+slow_hot   stage1   4.640    4.891    3.906          5.676
+slow_hot   stage2   6.398    6.674    10.304         7.143
 =========  =======  =======  =======  =============  =============
 
 The whole chain is also run by itself with the same analysis, from port 1 at
@@ -56,8 +64,8 @@ cascade within 0.05 dB, or the run fails.
 Corner     Cascade NF      Chain NF      Difference       Cascade GA      Chain GA
            (dB)            (dB)          (dB)             (dB)            (dB)
 =========  ==============  ============  ===============  ==============  ============
-tt         4.127           4.127         +0.0000          20.174          20.176
-slow_hot   6.015           6.017         −0.0020          15.827          15.823
+tt         4.994           4.993         +0.0018          13.896          13.901
+slow_hot   7.143           7.143         −0.0000          10.304          10.304
 =========  ==============  ============  ===============  ==============  ============
 
 The gains agree within 0.005 dB. Each stage returns its load coil to its own
@@ -99,15 +107,15 @@ the coils of ``lna_coils.spice`` differ in name or nodes from those the decks
 place, or the two noise figures of a corner differ by more than 0.05 dB.
 
 The tables on this page were copied from the output of ``make friis`` at
-commit ``1b79ea9a3b`` on 2026-12-22, which took 2 s, with these coils.
+commit ``38bae29ac8`` on 2026-12-23, which took 1.3 s, with these coils.
 
 =======  ==========  ===========
 Coil     L (pH)      rs (Ω)
 =======  ==========  ===========
-Lesd     289.2       6.2124
-Lb       154.267     4.5296
-Le       36.2199     1.1351
-Lc1      104.493     3.1976
-Lm       22.1574     0.69549
-Lc2      106.947     3.2678
+Lesd     234.614     6.0087
+Lb       169.511     4.8875
+Le       36.0184     1.1288
+Lc1      82.8459     2.5631
+Lm       22.1642     0.6957
+Lc2      94.5422     2.909
 =======  ==========  ===========
