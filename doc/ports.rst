@@ -122,12 +122,14 @@ open pin reads anything other than the state above.
 Run
 ---
 
-The thresholds and open-pin states come from the run of 2026-12-22 of
-``benches/datasheet/thresholds.py extracted``, the script that ``make ports``
-runs, on the extracted core ``build/extracted/lna_core.spice`` at the five sign-off corners
-(33 s, two runs side by side) and writes ``build/ports/thresholds.csv``. They
-agree to the millivolt with an earlier run on the schematic netlist, from
-which the ranges of the two states in the first table were read; the run on
-the extracted core prints the thresholds, not the state values.
-``make ports PORTS_NETLIST=schematic`` runs the same testbench on the
-netlist of the schematic leaves.
+The thresholds and open-pin states come from the run of 2026-12-23 of
+``make ports`` (``benches/datasheet/thresholds.py extracted``) at commit
+``608d7368f6``, on the extracted core with its logged routes in series
+(``build/routed/lna_core.spice``) at the five sign-off corners (48 s with
+the extraction, two runs side by side). It writes
+``build/ports/thresholds.csv``. Every threshold is the same to the millivolt
+as in the run of 2026-12-22 on the extracted core without its routes and
+in an earlier run on the schematic netlist, from which the ranges of the two states in the first
+table were read. The run on the extracted core prints the thresholds, not
+the state values. ``make ports PORTS_NETLIST=schematic`` runs the same
+testbench on the netlist of the schematic leaves.
