@@ -521,32 +521,35 @@ The step is S21 in high gain less S21 in low gain at 60 GHz.
 S-parameters and noise figure
 -----------------------------
 
-The curves are drawn by ``make datasheet-curves`` from the same runs as the
-figures at each corner, on the extracted core with the coil models at the five corners. The
-band from 57 to 64 GHz is shaded, and the limits are drawn in black, at 60 GHz
-alone for S21 and the noise figure and across the band for S11 and S22.
+The curves come from the run of 2026-12-23 of ``make datasheet-curves``
+(``benches/datasheet/curves.py``) at commit ``deeefc2ceb`` (2 min 11 s), on
+the extracted core with its logged routes in series and the coil models, at
+the five corners in both gain modes. The band from 57 to 64 GHz is shaded,
+and the limits are drawn in black, at 60 GHz alone for S21 and the noise
+figure and across the band for S11 and S22.
 
 .. figure:: datasheet_sparam.png
    :width: 550
 
    S21, S11 and S22 from 40 to 80 GHz
 
-Low gain is drawn dashed. The gain peaks at 57.0 GHz at slow_hot and at
-62.5 GHz at fast_cold in high gain, and 0.5 to 1 GHz higher in low gain. The
-slow corners therefore lose gain at the top of the band and the fast corners
-at the bottom. S11 moves by at most 1.3 dB between modes. The step is 11.2
-to 12.3 dB, against 12.0 dB by emitter area, least at slow_hot; the cause of
-the slow corners' smaller step was not run down.
+Low gain is drawn dashed. The gain peaks at 57.5 GHz at slow_hot and at
+63.75 GHz at fast_cold in high gain, and 0.5 to 1 GHz higher in low gain.
+The slow corners therefore lose gain at the top of the band and the fast
+corners at the bottom. The worst S11 in the band is 1.1 to 4.4 dB lower in
+low gain than in high gain. The step is 10.8 to 11.5 dB, against 12.0 dB by
+emitter area, least at slow_hot; the cause of the slow corners' smaller step
+was not run down.
 
 .. figure:: datasheet_nf.png
    :width: 550
 
    Noise figure from 54 to 66 GHz, referred to 290 K
 
-At slow_hot the high-gain noise figure rises above 6 dB from 60.5 GHz, where
-no row of the specification applies; at 60 GHz it is 5.98 dB. In low gain
-the noise figure is 11.4 to 14.8 dB at 60 GHz, because only two of Q1's eight
-parts of current reach the load and stage 2's noise counts 12 dB more.
+At slow_hot the high-gain noise figure rises above 6 dB from 63 GHz, where
+no row of the specification applies; at 60 GHz it is 5.78 dB. In low gain
+the noise figure is 10.0 to 13.5 dB at 60 GHz, because only two of Q1's
+eight parts of current reach the load and stage 2's noise counts 12 dB more.
 
 Model
 -----
