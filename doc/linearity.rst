@@ -16,8 +16,11 @@ signoff/lna.toml model`` at the five corners and then
   each, read over one 10 ns beat period after 2 ns of settling. The third-order
   products at 59.9 and 60.2 GHz are averaged.
 
-The load is 50 ohm with the mixer's 30 fF. The figures below are from the run
-of 2026-12-22 (``build/linearity/linearity.csv``).
+The load is 50 ohm with the mixer's 30 fF. The ``model`` bench fits each card
+from transistor runs of the extracted core with its logged routes in series
+and the coil models. The figures below are from the run of 2026-12-23 of
+``make linearity`` at commit ``13e251b751``, with ``signoff sim`` given
+``-j 3`` (2 min 38 s, ``build/linearity/linearity.csv``).
 
 Results
 -------
@@ -37,48 +40,48 @@ apart, run by the ``model`` bench) for comparison.
      - IIP3 (dBm)
      - OIP3 (dBm)
    * - tt
-     - 21.56
-     - -22.1
-     - -1.5
-     - -22.2
-     - -13.2
-     - 8.3
+     - 22.05
+     - -22.8
+     - -1.8
+     - -22.8
+     - -13.9
+     - 8.1
    * - slow_cold
-     - 20.40
-     - -22.0
-     - -2.6
-     - -21.8
-     - -13.1
-     - 7.3
-   * - slow_hot
-     - 16.14
-     - -18.8
-     - -3.7
-     - -18.7
-     - -9.9
-     - 6.2
-   * - fast_cold
-     - 25.25
+     - 21.42
      - -23.3
-     - 1.0
-     - -23.6
-     - -14.4
-     - 10.8
-   * - fast_hot
-     - 21.45
-     - -20.0
+     - -2.9
+     - -23.0
+     - -14.5
+     - 6.9
+   * - slow_hot
+     - 17.23
+     - -20.2
+     - -3.9
+     - -19.9
+     - -11.2
+     - 6.0
+   * - fast_cold
+     - 24.85
+     - -23.4
      - 0.5
-     - -20.1
-     - -11.0
-     - 10.4
+     - -23.5
+     - -14.5
+     - 10.3
+   * - fast_hot
+     - 21.30
+     - -20.2
+     - 0.1
+     - -20.3
+     - -11.3
+     - 9.9
 
 The intercepts are taken at -40 dBm a tone. At -35 and -30 dBm they move by
 less than 0.4 dB, and the third-order products rise 3 dB for each dB of input,
 as a cubic term gives. IIP3 lies 8.9 dB above the input 1 dB point at every
 corner, close to the 9.6 dB of a pure cubic.
 
-The fitted saturation current ``isat`` runs from 8.1 mA at slow_hot to
-12.4 mA at fast_cold, so the output 1 dB point is lowest at slow_hot, while
+The fitted saturation current ``isat`` runs from 8.0 mA at slow_hot to
+12.2 mA at fast_cold, so the output 1 dB point is lowest at slow_hot, while
 the input 1 dB point is lowest at fast_cold, where the gain is highest.
 
 .. figure:: datasheet_gain.png
@@ -86,5 +89,5 @@ the input 1 dB point is lowest at fast_cold, where the gain is highest.
 
    Gain against input power at 60 GHz, model (lines) and extracted core (dots)
 
-At -15 dBm, where the core has lost 2.2 to 4.9 dB of gain, the model's loss
-is within 0.45 dB of the core's at every corner.
+At -15 dBm, where the core has lost 2.8 to 5.0 dB of gain, the model's loss
+is within 0.5 dB of the core's at every corner.
