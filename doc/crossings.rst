@@ -74,7 +74,7 @@ Results
 -------
 
 The figures below come from the run of 2026-12-23 of ``make crossings``
-(``python3 benches/crossings/run.py``) at commit ``f9822c2f75``, on the
+(``python3 benches/crossings/run.py``) at commit ``460f9b3d3f``, on the
 extracted core with its logged routes in series, rd1 and rdh at 10 Ω, rsh1 at
 130 Ω and rsh2 at 200 Ω, and the coils of ``design/lna_coils.spice`` that
 ``make tune-coils`` set on that core (4 min 15 s with the extraction, three
@@ -150,10 +150,11 @@ hbt_bcs_hot_2v2   13.00     −17.84    −11.65    54.08      69.57      168.2 
 No limit is missed at any crossing. The worst value of each judged figure in
 high gain is compared below with the worst of the five sign-off corners. The
 S-parameter figures of the corners come from ``make coil-tolerance`` of
-2026-12-23 with the coils at their own values, on the same netlist and
-commit. The bias figures of the corners come from ``signoff run
-signoff/lna.toml`` of 2026-12-22, before rd1, rdh, rsh1 and rsh2 changed.
-slow_cold, a sign-off corner, is within 1 mV and 0.01 mA of that run here.
+2026-12-23 with the coils at their own values, on the same netlist. The bias
+figures of the corners come from ``signoff run signoff/lna.toml`` of
+2026-12-22, before rd1, rdh, rsh1 and rsh2 changed. The bias figures of
+slow_cold, a sign-off corner, are within 1 mV and 0.01 mA of those of the
+crossings run of that day.
 
 =====================  ======  =====================  =============================
 Figure                 Limit   Sign-off corners       Crossings
