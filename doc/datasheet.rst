@@ -5,7 +5,7 @@ amber-vband is a 60 GHz low-noise amplifier IP for the receive path of a 57 to
 64 GHz WLAN radio in IHP SG13G2. Its drawn core, ``lna_core``, contains the
 ground-signal-ground RF pad, a shunt-coil ESD path behind a cap_cmim DC block,
 two npn13G2 cascodes with a simultaneous noise and power match, their 4:1
-mirror bias with an enable, and a switched gain step of about 11 to 12 dB by
+mirror bias with an enable, and a switched gain step of about 11 dB by
 current steering in stage 1. The six coils (Lesd, Lb, Le, Lc1, Lm and Lc2)
 are lumped 2-pi models with a Q of 12 and are placed outside the core, which
 joins them at pins on its top edge. With 100 uA drawn out of IREF and EN
@@ -577,12 +577,14 @@ compiled by ``make model`` with OpenVAF. Its input and output are small RLC
 networks, its gain a transconductance through a band-pass resonator with tanh
 compression, and its noise an input-referred voltage and current. The
 ``model`` bench of ``signoff run signoff/lna.toml`` fits one card a corner
-from transistor runs of the extracted core with the coils and then simulates
+from transistor runs of the extracted core with its logged routes and the
+coils and then simulates
 the model alone (Behavioural model). The model is fitted in high gain only,
 with GAIN at VCC; it has no GAIN input, and a model of low gain, a second card
 per corner fitted from the low-gain runs, stands in ``signoff/pending``. The
 figures below come from ``signoff sim signoff/lna.toml model -j 3`` of
-2026-12-22, which ``make linearity`` runs before ``benches/model/linearity.py``.
+2026-12-23 at commit ``13e251b751``, which ``make linearity`` runs before
+``benches/model/linearity.py``.
 
 .. list-table::
    :header-rows: 1
@@ -594,35 +596,35 @@ figures below come from ``signoff sim signoff/lna.toml model -j 3`` of
      - NF 60 GHz, model / core (dB)
      - Input P1dB, model / core (dBm)
    * - tt
-     - 21.17
-     - -0.024
-     - -14.06 / -13.56
-     - 4.18 / 4.18
-     - -21.73 / -21.82
+     - 22.06
+     - -0.028
+     - -15.29 / -15.12
+     - 4.05 / 4.05
+     - -22.82 / -22.81
    * - slow_cold
-     - 20.19
-     - +0.019
-     - -16.03 / -15.30
-     - 4.21 / 4.21
-     - -21.73 / -21.56
+     - 21.46
+     - +0.014
+     - -14.93 / -14.31
+     - 4.07 / 4.07
+     - -23.34 / -23.04
    * - slow_hot
-     - 16.02
-     - +0.022
-     - -18.13 / -17.36
-     - 5.98 / 5.98
-     - -18.65 / -18.50
+     - 17.26
+     - +0.020
+     - -14.79 / -14.54
+     - 5.78 / 5.78
+     - -20.16 / -19.90
    * - fast_cold
-     - 24.36
-     - -0.035
-     - -10.36 / -10.06
-     - 2.97 / 2.97
-     - -22.38 / -22.67
+     - 24.85
+     - -0.056
+     - -13.21 / -13.12
+     - 2.87 / 2.87
+     - -23.39 / -23.48
    * - fast_hot
-     - 20.78
-     - -0.034
-     - -12.32 / -12.04
-     - 4.31 / 4.31
-     - -19.28 / -19.47
+     - 21.30
+     - -0.050
+     - -15.19 / -15.18
+     - 4.18 / 4.18
+     - -20.25 / -20.26
 
 The specification holds the model's S21 at 60 GHz within 1 dB of the
 transistors' at each corner (row ``model_s21``), and the project holds it to
@@ -630,7 +632,7 @@ at least 14 dB (row ``model_s21_60g``). The S11, noise figure and compression
 columns bind nothing. The noise figure agrees at 60 GHz because the noise
 current is fitted to it. Away from 60 GHz the model's noise figure is flat,
 while the core's rises across the band (the noise figure plot above). The
-model's worst S11 in the band is within 0.8 dB of the core's.
+model's worst S11 in the band is within 0.7 dB of the core's.
 
 .. figure:: datasheet_model.png
    :width: 650
@@ -656,34 +658,34 @@ compression is given on the transistors under Largest input. The two-tone interc
      - OIP3 (dBm)
      - Source
    * - tt
-     - -21.7
-     - -1.6
-     - -12.8
-     - 8.3
+     - -22.8
+     - -1.8
+     - -13.9
+     - 8.1
      - model
    * - slow_cold
-     - -21.7
-     - -2.6
-     - -12.8
-     - 7.3
+     - -23.3
+     - -2.9
+     - -14.5
+     - 6.9
      - model
    * - slow_hot
-     - -18.6
-     - -3.6
-     - -9.7
-     - 6.2
+     - -20.2
+     - -3.9
+     - -11.2
+     - 6.0
      - model
    * - fast_cold
-     - -22.4
-     - 1.0
-     - -13.5
-     - 10.8
+     - -23.4
+     - 0.5
+     - -14.5
+     - 10.3
      - model
    * - fast_hot
-     - -19.3
-     - 0.5
-     - -10.4
-     - 10.4
+     - -20.2
+     - 0.1
+     - -11.3
+     - 9.9
      - model
 
 .. figure:: datasheet_gain.png

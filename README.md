@@ -4,7 +4,7 @@ amber-vband is a 60 GHz low-noise amplifier for the receive path of a 57 to
 64 GHz WLAN radio in IHP SG13G2. It contains the ground-signal-ground RF pad,
 a shunt-coil ESD path behind a cap_cmim DC block, two npn13G2 cascodes with
 the simultaneous noise and power match, their 4:1 mirror bias with an enable,
-and a switched gain step of about 12 dB for strong signals, all at transistor
+and a switched gain step of about 11 dB for strong signals, all at transistor
 level. The coils are lumped 2-pi models with a Q of 12, outside the drawn core.
 
 ```
