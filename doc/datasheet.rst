@@ -788,7 +788,10 @@ ratios at the fast corners), the low-gain model, the coil tolerance (Coil
 tolerance) and vdump's decoupling loop (Route inductance at the decoupling
 caps).
 
-``signoff run signoff/lna_core.toml -j 3`` was run on 2026-12-22, and its
-last line was::
+A run of ``.ci/run`` on a clean clone at commit ``bda56b7`` (2026-12-23),
+after the testbenches took the shunt of Operating point of the core with its
+routes, ended ``signoff run signoff/lna.toml`` with SIGNOFF OPEN, with the
+same seven tool rows open and all four planted faults caught. Its run of
+``signoff run signoff/lna_core.toml`` ended::
 
     SIGNOFF PASS lna_core: 6 passed; not applicable: lef, rebuilt, goals
