@@ -140,11 +140,11 @@ that CI does not make.
 | `make friis` | gain and noise budget from block runs of the schematic leaves at tt and slow_hot (doc/friis.rst) |
 | `make route-sweep` | K, match, band edges, ringing and probe impedance with 0, 1 and 1.5 times every route that the layout logs with a place in the netlist, in series in the extracted core, in both gain modes at fast_cold and fast_hot (Route inductance at the decoupling caps) |
 | `make noise-resistors` | shows that rhigh and rppd make thermal noise in `.noise` (doc/noise.rst) |
-| `make tune-coils` | the search that sets the coils on the extracted core in high gain at the corners and the worst crossings, then holds the match and the band with every coil at 0.97 and 1.03 times its value (Layout of the core, Routes in series with the coils) |
+| `make tune-coils` | the search that sets the coils on the extracted core with its logged routes in high gain at the corners and the worst crossings, then holds the match and the band with every coil at 0.97 and 1.03 times its value (Layout of the core, Routes in series with the coils) |
 | `make noise-budget` | output noise at 60 GHz by source group as a share of the total, on the extracted core with the logged routes, in both gain modes at the five corners (Noise budget of the drawn core) |
-| `make coil-tolerance` | the binding rows and S22 at the five corners with every coil at 0.97, 1.00 and 1.03 times its value (Coil tolerance) |
-| `make crossings` | sparam and bias on the extracted core at the supply, temperature and process crossings that the corners do not hold, and the low-gain match, K and delta there (Corner crossings) |
-| `make vce-drive` | the largest 60 GHz input that keeps every npn13G2 at or under 1.5 V and the input 1 dB point, in both gain modes at the five corners (Collector-emitter voltage under drive) |
+| `make coil-tolerance` | the binding rows and S22 on the extracted core with its logged routes at the five corners with every coil at 0.97, 1.00 and 1.03 times its value (Coil tolerance) |
+| `make crossings` | sparam and bias on the extracted core with its logged routes at the supply, temperature and process crossings that the corners do not hold, and the low-gain match, K and delta there (Corner crossings) |
+| `make vce-drive` | the largest 60 GHz input that keeps every npn13G2 at or under 1.5 V and the input 1 dB point, on the extracted core with its logged routes in both gain modes at the five corners (Collector-emitter voltage under drive) |
 | `make bias-spread` | bias bench over 20 mismatch samples and VCC from 2.0 to 2.2 V (doc/bias.rst) |
 | `make model` | compiles the Verilog-A model `model/lna.va` with OpenVAF into `build/model/lna.osdi` |
 | `make linearity` | fits the model at the five corners and records gain against input power, P1dB and IIP3 from it (doc/linearity.rst, doc/model.rst) |
