@@ -1,8 +1,10 @@
 import argparse
+import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -430,3 +432,38 @@ def table(lines, heads=1):
             for line in lines]
     text.insert(heads, "-" * len(text[0]))
     return "\n".join(text)
+
+
+# a reStructuredText simple table, every column as wide as its widest cell
+def simple(lines, heads=1):
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    text = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
+            for line in lines]
+    return "\n".join([rule, *text[:heads], rule, *text[heads:], rule])
+
+
+# a record page's text between its two marker lines, replaced whole
+def place(page, text, begin, end):
+    content = page.read_text()
+    pattern = re.compile(rf"^{re.escape(begin)}\n.*?^{re.escape(end)}$", flags=re.M | re.S)
+    if len(pattern.findall(content)) != 1:
+        raise BenchError(f"{page.name} has no single record between its markers")
+    page.write_text(pattern.sub(lambda match: f"{begin}\n\n{text}\n{end}", content))
+
+
+def commit():
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=10"],
+                                cwd=ROOT, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"cannot name the commit: {error}")
+    return result.stdout.strip()
+
+
+# a command bench's figures as signoff reads them, every one finite
+def emit(figures):
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{key} is not finite")
+    sys.stdout.write("".join(f"{key} = {value!r}\n" for key, value in figures.items()))

@@ -64,8 +64,8 @@ spec.loader.exec_module(record)
 def test_the_record_replaces_only_what_lies_between_its_markers(tmp_path):
     page = tmp_path / "page.rst"
     page.write_text(f"Title\n\n{record.BEGIN}\n\nold\n\n{record.END}\n\nRuns\n")
-    record.place(page, "new table\n")
+    record.place(page, "new table\n", record.BEGIN, record.END)
     assert page.read_text() == f"Title\n\n{record.BEGIN}\n\nnew table\n\n{record.END}\n\nRuns\n"
     page.write_text("Title\n\nno markers\n")
     with pytest.raises(tune.BenchError, match="markers"):
-        record.place(page, "new table\n")
+        record.place(page, "new table\n", record.BEGIN, record.END)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import shutil
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
-from kit import BenchError, environment, existing, ngspice, parts, spiceinit  # noqa: E402
+from kit import BenchError, emit, environment, existing, ngspice, parts, spiceinit  # noqa: E402
 from vband import band, function, model, noise, rawfile, routes, sparam  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -103,10 +102,7 @@ def main():
     out = {"s21_err_db": abs(own["s21_60g_db"] - core["core_s21_60g_db"]), **own, **core}
     for key, value in params.items():
         print(f"fit {key} {value:.6g}", file=sys.stderr)
-    for key, value in out.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{key} is not finite")
-    sys.stdout.write("".join(f"{key} = {value!r}\n" for key, value in out.items()))
+    emit(out)
     return 0
 
 

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import csv
-import re
-import subprocess
 import sys
 import textwrap
 import time
@@ -13,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kit import CORNERS, GAINS, BenchError, deck, netlist, options, run_all  # noqa: E402
-from kit import simulate, small_signal, spiceinit, table  # noqa: E402
+from kit import commit, place, simple, simulate, small_signal, spiceinit, table  # noqa: E402
 from vband import budget, noise  # noqa: E402
 
 BUILD = ROOT / "build" / "noise_budget"
@@ -67,26 +65,12 @@ def run(corner, mode, kind, job):
             "sources": len(powers)}
 
 
-def commit():
-    try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=10"],
-                                cwd=ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise BenchError(f"cannot name the commit: {error}")
-    return result.stdout.strip()
 
 
 def percent(value):
     return f"{100 * value:.1f}"
 
 
-# a reStructuredText simple table, every column as wide as its widest cell
-def simple(lines, heads=1):
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    text = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
-            for line in lines]
-    return "\n".join([rule, *text[:heads], rule, *text[heads:], rule])
 
 
 def share_lines(results, corners, mode, head):
@@ -133,12 +117,6 @@ def record(results, corners, modes, source, netlist_path, seconds):
     return "\n\n".join(parts) + "\n"
 
 
-def place(page, text):
-    content = page.read_text()
-    pattern = re.compile(rf"^{re.escape(BEGIN)}\n.*?^{re.escape(END)}$", flags=re.M | re.S)
-    if len(pattern.findall(content)) != 1:
-        raise BenchError(f"{page.name} has no single record between its markers")
-    page.write_text(pattern.sub(lambda match: f"{BEGIN}\n\n{text}\n{END}", content))
 
 
 def main():
@@ -227,7 +205,7 @@ def main():
     whole = (extracted and not chosen.no_routes and chosen.corners == list(CORNERS)
              and chosen.modes == list(GAINS))
     if whole:
-        place(PAGE, text)
+        place(PAGE, text, BEGIN, END)
         print(f"wrote the record into {PAGE.relative_to(ROOT)}")
     else:
         (BUILD / "record.rst").write_text(text)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import shutil
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kit import GAINS, BenchError, environment, existing, gain, ngspice, parts  # noqa: E402
-from kit import spiceinit  # noqa: E402
+from kit import emit, spiceinit  # noqa: E402
 from vband import function, noise, routes, sparam  # noqa: E402
 
 LOG = ROOT / "build" / "layout" / "lna_core.log"
@@ -74,10 +73,7 @@ def main(argv):
         out.update(small_signal(run, header, routed, temp))
         out["step_db"] = out["s21_60g_db"] - out["low_s21_60g_db"]
 
-    for key, value in out.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{key} is not finite")
-    sys.stdout.write("".join(f"{key} = {value!r}\n" for key, value in out.items()))
+    emit(out)
     return 0
 
 

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import csv
-import re
 import shutil
-import subprocess
 import sys
 import textwrap
 from datetime import datetime, timezone
@@ -14,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from kit import COILS, CORNERS, ROUTED, BenchError, coil_run, described, netlist  # noqa: E402
 from kit import options, rows  # noqa: E402
-from kit import run_all, spiceinit, table  # noqa: E402
+from kit import commit, place, run_all, simple, spiceinit, table  # noqa: E402
 from vband import coil  # noqa: E402
 from vband.tolerance import margin  # noqa: E402
 
@@ -64,13 +62,6 @@ def run(corner, factor, bench, job):
                     job["extracted"], timeout=TIMEOUT)
 
 
-def commit():
-    try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=10"],
-                                cwd=ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise BenchError(f"cannot name the commit: {error}")
-    return result.stdout.strip()
 
 
 def bound(row):
@@ -86,13 +77,6 @@ def cells(results, row, corners, factor, marks):
     return found
 
 
-# a reStructuredText simple table, every column as wide as its widest cell
-def simple(lines, heads=1):
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    text = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
-            for line in lines]
-    return "\n".join([rule, *text[:heads], rule, *text[heads:], rule])
 
 
 def record(results, judged, corners, source, netlist_path):
@@ -109,12 +93,6 @@ def record(results, judged, corners, source, netlist_path):
     return f"{intro}\n\n{simple(lines)}\n"
 
 
-def place(page, text):
-    content = page.read_text()
-    pattern = re.compile(rf"^{re.escape(BEGIN)}\n.*?^{re.escape(END)}$", flags=re.M | re.S)
-    if len(pattern.findall(content)) != 1:
-        raise BenchError(f"{page.name} has no single record between its markers")
-    page.write_text(pattern.sub(lambda match: f"{BEGIN}\n\n{text}\n{END}", content))
 
 
 def main():
@@ -166,7 +144,7 @@ def main():
     # the page takes only a whole record of the extracted core with its routes
     text = record(results, judged, chosen.corners, commit(), netlist_path)
     if netlist_path == ROUTED and chosen.corners == list(CORNERS):
-        place(PAGE, text)
+        place(PAGE, text, BEGIN, END)
         print(f"wrote the record into {PAGE.relative_to(ROOT)}")
     else:
         (BUILD / "record.rst").write_text(text)
