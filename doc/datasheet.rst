@@ -703,7 +703,10 @@ available input power on the extracted core with the coils in both gain
 modes at the five corners until some npn13G2's peak Vce passes 1.5 V, and
 finds each mode's input 1 dB point on the same runs (Collector-emitter
 voltage under drive). These figures are from the transistors, run of
-2026-12-22.
+2026-12-22, on the core before its routes were put into the simulation and
+before the damping at Q2a's and Q2b's bases, rsh1, rsh2 and the coils were
+changed. A run on the present design was started on 2026-12-23 and stopped
+unfinished, so no record of it stands.
 
 ==========  =====  ========  =======  ========  =======  ========  =======  ========
 Corner      Gain   Largest   Worst    Peak Vce  Output   Gain      1 dB     Gain at

@@ -24,6 +24,13 @@ that ``make tune-coils`` set that day, in both modes at the five corners
 (270 runs, 104 min, three side by side). It ended with every corner and mode
 found and the 7 dB held at every corner.
 
+That run predates the routes of the core in the simulation (Routes of the
+core in the simulation): the damping at Q2a's and Q2b's bases, rsh1, rsh2 and
+the coils have changed since, and the script now simulates the extracted core
+with its logged routes. A run of it on the present design was started on
+2026-12-23 and stopped after about 190 of its runs, before any corner and
+mode had been written up, so the table below is still that of 2026-12-22.
+
 ==========  =====  ========  =======  ========  =======  ========  =======  ========
 Corner      Gain   Largest   Worst    Peak Vce  Output   Gain      1 dB     Gain at
                    input     device   (V)       (dBm)    there     point    −40 dBm
