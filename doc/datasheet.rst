@@ -791,7 +791,8 @@ ratios at the fast corners), the low-gain model, the coil tolerance (Coil
 tolerance) and vdump's decoupling loop (Route inductance at the decoupling
 caps).
 
-A run of ``.ci/run`` on a clean clone at commit ``bda56b7`` (2026-12-23),
+A run of ``.ci/run`` on a clean clone at commit ``13a73f6`` (2026-12-23,
+13 min 43 s on eight cores),
 after the testbenches took the shunt of Operating point of the core with its
 routes, ended ``signoff run signoff/lna.toml`` with SIGNOFF OPEN, with the
 same seven tool rows open and all four planted faults caught. Its run of

@@ -30,6 +30,12 @@ the coils have changed since, and the script now simulates the extracted core
 with its logged routes. A run of it on the present design was started on
 2026-12-23 and stopped after about 190 of its runs, before any corner and
 mode had been written up, so the table below is still that of 2026-12-22.
+The stopped run (commit ``f9822c2``, 188 runs, the 2 dB grid of every corner
+and mode without the 0.5 dB steps) had Q3 in place of Q4 as the limiting
+device at fast_hot in both modes, the largest high-gain input at fast_cold
+between -22 and -20 dBm, and the low-gain 1 dB point 8.5 (slow_hot) to
+11.4 dB (fast_hot) above high gain's on that grid. These are read from its
+raw files with the script's own measurement and are not a record.
 
 ==========  =====  ========  =======  ========  =======  ========  =======  ========
 Corner      Gain   Largest   Worst    Peak Vce  Output   Gain      1 dB     Gain at
