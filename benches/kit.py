@@ -175,7 +175,7 @@ def netlist(arguments):
     return path, extracted
 
 
-# the extracted core with the drawn routes at scale times their length
+# the extracted core with its drawn routes in series, as the records take it
 ROUTED = ROOT / "build" / "routed" / "lna_core.spice"
 
 

@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from vband import routes
@@ -124,3 +129,16 @@ def test_two_routes_at_one_place_fail_in_either_order():
         log = LOG + f"route cd1_other 3.0 um (3.0 lateral, 0.0 in vias) {extra}\n"
         with pytest.raises(routes.RouteError, match="share the place"):
             routes.insert(NETLIST, routes.parse(log))
+
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "routes" / "run.py"
+
+
+@pytest.mark.parametrize("argv", [["small"], ["tone"], [], ["both"]])
+def test_the_bench_fails_outside_signoff_or_without_its_part(argv):
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(BENCH), *argv], capture_output=True,
+                            text=True, env=environment, timeout=120)
+    assert result.returncode != 0
+    assert "routes bench: error" in result.stderr
