@@ -274,8 +274,8 @@ figures are in the page or report it names.
      - The route log and the rows routes_*; the planted layout slip
        ``tests/faults/cs1_on_distant_bus.patch`` (cs1 back on the distant
        bus, a 90.9 pH return) is caught by routes_band_high in ``signoff
-       run`` (62.17 GHz at slow_hot in the run of 2026-12-23 before the rsh
-       strips were logged).
+       run`` (61.93 GHz at slow_hot in the clean-clone run of ``.ci/run`` at
+       commit ``f1c6ede`` on 2026-12-23).
    * - R21
      - NF at slow_hot was 5.98 dB against 6 dB. The upper devices and their
        base network gave 23 % of the output noise, as much as Q1.
