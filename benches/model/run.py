@@ -10,10 +10,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 from kit import BenchError, emit, environment, existing, ngspice, parts, spiceinit  # noqa: E402
-from vband import band, function, model, noise, rawfile, routes, sparam  # noqa: E402
+from kit import with_routes  # noqa: E402
+from vband import band, function, model, noise, rawfile, sparam  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-LOG = ROOT / "build" / "layout" / "lna_core.log"
 OSDI = ROOT / "build" / "model" / "lna.osdi"
 SOURCE = ROOT / "model" / "lna.va"
 TIMEOUT = 900
@@ -71,7 +71,7 @@ def main():
 
     # transistors, the core with its logged routes
     netlist = run / "lna_core_routed.spice"
-    netlist.write_text(routes.insert(extracted.read_text(), routes.read(LOG), name=str(extracted)))
+    netlist.write_text(with_routes(extracted.read_text(), name=str(extracted)))
     deck = run / "core_sparam.sp"
     deck.write_text(prepared(ROOT / "benches" / "sparam.sp", header, netlist, control=SPARAM_CONTROL))
     ngspice("core s-parameters", run, deck.name, TIMEOUT)

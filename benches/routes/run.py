@@ -8,10 +8,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kit import GAINS, BenchError, environment, existing, gain, ngspice, parts  # noqa: E402
-from kit import emit, spiceinit  # noqa: E402
+from kit import drawn_routes, emit, spiceinit, with_routes  # noqa: E402
 from vband import function, noise, routes, sparam  # noqa: E402
 
-LOG = ROOT / "build" / "layout" / "lna_core.log"
 TIMEOUT = 600
 R_SOURCE = 50.0
 
@@ -56,10 +55,10 @@ def main(argv):
     netlist = existing(environment("SIGNOFF_NETLIST"), "cell netlist")
     temp = float(environment("SIGNOFF_TEMP"))
 
-    found = routes.read(LOG)
+    found = drawn_routes()
     placed = routes.simulated(found)
     routed = run / "lna_core_routed.spice"
-    routed.write_text(routes.insert(netlist.read_text(), found, name=str(netlist)))
+    routed.write_text(with_routes(netlist.read_text(), found, name=str(netlist)))
     for route in placed:
         print(f"route {route.name} {route.inductance * 1e12:.2f} pH at "
               f"{' '.join(route.place[1:])}", file=sys.stderr)
