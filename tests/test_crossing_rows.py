@@ -56,3 +56,15 @@ def test_a_row_of_a_figure_the_bench_does_not_print_fails():
         crossings.limits([{"name": "odd", "figure": "sparam.s33_db", "max": 0}])
     with pytest.raises(BenchError, match="no min or max"):
         crossings.limits([{"name": "bare", "figure": "sparam.k_min"}])
+
+
+def test_the_noise_row_is_judged_in_high_gain_and_the_stretch_is_printed():
+    found = crossings.limits([
+        {"name": "nf_60g", "figure": "noise.nf_60g_db", "max": 6},
+        {"name": "nf_60g_stretch", "figure": "noise.nf_60g_db", "max": 5, "stretch": True},
+        {"name": "low_gain_nf_60g_stretch", "figure": "noise.nf_60g_db", "max": 15,
+         "at": {"gain_high": 0}, "stretch": True},
+    ])
+    assert [(row["name"], row["judged"]) for row in found[("noise", "high")]] == \
+        [("nf_60g", True), ("nf_60g_stretch", False)]
+    assert all(run[0] != "noise" or run[1] == "high" for run in found)

@@ -11,16 +11,18 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from kit import (BenchError, crossing, deck, described, netlist, options, printed,  # noqa: E402
                  rows, run_all, simulate, spiceinit, table)
-from vband import sparam  # noqa: E402
+from vband import noise, sparam  # noqa: E402
 
 BUILD = ROOT / "build" / "crossings"
 CONFIG = ROOT / "signoff" / "lna.toml"
-TIMEOUTS = {"sparam": 300, "bias": 600}
+TIMEOUTS = {"sparam": 300, "noise": 300, "bias": 600}
+R_SOURCE = 50.0
 
 SPARAM = ("s21_60g_db", "s11_max_db", "s22_max_db", "f3db_low_ghz", "f3db_high_ghz", "k_min",
           "delta_max")
 FIGURES = {
     ("sparam", "high"): SPARAM,
+    ("noise", "high"): ("nf_60g_db",),
     ("bias", "high"): ("vce_max_v", "vce_lower_min_v", "idd_ma", "vce_off_max_v", "ratio_q1_q5",
                        "ratio_q3_q6"),
     ("sparam", "low"): SPARAM,
@@ -99,7 +101,15 @@ def run(name, bench, mode, text):
     label = f"{name} {bench} {mode} gain"
     path = BUILD / f"{name}_{bench}_{mode}"
     output = simulate(label, path, text, TIMEOUTS[bench])
-    if bench == "sparam":
+    if bench == "noise":
+        raw = path / "noise.raw"
+        if not raw.is_file():
+            raise BenchError(f"{label}: {raw.relative_to(ROOT)} was not written")
+        try:
+            found = {"nf_60g_db": noise.nf_at_db(raw, CROSSINGS[name]["temp"], R_SOURCE)}
+        except (ValueError, KeyError, OSError) as error:
+            raise BenchError(f"{label}: {error}")
+    elif bench == "sparam":
         raw = path / "sparam.raw"
         if not raw.is_file():
             raise BenchError(f"{label}: {raw.relative_to(ROOT)} was not written")
@@ -126,7 +136,7 @@ def corner_cells(values):
 
 
 def main():
-    chosen = options("sparam and bias at the crossings of the sign-off corners",
+    chosen = options("sparam, noise and bias at the crossings of the sign-off corners",
                      tuple(CROSSINGS)).parse_args()
     spiceinit()
     netlist_path, extracted = netlist(chosen)
@@ -198,7 +208,7 @@ def main():
         print(f"{bench}, {mode} gain")
         print(table(lines, heads=2))
     print()
-    print("* misses its limit, a bracketed limit holds at tt only and is not judged here, "
+    print("* misses its limit, a bracketed limit holds at tt only or is a stretch and is not judged here, "
           "and no limit is printed where none applies")
 
     path = BUILD / "results.csv"
