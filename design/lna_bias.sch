@@ -116,7 +116,7 @@ spiceprefix=X
 Nx=2}
 C {sg13g2_pr/rhigh.sym} 1280 40 0 0 {name=rb5a
 w=1u
-l=1.6u
+l=3.2u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1280 10 1 0 {name=lr5at sig_type=std_logic lab=vb1}
 C {devices/lab_pin.sym} 1280 70 3 0 {name=lr5ab sig_type=std_logic lab=rb5_1}
 C {sg13g2_pr/rhigh.sym} 1360 40 0 0 {name=rb5b
 w=1u
-l=1.6u
+l=3.2u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 1360 10 1 0 {name=lr5bt sig_type=std_logic lab=rb5_1}
 C {devices/lab_pin.sym} 1360 70 3 0 {name=lr5bb sig_type=std_logic lab=rb5_2}
 C {sg13g2_pr/rhigh.sym} 1440 40 0 0 {name=rb5c
 w=1u
-l=1.6u
+l=3.2u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1440 10 1 0 {name=lr5ct sig_type=std_logic lab=rb5_2}
 C {devices/lab_pin.sym} 1440 70 3 0 {name=lr5cb sig_type=std_logic lab=rb5_3}
 C {sg13g2_pr/rhigh.sym} 1520 40 0 0 {name=rb5d
 w=1u
-l=1.6u
+l=3.2u
 model=rhigh
 body=gnd
 spiceprefix=X

@@ -6,7 +6,7 @@ S {}
 E {}
 T {nx 8 at jopt 0.6 ma per emitter, re(zopt) 56 ohm} 1140 -150 0 0 0.25 0.25 {}
 T {nx 2 of q1's 8 upper emitters, always on, so low gain keeps 2 of 8} 1140 -310 0 0 0.25 0.25 {}
-T {2.5k feed, a quarter of q5's 10k so base drops match} 610 50 0 0 0.25 0.25 {}
+T {4.7k feed, a quarter of q5's 19k so base drops match, long for little noise at b1} 610 50 0 0 0.25 0.25 {}
 T {rppd divider 2.6k over 10.4k, rho 0.8 at 0.1 ma} 110 -250 0 0 0.25 0.25 {}
 T {diode tracks the cascode's vbe} 140 -80 0 0 0.25 0.25 {}
 T {16 um cascode-base decoupling, small enough to keep its loop short} 610 -310 0 0 0.25 0.25 {}
@@ -58,7 +58,7 @@ spiceprefix=X
 Nx=2}
 C {sg13g2_pr/rhigh.sym} 500 60 0 0 {name=rb1
 w=1u
-l=1.6u
+l=3.2u
 model=rhigh
 body=gnd
 spiceprefix=X

@@ -238,8 +238,9 @@ proc draw_stage1 {} {
     # sizes, one device a line
     # re5 is wide and short because it is only some ohms
     set cin {w 10.62 l 10.62}
-    set rb1 {w 1 l 1.6}
-    set rb5 {w 1 l 1.6}
+    # rb1 long for little noise current at b1, rb5 four of its units
+    set rb1 {w 1 l 3.2}
+    set rb5 {w 1 l 3.2}
     set re5 {w 20 l 0.5}
 
     # ground, signal and ground pads, the column's top at the core's edge
@@ -306,10 +307,11 @@ proc draw_stage1 {} {
     set rise [expr {($b1_bottom + $b1_top) / 2.0 - ($y0 + 1.14)}]
     report_route b1 [expr {($x1 - 0.975) - ($b1_stack + 0.95) + $rise}] [metal_z 7] {in coil xlb}
 
-    # rb1 from b1 to vb1, in one row with rb5's units
-    device rb1 rhigh [expr {$x1 + 3.375}] 296.9 0 {*}$rb1 {*}$res
+    # rb1 from b1 to vb1, in one row with rb5's units, their lower heads
+    # where 1.6 um units had them and the upper ones 1.6 um higher
+    device rb1 rhigh [expr {$x1 + 3.375}] 297.7 0 {*}$rb1 {*}$res
     paint_box metal1 [expr {$x1 + 2.895}] 294.0 [expr {$x1 + 3.855}] 295.9
-    paint_box metal1 [expr {$x1 + 0.875}] 297.9 [expr {$x1 + 3.855}] 298.3
+    paint_box metal1 [expr {$x1 + 0.875}] 299.5 [expr {$x1 + 3.855}] 299.9
     via_stack [expr {$x1 + 0.875}] 297.4 [expr {$x1 + 2.475}] 299.6 1 3
 
     # ground beside q5: the tap between q5 and qs and the column down to the
@@ -328,11 +330,11 @@ proc draw_stage1 {} {
     paint_box metal1 [expr {$x5 - 0.975}] [expr {$y0 + 1.02}] [expr {$x5 + 2.825}] [expr {$y0 + 2.4}]
     paint_box metal1 [expr {$x5 + 1.445}] 294.0 [expr {$x5 + 2.405}] 295.9
     foreach {name dx} {rb5d 1.925 rb5c -0.275 rb5b -2.475 rb5a -4.675} {
-        device $name rhigh [expr {$x5 + $dx}] 296.9 0 {*}$rb5 {*}$res
+        device $name rhigh [expr {$x5 + $dx}] 297.7 0 {*}$rb5 {*}$res
     }
-    paint_box metal1 [expr {$x5 - 0.755}] 297.9 [expr {$x5 + 2.405}] 298.06
+    paint_box metal1 [expr {$x5 - 0.755}] 299.5 [expr {$x5 + 2.405}] 299.66
     paint_box metal1 [expr {$x5 - 2.955}] 295.74 [expr {$x5 + 0.205}] 295.9
-    paint_box metal1 [expr {$x5 - 5.155}] 297.9 [expr {$x5 - 1.995}] 298.06
+    paint_box metal1 [expr {$x5 - 5.155}] 299.5 [expr {$x5 - 1.995}] 299.66
     paint_box metal1 100.0 295.74 [expr {$x5 - 4.195}] 295.9
     via_stack 100.0 295.0 102.0 299.6 1 4
 
