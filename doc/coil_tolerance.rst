@@ -88,38 +88,38 @@ Record
 
 .. the record below is written by make coil-tolerance (benches/tune/tolerance.py)
 
-The record below comes from ``make coil-tolerance`` at commit ``f9822c2f75``
-on 2026-12-23, on the extracted core with its logged routes in series
-(build/routed/lna_core.spice) in high gain. A figure marked with an asterisk
-misses its limit.
+The record below comes from ``make coil-tolerance`` at commit
+``a2cb234497-dirty`` on 2026-12-23, on the extracted core with its logged
+routes in series (build/routed/lna_core.spice) in high gain. A figure marked
+with an asterisk misses its limit.
 
 ==================  =====  =====  ======  =========  ========  =========  ========
 Figure              Limit  Coils  tt      slow_cold  slow_hot  fast_cold  fast_hot
 ==================  =====  =====  ======  =========  ========  =========  ========
-S21 at 60 GHz (dB)  ≥ 14   0.97   21.96   21.57      17.38     24.57      21.03
-                           1.00   22.09   21.44      17.24     24.91      21.35
-                           1.03   22.13   21.25      17.04     25.18      21.59
-S11 max (dB)        ≤ -10  0.97   -14.33  -13.56     -13.94    -12.69     -14.45
-                           1.00   -15.12  -14.31     -14.54    -13.12     -15.18
-                           1.03   -16.04  -15.12     -14.75    -13.62     -16.01
-S22 max (dB)        ≤ -10  0.97   -12.39  -11.7      -12.44    -10.01     -9.944 *
+S21 at 60 GHz (dB)  ≥ 14   0.97   22.01   21.61      17.41     24.63      21.11
+                           1.00   22.14   21.49      17.28     24.97      21.42
+                           1.03   22.18   21.29      17.08     25.25      21.67
+S11 max (dB)        ≤ -10  0.97   -14.07  -13.41     -13.86    -12.34     -14.01
+                           1.00   -14.84  -14.15     -14.48    -12.75     -14.69
+                           1.03   -15.74  -14.97     -14.88    -13.22     -15.47
+S22 max (dB)        ≤ -10  0.97   -12.39  -11.7      -12.44    -10.01     -9.942 *
                            1.00   -13.09  -10.76     -11.39    -11.35     -11.27
-                           1.03   -11.88  -9.959 *   -10.5     -12.93     -12.83
-Lower edge (GHz)    ≤ 57   0.97   54.26   52.33      51.47     56.91      56.37
-                           1.00   53.55   51.65      50.81     56.15      55.62
-                           1.03   52.86   50.99      50.16     55.42      54.9
-Upper edge (GHz)    ≥ 64   0.97   68.63   65.63      65.37     72.47      72.21
-                           1.00   67.87   64.9       64.65     71.64      71.39
-                           1.03   67.13   64.2       63.95 *   70.85      70.61
-K min               ≥ 1    0.97   88      53.1       82.7      72.4       117.4
-                           1.00   85.8    52.53      81.98     71.97      120.2
-                           1.03   83.99   52.14      81.48     71.67      122.1
-\|Δ\| max           ≤ 1    0.97   0.7895  0.7875     0.7875    0.8218     0.813
-                           1.00   0.7929  0.7848     0.7849    0.8256     0.8165
-                           1.03   0.7961  0.7826     0.7826    0.829      0.8197
-NF at 60 GHz (dB)   ≤ 6    0.97   4.038   4.059      5.759     2.865      4.177
-                           1.00   4.047   4.072      5.777     2.871      4.181
-                           1.03   4.06    4.09       5.801     2.88       4.19
+                           1.03   -11.88  -9.956 *   -10.5     -12.92     -12.83
+Lower edge (GHz)    ≤ 57   0.97   54.26   52.33      51.46     56.9       56.37
+                           1.00   53.55   51.65      50.8      56.15      55.62
+                           1.03   52.86   50.99      50.15     55.42      54.89
+Upper edge (GHz)    ≥ 64   0.97   68.64   65.65      65.38     72.47      72.21
+                           1.00   67.87   64.92      64.65     71.65      71.39
+                           1.03   67.13   64.22      63.95 *   70.85      70.61
+K min               ≥ 1    0.97   86.89   52.87      82.08     71.48      111.9
+                           1.00   84.74   52.27      81.34     71.02      114.7
+                           1.03   82.98   51.86      80.82     70.71      116.7
+\|Δ\| max           ≤ 1    0.97   0.7893  0.7874     0.7874    0.8216     0.8126
+                           1.00   0.7928  0.7848     0.7848    0.8254     0.8161
+                           1.03   0.7959  0.7825     0.7826    0.8289     0.8193
+NF at 60 GHz (dB)   ≤ 6    0.97   3.974   4.004      5.702     2.798      4.084
+                           1.00   3.982   4.016      5.719     2.802      4.086
+                           1.03   3.993   4.032      5.742     2.809      4.092
 ==================  =====  =====  ======  =========  ========  =========  ========
 
 .. end of the record

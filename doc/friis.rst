@@ -39,9 +39,9 @@ rsh2 among them. The schematic has none of these routes, so the chain is
 detuned against the drawn core, as the extracted core is without them (its
 band moves up to 59 to 79 GHz at the fast corners, Route inductance at the
 decoupling caps), and the chain's gain and noise figure at 60 GHz are not
-those of the drawn core. The chain below gives 13.90 dB and 4.99 dB at
-tt and 10.30 dB and 7.14 dB at slow_hot, where the drawn core with its
-routes gives 4.05 dB and 5.78 dB of noise figure (Noise budget of the drawn
+those of the drawn core. The chain below gives 13.97 dB and 4.90 dB at
+tt and 10.36 dB and 7.07 dB at slow_hot, where the drawn core with its
+routes gives 3.98 dB and 5.72 dB of noise figure (Noise budget of the drawn
 core). The page therefore shows how the noise adds up stage by stage, not
 the figures of the drawn core.
 
@@ -49,11 +49,11 @@ the figures of the drawn core.
 Corner     Block    GA (dB)  NF (dB)  Cum. GA (dB)   Cum. NF (dB)
 =========  =======  =======  =======  =============  =============
 tt         input    −0.735   0.758    −0.735         0.758
-tt         stage1   6.824    3.250    6.089          3.995
-tt         stage2   7.807    5.607    13.896         4.994
+tt         stage1   6.899    3.155    6.164          3.901
+tt         stage2   7.808    5.606    13.972         4.903
 slow_hot   input    −0.734   0.890    −0.734         0.890
-slow_hot   stage1   4.640    4.891    3.906          5.676
-slow_hot   stage2   6.398    6.674    10.304         7.143
+slow_hot   stage1   4.699    4.804    3.964          5.591
+slow_hot   stage2   6.398    6.673    10.362         7.065
 =========  =======  =======  =======  =============  =============
 
 The whole chain is also run by itself with the same analysis, from port 1 at
@@ -64,8 +64,8 @@ cascade within 0.05 dB, or the run fails.
 Corner     Cascade NF      Chain NF      Difference       Cascade GA      Chain GA
            (dB)            (dB)          (dB)             (dB)            (dB)
 =========  ==============  ============  ===============  ==============  ============
-tt         4.994           4.993         +0.0018          13.896          13.901
-slow_hot   7.143           7.143         −0.0000          10.304          10.304
+tt         4.903           4.902         +0.0017          13.972          13.977
+slow_hot   7.065           7.065         +0.0000          10.362          10.362
 =========  ==============  ============  ===============  ==============  ============
 
 The gains agree within 0.005 dB. Each stage returns its load coil to its own
@@ -107,7 +107,7 @@ the coils of ``lna_coils.spice`` differ in name or nodes from those the decks
 place, or the two noise figures of a corner differ by more than 0.05 dB.
 
 The tables on this page were copied from the output of ``make friis`` at
-commit ``38bae29ac8`` on 2026-12-23, which took 1.3 s, with these coils.
+commit ``a2cb234497`` on 2026-12-23, which took 2.7 s, with these coils.
 
 =======  ==========  ===========
 Coil     L (pH)      rs (Ω)

@@ -79,10 +79,11 @@ Matching
 --------
 
 Q5 sits in the same row and orientation as Q1, with Qs between them, and Q6
-beside Q3. rb5 and rb6 are each four units of rb1's and rb2's size (1 x 1.6 um
-rhigh) in series, in the drawing as in the schematic, so that the 4:1 ratio
-includes the resistor heads and LVS compares equal bodies. The PMOS mirror is
-one row of 5 um fingers at 1.38 um pitch with a dummy finger at each end:
+beside Q3. rb5 and rb6 are each four units of rb1's and rb2's size (1 x 3.2
+and 1 x 1.6 um rhigh) in series, in the drawing as in the schematic, so that
+the 4:1 ratio includes the resistor heads and LVS compares equal bodies. The
+PMOS mirror is one row of 5 um fingers at 1.38 um pitch with a dummy finger at
+each end:
 
 ::
 
@@ -228,8 +229,9 @@ column before tuning, the set that a run on the drawing before the rsh
 strips were logged had found, the first search tried 144 coil sets and left
 a least margin of 0.632. The second search tried 147 sets and wrote the
 table's totals, with a least margin at the nominal values of 0.446: the noise
-figure at slow_hot is 5.78 dB, the upper band edge there 64.65 GHz and the
-lower edge at fast_cold 56.15 GHz. It did not hold the tolerance, but missed
+figure at slow_hot was 5.78 dB, the upper band edge there 64.65 GHz and the
+lower edge at fast_cold 56.15 GHz, with rb1 1.6 um long (it is 3.2 um now,
+Noise figure where slow HBTs meet fast passives). It did not hold the tolerance, but missed
 it by 0.06 dB or GHz at most (Coil tolerance, Search with the tolerance).
 The routes in series with cs1 and cs2 (cs1_return and cs2_return) are not
 coil routes: they lie at the caps, in the netlist that the search simulates,

@@ -22,19 +22,24 @@ rppd      10397.8     693.9              3.392              3.392
 The same script runs ``benches/noise.sp`` with per-device contributions and
 lists the body thermal noise of every rhigh and rppd in the LNA at its output.
 Every one is above zero. The largest share of the output noise power comes
-from stage 1.
+from stage 1. The table below is from its run of 2026-12-23 at commit
+``a2cb234497`` at tt in high gain, on the schematic netlist of the leaves,
+which has no layout parasitics and no routes (the drawn core's budget is in
+Noise budget of the drawn core).
 
 =====================  =====================  ============================
 Instance               Body thermal (nV/√Hz)  Share of output noise power
 =====================  =====================  ============================
-xs1.xrd1 (damping)     1.161                  1.79 %
-xs1.xrsh1 (shunt)      1.146                  1.75 %
-xs1.xrb1 (2.5k feed)   1.056                  1.49 %
-xs1.xrs1 (supply)      0.275                  0.100 %
-xs2.xrd2               0.235                  0.073 %
-xs2.xrsh2              0.209                  0.058 %
-xs2.xrb2               0.181                  0.044 %
-xs2.xrs2               0.040                  0.002 %
+xs1.xrsh1 (shunt)      0.6725                 3.50 %
+xs1.xrb1 (4.7k feed)   0.3736                 1.08 %
+xs1.xrdh (damping)     0.3412                 0.902 %
+xs2.xrsh2 (shunt)      0.2578                 0.515 %
+xs2.xrd2 (damping)     0.2064                 0.330 %
+xs1.xrdl (damping)     0.1394                 0.150 %
+xs1.xrd1 (damping)     0.1282                 0.127 %
+xs1.xrs1 (supply)      0.1263                 0.124 %
+xs2.xrb2 (feed)        0.1261                 0.123 %
+xs2.xrs2 (supply)      0.0525                 0.021 %
 =====================  =====================  ============================
 
 The bias resistors (rb5, rb6, re5a to re5c, rk1, rk2) and the divider

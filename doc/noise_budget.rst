@@ -66,42 +66,42 @@ Record
 
 .. the record below is written by make noise-budget (benches/noise_budget/run.py)
 
-The record below comes from ``make noise-budget`` at commit ``4387e54403`` on
+The record below comes from ``make noise-budget`` at commit ``a2cb234497`` on
 2026-12-23, on ``build/routed/lna_core.spice``, the extracted core with every
 route that the layout logs with a place in series. The 10 budget runs and as
-many runs of the noise testbench took 3 s. Shares are in percent of the output
-noise power at 60 GHz, and the noise figures are referred to 290 K.
+many runs of the noise testbench took 18 s. Shares are in percent of the
+output noise power at 60 GHz, and the noise figures are referred to 290 K.
 
 High gain:
 
 ====================  ====  =========  ========  =========  ========
 Group (%)             tt    slow_cold  slow_hot  fast_cold  fast_hot
 ====================  ====  =========  ========  =========  ========
-source                40.2  36.0       30.7      48.2       43.3
-Q1                    21.8  23.3       22.8      19.2       19.9
+source                40.8  36.5       31.1      49.1       44.2
+Q1                    21.8  23.3       22.7      19.1       19.7
 Q2a                   4.7   6.0        6.6       3.3        3.7
-Q2b                   9.3   11.7       13.4      5.9        7.4
+Q2b                   9.3   11.6       13.4      5.9        7.4
 Qs                    0.3   0.5        0.6       0.2        0.2
-Q3                    5.0   4.8        6.4       4.2        5.7
+Q3                    5.0   4.8        6.4       4.2        5.8
 Q4                    0.7   1.0        1.8       0.3        0.5
 mirror and diodes     0.0   0.0        0.0       0.0        0.0
-Lesd                  1.7   1.5        1.3       2.1        1.8
-Lb                    5.6   4.9        4.2       6.7        6.1
+Lesd                  1.7   1.6        1.3       2.1        1.9
+Lb                    5.6   5.0        4.3       6.9        6.2
 Le                    0.6   0.5        0.4       0.8        0.7
 Lc1                   1.2   1.2        1.4       1.0        1.2
 Lm                    0.1   0.1        0.1       0.1        0.1
 Lc2                   0.1   0.1        0.2       0.0        0.1
-rsh1                  3.2   3.0        3.7       2.8        3.6
+rsh1                  3.3   3.0        3.7       2.9        3.6
 rsh2                  0.2   0.1        0.3       0.1        0.2
-damping               2.6   3.3        3.6       2.0        2.1
-base feeds            1.5   1.0        1.1       2.0        2.3
+damping               2.6   3.2        3.6       1.9        2.1
+base feeds            0.8   0.5        0.6       1.1        1.3
 dividers              0.0   0.0        0.0       0.0        0.0
 other resistors       1.0   1.0        1.2       0.9        1.1
 MIM caps              0.1   0.1        0.1       0.1        0.1
 MOSFETs               0.0   0.0        0.0       0.0        0.0
 testbench             0.0   0.0        0.0       0.0        0.0
-NF (dB), this run     4.05  4.07       5.78      2.87       4.18
-NF (dB), noise bench  4.05  4.07       5.78      2.87       4.18
+NF (dB), this run     3.98  4.02       5.72      2.80       4.09
+NF (dB), noise bench  3.98  4.02       5.72      2.80       4.09
 ====================  ====  =========  ========  =========  ========
 
 Low gain:
@@ -109,31 +109,31 @@ Low gain:
 ====================  =====  =========  ========  =========  ========
 Group (%)             tt     slow_cold  slow_hot  fast_cold  fast_hot
 ====================  =====  =========  ========  =========  ========
-source                7.4    6.4        5.5       8.8        8.0
+source                7.5    6.5        5.6       9.0        8.1
 Q1                    4.0    4.2        4.1       3.5        3.6
 Q2a                   38.8   42.2       38.3      38.2       35.1
 Q2b                   0.4    0.6        0.8       0.2        0.3
 Qs                    10.1   10.0       8.3       11.3       9.7
-Q3                    12.3   11.4       14.9      10.2       14.3
-Q4                    1.6    2.1        3.7       0.7        1.3
+Q3                    12.4   11.5       14.9      10.2       14.3
+Q4                    1.6    2.0        3.7       0.7        1.3
 mirror and diodes     0.0    0.0        0.0       0.0        0.0
 Lesd                  0.3    0.3        0.2       0.4        0.3
-Lb                    1.0    0.9        0.8       1.2        1.1
+Lb                    1.0    0.9        0.8       1.3        1.1
 Le                    0.1    0.1        0.1       0.2        0.1
 Lc1                   2.4    2.2        2.7       2.1        2.6
 Lm                    0.3    0.2        0.3       0.3        0.3
 Lc2                   0.2    0.2        0.3       0.1        0.2
 rsh1                  6.7    5.8        7.0       6.1        7.7
 rsh2                  0.4    0.3        0.7       0.3        0.5
-damping               11.3   10.7       9.5       13.8       11.4
-base feeds            0.4    0.3        0.4       0.5        0.7
+damping               11.3   10.6       9.5       13.8       11.3
+base feeds            0.3    0.2        0.3       0.3        0.5
 dividers              0.0    0.0        0.0       0.0        0.0
-other resistors       2.1    1.9        2.3       1.9        2.3
+other resistors       2.1    1.9        2.3       1.9        2.4
 MIM caps              0.1    0.1        0.1       0.1        0.2
 MOSFETs               0.1    0.1        0.1       0.1        0.1
 testbench             0.0    0.0        0.0       0.0        0.0
-NF (dB), this run     11.47  11.36      13.45     10.01      11.84
-NF (dB), noise bench  11.47  11.36      13.45     10.01      11.84
+NF (dB), this run     11.41  11.31      13.40     9.93       11.75
+NF (dB), noise bench  11.41  11.31      13.40     9.93       11.75
 ====================  =====  =========  ========  =========  ========
 
 The three largest groups of every run (%):
@@ -141,11 +141,11 @@ The three largest groups of every run (%):
 =========  ==============================  ===============================
 Corner     high gain                       low gain
 =========  ==============================  ===============================
-tt         source 40.2, Q1 21.8, Q2b 9.3   Q2a 38.8, Q3 12.3, damping 11.3
-slow_cold  source 36.0, Q1 23.3, Q2b 11.7  Q2a 42.2, Q3 11.4, damping 10.7
-slow_hot   source 30.7, Q1 22.8, Q2b 13.4  Q2a 38.3, Q3 14.9, damping 9.5
-fast_cold  source 48.2, Q1 19.2, Lb 6.7    Q2a 38.2, damping 13.8, Qs 11.3
-fast_hot   source 43.3, Q1 19.9, Q2b 7.4   Q2a 35.1, Q3 14.3, damping 11.4
+tt         source 40.8, Q1 21.8, Q2b 9.3   Q2a 38.8, Q3 12.4, damping 11.3
+slow_cold  source 36.5, Q1 23.3, Q2b 11.6  Q2a 42.2, Q3 11.5, damping 10.6
+slow_hot   source 31.1, Q1 22.7, Q2b 13.4  Q2a 38.3, Q3 14.9, damping 9.5
+fast_cold  source 49.1, Q1 19.1, Lb 6.9    Q2a 38.2, damping 13.8, Qs 11.3
+fast_hot   source 44.2, Q1 19.7, Q2b 7.4   Q2a 35.1, Q3 14.3, damping 11.3
 =========  ==============================  ===============================
 
 The members of each group in this netlist:
@@ -195,7 +195,9 @@ largest at fast_cold. Q2b, the cascode that carries six eighths of the
 signal in high gain, follows at 6 to 13 %, and Q2a, Q3 and Lb, the largest
 coil, give 3 to 7 % each. rsh1 gives 3 to 4 % and the damping group 2 to
 3.6 %, mostly rdh, Q2b's base damping, now that rd1 and rdh are 10 Ω. Lesd
-and the base feeds give up to 2.3 %, and the other resistors about 1 %,
+gives up to 2.1 % and the base feeds up to 1.3 %, mostly rb1, Q1's feed of
+about 4.7 kΩ (Noise figure where slow HBTs meet fast passives), and the
+other resistors about 1 %,
 mostly rs1, the 20 Ω feed of vs1. Q4, Le, Lc1 and everything in stage 2
 behind Q3 are each under 2 %.
 
