@@ -88,10 +88,10 @@ Record
 
 .. the record below is written by make coil-tolerance (benches/tune/tolerance.py)
 
-The record below comes from ``make coil-tolerance`` at commit
-``a2cb234497-dirty`` on 2026-12-23, on the extracted core with its logged
-routes in series (build/routed/lna_core.spice) in high gain. A figure marked
-with an asterisk misses its limit.
+The record below comes from ``make coil-tolerance`` at commit ``0e49a57891``
+on 2026-12-23, on the extracted core with its logged routes in series
+(build/routed/lna_core.spice) in high gain. A figure marked with an asterisk
+misses its limit.
 
 ==================  =====  =====  ======  =========  ========  =========  ========
 Figure              Limit  Coils  tt      slow_cold  slow_hot  fast_cold  fast_hot
