@@ -194,7 +194,7 @@ Every row of the specification and the project's own rows are judged by
 ``signoff run signoff/lna.toml``, which simulates the netlist extracted from
 the drawn core (capacitance only) with the coil models beside it at the five
 corners. The figures below are from its run of 2026-12-23 at commit
-``f9822c2``, which ended SIGNOFF OPEN (Sign-off). No figure of this datasheet
+``01eed8e``, which ended SIGNOFF OPEN (Sign-off). No figure of this datasheet
 comes from the schematic.
 
 The sign-off takes a project's own extraction only with kit devices, resistors
@@ -227,32 +227,32 @@ routes (Model).
    * - S21 at 60 GHz
      - at least 14 dB
      - 22.1 dB
-     - 17.2 dB, slow_hot
+     - 17.3 dB, slow_hot
      - extracted layout with routes
    * - Gain step, S21 high less low at 60 GHz (own row)
      - 10 to 14 dB
-     - 11.44 dB
-     - 10.79 dB, slow_hot
+     - 11.43 dB
+     - 10.78 dB, slow_hot
      - extracted layout with routes
    * - S11, 57 to 64 GHz
      - at most −10 dB
-     - −15.12 dB
-     - −13.12 dB, fast_cold
+     - −14.84 dB
+     - −12.75 dB, fast_cold
      - extracted layout with routes
    * - S11, 57 to 64 GHz, low gain
      - at most −10 dB
-     - −18.63 dB
-     - −14.26 dB, fast_cold
+     - −18.16 dB
+     - −13.86 dB, fast_cold
      - extracted layout with routes
    * - Noise figure at 60 GHz
      - at most 6 dB (stretch 5)
-     - 4.05 dB
-     - 5.78 dB, slow_hot
+     - 3.98 dB
+     - 5.72 dB, slow_hot
      - extracted layout with routes
    * - Noise figure at 60 GHz, low gain (stretch)
      - at most 15 dB
-     - 11.47 dB
-     - 13.45 dB, slow_hot
+     - 11.41 dB
+     - 13.40 dB, slow_hot
      - extracted layout with routes
    * - Lower −3 dB edge
      - at most 57 GHz
@@ -261,8 +261,8 @@ routes (Model).
      - extracted layout with routes
    * - Lower −3 dB edge, low gain
      - at most 57 GHz
-     - 53.74 GHz
-     - 56.16 GHz, fast_cold
+     - 53.76 GHz
+     - 56.18 GHz, fast_cold
      - extracted layout with routes
    * - Upper −3 dB edge
      - at least 64 GHz
@@ -271,23 +271,23 @@ routes (Model).
      - extracted layout with routes
    * - Upper −3 dB edge, low gain
      - at least 64 GHz
-     - 70.07 GHz
+     - 70.10 GHz
      - 66.79 GHz, slow_hot
      - extracted layout with routes
    * - Least K, 1 to 150 GHz
      - above 1
-     - 85.8
-     - 52.5, slow_cold
+     - 84.7
+     - 52.3, slow_cold
      - extracted layout with routes
    * - Least K, 1 to 150 GHz, low gain
      - above 1
-     - 206.2
-     - 106.1, fast_cold
+     - 201.8
+     - 104.0, fast_cold
      - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz
      - below 1
      - 0.793
-     - 0.826, fast_cold
+     - 0.825, fast_cold
      - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz, low gain
      - below 1
@@ -296,12 +296,12 @@ routes (Model).
      - extracted layout with routes
    * - Transient gain, −40 dBm at 60 GHz
      - at least 14 dB
-     - 21.8 dB
+     - 21.9 dB
      - 16.7 dB, slow_hot
      - extracted layout with routes
    * - S21 at 60 GHz, 20 mismatch samples at tt
      - at least 14 dB
-     - 21.4 dB least
+     - 21.5 dB least
      -
      - extracted layout with routes
    * - S22, 57 to 64 GHz (own row)
@@ -311,8 +311,8 @@ routes (Model).
      - extracted layout with routes
    * - S22, 57 to 64 GHz, low gain (own row)
      - at most −10 dB
-     - −13.37 dB
-     - −10.78 dB, slow_cold
+     - −13.36 dB
+     - −10.76 dB, slow_cold
      - extracted layout with routes
    * - Largest npn13G2 Vce, EN low, both EN edges, EN high, GAIN toggled
      - at most 1.5 V
@@ -326,18 +326,18 @@ routes (Model).
      - extracted layout
    * - Supply current, enabled, at tt
      - at most 15 mA
-     - 13.50 mA
+     - 13.49 mA
      -
      - extracted layout
    * - Supply current, enabled, at tt, low gain
      - at most 15 mA
-     - 13.51 mA
+     - 13.50 mA
      -
      - extracted layout
    * - Gain lost at −15 dBm against −40 dBm, low gain (own row)
      - at most 1 dB
-     - 0.32 dB
-     - 0.41 dB, slow_cold
+     - 0.37 dB
+     - 0.45 dB, slow_cold
      - extracted layout
    * - Largest npn13G2 Vce over the −15 dBm record, low gain (own row)
      - at most 1.5 V
@@ -357,7 +357,7 @@ routes (Model).
    * - Model S21 at 60 GHz minus the transistors'
      - within 1 dB
      - 0.03 dB
-     - 0.06 dB, fast_cold
+     - 0.05 dB, fast_cold
      - model and extracted layout with routes
    * - Model S21 at 60 GHz (own row)
      - at least 14 dB
@@ -369,7 +369,7 @@ The rows marked own are the project's. Rows marked low gain run with GAIN at
 0 V, the others with GAIN at VCC, except the two Vce rows of the ``bias``
 testbench, which toggle GAIN while enabled and while disabled and are taken
 over the whole record after EN has risen. The noise figure misses the 5 dB
-stretch at slow_hot (5.78 dB). The supply current is read 140 to 150 ns after
+stretch at slow_hot (5.72 dB). The supply current is read 140 to 150 ns after
 the enable edge, once the HBTs have warmed.
 
 The table below repeats the main figures at each corner in both modes, from
@@ -392,43 +392,43 @@ Ports.
      - Source
    * - S21 at 60 GHz, high gain (dB)
      - at least 14
-     - 22.09
-     - 21.44
-     - 17.24
-     - 24.91
-     - 21.35
+     - 22.14
+     - 21.49
+     - 17.28
+     - 24.97
+     - 21.42
      - extracted layout with routes
    * - S21 at 60 GHz, low gain (dB)
      - none
-     - 10.65
-     - 10.33
-     - 6.45
-     - 13.43
-     - 9.83
+     - 10.71
+     - 10.40
+     - 6.49
+     - 13.50
+     - 9.90
      - extracted layout with routes
    * - Step at 60 GHz (dB)
      - 10 to 14 (own row)
-     - 11.44
-     - 11.12
-     - 10.79
+     - 11.43
+     - 11.08
+     - 10.78
      - 11.48
      - 11.52
      - extracted layout with routes
    * - S11, 57 to 64 GHz, high gain (dB)
      - at most −10
-     - −15.12
-     - −14.31
-     - −14.54
-     - −13.12
-     - −15.18
+     - −14.84
+     - −14.15
+     - −14.48
+     - −12.75
+     - −14.69
      - extracted layout with routes
    * - S11, 57 to 64 GHz, low gain (dB)
      - at most −10
-     - −18.63
-     - −18.72
-     - −18.58
-     - −14.26
-     - −17.28
+     - −18.16
+     - −18.41
+     - −18.49
+     - −13.86
+     - −16.64
      - extracted layout with routes
    * - S22, 57 to 64 GHz, high gain (dB)
      - at most −10 (own row)
@@ -440,83 +440,83 @@ Ports.
      - extracted layout with routes
    * - S22, 57 to 64 GHz, low gain (dB)
      - at most −10 (own row)
-     - −13.37
-     - −10.78
+     - −13.36
+     - −10.76
      - −11.31
-     - −11.49
+     - −11.48
      - −11.34
      - extracted layout with routes
    * - Noise figure at 60 GHz, high gain (dB)
      - at most 6 (stretch 5)
-     - 4.05
-     - 4.07
-     - 5.78
-     - 2.87
-     - 4.18
+     - 3.98
+     - 4.02
+     - 5.72
+     - 2.80
+     - 4.09
      - extracted layout with routes
    * - Noise figure at 60 GHz, low gain (dB)
      - stretch, at most 15
-     - 11.47
-     - 11.36
-     - 13.45
-     - 10.01
-     - 11.84
+     - 11.41
+     - 11.31
+     - 13.40
+     - 9.93
+     - 11.75
      - extracted layout with routes
    * - Lower −3 dB edge, high gain (GHz)
      - at most 57
      - 53.55
      - 51.65
-     - 50.81
+     - 50.80
      - 56.15
      - 55.62
      - extracted layout with routes
    * - Lower −3 dB edge, low gain (GHz)
      - at most 57
-     - 53.74
-     - 51.91
+     - 53.76
+     - 51.95
      - 51.18
-     - 56.16
-     - 55.79
+     - 56.18
+     - 55.80
      - extracted layout with routes
    * - Upper −3 dB edge, high gain (GHz)
      - at least 64
      - 67.87
-     - 64.90
+     - 64.92
      - 64.65
-     - 71.64
+     - 71.65
      - 71.39
      - extracted layout with routes
    * - Upper −3 dB edge, low gain (GHz)
      - at least 64
-     - 70.07
-     - 67.06
+     - 70.10
+     - 67.12
      - 66.79
-     - 73.91
+     - 73.94
      - 73.62
      - extracted layout with routes
    * - Least K, 1 to 150 GHz, high gain
      - above 1
-     - 85.8
-     - 52.5
-     - 82.0
-     - 72.0
-     - 120.2
+     - 84.7
+     - 52.3
+     - 81.3
+     - 71.0
+     - 114.7
      - extracted layout with routes
    * - Least K, 1 to 150 GHz, low gain
      - above 1
-     - 206.2
-     - 253.2
-     - 407.3
-     - 106.1
-     - 174.6
+     - 201.8
+     - 247.5
+     - 401.2
+     - 104.0
+     - 169.6
      - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz, high gain
      - below 1
      - 0.793
      - 0.785
      - 0.785
-     - 0.826
-     - 0.817
+     - 0.825
+     - 0.816
      - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz, low gain
      - below 1
@@ -524,15 +524,15 @@ Ports.
      - 0.785
      - 0.785
      - 0.822
-     - 0.812
+     - 0.811
      - extracted layout with routes
    * - Transient gain, −40 dBm at 60 GHz, high gain (dB)
      - at least 14
-     - 21.83
-     - 21.25
-     - 16.65
-     - 24.83
-     - 20.91
+     - 21.87
+     - 21.29
+     - 16.68
+     - 24.90
+     - 20.98
      - extracted layout with routes
 
 S-parameters and noise figure
@@ -583,7 +583,7 @@ the model alone (Behavioural model). The model is fitted in high gain only,
 with GAIN at VCC; it has no GAIN input, and a model of low gain, a second card
 per corner fitted from the low-gain runs, stands in ``signoff/pending``. The
 figures below come from ``signoff sim signoff/lna.toml model -j 3`` of
-2026-12-23 at commit ``13e251b751``, which ``make linearity`` runs before
+2026-12-23 at commit ``01eed8e442``, which ``make linearity`` runs before
 ``benches/model/linearity.py``.
 
 .. list-table::
@@ -596,35 +596,35 @@ figures below come from ``signoff sim signoff/lna.toml model -j 3`` of
      - NF 60 GHz, model / core (dB)
      - Input P1dB, model / core (dBm)
    * - tt
-     - 22.06
+     - 22.11
      - -0.028
-     - -15.29 / -15.12
-     - 4.05 / 4.05
-     - -22.82 / -22.81
+     - -15.02 / -14.84
+     - 3.99 / 3.99
+     - -22.87 / -22.87
    * - slow_cold
-     - 21.46
+     - 21.50
      - +0.014
-     - -14.93 / -14.31
-     - 4.07 / 4.07
-     - -23.34 / -23.04
+     - -14.77 / -14.15
+     - 4.03 / 4.03
+     - -23.37 / -23.07
    * - slow_hot
-     - 17.26
+     - 17.30
      - +0.020
-     - -14.79 / -14.54
-     - 5.78 / 5.78
-     - -20.16 / -19.90
+     - -14.90 / -14.48
+     - 5.72 / 5.72
+     - -20.21 / -19.95
    * - fast_cold
-     - 24.85
-     - -0.056
-     - -13.21 / -13.12
-     - 2.87 / 2.87
-     - -23.39 / -23.48
+     - 24.92
+     - -0.055
+     - -12.83 / -12.75
+     - 2.80 / 2.80
+     - -23.47 / -23.55
    * - fast_hot
-     - 21.30
-     - -0.050
-     - -15.19 / -15.18
-     - 4.18 / 4.18
-     - -20.25 / -20.26
+     - 21.37
+     - -0.049
+     - -14.71 / -14.69
+     - 4.09 / 4.09
+     - -20.35 / -20.36
 
 The specification holds the model's S21 at 60 GHz within 1 dB of the
 transistors' at each corner (row ``model_s21``), and the project holds it to
@@ -658,13 +658,13 @@ compression is given on the transistors under Largest input. The two-tone interc
      - OIP3 (dBm)
      - Source
    * - tt
-     - -22.8
+     - -22.9
      - -1.8
-     - -13.9
+     - -14.0
      - 8.1
      - model
    * - slow_cold
-     - -23.3
+     - -23.4
      - -2.9
      - -14.5
      - 6.9
@@ -672,19 +672,19 @@ compression is given on the transistors under Largest input. The two-tone interc
    * - slow_hot
      - -20.2
      - -3.9
-     - -11.2
-     - 6.0
+     - -11.3
+     - 5.9
      - model
    * - fast_cold
-     - -23.4
-     - 0.5
-     - -14.5
+     - -23.5
+     - 0.4
+     - -14.6
      - 10.3
      - model
    * - fast_hot
-     - -20.2
-     - 0.1
-     - -11.3
+     - -20.3
+     - 0.0
+     - -11.4
      - 9.9
      - model
 
@@ -743,7 +743,7 @@ bottom edge (Layout of the core).
 Sign-off
 --------
 
-``signoff run signoff/lna.toml`` was run on 2026-12-23 at commit ``f9822c2``
+``signoff run signoff/lna.toml`` was run on 2026-12-23 at commit ``01eed8e``
 and ended SIGNOFF OPEN. Every row that it failed stands in
 ``signoff/pending``. Seven of the sign-off's own rows miss on the core without
 its routes and stand there as tool rows, each beside the row on the core with
@@ -756,16 +756,16 @@ its routes that replaces it:
      - Worst without routes
      - Row with routes
    * - ``lna:spec:s21_60g``
-     - 12.00 dB, slow_hot
+     - 12.04 dB, slow_hot
      - ``routes_s21_60g``
    * - ``lna:spec:nf_60g``
-     - 6.64 dB, slow_hot
+     - 6.58 dB, slow_hot
      - ``routes_nf_60g``
    * - ``lna:spec:band_low``
      - 59.65 GHz, fast_cold
      - ``routes_band_low``
    * - ``lna:spec:function``
-     - 11.48 dB, slow_hot
+     - 11.51 dB, slow_hot
      - ``routes_function``
    * - ``lna:spec:s22_band``
      - −6.72 dB, fast_cold
@@ -774,7 +774,7 @@ its routes that replaces it:
      - −6.73 dB, fast_cold
      - ``routes_low_gain_s22_band``
    * - ``lna:spec:low_gain_band_low``
-     - 59.40 GHz, fast_cold
+     - 59.43 GHz, fast_cold
      - ``routes_low_gain_band_low``
 
 A further tool item, ``routes_in_extraction``, records that the sign-off
@@ -783,7 +783,7 @@ refused the extracted core with its routes in series when it was tried on
 
 The stretch rows of the noise figure gate nothing. In high gain the stretch
 is missed at slow_hot on both netlists, and in low gain only on the core
-without its routes (15.67 dB against 15 dB).
+without its routes (15.62 dB against 15 dB).
 
 The other open items of ``signoff/pending`` are the project's own, which the
 sign-off command does not judge: the mirror ratios at the fast corners (Mirror

@@ -7,9 +7,9 @@ second reading of the plan added two cases (S1, S2), and a review of the
 layout, model and datasheet plan added R9 to R13, and a review of the gain
 step, tried on a copy of the extracted core, added R14 to R18, and a review of
 the margin plan, tried on copies of the sign-off's own run folders, added R19
-to R26. The table keeps each
-finding with the fix that went into the circuit and the test or run that
-covers it. A run named here is a make target or a ``signoff`` bench, and its
+to R26, and the noise testbench run at the corner crossings added C1. The
+table keeps each finding with the fix that went into the circuit and the test
+or run that covers it. A run named here is a make target or a ``signoff`` bench, and its
 figures are in the page or report it names.
 
 .. list-table::
@@ -329,3 +329,9 @@ figures are in the page or report it names.
        route and probes Q1's collector and c2 to 300 GHz.
      - ``make route-sweep`` with 1.5 times every logged route in both modes
        at fast_cold and fast_hot (Route inductance at the decoupling caps).
+   * - C1
+     - NF 6.03 dB at hbt_wcs_hot_2v0: slow HBTs, fast passives, 2.0 V, 85 °C.
+     - moderate
+     - rb1 and rb5's units 3.2 um long.
+     - ``make crossings`` runs the noise testbench at every crossing (Corner
+       crossings).

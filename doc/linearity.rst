@@ -19,8 +19,8 @@ signoff/lna.toml model`` at the five corners and then
 The load is 50 ohm with the mixer's 30 fF. The ``model`` bench fits each card
 from transistor runs of the extracted core with its logged routes in series
 and the coil models. The figures below are from the run of 2026-12-23 of
-``make linearity`` at commit ``13e251b751``, with ``signoff sim`` given
-``-j 3`` (2 min 38 s, ``build/linearity/linearity.csv``).
+``make linearity`` at commit ``01eed8e442``, with ``signoff sim`` given
+``-j 3`` (7 min 40 s beside another run, ``build/linearity/linearity.csv``).
 
 Results
 -------
@@ -40,39 +40,39 @@ apart, run by the ``model`` bench) for comparison.
      - IIP3 (dBm)
      - OIP3 (dBm)
    * - tt
-     - 22.05
-     - -22.8
+     - 22.09
+     - -22.9
      - -1.8
-     - -22.8
-     - -13.9
+     - -22.9
+     - -14.0
      - 8.1
    * - slow_cold
-     - 21.42
-     - -23.3
+     - 21.47
+     - -23.4
      - -2.9
-     - -23.0
+     - -23.1
      - -14.5
      - 6.9
    * - slow_hot
-     - 17.23
+     - 17.27
      - -20.2
      - -3.9
-     - -19.9
-     - -11.2
-     - 6.0
+     - -20.0
+     - -11.3
+     - 5.9
    * - fast_cold
-     - 24.85
-     - -23.4
-     - 0.5
+     - 24.92
      - -23.5
-     - -14.5
+     - 0.4
+     - -23.6
+     - -14.6
      - 10.3
    * - fast_hot
-     - 21.30
-     - -20.2
-     - 0.1
+     - 21.38
      - -20.3
-     - -11.3
+     - 0.0
+     - -20.4
+     - -11.4
      - 9.9
 
 The intercepts are taken at -40 dBm a tone. At -35 and -30 dBm they move by
@@ -89,5 +89,5 @@ the input 1 dB point is lowest at fast_cold, where the gain is highest.
 
    Gain against input power at 60 GHz, model (lines) and extracted core (dots)
 
-At -15 dBm, where the core has lost 2.8 to 5.0 dB of gain, the model's loss
+At -15 dBm, where the core has lost 2.9 to 5.0 dB of gain, the model's loss
 is within 0.5 dB of the core's at every corner.

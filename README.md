@@ -69,7 +69,7 @@ and the coil models beside it.
 ## Results
 
 The figures come from `signoff run signoff/lna.toml` of 2026-12-23 at commit
-`f9822c2`. The sign-off takes no inductor in a project's own extraction, so
+`01eed8e`. The sign-off takes no inductor in a project's own extraction, so
 the command benches `routes` and `routes_tone` (`benches/routes/run.py`) put
 every logged route in series into the extracted core that the sign-off gives
 them and run the sign-off's `sparam`, `noise` and `function` decks on it. Their
@@ -86,31 +86,31 @@ slow_hot (ss, wcs, 2.0 V, -20 and 85 C) and fast_cold and fast_hot (ff, bcs,
 
 | figure | limit | high gain, tt | high gain, worst | low gain, tt | low gain, worst | source |
 |---|---|---|---|---|---|---|
-| S21 at 60 GHz | at least 14 dB in high gain | 22.09 dB | 17.24 dB, slow_hot | 10.65 dB | 6.45 dB, slow_hot | extracted layout with routes |
-| gain step, S21 high minus low at 60 GHz (own row) | 10 to 14 dB | 11.44 dB | 10.79 dB, slow_hot | | | extracted layout with routes |
-| S11, 57 to 64 GHz | at most −10 dB | −15.12 dB | −13.12 dB, fast_cold | −18.63 dB | −14.26 dB, fast_cold | extracted layout with routes |
-| S22, 57 to 64 GHz (own row) | at most −10 dB | −13.09 dB | −10.76 dB, slow_cold | −13.37 dB | −10.78 dB, slow_cold | extracted layout with routes |
-| noise figure at 60 GHz | high gain at most 6 dB (stretch 5); low gain stretch 15 dB | 4.05 dB | 5.78 dB, slow_hot | 11.47 dB | 13.45 dB, slow_hot | extracted layout with routes |
-| lower −3 dB edge | at most 57 GHz | 53.55 GHz | 56.15 GHz, fast_cold | 53.74 GHz | 56.16 GHz, fast_cold | extracted layout with routes |
-| upper −3 dB edge | at least 64 GHz | 67.87 GHz | 64.65 GHz, slow_hot | 70.07 GHz | 66.79 GHz, slow_hot | extracted layout with routes |
-| least K, 1 to 150 GHz | above 1 | 85.8 | 52.5, slow_cold | 206.2 | 106.1, fast_cold | extracted layout with routes |
-| largest abs(delta), 1 to 150 GHz | below 1 | 0.793 | 0.826, fast_cold | 0.787 | 0.822, fast_cold | extracted layout with routes |
-| transient gain, −40 dBm at 60 GHz | at least 14 dB | 21.8 dB | 16.7 dB, slow_hot | | | extracted layout with routes |
-| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 21.45 dB least | | | | extracted layout with routes |
-| supply current at tt | at most 15 mA | 13.50 mA | | 13.51 mA | | extracted layout |
+| S21 at 60 GHz | at least 14 dB in high gain | 22.14 dB | 17.28 dB, slow_hot | 10.71 dB | 6.49 dB, slow_hot | extracted layout with routes |
+| gain step, S21 high minus low at 60 GHz (own row) | 10 to 14 dB | 11.43 dB | 10.78 dB, slow_hot | | | extracted layout with routes |
+| S11, 57 to 64 GHz | at most −10 dB | −14.84 dB | −12.75 dB, fast_cold | −18.16 dB | −13.86 dB, fast_cold | extracted layout with routes |
+| S22, 57 to 64 GHz (own row) | at most −10 dB | −13.09 dB | −10.76 dB, slow_cold | −13.36 dB | −10.76 dB, slow_cold | extracted layout with routes |
+| noise figure at 60 GHz | high gain at most 6 dB (stretch 5); low gain stretch 15 dB | 3.98 dB | 5.72 dB, slow_hot | 11.41 dB | 13.40 dB, slow_hot | extracted layout with routes |
+| lower −3 dB edge | at most 57 GHz | 53.55 GHz | 56.15 GHz, fast_cold | 53.76 GHz | 56.18 GHz, fast_cold | extracted layout with routes |
+| upper −3 dB edge | at least 64 GHz | 67.87 GHz | 64.65 GHz, slow_hot | 70.10 GHz | 66.79 GHz, slow_hot | extracted layout with routes |
+| least K, 1 to 150 GHz | above 1 | 84.7 | 52.3, slow_cold | 201.8 | 104.0, fast_cold | extracted layout with routes |
+| largest abs(delta), 1 to 150 GHz | below 1 | 0.793 | 0.825, fast_cold | 0.787 | 0.822, fast_cold | extracted layout with routes |
+| transient gain, −40 dBm at 60 GHz | at least 14 dB | 21.9 dB | 16.7 dB, slow_hot | | | extracted layout with routes |
+| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 21.48 dB least | | | | extracted layout with routes |
+| supply current at tt | at most 15 mA | 13.49 mA | | 13.50 mA | | extracted layout |
 | largest npn13G2 Vce: EN low, EN edges, enabled, GAIN toggled (both modes) | at most 1.5 V | 1.19 V | 1.32 V, fast_hot | | | extracted layout |
 | least lower-HBT Vce, enabled, GAIN toggled (both modes) | at least 0.8 V | 0.959 V | 0.835 V, slow_cold | | | extracted layout |
 | Q1 and Q3 Vce, EN low and settled (own row) | at most 1.5 V | 1.14 V | 1.27 V, fast_hot | | | extracted layout |
 | ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 0.0011 mV | 0.0019 mV, slow_hot | | | extracted layout |
-| model S21 at 60 GHz minus the transistors' | within 1 dB | 0.03 dB | 0.06 dB, fast_cold | | | model and extracted layout with routes |
+| model S21 at 60 GHz minus the transistors' | within 1 dB | 0.03 dB | 0.05 dB, fast_cold | | | model and extracted layout with routes |
 | model S21 at 60 GHz (own row) | at least 14 dB | 22.1 dB | 17.3 dB, slow_hot | | | model |
-| gain lost at −15 dBm against −40 dBm, 60 GHz (own row) | at most 1 dB | | | 0.32 dB | 0.41 dB, slow_cold | extracted layout |
+| gain lost at −15 dBm against −40 dBm, 60 GHz (own row) | at most 1 dB | | | 0.37 dB | 0.45 dB, slow_cold | extracted layout |
 | largest npn13G2 Vce over the −15 dBm record (own row) | at most 1.5 V | | | 1.13 V | 1.18 V, fast_cold | extracted layout |
 
 The rows marked own are the project's. The model rows judge the Verilog-A
 model of doc/model.rst, fitted at each corner by the `model` bench from the
 extracted core with its routes, in high gain only; a low-gain model is not
-built yet. The noise figure misses the 5 dB stretch row at slow_hot (5.78 dB).
+built yet. The noise figure misses the 5 dB stretch row at slow_hot (5.72 dB).
 The routes, the circuit changes that they called for and the three attempts
 are in the note Routes of the core in the simulation. `signoff run signoff/lna_core.toml`
 passes DRC with zero errors, LVS and the extraction of the core, whose area
