@@ -110,32 +110,32 @@ collector-emitter voltage approaches VCC.
      - EN input, EN high (uA)
    * - tt
      - 0.634
-     - 13.50
+     - 13.49
      - 0.770
      - 10.7
    * - slow_cold
      - 0.483
-     - 13.18
+     - 13.19
      - 0.632
      - 7.4
    * - slow_hot
      - 0.437
-     - 13.17
+     - 13.15
      - 0.684
      - 9.4
    * - fast_cold
      - 0.827
-     - 13.87
+     - 13.86
      - 0.885
      - 13.5
    * - fast_hot
      - 0.785
-     - 14.03
+     - 14.00
      - 0.959
      - 17.1
 
-The levels come from the run of 2026-12-22 of ``benches/datasheet/curves.py``
-(2 min 24 s), the script that ``make datasheet-curves`` runs, which runs
+The levels come from the run of 2026-12-23 of ``benches/datasheet/curves.py``
+at commit ``01eed8e442`` (4 min 14 s beside another run), the script that ``make datasheet-curves`` runs, which runs
 ``benches/datasheet/ports.sp`` on the extracted core with the coil models at
 each corner. The testbench is a transient, because an operating point that
 fails to converge can pass silently as a transient one. EN is held low for
@@ -539,7 +539,7 @@ S-parameters and noise figure
 -----------------------------
 
 The curves come from the run of 2026-12-23 of ``make datasheet-curves``
-(``benches/datasheet/curves.py``) at commit ``deeefc2ceb`` (2 min 11 s), on
+(``benches/datasheet/curves.py``) at commit ``01eed8e442`` (4 min 14 s), on
 the extracted core with its logged routes in series and the coil models, at
 the five corners in both gain modes. The band from 57 to 64 GHz is shaded,
 and the limits are drawn in black, at 60 GHz alone for S21 and the noise
@@ -553,7 +553,7 @@ figure and across the band for S11 and S22.
 Low gain is drawn dashed. The gain peaks at 57.5 GHz at slow_hot and at
 63.75 GHz at fast_cold in high gain, and 0.5 to 1 GHz higher in low gain.
 The slow corners therefore lose gain at the top of the band and the fast
-corners at the bottom. The worst S11 in the band is 1.1 to 4.4 dB lower in
+corners at the bottom. The worst S11 in the band is 1.1 to 4.3 dB lower in
 low gain than in high gain. The step is 10.8 to 11.5 dB, against 12.0 dB by
 emitter area, least at slow_hot; the cause of the slow corners' smaller step
 was not run down.
@@ -564,8 +564,8 @@ was not run down.
    Noise figure from 54 to 66 GHz, referred to 290 K
 
 At slow_hot the high-gain noise figure rises above 6 dB from 63 GHz, where
-no row of the specification applies; at 60 GHz it is 5.78 dB. In low gain
-the noise figure is 10.0 to 13.5 dB at 60 GHz, because only two of Q1's
+no row of the specification applies; at 60 GHz it is 5.72 dB. In low gain
+the noise figure is 9.9 to 13.4 dB at 60 GHz, because only two of Q1's
 eight parts of current reach the load and stage 2's noise counts 12 dB more.
 
 Model
@@ -704,9 +704,9 @@ modes at the five corners until some npn13G2's peak Vce passes 1.5 V, and
 finds each mode's input 1 dB point on the same runs (Collector-emitter
 voltage under drive). These figures are from the transistors, run of
 2026-12-22, on the core before its routes were put into the simulation and
-before the damping at Q2a's and Q2b's bases, rsh1, rsh2 and the coils were
-changed. A run on the present design was started on 2026-12-23 and stopped
-unfinished, so no record of it stands.
+before the damping at Q2a's and Q2b's bases, rsh1, rsh2, the coils, rb1 and
+rb5 were changed. A run on a later design was started on 2026-12-23 and
+stopped unfinished, so no record of it stands.
 
 ==========  =====  ========  =======  ========  =======  ========  =======  ========
 Corner      Gain   Largest   Worst    Peak Vce  Output   Gain      1 dB     Gain at

@@ -120,7 +120,9 @@ The figures below come from the run of 2026-12-23 of ``python3
 benches/route/route.py --workers 3``, the script that ``make route-sweep``
 runs, at commit ``f9822c2f75`` (25.0 min, three runs side by side). The core
 is the extracted core of the drawn circuit with rd1 and rdh at 10 Ω, rsh1 at
-130 Ω and rsh2 at 200 Ω, and the coils are those of
+130 Ω, rsh2 at 200 Ω and rb1 1.6 um long (3.2 um since, Noise figure where
+slow HBTs meet fast passives; the sweep has not been run again on that
+design), and the coils are those of
 ``design/lna_coils.spice`` that ``make tune-coils`` set on the core with its
 logged routes. The log placed 18 routes, 590.3 pH in all at 1 times:
 

@@ -24,18 +24,19 @@ that ``make tune-coils`` set that day, in both modes at the five corners
 (270 runs, 104 min, three side by side). It ended with every corner and mode
 found and the 7 dB held at every corner.
 
-That run predates the routes of the core in the simulation (Routes of the
-core in the simulation): the damping at Q2a's and Q2b's bases, rsh1, rsh2 and
-the coils have changed since, and the script now simulates the extracted core
-with its logged routes. A run of it on the present design was started on
-2026-12-23 and stopped after about 190 of its runs, before any corner and
-mode had been written up, so the table below is still that of 2026-12-22.
-The stopped run (commit ``f9822c2``, 188 runs, the 2 dB grid of every corner
-and mode without the 0.5 dB steps) had Q3 in place of Q4 as the limiting
-device at fast_hot in both modes, the largest high-gain input at fast_cold
-between -22 and -20 dBm, and the low-gain 1 dB point 8.5 (slow_hot) to
-11.4 dB (fast_hot) above high gain's on that grid. These are read from its
-raw files with the script's own measurement and are not a record.
+That run predates the routes of the core in the simulation (Routes of the core
+in the simulation): the damping at Q2a's and Q2b's bases, rsh1, rsh2, the
+coils and rb1 and rb5 (now 3.2 um long) have changed since, and the script now
+simulates the extracted core with its logged routes. A run of it on a later
+design, with rb1 still 1.6 um long, was started on 2026-12-23 and stopped
+after about 190 of its runs, before any corner and mode had been written up,
+so the table below is still that of 2026-12-22. The stopped run (commit
+``f9822c2``, 188 runs, the 2 dB grid of every corner and mode without the 0.5
+dB steps) had Q3 in place of Q4 as the limiting device at fast_hot in both
+modes, the largest high-gain input at fast_cold between -22 and -20 dBm, and
+the low-gain 1 dB point 8.5 (slow_hot) to 11.4 dB (fast_hot) above high gain's
+on that grid. These are read from its raw files with the script's own
+measurement and are not a record.
 
 ==========  =====  ========  =======  ========  =======  ========  =======  ========
 Corner      Gain   Largest   Worst    Peak Vce  Output   Gain      1 dB     Gain at
