@@ -53,8 +53,9 @@ as a miss.
   63.70 and 63.46 GHz, and at 0.97 times the lower edge at fast_cold crossed
   57 GHz. Not kept.
 - rb1 and rb5's four units at 2.4, 3.2 and 4.0 um long (1.6 um before):
-  5.968, 5.938 and 5.920 dB, with no band edge, S22 or coil-tolerance figure
-  moved by more than 0.01.
+  5.968, 5.938 and 5.920 dB. At 2.4 and 3.2 um no band edge, S22 or
+  coil-tolerance figure moved by more than 0.01; 4.0 um was run with the
+  coils at their own values only.
 
 Fix
 ---
