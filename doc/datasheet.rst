@@ -156,6 +156,8 @@ Operating conditions
      - Value
    * - Supply voltage (VCC)
      - 2.0 to 2.2 V
+   * - Supply rise
+     - VCC rises from 0 V over 10 us or more.
    * - Temperature
      - −20 to 85 °C
    * - Reference current
@@ -173,6 +175,11 @@ The testbenches feed VCC through 0.5 nH and 0.2 ohm, sink IREF with an ideal
 100 uA source shunted by 5 Mohm and 0.2 pF, and drive EN and GAIN through
 1 kohm. GAIN is at VCC (high gain) unless a figure is marked low gain, where
 it is at 0 V.
+
+Every testbench starts from its operating point with VCC already at its
+value, so the Vce rows of Results are taken with VCC up. No testbench of the
+project runs the supply's rise. A rise of a few nanoseconds takes Q2a, Q2b
+and Qs above 1.5 V before stage 1's cascode bases are up.
 
 Every figure in this datasheet is given at the five sign-off corners below.
 Mismatch is off.
@@ -209,11 +216,13 @@ the specification's limits at every corner in both gain modes, and
 ``routes_s21_60g_mismatch`` holds S21 over 20 mismatch samples. The figures on
 S21, S11, S22, the noise figure, the band edges, K, delta, the step and the
 transient gain come from these rows (extracted layout with routes). The supply
-current, the Vce rows, the ringing and the low-gain strong-signal rows come
-from the sign-off's own benches on the core without its routes (extracted
-layout), where a route is a short at DC. The model rows judge the Verilog-A
-model fitted at each corner by the ``model`` bench from the core with its
-routes (Model).
+current, the Vce rows and the ringing come from the sign-off's own benches on
+the core without its routes (extracted layout), where a route is a short at
+DC. The two low-gain rows at −15 dBm are judged by the sign-off's own bench on
+that same core, whose 60 GHz gain is not the silicon's, so they are not the
+circuit's figures (extracted layout without routes). The model rows judge
+the Verilog-A model fitted at each corner by the ``model`` bench from the core
+with its routes (Model).
 
 .. list-table::
    :header-rows: 1
@@ -338,12 +347,12 @@ routes (Model).
      - at most 1 dB
      - 0.37 dB
      - 0.45 dB, slow_cold
-     - extracted layout
+     - extracted layout without routes, not the circuit's
    * - Largest npn13G2 Vce over the −15 dBm record, low gain (own row)
      - at most 1.5 V
      - 1.13 V
      - 1.18 V, fast_cold
-     - extracted layout
+     - extracted layout without routes, not the circuit's
    * - Q1 and Q3 Vce, EN low and settled (own row)
      - at most 1.5 V
      - 1.14 V
@@ -787,15 +796,14 @@ without its routes (15.62 dB against 15 dB).
 
 The other open items of ``signoff/pending`` are the project's own, which the
 sign-off command does not judge: the mirror ratios at the fast corners (Mirror
-ratios at the fast corners), the low-gain model, the coil tolerance (Coil
-tolerance) and vdump's decoupling loop (Route inductance at the decoupling
-caps).
+ratios at the fast corners), the low-gain model, the two low-gain −15 dBm
+rows on the core with its routes, the coil tolerance (Coil tolerance) and
+vdump's decoupling loop (Route inductance at the decoupling caps).
 
-A run of ``.ci/run`` on a clean clone at commit ``13a73f6`` (2026-12-23,
-13 min 43 s on eight cores),
-after the testbenches took the shunt of Operating point of the core with its
-routes, ended ``signoff run signoff/lna.toml`` with SIGNOFF OPEN, with the
-same seven tool rows open and all four planted faults caught. Its run of
-``signoff run signoff/lna_core.toml`` ended::
+A run of ``.ci/run`` on a clean clone at commit ``0efaf1b`` (2026-12-23,
+30 min 57 s on eight cores, which is the design of ``01eed8e``) passed 304
+Python tests and ended ``signoff run signoff/lna.toml`` with SIGNOFF OPEN,
+with the same seven tool rows open and all four planted faults caught. Its
+run of ``signoff run signoff/lna_core.toml`` ended::
 
     SIGNOFF PASS lna_core: 6 passed; not applicable: lef, rebuilt, goals

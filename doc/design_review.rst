@@ -7,9 +7,10 @@ second reading of the plan added two cases (S1, S2), and a review of the
 layout, model and datasheet plan added R9 to R13, and a review of the gain
 step, tried on a copy of the extracted core, added R14 to R18, and a review of
 the margin plan, tried on copies of the sign-off's own run folders, added R19
-to R26, and the noise testbench run at the corner crossings added C1. The
-table keeps each finding with the fix that went into the circuit and the test
-or run that covers it. A run named here is a make target or a ``signoff`` bench, and its
+to R26, the noise testbench run at the corner crossings added C1, and a
+transient of the supply's rise, not kept as a testbench, added C2. The table
+keeps each finding with the fix that went into the circuit and the test or run
+that covers it. A run named here is a make target or a ``signoff`` bench, and its
 figures are in the page or report it names.
 
 .. list-table::
@@ -335,3 +336,9 @@ figures are in the page or report it names.
      - rb1 and rb5's units 3.2 um long.
      - ``make crossings`` runs the noise testbench at every crossing (Corner
        crossings).
+   * - C2
+     - A VCC rise of a few ns takes Q2a, Q2b and Qs above 1.5 V before stage
+       1's cascode bases are up.
+     - moderate
+     - Operating condition: VCC rises over 10 us or more.
+     - No run: every testbench starts with VCC up.

@@ -37,8 +37,10 @@ Switch
 ------
 
 Q2a's base stays on cas1. The bases of Q2b and Qs (casb_hg, casb_lg) each have
-a 14 x 14 um cap_cmim behind a 23 ohm damping resistor, the cascode-base
-decoupling of cas1 scaled to six emitters. ``lna_gain`` drives them:
+a 14 x 14 um cap_cmim, the cascode-base decoupling of cas1 scaled to six
+emitters, behind a damping resistor: about 10 ohm at Q2b (``rdh``), whose base
+network adds to stage 1's noise in high gain, and about 23 ohm at Qs
+(``rdl``). ``lna_gain`` drives them:
 
 - GAIN goes through one complementary pair of HV inverters on VCC (``mpa``,
   ``mna``, ``mpb``, ``mnb``), so both drivers switch at one threshold. An
@@ -62,21 +64,11 @@ described in the note Gain switch edges.
 Figures
 -------
 
-From ``signoff run signoff/lna.toml`` of 2026-12-22 on the extracted core
-with the coils, which ended SIGNOFF PASS:
-
-====================================================  ======  =========  ========  =========  ========
-Figure                                                tt      slow_cold  slow_hot  fast_cold  fast_hot
-====================================================  ======  =========  ========  =========  ========
-Step at 60 GHz (dB), row 10 to 14                     12.06   11.64      11.24     12.30      12.17
-Gain lost at −15 dBm, low gain (dB), row ≤ 1          0.49    0.52       0.36      0.51       0.30
-Largest Vce at −15 dBm, low gain (V), row ≤ 1.5       1.177   1.174      1.093     1.307      1.167
-====================================================  ======  =========  ========  =========  ========
-
-The supply current at tt is 13.50 mA in high gain and 13.51 mA in low gain.
-The ``bias`` testbench toggles GAIN while enabled and while disabled, and
-over its whole record after EN has risen, GAIN edges included, the largest
-npn13G2 Vce is 1.32 V (fast_hot) and the least lower-HBT Vce 0.835 V
-(slow_cold). The low-gain match, band, K and noise figure are in the
-datasheet, and the compression and Vce of both modes over a wide input range
-in Collector-emitter voltage under drive.
+The step, the low-gain match, band, K and noise figure, the supply current
+and the Vce rows are in the datasheet, section Results, from ``signoff run
+signoff/lna.toml`` of 2026-12-23 at commit ``01eed8e``. The ``bias`` testbench toggles GAIN while enabled and while
+disabled, and its two Vce rows are taken over its whole record after EN has
+risen, GAIN edges included. The two low-gain rows at −15 dBm are judged there
+on the core without its routes, whose 60 GHz gain is not the silicon's, so
+they are not the circuit's figures. The compression and Vce of both modes over
+a wide input range are in Collector-emitter voltage under drive.

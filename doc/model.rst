@@ -25,8 +25,10 @@ and the output current compresses as a tanh::
     i_out = isat * tanh(gm * v_res / isat)
 
 ``i_out`` is drawn out of an output tank of ``rout``, ``lout`` and ``co`` in
-parallel, which reaches ``rfout`` through ``cout``. The model is unilateral
-(the extracted core's S12 is below -53 dB from 50 to 70 GHz at every corner).
+parallel, which reaches ``rfout`` through ``cout``. The model is unilateral:
+the S12 of the extracted core with its routes, read from the ``model`` bench's
+``core_sparam.raw`` of the sign-off run of 2026-12-23 at commit ``01eed8e``, is
+below -60 dB from 50 to 70 GHz at every corner.
 
 Noise is an uncorrelated pair at ``rfin``: a voltage of density ``vn2`` in
 series with the pin and a current of density ``in2`` across it. Both are
@@ -76,71 +78,27 @@ the fitted model. The model's card is written to ``model.spice`` in the run
 folder, and ``benches/model/model.sp`` simulates it with the same fixtures
 (S-parameters, noise, and tones from -40 to -4 dBm).
 
-The bench takes about 40 s a corner.
+In the run of ``signoff sim signoff/lna.toml model -j 3`` of 2026-12-23 at
+commit ``01eed8e``, three corners at a time beside another run, a corner took
+2 min 21 s (tt) to 4 min 25 s (fast_cold).
 
 Agreement
 ---------
 
-``signoff sim signoff/lna.toml model`` (run by ``make linearity``) gave the
-figures below. The rows ``model_s21`` (the specification's, within 1 dB) and
-``model_s21_60g`` (the project's, at least 14 dB) are judged on them at every
-corner. S11, S22, the noise figure and the 1 dB compression point are printed
-beside the transistors' and bind nothing. The 1 dB points are interpolated on
-the tone grids, which are 1 dB apart for the model and 3 dB apart for the
-transistors.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - S21 60 GHz, model / core (dB)
-     - Error (dB)
-     - Worst S11, model / core (dB)
-     - Worst S22, model / core (dB)
-     - NF 60 GHz, model / core (dB)
-     - Input P1dB, model / core (dBm)
-   * - tt
-     - 21.58 / 21.61
-     - 0.028
-     - -12.14 / -11.89
-     - -13.09 / -13.17
-     - 3.92 / 3.92
-     - -22.09 / -22.18
-   * - slow_cold
-     - 20.44 / 20.43
-     - 0.009
-     - -10.54 / -10.69
-     - -10.63 / -11.00
-     - 3.94 / 3.94
-     - -22.01 / -21.82
-   * - slow_hot
-     - 16.17 / 16.15
-     - 0.012
-     - -10.16 / -10.52
-     - -11.36 / -11.66
-     - 5.67 / 5.67
-     - -18.83 / -18.66
-   * - fast_cold
-     - 25.26 / 25.30
-     - 0.039
-     - -11.59 / -11.56
-     - -10.44 / -10.31
-     - 2.77 / 2.77
-     - -23.29 / -23.59
-   * - fast_hot
-     - 21.45 / 21.48
-     - 0.035
-     - -12.88 / -12.90
-     - -10.54 / -10.40
-     - 4.04 / 4.04
-     - -19.96 / -20.14
+The rows ``model_s21`` (the specification's: the model's S21 at 60 GHz within
+1 dB of the transistors') and ``model_s21_60g`` (the project's, at least
+14 dB) are judged on the model's runs at every corner of each ``signoff run
+signoff/lna.toml``. The bench also prints, for the model and for the core, the
+worst S11 and S22 from 57 to 64 GHz, the noise figure at 60 GHz and the input
+and output 1 dB points, which bind nothing. The 1 dB points are interpolated
+on the tone grids, which are 1 dB apart for the model and 3 dB apart for the
+transistors. The agreement of the present fit at each corner is the
+datasheet's Model table, and each corner's figures stand in ``command.log``
+beside the card that the bench writes (Use).
 
 The noise figures agree at 60 GHz by construction. Away from it the model's
-stays flat, while the core's is 0.05 to 0.2 dB lower at 57 GHz and 0.1 to
-0.45 dB higher at 64 GHz (Datasheet, section S-parameters and noise figure).
-The model's worst S11 in the band is within 0.4 dB of the core's, and its S11
-at any one frequency of the band within 1.0 dB. Its S21 stays within 0.12 dB
-of the core's from 57 to 64 GHz and within 0.41 dB from 50 to 70 GHz.
+stays flat, while the core's rises across the band (Datasheet, section
+S-parameters and noise figure).
 
 .. figure:: datasheet_model.png
    :width: 650
@@ -150,6 +108,13 @@ of the core's from 57 to 64 GHz and within 0.41 dB from 50 to 70 GHz.
 
 Fitted cards
 ------------
+
+The cards below are those that the ``model`` bench of ``signoff run
+signoff/lna.toml`` of 2026-12-23 at commit ``01eed8e`` wrote, rounded. The run
+of ``signoff sim signoff/lna.toml model -j 3`` at the same commit, whose
+figures the datasheet's Model table gives, wrote the same cards. A card at
+full precision is the bench's ``model.spice`` (Use); a card of another commit
+is the one that its own run writes.
 
 .. list-table::
    :header-rows: 1
@@ -167,81 +132,93 @@ Fitted cards
      - gm (mS)
      - f0 (GHz)
      - q
+     - vn2 (1e-19 V²/Hz)
+     - in2 (1e-22 A²/Hz)
      - isat (mA)
    * - tt
-     - 161
-     - 68.7
-     - 27.0
-     - 249
-     - 38.1
-     - 145
-     - 90.2
-     - 44.9
-     - 76.0
-     - 154
-     - 61.08
-     - 3.28
-     - 9.72
+     - 145.4
+     - 65.7
+     - 33.94
+     - 218.9
+     - 38.5
+     - 139.2
+     - 91.4
+     - 43.9
+     - 82.5
+     - 191.7
+     - 62.05
+     - 3.769
+     - 4.560
+     - 2.993
+     - 9.64
    * - slow_cold
-     - 291
-     - 58.3
-     - 22.2
-     - 210
-     - 52.5
-     - 133
+     - 170.4
+     - 61.9
+     - 31.91
+     - 205.0
+     - 45.8
+     - 128.6
      - 87.2
-     - 50.4
-     - 90.4
-     - 180
-     - 58.37
-     - 3.12
-     - 9.02
+     - 50.8
+     - 99.7
+     - 210.2
+     - 59.39
+     - 3.723
+     - 4.634
+     - 3.043
+     - 8.87
    * - slow_hot
-     - 404
-     - 53.5
-     - 21.9
-     - 192
-     - 64.0
-     - 129
-     - 90.1
-     - 47.4
-     - 89.5
-     - 136
-     - 57.94
-     - 2.95
-     - 8.09
+     - 202.6
+     - 56.8
+     - 31.72
+     - 191.9
+     - 54.1
+     - 124.4
+     - 89.9
+     - 48.0
+     - 98.8
+     - 155.9
+     - 58.79
+     - 3.491
+     - 7.868
+     - 5.606
+     - 8.02
    * - fast_cold
-     - 129
-     - 75.8
-     - 28.9
-     - 268
-     - 30.1
-     - 158
-     - 94.5
-     - 39.2
-     - 64.1
-     - 201
-     - 63.94
-     - 3.58
-     - 12.43
+     - 152.0
+     - 61.8
+     - 36.18
+     - 209.9
+     - 34.2
+     - 144.6
+     - 95.6
+     - 37.8
+     - 70.8
+     - 278.5
+     - 65.14
+     - 3.970
+     - 2.930
+     - 1.734
+     - 12.22
    * - fast_hot
-     - 145
-     - 70.2
-     - 29.5
-     - 257
-     - 33.5
-     - 154
-     - 96.0
-     - 37.7
-     - 64.5
-     - 146
-     - 63.81
-     - 3.41
-     - 12.02
+     - 155.6
+     - 61.1
+     - 35.91
+     - 211.1
+     - 36.9
+     - 143.4
+     - 96.4
+     - 36.9
+     - 70.6
+     - 192.8
+     - 64.86
+     - 3.803
+     - 4.673
+     - 3.135
+     - 11.77
 
 The input network is a fit of S11 over 20 GHz and not a physical extraction,
-so ``lp`` moves far from Lesd across the corners while the match it gives
-moves little.
+so ``lp`` is not Lesd: it moves from 145 to 203 pH over the corners, while the
+match it gives moves little.
 
 Use
 ---

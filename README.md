@@ -60,7 +60,7 @@ and the coil models beside it.
 |---|---|---|
 | RFIN | RF input | signal pad of the GSG, 50 ohm, AC-coupled inside |
 | RFOUT | RF output | AC-coupled, drives 50 ohm and the next mixer's 30 fF |
-| VCC | supply | 2.0 to 2.2 V |
+| VCC | supply | 2.0 to 2.2 V. VCC rises from 0 V over 10 us or more. |
 | GND | ground | pad grounds and core ground |
 | IREF | bias input | 100 uA drawn out of the pin |
 | EN | static input | high (VCC) enables the bias, and low (0 V) or open (rhigh pull-down) disables it |
@@ -78,9 +78,11 @@ modes. The sign-off's own rows on those decks judge the core without its
 routes, which is not the circuit the silicon will have, and seven of them miss
 there; they stand in `signoff/pending` as tool rows beside the routed rows
 that stand in for them. The DC and edge rows (supply current, Vce, ringing)
-and the low-gain strong-signal rows come from the sign-off's own benches on
-the core without its routes, where a route is a short at DC. Low gain is the
-same decks with GAIN at 0 V. Corners are tt (2.1 V, 27 C), slow_cold and
+come from the sign-off's own benches on the core without its routes, where a
+route is a short at DC. The two low-gain −15 dBm rows are judged by the
+sign-off's own bench on that same core, whose 60 GHz gain is not the
+silicon's, so they are not the circuit's figures. Low gain is the same decks
+with GAIN at 0 V. Corners are tt (2.1 V, 27 C), slow_cold and
 slow_hot (ss, wcs, 2.0 V, -20 and 85 C) and fast_cold and fast_hot (ff, bcs,
 2.2 V, -20 and 85 C).
 
@@ -104,8 +106,8 @@ slow_hot (ss, wcs, 2.0 V, -20 and 85 C) and fast_cold and fast_hot (ff, bcs,
 | ringing after the enable edge, last 2 ns (own row) | at most 1 mV | 0.0011 mV | 0.0019 mV, slow_hot | | | extracted layout |
 | model S21 at 60 GHz minus the transistors' | within 1 dB | 0.03 dB | 0.05 dB, fast_cold | | | model and extracted layout with routes |
 | model S21 at 60 GHz (own row) | at least 14 dB | 22.1 dB | 17.3 dB, slow_hot | | | model |
-| gain lost at −15 dBm against −40 dBm, 60 GHz (own row) | at most 1 dB | | | 0.37 dB | 0.45 dB, slow_cold | extracted layout |
-| largest npn13G2 Vce over the −15 dBm record (own row) | at most 1.5 V | | | 1.13 V | 1.18 V, fast_cold | extracted layout |
+| gain lost at −15 dBm against −40 dBm, 60 GHz (own row) | at most 1 dB | | | 0.37 dB | 0.45 dB, slow_cold | extracted layout without routes, not the circuit's |
+| largest npn13G2 Vce over the −15 dBm record (own row) | at most 1.5 V | | | 1.13 V | 1.18 V, fast_cold | extracted layout without routes, not the circuit's |
 
 The rows marked own are the project's. The model rows judge the Verilog-A
 model of doc/model.rst, fitted at each corner by the `model` bench from the
@@ -118,8 +120,9 @@ is 87,300 um² (binding nothing).
 
 Open items stand in `signoff/pending`: the tool rows above, the mirror ratios
 at the fast corners (Mirror ratios at the fast corners), the low-gain model,
-the coil tolerance, which the coil search missed by 0.06 dB or GHz at most at
-0.97 and 1.03 times every coil (Coil tolerance), and vdump's decoupling loop,
+the two low-gain −15 dBm rows on the core with its routes, the coil
+tolerance, which the coil search missed by 0.06 dB or GHz at most at 0.97 and
+1.03 times every coil (Coil tolerance), and vdump's decoupling loop,
 drawn at 35 pH against a 20 pH budget (Route inductance at the decoupling
 caps). The datasheet, doc/datasheet.rst, gives the ports, the conditions, the
 curves at the five corners in both modes and the model's linearity.
