@@ -37,7 +37,10 @@ Floorplan
      - Three 60 x 60 um TopMetal2 pads at 100 um pitch, ground, signal and
        ground, with cin beside the signal pad and its bottom plate on the pad
        side. A TopMetal2 strip runs from the pad to the rfin pin and another
-       from cin's top plate to the rf1 pin.
+       from cin's top plate to the rf1 pin. Both strips are 10 um wide and
+       keep 5 um from the ground pad and from each other, which the kit
+       requires beside TopMetal2 wider than 5 um over more than 50 um of run
+       (TM2.bR).
    * - Top row
      - Every HBT of the amplifier in one row with its first emitter 8 um under
        the top edge: Q5 (base up), Qs (collector up), Q1 (base up), Q2a and
@@ -158,11 +161,11 @@ needs, so the coil to be built is that value less its routes.
      - Tuned total (pH)
      - Coil to build (pH)
    * - Lesd
-     - rfin 109.5
-     - 109.5
+     - rfin 112.5
+     - 112.5
      - 276.0
      - 234.6
-     - 125.1
+     - 122.1
    * - Lb
      - rf1 99.5, b1 15.2
      - 114.7
@@ -266,7 +269,7 @@ because c1's capacitance to c2 and vdump cost the upper band edge at slow_hot
 (Loading of stage 1's middle node c1).
 
 The b1 pin stands 2 um left of e1, so b1's route is 15.2 um and Lb's two
-pins are 52.6 um apart at their edges.
+pins are 46.6 um apart at their edges.
 
 c1 runs on Metal2 and is not in series with a coil, but it lies between Q1
 and each upper emitter and Magic does not extract its inductance either. Each
@@ -460,12 +463,12 @@ names):
 
 No two routes share a place. Where two pieces lie at one place, their sum is
 logged there and the pieces as ``part of`` it. The routes as ``make layout``
-printed them at commit ``f9822c2``:
+printed them on 2026-12-24 for the drawing that this page describes:
 
 ============================  ===========  =====  ==========================
 Route                         Length (um)  pH     Place
 ============================  ===========  =====  ==========================
-rfin                          109.50       109.5  in coil xlesd
+rfin                          112.50       112.5  in coil xlesd
 rf1                           99.49        99.5   in coil xlb
 e1                            9.23         9.2    in coil xle
 b1                            15.19        15.2   in coil xlb
@@ -539,6 +542,14 @@ DRC deck with zero errors, LVS by Magic and netgen against
 ``signoff/lna.toml`` simulates, the row core_vce_max on the core alone, and
 the planted layout fault. The fault draws re5's ground bar on Metal1 instead
 of Metal2, which shorts Q5's emitter resistors, and LVS catches it.
+
+The deck as that run uses it gave no TM2.bR item on an earlier drawing that
+broke the rule, with the rfin strip 2 um from the ground pad over 60 um and
+2 um from rf1's strip over 102.5 um. A KLayout separation check of TopMetal2
+at 5 um, with more than 50 um of projected run, beside the parts of
+TopMetal2 wider than 5 um, run on the GDS of both drawings outside the
+project's tests on 2026-12-24, found those two edge pairs on the earlier
+drawing and none on this one.
 
 ``tests/faults/cs1_on_distant_bus.patch`` is a planted layout slip for the
 benches that insert the logged routes. It ties cs1's bottom plate to ground

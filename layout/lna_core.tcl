@@ -266,8 +266,8 @@ proc draw_stage1 {} {
     set le_stack [list [expr {$e1_left + 20.0}] [expr {$e1_left + 30.0}]]
     lassign $le_stack le_left le_right
     pin gnd 25 290 35 300
-    pin rfin 62 290 72 300
-    pin rf1 74 290 84 300
+    pin rfin 65 290 75 300
+    pin rf1 80 290 90 300
     pin b1 [expr {$b1_right - 10.0}] 290 $b1_right 300
     pin e1 $e1_left 290 [expr {$e1_left + 10.0}] 300
     pin gnd $le_left 290 $le_right 300
@@ -275,15 +275,17 @@ proc draw_stage1 {} {
     # rfin from the pad up to its pin, cin beside the pad with its bottom
     # plate on the pad side, rf1 from cin's top plate up to its pin. Each
     # strip then lies in series with its own coil, never with the signal.
-    paint_box metal7 60 180 72 195
-    paint_box metal7 62 180 72 300
-    device cin cap_cmim 81 190 0 {*}$cin guard 0
-    paint_box metal5 64.5 186 75.2 194
+    # Both strips are 10 um wide and run 60 and more um beside the ground pad
+    # and each other, so they keep 5 um from both (TM2.bR).
+    paint_box metal7 60 180 75 195
+    paint_box metal7 65 180 75 300
+    device cin cap_cmim 87 190 0 {*}$cin guard 0
+    paint_box metal5 64.5 186 81.2 194
     via_stack 64.5 186 71.5 194 5 7
-    paint_box metal6 76 194 86 200.5
-    via_stack 76 197.5 84 200.5 6 7
-    paint_box metal7 74 197.5 84 300
-    report_route rfin [expr {(67 - 60) + (290 - 187.5)}] 0 {in coil xlesd}
+    paint_box metal6 82 194 92 200.5
+    via_stack 82 197.5 90 200.5 6 7
+    paint_box metal7 80 197.5 90 300
+    report_route rfin [expr {(70 - 60) + (290 - 187.5)}] 0 {in coil xlesd}
     report_route rf1 [expr {290 - 195.31}] [expr {[metal_z 7] - [metal_z 6]}] {in coil xlb}
 
     # q5 and q1 base up under their pins

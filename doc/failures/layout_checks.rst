@@ -1,7 +1,7 @@
 Rule faults met while drawing the core
 ======================================
 
-Each of these was reported by the kit's DRC deck in ``signoff run
+Each of these but TM2.bR was reported by the kit's DRC deck in ``signoff run
 signoff/lna_core.toml`` and fixed in ``layout/lna_core.tcl`` or in the marking
 step ``layout/mark_layers.py``.
 
@@ -67,3 +67,13 @@ step ``layout/mark_layers.py``.
        marking step.
      - Resistors stay as cell instances, and the marking step adds EXTBlock
        and nSD over every resistor cell.
+   * - TM2.bR
+     - The rfin strip, 10 um wide, stood 2 um from the upper ground pad over
+       60 um and 2 um from rf1's strip, also 10 um wide, over 102.5 um, where
+       5 um applies beside TopMetal2 wider than 5 um over more than 50 um of
+       run. A DRC run outside this project's sign-off reported both, at
+       (61, 270) and (73, 248.75) um; the deck as ``signoff run
+       signoff/lna_core.toml`` runs it here gave no item.
+     - The rfin strip and pin moved 3 um right and rf1's strip and pin, cin
+       and its TopMetal1 link 6 um right, so both gaps are 5 um. rfin's route
+       grew by 3 um, which Lesd's coil to build gives back.
