@@ -76,11 +76,11 @@ their own.
 Results
 -------
 
-The figures below come from the run of 2026-12-23 of
-``python3 benches/crossings/run.py``, the script of ``make crossings``, at
-commit ``a2cb234497``, on the extracted core with its logged routes in series
-and the coils of ``design/lna_coils.spice`` (10 min 47 s, three runs side by
-side, beside a sign-off run on the same machine). It ended with every limit
+The figures below come from the run of 2026-12-24 of ``make crossings``
+(``python3 benches/crossings/run.py``) at commit ``8d5e73f``, on the
+extracted core with its logged routes in series and the coils of
+``design/lna_coils.spice`` (4 min 12 s, three runs side by side, beside two
+other runs on the same machine). It ended with every limit
 met at the eleven crossings in both modes. ``make tune-coils`` holds S21 and
 S11 at hbt_bcs_cold_2v2 and hbt_wcs_hot_2v0 besides the sign-off corners, and
 the noise figure at slow_hot alone; the noise figure at hbt_wcs_hot_2v0 is
@@ -95,17 +95,17 @@ Crossing          S21 at    S11 max   S22 max   Lower      Upper      K min    \
                   (dB)                          (GHz)      (GHz)
 ================  ========  ========  ========  =========  =========  =======  ========
 Limit             ≥ 14      ≤ −10     ≤ −10     ≤ 57       ≥ 64       ≥ 1      ≤ 1
-slow_cold         21.49     −14.15    −10.76    51.65      64.92      52.27    0.7848
-fast_hot_2v0      21.21     −14.73    −11.39    55.50      71.23      117.5    0.8154
-fast_cold_2v0     24.78     −12.87    −11.43    56.06      71.50      72.59    0.8250
-hbt_wcs_cold_2v0  19.34     −15.04    −14.40    53.25      68.45      101.7    0.7914
-hbt_wcs_cold_2v2  19.56     −15.09    −14.58    53.38      68.60      102.8    0.7921
-hbt_wcs_hot_2v0   15.42     −15.74    −14.85    52.48      68.07      148.3    0.7851
-hbt_wcs_hot_2v2   15.70     −15.93    −14.89    52.63      68.24      149.6    0.7851
-hbt_bcs_cold_2v0  28.16     −12.78    −10.62    54.60      67.55      53.32    0.8063
-hbt_bcs_cold_2v2  28.36     −12.72    −10.67    54.71      67.68      55.17    0.8068
-hbt_bcs_hot_2v0   24.32     −14.33    −11.30    53.97      67.42      70.55    0.7962
-hbt_bcs_hot_2v2   24.55     −14.36    −11.35    54.09      67.57      72.96    0.7970
+slow_cold         21.50     −14.42    −10.76    51.66      64.92      52.28    0.7848
+fast_hot_2v0      21.21     −14.66    −11.39    55.52      71.22      117.4    0.8178
+fast_cold_2v0     24.78     −12.71    −11.43    56.08      71.49      72.71    0.8274
+hbt_wcs_cold_2v0  19.35     −15.24    −14.40    53.27      68.44      101.7    0.7936
+hbt_wcs_cold_2v2  19.57     −15.26    −14.58    53.40      68.59      102.8    0.7943
+hbt_wcs_hot_2v0   15.44     −16.13    −14.85    52.50      68.06      148.3    0.7850
+hbt_wcs_hot_2v2   15.71     −16.31    −14.89    52.65      68.23      149.6    0.7851
+hbt_bcs_cold_2v0  28.16     −12.70    −10.62    54.62      67.55      53.33    0.8086
+hbt_bcs_cold_2v2  28.36     −12.62    −10.67    54.72      67.68      55.17    0.8091
+hbt_bcs_hot_2v0   24.32     −14.38    −11.30    53.98      67.41      70.56    0.7985
+hbt_bcs_hot_2v2   24.55     −14.38    −11.35    54.11      67.57      72.97    0.7993
 ================  ========  ========  ========  =========  =========  =======  ========
 
 High gain, ``noise``; the stretch row of 5 dB is printed only:
@@ -115,17 +115,17 @@ Crossing          NF at
                   60 GHz (dB)
 ================  ==========
 Limit             ≤ 6
-slow_cold         4.016
-fast_hot_2v0      4.116
-fast_cold_2v0     2.821
-hbt_wcs_cold_2v0  4.175
-hbt_wcs_cold_2v2  4.140
-hbt_wcs_hot_2v0   5.938
-hbt_wcs_hot_2v2   5.883
-hbt_bcs_cold_2v0  2.695
-hbt_bcs_cold_2v2  2.680
-hbt_bcs_hot_2v0   3.930
-hbt_bcs_hot_2v2   3.903
+slow_cold         4.023
+fast_hot_2v0      4.127
+fast_cold_2v0     2.833
+hbt_wcs_cold_2v0  4.184
+hbt_wcs_cold_2v2  4.150
+hbt_wcs_hot_2v0   5.943
+hbt_wcs_hot_2v2   5.889
+hbt_bcs_cold_2v0  2.705
+hbt_bcs_cold_2v2  2.689
+hbt_bcs_hot_2v0   3.939
+hbt_bcs_hot_2v2   3.912
 ================  ==========
 
 High gain, ``bias``:
@@ -157,56 +157,56 @@ Crossing          S21 at    S11 max   S22 max   Lower      Upper      K min    \
                   (dB)                          (GHz)      (GHz)
 ================  ========  ========  ========  =========  =========  =======  ========
 Limit             —         ≤ −10     ≤ −10     ≤ 57       ≥ 64       ≥ 1      ≤ 1
-slow_cold         10.40     −18.41    −10.76    51.95      67.12      247.5    0.7848
-fast_hot_2v0      9.69      −16.81    −11.45    55.70      73.44      177      0.8104
-fast_cold_2v0     13.30     −14.06    −11.57    56.08      73.75      109      0.8214
-hbt_wcs_cold_2v0  7.91      −18.41    −14.63    53.68      70.88      256.3    0.7869
-hbt_wcs_cold_2v2  8.10      −18.31    −14.73    53.81      71.06      246.8    0.7875
-hbt_wcs_hot_2v0   4.21      −19.69    −14.99    52.98      70.44      417.4    0.7851
-hbt_wcs_hot_2v2   4.44      −19.88    −14.77    53.12      70.64      401.1    0.7851
-hbt_bcs_cold_2v0  16.59     −14.84    −11.12    54.45      69.55      105.4    0.7993
-hbt_bcs_cold_2v2  16.79     −14.65    −11.19    54.54      69.70      101.4    0.7999
-hbt_bcs_hot_2v0   12.82     −17.49    −11.57    53.98      69.41      172.1    0.7889
-hbt_bcs_hot_2v2   13.03     −17.38    −11.65    54.09      69.57      165.3    0.7897
+slow_cold         10.41     −18.55    −10.76    51.96      67.12      247.5    0.7848
+fast_hot_2v0      9.69      −16.52    −11.45    55.71      73.43      177      0.8130
+fast_cold_2v0     13.29     −13.75    −11.57    56.09      73.75      109      0.8239
+hbt_wcs_cold_2v0  7.91      −18.35    −14.63    53.69      70.88      256.3    0.7892
+hbt_wcs_cold_2v2  8.10      −18.20    −14.73    53.82      71.06      246.8    0.7898
+hbt_wcs_hot_2v0   4.22      −20.11    −14.99    52.99      70.43      417.4    0.7850
+hbt_wcs_hot_2v2   4.44      −20.25    −14.77    53.13      70.63      401.1    0.7851
+hbt_bcs_cold_2v0  16.59     −14.56    −11.12    54.46      69.56      105.4    0.8017
+hbt_bcs_cold_2v2  16.78     −14.37    −11.19    54.54      69.71      101.4    0.8024
+hbt_bcs_hot_2v0   12.82     −17.32    −11.57    53.99      69.41      172.1    0.7913
+hbt_bcs_hot_2v2   13.03     −17.18    −11.65    54.10      69.58      165.3    0.7922
 ================  ========  ========  ========  =========  =========  =======  ========
 
 No limit is missed at any crossing. The worst value of each judged figure in
 high gain is compared below with the worst of the five sign-off corners, all
 from the same netlist and design: the S-parameter and noise figures of the
 corners from the rows routes_* and the bias figures from the sign-off's own
-bias rows, in ``signoff run signoff/lna.toml`` at commit ``a2cb234497`` on
-2026-12-23.
+bias rows, in ``signoff run signoff/lna.toml`` at commit ``8d5e73f`` on
+2026-12-24.
 
 =====================  ======  =====================  =============================
 Figure                 Limit   Sign-off corners       Crossings
 =====================  ======  =====================  =============================
-S21 at 60 GHz (dB)     ≥ 14    17.28, slow_hot        15.42, hbt_wcs_hot_2v0
-S11 max (dB)           ≤ −10   −12.75, fast_cold      −12.72, hbt_bcs_cold_2v2
+S21 at 60 GHz (dB)     ≥ 14    17.29, slow_hot        15.44, hbt_wcs_hot_2v0
+S11 max (dB)           ≤ −10   −12.58, fast_cold      −12.62, hbt_bcs_cold_2v2
 S22 max (dB)           ≤ −10   −10.76, slow_cold      −10.62, hbt_bcs_cold_2v0
-Lower edge (GHz)       ≤ 57    56.15, fast_cold       56.06, fast_cold_2v0
-Upper edge (GHz)       ≥ 64    64.65, slow_hot        64.92, slow_cold
-K min                  ≥ 1     52.27, slow_cold       52.27, slow_cold
-\|Δ\| max              ≤ 1     0.8254, fast_cold      0.8250, fast_cold_2v0
-NF at 60 GHz (dB)      ≤ 6     5.719, slow_hot        5.938, hbt_wcs_hot_2v0
+Lower edge (GHz)       ≤ 57    56.17, fast_cold       56.08, fast_cold_2v0
+Upper edge (GHz)       ≥ 64    64.64, slow_hot        64.92, slow_cold
+K min                  ≥ 1     52.28, slow_cold       52.28, slow_cold
+\|Δ\| max              ≤ 1     0.8278, fast_cold      0.8274, fast_cold_2v0
+NF at 60 GHz (dB)      ≤ 6     5.723, slow_hot        5.943, hbt_wcs_hot_2v0
 Largest Vce (V)        ≤ 1.5   1.323, fast_hot        1.334, hbt_bcs_hot_2v2
 Least lower Vce (V)    ≥ 0.8   0.835, slow_cold       0.835, slow_cold
 Lower Vce, EN low (V)  ≤ 1.5   1.273, fast_hot        1.290, hbt_bcs_hot_2v2
 =====================  ======  =====================  =============================
 
-The crossings set the worst case of S21, S11, S22, the noise figure and both
-Vce maxima in high gain. The band edges and \|Δ\| are worst at the sign-off
-corners, and K and the least lower Vce at slow_cold, which is both. When
-slow HBTs meet fast passives at 85 °C and 2.0 V, S21 falls to 15.42 dB,
-1.42 dB of margin, against 17.28 dB at slow_hot, and the noise figure rises
-to 5.938 dB, 0.062 dB of margin, against 5.719 dB at slow_hot. S22 keeps
+The crossings set the worst case of S21, S22, the noise figure and both
+Vce maxima in high gain. S11, the band edges and \|Δ\| are worst at the
+sign-off corners, and K and the least lower Vce at slow_cold, which is both.
+When slow HBTs meet fast passives at 85 °C and 2.0 V, S21 falls to 15.44 dB,
+1.44 dB of margin, against 17.29 dB at slow_hot, and the noise figure rises
+to 5.943 dB, 0.057 dB of margin, against 5.723 dB at slow_hot. S22 keeps
 0.62 dB when fast HBTs meet slow passives at −20 °C and 2.0 V. The supply
 current stays between 13.19 and 13.77 mA.
 
 In low gain every judged figure holds at every crossing. The least margins
-are S22 at slow_cold (−10.76 dB), S11 at fast_cold_2v0 (−14.06 dB), the
-lower edge at fast_cold_2v0 (56.08 GHz) and the upper edge at slow_cold
+are S22 at slow_cold (−10.76 dB), S11 at fast_cold_2v0 (−13.75 dB), the
+lower edge at fast_cold_2v0 (56.09 GHz) and the upper edge at slow_cold
 (67.12 GHz). K stays at or above 101.4 (hbt_bcs_cold_2v2) and \|Δ\| at or
-under 0.8214 (fast_cold_2v0).
+under 0.8239 (fast_cold_2v0).
 
 Not run
 -------

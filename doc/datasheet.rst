@@ -134,8 +134,8 @@ collector-emitter voltage approaches VCC.
      - 0.959
      - 17.1
 
-The levels come from the run of 2026-12-23 of ``benches/datasheet/curves.py``
-at commit ``01eed8e442`` (4 min 14 s beside another run), the script that ``make datasheet-curves`` runs, which runs
+The levels come from the run of 2026-12-24 of ``benches/datasheet/curves.py``
+at commit ``8d5e73f`` (2 min 31 s beside two other runs), the script that ``make datasheet-curves`` runs, which runs
 ``benches/datasheet/ports.sp`` on the extracted core with the coil models at
 each corner. The testbench is a transient, because an operating point that
 fails to converge can pass silently as a transient one. EN is held low for
@@ -200,8 +200,8 @@ Results
 Every row of the specification and the project's own rows are judged by
 ``signoff run signoff/lna.toml``, which simulates the netlist extracted from
 the drawn core (capacitance only) with the coil models beside it at the five
-corners. The figures below are from its run of 2026-12-23 at commit
-``01eed8e``, which ended SIGNOFF OPEN (Sign-off). No figure of this datasheet
+corners. The figures below are from its run of 2026-12-24 at commit
+``8d5e73f``, which ended SIGNOFF OPEN (Sign-off). No figure of this datasheet
 comes from the schematic.
 
 The sign-off takes a project's own extraction only with kit devices, resistors
@@ -240,43 +240,43 @@ with its routes (Model).
      - extracted layout with routes
    * - Gain step, S21 high less low at 60 GHz (own row)
      - 10 to 14 dB
-     - 11.43 dB
-     - 10.78 dB, slow_hot
+     - 11.44 dB
+     - 10.79 dB, slow_hot
      - extracted layout with routes
    * - S11, 57 to 64 GHz
      - at most −10 dB
-     - −14.84 dB
-     - −12.75 dB, fast_cold
+     - −14.96 dB
+     - −12.58 dB, fast_cold
      - extracted layout with routes
    * - S11, 57 to 64 GHz, low gain
      - at most −10 dB
-     - −18.16 dB
-     - −13.86 dB, fast_cold
+     - −18.02 dB
+     - −13.55 dB, fast_cold
      - extracted layout with routes
    * - Noise figure at 60 GHz
      - at most 6 dB (stretch 5)
-     - 3.98 dB
+     - 3.99 dB
      - 5.72 dB, slow_hot
      - extracted layout with routes
    * - Noise figure at 60 GHz, low gain (stretch)
      - at most 15 dB
      - 11.41 dB
-     - 13.40 dB, slow_hot
+     - 13.39 dB, slow_hot
      - extracted layout with routes
    * - Lower −3 dB edge
      - at most 57 GHz
-     - 53.55 GHz
-     - 56.15 GHz, fast_cold
+     - 53.56 GHz
+     - 56.17 GHz, fast_cold
      - extracted layout with routes
    * - Lower −3 dB edge, low gain
      - at most 57 GHz
-     - 53.76 GHz
-     - 56.18 GHz, fast_cold
+     - 53.77 GHz
+     - 56.19 GHz, fast_cold
      - extracted layout with routes
    * - Upper −3 dB edge
      - at least 64 GHz
      - 67.87 GHz
-     - 64.65 GHz, slow_hot
+     - 64.64 GHz, slow_hot
      - extracted layout with routes
    * - Upper −3 dB edge, low gain
      - at least 64 GHz
@@ -285,7 +285,7 @@ with its routes (Model).
      - extracted layout with routes
    * - Least K, 1 to 150 GHz
      - above 1
-     - 84.7
+     - 84.8
      - 52.3, slow_cold
      - extracted layout with routes
    * - Least K, 1 to 150 GHz, low gain
@@ -295,13 +295,13 @@ with its routes (Model).
      - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz
      - below 1
-     - 0.793
-     - 0.825, fast_cold
+     - 0.795
+     - 0.828, fast_cold
      - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz, low gain
      - below 1
-     - 0.787
-     - 0.822, fast_cold
+     - 0.789
+     - 0.825, fast_cold
      - extracted layout with routes
    * - Transient gain, −40 dBm at 60 GHz
      - at least 14 dB
@@ -310,7 +310,7 @@ with its routes (Model).
      - extracted layout with routes
    * - S21 at 60 GHz, 20 mismatch samples at tt
      - at least 14 dB
-     - 21.5 dB least
+     - 21.6 dB least
      -
      - extracted layout with routes
    * - S22, 57 to 64 GHz (own row)
@@ -402,42 +402,42 @@ Ports.
    * - S21 at 60 GHz, high gain (dB)
      - at least 14
      - 22.14
-     - 21.49
-     - 17.28
+     - 21.50
+     - 17.29
      - 24.97
      - 21.42
      - extracted layout with routes
    * - S21 at 60 GHz, low gain (dB)
      - none
      - 10.71
-     - 10.40
-     - 6.49
-     - 13.50
+     - 10.41
+     - 6.50
+     - 13.48
      - 9.90
      - extracted layout with routes
    * - Step at 60 GHz (dB)
      - 10 to 14 (own row)
-     - 11.43
-     - 11.08
-     - 10.78
-     - 11.48
+     - 11.44
+     - 11.09
+     - 10.79
+     - 11.49
      - 11.52
      - extracted layout with routes
    * - S11, 57 to 64 GHz, high gain (dB)
      - at most −10
-     - −14.84
-     - −14.15
-     - −14.48
-     - −12.75
-     - −14.69
+     - −14.96
+     - −14.42
+     - −14.85
+     - −12.58
+     - −14.60
      - extracted layout with routes
    * - S11, 57 to 64 GHz, low gain (dB)
      - at most −10
-     - −18.16
-     - −18.41
-     - −18.49
-     - −13.86
-     - −16.64
+     - −18.02
+     - −18.55
+     - −18.99
+     - −13.55
+     - −16.33
      - extracted layout with routes
    * - S22, 57 to 64 GHz, high gain (dB)
      - at most −10 (own row)
@@ -457,43 +457,43 @@ Ports.
      - extracted layout with routes
    * - Noise figure at 60 GHz, high gain (dB)
      - at most 6 (stretch 5)
-     - 3.98
+     - 3.99
      - 4.02
      - 5.72
-     - 2.80
-     - 4.09
+     - 2.81
+     - 4.10
      - extracted layout with routes
    * - Noise figure at 60 GHz, low gain (dB)
      - stretch, at most 15
      - 11.41
      - 11.31
-     - 13.40
-     - 9.93
+     - 13.39
+     - 9.94
      - 11.75
      - extracted layout with routes
    * - Lower −3 dB edge, high gain (GHz)
      - at most 57
-     - 53.55
-     - 51.65
-     - 50.80
-     - 56.15
-     - 55.62
+     - 53.56
+     - 51.66
+     - 50.81
+     - 56.17
+     - 55.63
      - extracted layout with routes
    * - Lower −3 dB edge, low gain (GHz)
      - at most 57
-     - 53.76
-     - 51.95
-     - 51.18
-     - 56.18
+     - 53.77
+     - 51.96
+     - 51.19
+     - 56.19
      - 55.80
      - extracted layout with routes
    * - Upper −3 dB edge, high gain (GHz)
      - at least 64
      - 67.87
      - 64.92
-     - 64.65
-     - 71.65
-     - 71.39
+     - 64.64
+     - 71.64
+     - 71.38
      - extracted layout with routes
    * - Upper −3 dB edge, low gain (GHz)
      - at least 64
@@ -501,14 +501,14 @@ Ports.
      - 67.12
      - 66.79
      - 73.94
-     - 73.62
+     - 73.61
      - extracted layout with routes
    * - Least K, 1 to 150 GHz, high gain
      - above 1
-     - 84.7
+     - 84.8
      - 52.3
      - 81.3
-     - 71.0
+     - 71.1
      - 114.7
      - extracted layout with routes
    * - Least K, 1 to 150 GHz, low gain
@@ -521,34 +521,34 @@ Ports.
      - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz, high gain
      - below 1
-     - 0.793
+     - 0.795
      - 0.785
      - 0.785
-     - 0.825
-     - 0.816
+     - 0.828
+     - 0.819
      - extracted layout with routes
    * - Largest abs(delta), 1 to 150 GHz, low gain
      - below 1
-     - 0.787
+     - 0.789
      - 0.785
      - 0.785
-     - 0.822
-     - 0.811
+     - 0.825
+     - 0.814
      - extracted layout with routes
    * - Transient gain, −40 dBm at 60 GHz, high gain (dB)
      - at least 14
-     - 21.87
-     - 21.29
-     - 16.68
-     - 24.90
-     - 20.98
+     - 21.88
+     - 21.30
+     - 16.70
+     - 24.89
+     - 20.99
      - extracted layout with routes
 
 S-parameters and noise figure
 -----------------------------
 
-The curves come from the run of 2026-12-23 of ``make datasheet-curves``
-(``benches/datasheet/curves.py``) at commit ``01eed8e442`` (4 min 14 s), on
+The curves come from the run of 2026-12-24 of ``benches/datasheet/curves.py``
+(the script of ``make datasheet-curves``) at commit ``8d5e73f``, on
 the extracted core with its logged routes in series and the coil models, at
 the five corners in both gain modes. The band from 57 to 64 GHz is shaded,
 and the limits are drawn in black, at 60 GHz alone for S21 and the noise
@@ -562,7 +562,7 @@ figure and across the band for S11 and S22.
 Low gain is drawn dashed. The gain peaks at 57.5 GHz at slow_hot and at
 63.75 GHz at fast_cold in high gain, and 0.5 to 1 GHz higher in low gain.
 The slow corners therefore lose gain at the top of the band and the fast
-corners at the bottom. The worst S11 in the band is 1.1 to 4.3 dB lower in
+corners at the bottom. The worst S11 in the band is 1.0 to 4.1 dB lower in
 low gain than in high gain. The step is 10.8 to 11.5 dB, against 12.0 dB by
 emitter area, least at slow_hot; the cause of the slow corners' smaller step
 was not run down.
@@ -572,8 +572,9 @@ was not run down.
 
    Noise figure from 54 to 66 GHz, referred to 290 K
 
-At slow_hot the high-gain noise figure rises above 6 dB from 63 GHz, where
-no row of the specification applies; at 60 GHz it is 5.72 dB. In low gain
+At slow_hot the high-gain noise figure rises above 6 dB between 63.0 and
+63.5 GHz, where no row of the specification applies; at 60 GHz it is
+5.72 dB. In low gain
 the noise figure is 9.9 to 13.4 dB at 60 GHz, because only two of Q1's
 eight parts of current reach the load and stage 2's noise counts 12 dB more.
 
@@ -592,7 +593,7 @@ the model alone (Behavioural model). The model is fitted in high gain only,
 with GAIN at VCC; it has no GAIN input, and a model of low gain, a second card
 per corner fitted from the low-gain runs, stands in ``signoff/pending``. The
 figures below come from ``signoff sim signoff/lna.toml model -j 3`` of
-2026-12-23 at commit ``01eed8e442``, which ``make linearity`` runs before
+2026-12-24 at commit ``8d5e73f``, which ``make linearity`` runs before
 ``benches/model/linearity.py``.
 
 .. list-table::
@@ -605,34 +606,34 @@ figures below come from ``signoff sim signoff/lna.toml model -j 3`` of
      - NF 60 GHz, model / core (dB)
      - Input P1dB, model / core (dBm)
    * - tt
-     - 22.11
+     - 22.12
      - -0.028
-     - -15.02 / -14.84
+     - -15.16 / -14.96
      - 3.99 / 3.99
-     - -22.87 / -22.87
+     - -22.88 / -22.88
    * - slow_cold
-     - 21.50
+     - 21.51
      - +0.014
-     - -14.77 / -14.15
-     - 4.03 / 4.03
-     - -23.37 / -23.07
+     - -15.06 / -14.42
+     - 4.04 / 4.04
+     - -23.38 / -23.08
    * - slow_hot
-     - 17.30
+     - 17.31
      - +0.020
-     - -14.90 / -14.48
+     - -15.26 / -14.85
      - 5.72 / 5.72
-     - -20.21 / -19.95
+     - -20.23 / -19.97
    * - fast_cold
-     - 24.92
-     - -0.055
-     - -12.83 / -12.75
-     - 2.80 / 2.80
-     - -23.47 / -23.55
+     - 24.91
+     - -0.054
+     - -12.67 / -12.58
+     - 2.82 / 2.82
+     - -23.46 / -23.55
    * - fast_hot
      - 21.37
      - -0.049
-     - -14.71 / -14.69
-     - 4.09 / 4.09
+     - -14.64 / -14.60
+     - 4.10 / 4.10
      - -20.35 / -20.36
 
 The specification holds the model's S21 at 60 GHz within 1 dB of the
@@ -752,7 +753,7 @@ bottom edge (Layout of the core).
 Sign-off
 --------
 
-``signoff run signoff/lna.toml`` was run on 2026-12-23 at commit ``01eed8e``
+``signoff run signoff/lna.toml`` was run on 2026-12-24 at commit ``8d5e73f``
 and ended SIGNOFF OPEN. Every row that it failed stands in
 ``signoff/pending``. Seven of the sign-off's own rows miss on the core without
 its routes and stand there as tool rows, each beside the row on the core with
@@ -765,16 +766,16 @@ its routes that replaces it:
      - Worst without routes
      - Row with routes
    * - ``lna:spec:s21_60g``
-     - 12.04 dB, slow_hot
+     - 12.05 dB, slow_hot
      - ``routes_s21_60g``
    * - ``lna:spec:nf_60g``
-     - 6.58 dB, slow_hot
+     - 6.59 dB, slow_hot
      - ``routes_nf_60g``
    * - ``lna:spec:band_low``
-     - 59.65 GHz, fast_cold
+     - 59.66 GHz, fast_cold
      - ``routes_band_low``
    * - ``lna:spec:function``
-     - 11.51 dB, slow_hot
+     - 11.52 dB, slow_hot
      - ``routes_function``
    * - ``lna:spec:s22_band``
      - −6.72 dB, fast_cold
@@ -801,7 +802,8 @@ rows on the core with its routes, the coil tolerance (Coil tolerance) and
 vdump's decoupling loop (Route inductance at the decoupling caps).
 
 A run of ``.ci/run`` on a clean clone at commit ``0efaf1b`` (2026-12-23,
-30 min 57 s on eight cores, which is the design of ``01eed8e``) passed 304
+30 min 57 s on eight cores, on the design of ``01eed8e``, whose rfin and rf1
+strips stood 2 um from the ground pad and from each other) passed 304
 Python tests and ended ``signoff run signoff/lna.toml`` with SIGNOFF OPEN,
 with the same seven tool rows open and all four planted faults caught. Its
 run of ``signoff run signoff/lna_core.toml`` ended::

@@ -257,8 +257,8 @@ figures are in the page or report it names.
        routes in (Routes of the core in the simulation).
      - The command bench ``routes`` in ``signoff run signoff/lna.toml``,
        rows routes_* at every corner in both gain modes: in the run of
-       2026-12-23 at commit ``01eed8e`` with 18 placed routes, S11 is at worst
-       -12.75 dB, S22 -10.76 dB, the band 56.15 to 64.65 GHz and NF 5.72 dB.
+       2026-12-24 at commit ``8d5e73f`` with 18 placed routes, S11 is at worst
+       -12.58 dB, S22 -10.76 dB, the band 56.17 to 64.64 GHz and NF 5.72 dB.
        ``make tune-coils``, ``make coil-tolerance``, ``make route-sweep``,
        ``make crossings``, ``make vce-drive``, ``make noise-budget`` and
        ``make datasheet-curves`` simulate the same netlist. The sign-off's

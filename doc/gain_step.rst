@@ -66,7 +66,7 @@ Figures
 
 The step, the low-gain match, band, K and noise figure, the supply current
 and the Vce rows are in the datasheet, section Results, from ``signoff run
-signoff/lna.toml`` of 2026-12-23 at commit ``01eed8e``. The ``bias`` testbench toggles GAIN while enabled and while
+signoff/lna.toml`` of 2026-12-24 at commit ``8d5e73f``. The ``bias`` testbench toggles GAIN while enabled and while
 disabled, and its two Vce rows are taken over its whole record after EN has
 risen, GAIN edges included. The two low-gain rows at −15 dBm are judged there
 on the core without its routes, whose 60 GHz gain is not the silicon's, so

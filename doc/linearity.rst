@@ -18,9 +18,10 @@ signoff/lna.toml model`` at the five corners and then
 
 The load is 50 ohm with the mixer's 30 fF. The ``model`` bench fits each card
 from transistor runs of the extracted core with its logged routes in series
-and the coil models. The figures below are from the run of 2026-12-23 of
-``make linearity`` at commit ``01eed8e442``, with ``signoff sim`` given
-``-j 3`` (7 min 40 s beside another run, ``build/linearity/linearity.csv``).
+and the coil models. The figures below are from the run of 2026-12-24 at
+commit ``8d5e73f`` of the two steps of ``make linearity``, with ``signoff
+sim`` given ``-j 3`` (2 min 43 s beside two other runs) and then
+``benches/model/linearity.py`` (16 s, ``build/linearity/linearity.csv``).
 
 Results
 -------
@@ -40,31 +41,31 @@ apart, run by the ``model`` bench) for comparison.
      - IIP3 (dBm)
      - OIP3 (dBm)
    * - tt
-     - 22.09
+     - 22.10
      - -22.9
      - -1.8
      - -22.9
      - -14.0
      - 8.1
    * - slow_cold
-     - 21.47
+     - 21.48
      - -23.4
      - -2.9
      - -23.1
      - -14.5
      - 6.9
    * - slow_hot
-     - 17.27
+     - 17.28
      - -20.2
      - -3.9
      - -20.0
      - -11.3
      - 5.9
    * - fast_cold
-     - 24.92
+     - 24.91
      - -23.5
      - 0.4
-     - -23.6
+     - -23.5
      - -14.6
      - 10.3
    * - fast_hot

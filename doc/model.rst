@@ -27,7 +27,7 @@ and the output current compresses as a tanh::
 ``i_out`` is drawn out of an output tank of ``rout``, ``lout`` and ``co`` in
 parallel, which reaches ``rfout`` through ``cout``. The model is unilateral:
 the S12 of the extracted core with its routes, read from the ``model`` bench's
-``core_sparam.raw`` of the sign-off run of 2026-12-23 at commit ``01eed8e``, is
+``core_sparam.raw`` of the sign-off run of 2026-12-24 at commit ``8d5e73f``, is
 below -60 dB from 50 to 70 GHz at every corner.
 
 Noise is an uncorrelated pair at ``rfin``: a voltage of density ``vn2`` in
@@ -78,9 +78,9 @@ the fitted model. The model's card is written to ``model.spice`` in the run
 folder, and ``benches/model/model.sp`` simulates it with the same fixtures
 (S-parameters, noise, and tones from -40 to -4 dBm).
 
-In the run of ``signoff sim signoff/lna.toml model -j 3`` of 2026-12-23 at
-commit ``01eed8e``, three corners at a time beside another run, a corner took
-2 min 21 s (tt) to 4 min 25 s (fast_cold).
+In the run of ``signoff sim signoff/lna.toml model -j 3`` of 2026-12-24 at
+commit ``8d5e73f``, three corners at a time beside two other runs, a corner
+took 1 min 13 s (fast_hot) to 1 min 27 s (slow_hot).
 
 Agreement
 ---------
@@ -110,7 +110,7 @@ Fitted cards
 ------------
 
 The cards below are those that the ``model`` bench of ``signoff run
-signoff/lna.toml`` of 2026-12-23 at commit ``01eed8e`` wrote, rounded. The run
+signoff/lna.toml`` of 2026-12-24 at commit ``8d5e73f`` wrote, rounded. The run
 of ``signoff sim signoff/lna.toml model -j 3`` at the same commit, whose
 figures the datasheet's Model table gives, wrote the same cards. A card at
 full precision is the bench's ``model.spice`` (Use); a card of another commit
@@ -136,88 +136,88 @@ is the one that its own run writes.
      - in2 (1e-22 A²/Hz)
      - isat (mA)
    * - tt
-     - 145.4
-     - 65.7
-     - 33.94
-     - 218.9
-     - 38.5
-     - 139.2
+     - 145.8
+     - 66.3
+     - 34.17
+     - 220.4
+     - 38.2
+     - 139.1
      - 91.4
      - 43.9
      - 82.5
-     - 191.7
+     - 190.5
      - 62.05
-     - 3.769
-     - 4.560
-     - 2.993
+     - 3.770
+     - 4.588
+     - 2.998
      - 9.64
    * - slow_cold
-     - 170.4
-     - 61.9
-     - 31.91
-     - 205.0
-     - 45.8
-     - 128.6
+     - 170.5
+     - 62.6
+     - 32.12
+     - 206.4
+     - 45.3
+     - 128.5
      - 87.2
-     - 50.8
+     - 50.9
      - 99.7
-     - 210.2
+     - 208.9
      - 59.39
-     - 3.723
-     - 4.634
-     - 3.043
+     - 3.726
+     - 4.659
+     - 3.046
      - 8.87
    * - slow_hot
-     - 202.6
-     - 56.8
-     - 31.72
-     - 191.9
-     - 54.1
+     - 202.4
+     - 57.5
+     - 31.95
+     - 193.3
+     - 53.5
      - 124.4
      - 89.9
      - 48.0
-     - 98.8
-     - 155.9
+     - 98.9
+     - 154.8
      - 58.79
-     - 3.491
-     - 7.868
-     - 5.606
+     - 3.493
+     - 7.905
+     - 5.603
      - 8.02
    * - fast_cold
-     - 152.0
-     - 61.8
-     - 36.18
-     - 209.9
-     - 34.2
+     - 152.6
+     - 62.4
+     - 36.46
+     - 211.5
+     - 33.9
      - 144.6
      - 95.6
      - 37.8
      - 70.8
-     - 278.5
-     - 65.14
+     - 276.7
+     - 65.15
      - 3.970
-     - 2.930
-     - 1.734
+     - 2.953
+     - 1.741
      - 12.22
    * - fast_hot
-     - 155.6
-     - 61.1
-     - 35.91
-     - 211.1
-     - 36.9
+     - 156.2
+     - 61.7
+     - 36.18
+     - 212.7
+     - 36.5
      - 143.4
      - 96.4
      - 36.9
      - 70.6
-     - 192.8
+     - 191.5
      - 64.86
-     - 3.803
-     - 4.673
-     - 3.135
+     - 3.804
+     - 4.707
+     - 3.142
      - 11.77
 
 The input network is a fit of S11 over 20 GHz and not a physical extraction,
-so ``lp`` is not Lesd: it moves from 145 to 203 pH over the corners, while the
+so ``lp`` is not Lesd: it moves from 146 to 202 pH over the corners, while the
 match it gives moves little.
 
 Use

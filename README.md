@@ -68,8 +68,8 @@ and the coil models beside it.
 
 ## Results
 
-The figures come from `signoff run signoff/lna.toml` of 2026-12-23 at commit
-`01eed8e`. The sign-off takes no inductor in a project's own extraction, so
+The figures come from `signoff run signoff/lna.toml` of 2026-12-24 at commit
+`8d5e73f`. The sign-off takes no inductor in a project's own extraction, so
 the command benches `routes` and `routes_tone` (`benches/routes/run.py`) put
 every logged route in series into the extracted core that the sign-off gives
 them and run the sign-off's `sparam`, `noise` and `function` decks on it. Their
@@ -88,17 +88,17 @@ slow_hot (ss, wcs, 2.0 V, -20 and 85 C) and fast_cold and fast_hot (ff, bcs,
 
 | figure | limit | high gain, tt | high gain, worst | low gain, tt | low gain, worst | source |
 |---|---|---|---|---|---|---|
-| S21 at 60 GHz | at least 14 dB in high gain | 22.14 dB | 17.28 dB, slow_hot | 10.71 dB | 6.49 dB, slow_hot | extracted layout with routes |
-| gain step, S21 high minus low at 60 GHz (own row) | 10 to 14 dB | 11.43 dB | 10.78 dB, slow_hot | | | extracted layout with routes |
-| S11, 57 to 64 GHz | at most −10 dB | −14.84 dB | −12.75 dB, fast_cold | −18.16 dB | −13.86 dB, fast_cold | extracted layout with routes |
+| S21 at 60 GHz | at least 14 dB in high gain | 22.14 dB | 17.29 dB, slow_hot | 10.71 dB | 6.50 dB, slow_hot | extracted layout with routes |
+| gain step, S21 high minus low at 60 GHz (own row) | 10 to 14 dB | 11.44 dB | 10.79 dB, slow_hot | | | extracted layout with routes |
+| S11, 57 to 64 GHz | at most −10 dB | −14.96 dB | −12.58 dB, fast_cold | −18.02 dB | −13.55 dB, fast_cold | extracted layout with routes |
 | S22, 57 to 64 GHz (own row) | at most −10 dB | −13.09 dB | −10.76 dB, slow_cold | −13.36 dB | −10.76 dB, slow_cold | extracted layout with routes |
-| noise figure at 60 GHz | high gain at most 6 dB (stretch 5); low gain stretch 15 dB | 3.98 dB | 5.72 dB, slow_hot | 11.41 dB | 13.40 dB, slow_hot | extracted layout with routes |
-| lower −3 dB edge | at most 57 GHz | 53.55 GHz | 56.15 GHz, fast_cold | 53.76 GHz | 56.18 GHz, fast_cold | extracted layout with routes |
-| upper −3 dB edge | at least 64 GHz | 67.87 GHz | 64.65 GHz, slow_hot | 70.10 GHz | 66.79 GHz, slow_hot | extracted layout with routes |
-| least K, 1 to 150 GHz | above 1 | 84.7 | 52.3, slow_cold | 201.8 | 104.0, fast_cold | extracted layout with routes |
-| largest abs(delta), 1 to 150 GHz | below 1 | 0.793 | 0.825, fast_cold | 0.787 | 0.822, fast_cold | extracted layout with routes |
+| noise figure at 60 GHz | high gain at most 6 dB (stretch 5); low gain stretch 15 dB | 3.99 dB | 5.72 dB, slow_hot | 11.41 dB | 13.39 dB, slow_hot | extracted layout with routes |
+| lower −3 dB edge | at most 57 GHz | 53.56 GHz | 56.17 GHz, fast_cold | 53.77 GHz | 56.19 GHz, fast_cold | extracted layout with routes |
+| upper −3 dB edge | at least 64 GHz | 67.87 GHz | 64.64 GHz, slow_hot | 70.10 GHz | 66.79 GHz, slow_hot | extracted layout with routes |
+| least K, 1 to 150 GHz | above 1 | 84.8 | 52.3, slow_cold | 201.8 | 104.0, fast_cold | extracted layout with routes |
+| largest abs(delta), 1 to 150 GHz | below 1 | 0.795 | 0.828, fast_cold | 0.789 | 0.825, fast_cold | extracted layout with routes |
 | transient gain, −40 dBm at 60 GHz | at least 14 dB | 21.9 dB | 16.7 dB, slow_hot | | | extracted layout with routes |
-| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 21.48 dB least | | | | extracted layout with routes |
+| S21 at 60 GHz, 20 mismatch samples at tt | at least 14 dB | 21.55 dB least | | | | extracted layout with routes |
 | supply current at tt | at most 15 mA | 13.49 mA | | 13.50 mA | | extracted layout |
 | largest npn13G2 Vce: EN low, EN edges, enabled, GAIN toggled (both modes) | at most 1.5 V | 1.19 V | 1.32 V, fast_hot | | | extracted layout |
 | least lower-HBT Vce, enabled, GAIN toggled (both modes) | at least 0.8 V | 0.959 V | 0.835 V, slow_cold | | | extracted layout |
@@ -116,7 +116,10 @@ built yet. The noise figure misses the 5 dB stretch row at slow_hot (5.72 dB).
 The routes, the circuit changes that they called for and the three attempts
 are in the note Routes of the core in the simulation. `signoff run signoff/lna_core.toml`
 passes DRC with zero errors, LVS and the extraction of the core, whose area
-is 87,300 um² (binding nothing).
+is 87,300 um² (binding nothing). That DRC run gives no TM2.bR item (5 um
+beside TopMetal2 wider than 5 um over more than 50 um of run) even on a
+drawing that breaks the rule, so the rfin and rf1 strips keep that spacing
+by their drawn coordinates (Layout of the core, Checks).
 
 Open items stand in `signoff/pending`: the tool rows above, the mirror ratios
 at the fast corners (Mirror ratios at the fast corners), the low-gain model,
