@@ -543,13 +543,12 @@ DRC deck with zero errors, LVS by Magic and netgen against
 the planted layout fault. The fault draws re5's ground bar on Metal1 instead
 of Metal2, which shorts Q5's emitter resistors, and LVS catches it.
 
-The deck as that run uses it gave no TM2.bR item on an earlier drawing that
-broke the rule, with the rfin strip 2 um from the ground pad over 60 um and
-2 um from rf1's strip over 102.5 um. A KLayout separation check of TopMetal2
-at 5 um, with more than 50 um of projected run, beside the parts of
-TopMetal2 wider than 5 um, run on the GDS of both drawings outside the
-project's tests on 2026-12-24, found those two edge pairs on the earlier
-drawing and none on this one.
+The deck as that run uses it reports no TM2.bR item (5 um beside TopMetal2
+wider than 5 um over more than 50 um of run), not even where a drawing breaks
+the rule (Rule faults met while drawing the core), so the rfin and rf1
+strips keep that spacing by their coordinates in ``layout/lna_core.tcl``. A
+KLayout separation check of that rule, run on this drawing's GDS outside the
+project's tests on 2026-12-24, found no edge pair.
 
 ``tests/faults/cs1_on_distant_bus.patch`` is a planted layout slip for the
 benches that insert the logged routes. It ties cs1's bottom plate to ground

@@ -116,10 +116,8 @@ built yet. The noise figure misses the 5 dB stretch row at slow_hot (5.72 dB).
 The routes, the circuit changes that they called for and the three attempts
 are in the note Routes of the core in the simulation. `signoff run signoff/lna_core.toml`
 passes DRC with zero errors, LVS and the extraction of the core, whose area
-is 87,300 um² (binding nothing). That DRC run gives no TM2.bR item (5 um
-beside TopMetal2 wider than 5 um over more than 50 um of run) even on a
-drawing that breaks the rule, so the rfin and rf1 strips keep that spacing
-by their drawn coordinates (Layout of the core, Checks).
+is 87,300 um² (binding nothing). That DRC run does not report TM2.bR, which
+the drawing keeps by its coordinates (Layout of the core, Checks).
 
 Open items stand in `signoff/pending`: the tool rows above, the mirror ratios
 at the fast corners (Mirror ratios at the fast corners), the low-gain model,
